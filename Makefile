@@ -1,0 +1,27 @@
+# sourcewell: one Makefile for every GDS, the sign-off run and the tests.
+# PDK_ROOT must hold sky130A; magic, netgen, klayout and ngspice come from the machine.
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+SKY130_CELLS := rbb_rectifier rbb_pump
+SKY130_GDS   := $(SKY130_CELLS:%=build/gds/%.gds)
+LAYOUT_SRC   := kits/sky130.tcl $(wildcard prims/*.tcl) layout/make_gds.tcl
+
+.PHONY: all gds signoff test clean
+all: gds
+
+gds: $(SKY130_GDS)
+
+# rbb_pump places rbb_rectifier, so its GDS follows the rectifier's script too.
+build/gds/rbb_pump.gds: layout/rbb_rectifier.tcl
+build/gds/%.gds: layout/%.tcl $(LAYOUT_SRC)
+	@mkdir -p build/gds build/mag
+	CELL=$* $(MAGIC) layout/make_gds.tcl > build/gds/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/$*.magic.log; exit 1)
+	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/$*.magic.log; exit 1)
+
+# The sign-off run: every check of the SKY130 configuration. Its last line is the verdict.
+signoff: gds
+	signoff run signoff/rbbgen_sky130.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+rbb_pump alone: start-up from VNW = VDD into 200 pF and the sink, then VNW held at 1.5 VDD - 50 mV
+* Ideal clocks, load capacitor, sink and holding source belong to the bench only.
+* Run 1 (open loop): VNW starts at VDD, as when EN rises, and settles into 200 pF and iload;
+*   vout_mv and ripple_mv are read over the last two cycles of 30 us (about 6 output time
+*   constants at ss_cold), fwd over the whole run.
+* Run 2 (held): VNW on a 1 Ohm source at 1.5 VDD - 50 mV; iout_ua, packet_mv, idd_ua and
+*   eff_pct are read from 2 us to 3 us. The first microsecond is left out of fwd: it starts
+*   from a DC point with VNW forced to 1.66 V or more, which the pump never passes through.
+.param iload=5u
+.param tper=100n
+.param vhold={1.5*vdd-0.05}
+.param rhold=1e12
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VPA pha 0 PULSE(0 {vdd} 0 200p 200p {tper/2-200p} {tper})
+VPB phb 0 PULSE({vdd} 0 0 200p 200p {tper/2-200p} {tper})
+XP pha phb vnw vdd vss rbb_pump
+CL vnw 0 200p
+IL vnw 0 {iload}
+* the holding source: 1 TOhm away in the open-loop run, 1 Ohm in the held run
+RH vnw vh {rhold}
+VH vh 0 {vhold}
+.ic v(vnw)={vdd}
+.control
+set noaskquit
+tran 0.2n 30u
+meas tran vout_v avg v(vnw) from=29.8u to=30u
+meas tran ripple_v pp v(vnw) from=29.8u to=30u
+* P+ to N-well bias of each rectifier: its flying node and VNW against its well
+let fwd_1 = v(xp.fa)-v(xp.xra.nws)
+let fwd_2 = v(vnw)-v(xp.xra.nws)
+let fwd_3 = v(xp.fb)-v(xp.xrb.nws)
+let fwd_4 = v(vnw)-v(xp.xrb.nws)
+let fwdo = max(max(vecmax(fwd_1), vecmax(fwd_2)), max(vecmax(fwd_3), vecmax(fwd_4)))
+let vout_mv = 1000*vout_v
+let ripple_mv = 1000*ripple_v
+print vout_mv ripple_mv
+* carried into the held run as a number
+set fwdo_v = "$&fwdo"
+alterparam rhold=1
+reset
+tran 0.2n 3u
+meas tran iout_a avg i(vh) from=2u to=3u
+meas tran vhold_v avg v(vh) from=2u to=3u
+meas tran vdd_v avg v(vdd) from=2u to=3u
+* one branch transfer each: A in the first half of a period, B in the second
+meas tran ia_c integ i(vh) from=2u to=2.05u
+meas tran ib_c integ i(vh) from=2.05u to=2.1u
+meas tran idd_a avg i(vdd) from=2u to=3u
+let fwd_1 = v(xp.fa)-v(xp.xra.nws)
+let fwd_2 = v(vnw)-v(xp.xra.nws)
+let fwd_3 = v(xp.fb)-v(xp.xrb.nws)
+let fwd_4 = v(vnw)-v(xp.xrb.nws)
+* from 1 us on: the index of the first point past 1 us
+let late = time ge 1u
+let fwdh = max(max(vecmax(fwd_1*late-1*(1-late)), vecmax(fwd_2*late-1*(1-late))), max(vecmax(fwd_3*late-1*(1-late)), vecmax(fwd_4*late-1*(1-late))))
+* current into the held node flows into VH's plus terminal, so i(vh) is positive
+let iout_ua = 1e6*iout_a
+let packet_mv = 1000*max(ia_c, ib_c)/200p
+let idd_ua = -1e6*idd_a
+let eff_pct = 100*iout_a*vhold_v/(-idd_a*vdd_v)
+let fwd_mv = 1000*max($fwdo_v, fwdh)
+print iout_ua packet_mv idd_ua eff_pct fwd_mv
+.endc
+.end

@@ -1,0 +1,42 @@
+# sourcewell
+
+An open reverse-body-bias generator for low-voltage SRAM. In standby (EN high) the block pumps
+the N-well of an SRAM array (VNW) to 1.5 x VDD, so the array's PFETs see a reverse body bias and
+leak less; with EN low, VNW is tied to VDD. It is drawn from one Magic Tcl primitive library on
+two kits under `$PDK_ROOT`:
+
+| Kit | VDD | Devices | State |
+|---|---|---|---|
+| SKY130 (sky130A) | 1.2 V | nfet_01v8, pfet_01v8, cap_mim_m3_1 | pump and rectifier drawn; the rest on signoff/pending |
+| SG13G2 (ihp-sg13g2) | 0.9 V | sg13_lv_nmos, sg13_lv_pmos, cap_cmim | not started; on signoff/pending |
+
+The plan is the architecture document of the project (kept beside the repository as shared/), the
+specification is `signoff/*.limits.toml` (locked copies, never edited), and what is not built or
+not met yet is listed, one row each with its reason, in `signoff/pending`.
+
+## Set-up commands
+
+Two commands, from the repository root:
+
+    make signoff    # builds every GDS and runs `signoff run` on each kit's configuration (SKY130 only for now)
+    make test       # the project's own tests, then the same sign-off run
+
+Both need the machine's tools: `magic`, `netgen`, `klayout`, `ngspice`, `tclsh`, and the tool
+`signoff`, which the project needs and does not contain. `signoff` judges the design (DRC, LVS,
+extraction and every specification row re-simulated on the extracted netlists over the corners).
+Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed is on `signoff/pending`.
+
+## Layout of the repository
+
+| Path | What |
+|---|---|
+| `cells/` | one SPICE subcircuit a cell, ports in a fixed order with VDD and VSS last |
+| `kits/sky130.tcl` | the per-kit table: device, layer and generator names, unit sizes, placement rules |
+| `prims/` | Magic Tcl primitives (mos, mim_array, guard_ring, tap_strip); they read only the kit table |
+| `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/CELL.gds` |
+| `benches/` | ngspice decks; each prints its figures as `name = number` under the specification's names |
+| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | the project's own tests and the planted faults |
+| `doc/` | design notes, the compute budget, the design-review table |
