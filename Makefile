@@ -23,5 +23,10 @@ build/gds/%.gds: layout/%.tcl $(LAYOUT_SRC)
 signoff: gds
 	signoff run signoff/rbbgen_sky130.toml
 
+# The project's own tests, then the sign-off run (README: the test command).
+test: gds
+	bash tests/run_all.sh
+	$(MAKE) signoff
+
 clean:
 	rm -rf build

@@ -27,10 +27,10 @@ tran 0.2n 30u
 meas tran vout_v avg v(vnw) from=29.8u to=30u
 meas tran ripple_v pp v(vnw) from=29.8u to=30u
 * P+ to N-well bias of each rectifier: its flying node and VNW against its well
-let fwd_1 = v(xp.fa)-v(xp.xra.nws)
-let fwd_2 = v(vnw)-v(xp.xra.nws)
-let fwd_3 = v(xp.fb)-v(xp.xrb.nws)
-let fwd_4 = v(vnw)-v(xp.xrb.nws)
+let fwd_1 = v(xp.fa)-v(xp.nwa)
+let fwd_2 = v(vnw)-v(xp.nwa)
+let fwd_3 = v(xp.fb)-v(xp.nwb)
+let fwd_4 = v(vnw)-v(xp.nwb)
 let fwdo = max(max(vecmax(fwd_1), vecmax(fwd_2)), max(vecmax(fwd_3), vecmax(fwd_4)))
 let vout_mv = 1000*vout_v
 let ripple_mv = 1000*ripple_v
@@ -47,10 +47,10 @@ meas tran vdd_v avg v(vdd) from=2u to=3u
 meas tran ia_c integ i(vh) from=2u to=2.05u
 meas tran ib_c integ i(vh) from=2.05u to=2.1u
 meas tran idd_a avg i(vdd) from=2u to=3u
-let fwd_1 = v(xp.fa)-v(xp.xra.nws)
-let fwd_2 = v(vnw)-v(xp.xra.nws)
-let fwd_3 = v(xp.fb)-v(xp.xrb.nws)
-let fwd_4 = v(vnw)-v(xp.xrb.nws)
+let fwd_1 = v(xp.fa)-v(xp.nwa)
+let fwd_2 = v(vnw)-v(xp.nwa)
+let fwd_3 = v(xp.fb)-v(xp.nwb)
+let fwd_4 = v(vnw)-v(xp.nwb)
 * from 1 us on: the index of the first point past 1 us
 let late = time ge 1u
 let fwdh = max(max(vecmax(fwd_1*late-1*(1-late)), vecmax(fwd_2*late-1*(1-late))), max(vecmax(fwd_3*late-1*(1-late)), vecmax(fwd_4*late-1*(1-late))))

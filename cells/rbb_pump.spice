@@ -2,6 +2,7 @@
 * PHA, PHB  phases (VDD swing); PHA high lifts branch A, PHB high lifts branch B
 * VNW       output to the array well
 * FA, FB    flying nodes (MIM top plates); BA, BB driven bottom plates
+* NWA, NWB  the rectifiers' switched wells
 * Every gate and drain-source sees at most about VDD: the output switches' gates rest on
 * the other branch's flying node, and the refill NMOS sources sit on VDD.
 .subckt rbb_pump PHA PHB VNW VDD VSS
@@ -21,6 +22,6 @@ XCB FB BB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 m=5
 XMNA FA FB VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 m=1
 XMNB FB FA VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 m=1
 * output switches with their switched wells
-XRA FA FB VNW VSS rbb_rectifier
-XRB FB FA VNW VSS rbb_rectifier
+XRA FA FB VNW NWA VSS rbb_rectifier
+XRB FB FA VNW NWB VSS rbb_rectifier
 .ends

@@ -1,0 +1,44 @@
+#!/usr/bin/env bash
+# The project's own tests. Each test script prints one line per case, "PASS name" or
+# "FAIL name", and exits non-zero when a case failed. A case named in tests/misses is a
+# listed miss: it is still run and printed, and does not fail CI. A script that dies
+# without printing any case counts as one failed case, never as a pass.
+set -u
+cd "$(dirname "$0")/.."
+tclsh_bin=$(command -v tclsh) || { echo "FAIL run_all: tclsh missing"; echo "0 passed, 1 failed"; exit 1; }
+
+tests=(
+  "tclsh tests/test_pump_sizing.tcl"
+  "bash tests/test_hand_vs_sim.sh"
+)
+misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
+
+pass=0; fail=0; listed=0
+mkdir -p build/tests
+for t in "${tests[@]}"; do
+  log=build/tests/$(echo "$t" | awk '{print $2}' | tr '/.' '__').out
+  echo "== $t"
+  $t > "$log" 2>&1; rc=$?
+  grep -E '^(PASS|FAIL) ' "$log" || true
+  ncase=$(grep -cE '^(PASS|FAIL) ' "$log")
+  if [ "$ncase" -eq 0 ]; then
+    echo "FAIL $t: printed no case (exit $rc); last lines:"; tail -5 "$log"
+    fail=$((fail+1)); continue
+  fi
+  while read -r verdict name _; do
+    if [ "$verdict" = PASS ]; then
+      pass=$((pass+1))
+      if echo "$misses" | grep -qx "$name"; then echo "note: listed miss $name now passes; take it off tests/misses"; fi
+    elif echo "$misses" | grep -qx "$name"; then
+      listed=$((listed+1)); echo "listed miss: $name"
+    else
+      fail=$((fail+1))
+    fi
+  done < <(grep -E '^(PASS|FAIL) ' "$log")
+  # a script that fails without a FAIL line (a crash after its cases) is a failure too
+  if [ $rc -ne 0 ] && ! grep -q '^FAIL ' "$log"; then
+    echo "FAIL $t: exit $rc after its cases"; fail=$((fail+1))
+  fi
+done
+echo "$pass passed, $fail failed, $listed listed misses"
+[ $fail -eq 0 ]
