@@ -60,6 +60,9 @@ let packet_mv = 1000*max(ia_c, ib_c)/200p
 let idd_ua = -1e6*idd_a
 let eff_pct = 100*iout_a*vhold_v/(-idd_a*vdd_v)
 let fwd_mv = 1000*max($fwdo_v, fwdh)
-print iout_ua packet_mv idd_ua eff_pct fwd_mv
+* the two parts of fwd_mv, to tell a start-up edge from the steady state
+let fwd_open_mv = 1000*$fwdo_v
+let fwd_held_mv = 1000*fwdh
+print iout_ua packet_mv idd_ua eff_pct fwd_mv fwd_open_mv fwd_held_mv
 .endc
 .end
