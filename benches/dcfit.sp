@@ -1,0 +1,194 @@
+dcfit: threshold, body effect and on-resistance of nfet_01v8 and pfet_01v8 at the pump's sizes
+* Device fit for the pump's hand analysis (analysis/pump_sizing.tcl). The hand analysis
+* evaluates Vout = (N+1) VDD - N Vfall - N I/(f C); Vfall needs Vt(Vsb) in the body-effect
+* form of the leakage lecture notes (section 1, substrate-voltage dependence):
+*   Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF))
+* and the switch's on-resistance per square at |Vgs| = VDD.
+*
+* Run by ngspice directly, one thread (`ngspice -b benches/dcfit.sp` runs tt as written);
+* analysis/fit_devices.tcl writes a copy per corner with the three corner lines below
+* replaced (model section, .temp, vdd) from signoff/rbbgen_sky130.limits.toml. Not through
+* `signoff sim`: the fit holds no cell of the design, and the configuration has no bench for it.
+*
+* Devices: nfet W=4 nf=2 (the pump's refill switch), pfet W=16 nf=8 (its output switch), both
+* L=0.15 and 2 um fingers, so one model bin each.
+* Vt: constant current 100 nA x W/L at |Vds| = 0.1 V (chosen before any comparison with the pump
+* bench: the switch stops moving charge when its current falls to a fixed small value, which is
+* what a constant-current threshold means). The gm-max (linear extrapolation) threshold is
+* printed beside it for reference only.
+* Fit: least squares of the lecture notes' form over Vsb = 0 to 1.8 V, grid over 2psiF in 5 mV
+* steps from 0.05 to 2 V, Vt0 and gamma in closed form at each step. On this short channel the
+* fitted 2psiF is an effective value of the fit, not the doping's 2 psiF.
+.lib "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.temp 27
+.param vdd=1.2
+.csparam vddc={vdd}
+
+* nfet: source at 0, body at -Vsb
+XMN dn gn 0 bn sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
+VDN dn 0 0.1
+VGN gn 0 0
+VBN bn 0 0
+* pfet: source at 0, body at +Vsb (|Vsb| as for the nfet)
+XMP dp gp 0 bp sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8
+VDP dp 0 -0.1
+VGP gp 0 0
+VBP bp 0 0
+
+.control
+set noaskquit
+* 100 nA x W/L: 4/0.15 and 16/0.15
+let icn = 1e-7*4/0.15
+let icp = 1e-7*16/0.15
+set vsbs = ( 0 0.3 0.6 0.9 1.2 1.5 1.8 )
+echo "vdd = $&vddc"
+
+* ---- nfet: Vt at each Vsb ----
+alter vdp dc = 0
+set i = 0
+foreach vsb $vsbs
+  alter vbn dc = -$vsb
+  dc vgn 0 1.8 0.005
+  let id = -i(vdn)
+  meas dc vtc find v(gn) when id=icn
+  meas dc vtc10 find v(gn) when id=0.1*icn
+  let gm = deriv(id)
+  let gmx = vecmax(gm)
+  let k = 0
+  let kx = 0
+  while k < length(gm)
+    if gm[k] eq gmx
+      let kx = k
+    end
+    let k = k + 1
+  end
+  * linear-extrapolation threshold at the gm peak, less Vds/2
+  let vtg = v(gn)[kx] - id[kx]/gmx - 0.05
+  let vsbmv = 1000*$vsb
+  echo "n_vt_vsb$&vsbmv = $&vtc"
+  echo "n_vtgm_vsb$&vsbmv = $&vtg"
+  if $i eq 0
+    let smv = 1000*(vtc - vtc10)
+    echo "n_s_mvdec = $&smv"
+  end
+  set vt_$i = "$&vtc"
+  let i = $i + 1
+  set i = "$&i"
+end
+compose vsbv values $vsbs
+compose vtv values $vt_0 $vt_1 $vt_2 $vt_3 $vt_4 $vt_5 $vt_6
+set vtz = "$vt_0"
+let best = 1e9
+let p = 0.05
+while p < 2.0
+  let x = sqrt(vsbv + p) - sqrt(p)
+  let xm = mean(x)
+  let vm = mean(vtv)
+  let g = mean((x - xm)*(vtv - vm))/mean((x - xm)*(x - xm))
+  let r = mean((vtv - vm - g*(x - xm))*(vtv - vm - g*(x - xm)))
+  if r < best
+    let best = r
+    let bp = p
+    let bg = g
+    let bv = vm - g*xm
+  end
+  let p = p + 0.005
+end
+let rmsmv = 1000*sqrt(best)
+echo "n_vt0 = $&bv"
+echo "n_gamma = $&bg"
+echo "n_phi2 = $&bp"
+echo "n_fit_rms_mv = $&rmsmv"
+set nvtz = "$vtz"
+
+* ---- pfet: |Vt| at each |Vsb| ----
+alter vbn dc = 0
+alter vdp dc = -0.1
+set i = 0
+foreach vsb $vsbs
+  alter vbp dc = $vsb
+  dc vgp -1.8 0 0.005
+  let id = i(vdp)
+  let ag = -v(gp)
+  meas dc vtc find ag when id=icp
+  meas dc vtc10 find ag when id=0.1*icp
+  * the sweep runs up in Vg, down in |Vgs|: gm = -d id / d Vg
+  let gm = -deriv(id)
+  let gmx = vecmax(gm)
+  let k = 0
+  let kx = 0
+  while k < length(gm)
+    if gm[k] eq gmx
+      let kx = k
+    end
+    let k = k + 1
+  end
+  let vtg = ag[kx] - id[kx]/gmx - 0.05
+  let vsbmv = 1000*$vsb
+  echo "p_vt_vsb$&vsbmv = $&vtc"
+  echo "p_vtgm_vsb$&vsbmv = $&vtg"
+  if $i eq 0
+    let smv = 1000*(vtc - vtc10)
+    echo "p_s_mvdec = $&smv"
+  end
+  set vt_$i = "$&vtc"
+  let i = $i + 1
+  set i = "$&i"
+end
+compose vsbv values $vsbs
+compose vtv values $vt_0 $vt_1 $vt_2 $vt_3 $vt_4 $vt_5 $vt_6
+set vtz = "$vt_0"
+let best = 1e9
+let p = 0.05
+while p < 2.0
+  let x = sqrt(vsbv + p) - sqrt(p)
+  let xm = mean(x)
+  let vm = mean(vtv)
+  let g = mean((x - xm)*(vtv - vm))/mean((x - xm)*(x - xm))
+  let r = mean((vtv - vm - g*(x - xm))*(vtv - vm - g*(x - xm)))
+  if r < best
+    let best = r
+    let bp = p
+    let bg = g
+    let bv = vm - g*xm
+  end
+  let p = p + 0.005
+end
+let rmsmv = 1000*sqrt(best)
+echo "p_vt0 = $&bv"
+echo "p_gamma = $&bg"
+echo "p_phi2 = $&bp"
+echo "p_fit_rms_mv = $&rmsmv"
+set pvtz = "$vtz"
+
+* ---- on state at |Vgs| = VDD, |Vds| = 50 mV, Vsb = 0: on-resistance, mobility term, gate load ----
+alter vbp dc = 0
+alter vgn dc = $&vddc
+alter vdn dc = 0.05
+alter vgp dc = -$&vddc
+alter vdp dc = -0.05
+op
+let idn = @m.xmn.msky130_fd_pr__nfet_01v8[id]
+let idp = -@m.xmp.msky130_fd_pr__pfet_01v8[id]
+* per square: R x W/L
+let n_ron_sq = 0.05/abs(idn)*4/0.15
+let p_ron_sq = 0.05/abs(idp)*16/0.15
+echo "n_ron_sq = $&n_ron_sq"
+echo "p_ron_sq = $&p_ron_sq"
+* kp = mu Cox from the triode law at this point, with the constant-current Vt at Vsb = 0
+let n_kp = 1e6*abs(idn)/((4/0.15)*((vddc - $nvtz)*0.05 - 0.05*0.05/2))
+echo "n_kp_uav2 = $&n_kp"
+let p_kp = 1e6*abs(idp)/((16/0.15)*((vddc - $pvtz)*0.05 - 0.05*0.05/2))
+echo "p_kp_uav2 = $&p_kp"
+* gate capacitance and drain junction of each device in the on state, for the flying node's
+* parasitic estimate (the schematic gives no drain areas, so capbd is the model's default)
+let n_cgg = 1e15*@m.xmn.msky130_fd_pr__nfet_01v8[cgg]
+let p_cgg = 1e15*@m.xmp.msky130_fd_pr__pfet_01v8[cgg]
+let n_cdb = 1e15*@m.xmn.msky130_fd_pr__nfet_01v8[capbd]
+let p_cdb = 1e15*@m.xmp.msky130_fd_pr__pfet_01v8[capbd]
+echo "n_cgg_ff = $&n_cgg"
+echo "p_cgg_ff = $&p_cgg"
+echo "n_cdb_ff = $&n_cdb"
+echo "p_cdb_ff = $&p_cdb"
+.endc
+.end
