@@ -4,7 +4,9 @@ rbb_pump alone: start-up from VNW = VDD into 200 pF and the sink, then VNW held 
 *   vout_mv and ripple_mv are read over the last two cycles of 30 us (about 6 output time
 *   constants at ss_cold), fwd over the whole run.
 * Run 2 (held): VNW on a 1 Ohm source at 1.5 VDD - 50 mV; iout_ua, packet_mv, idd_ua and
-*   eff_pct are read from 2 us to 3 us. The first microsecond is left out of fwd: it starts
+*   eff_pct are read from 2 us to 3 us, on the current out of the pump's VNW port (VM), so
+*   the sink does not count against the pump: the 6.9 uA row already holds the 5 uA load,
+*   and the packet row is the whole charge of one transfer, as with no load. The first microsecond is left out of fwd: it starts
 *   from a DC point with VNW forced to 1.66 V or more, which the pump never passes through.
 .param iload=5u
 .param tper=100n
@@ -14,7 +16,9 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VPA pha 0 PULSE(0 {vdd} 0 200p 200p {tper/2-200p} {tper})
 VPB phb 0 PULSE({vdd} 0 0 200p 200p {tper/2-200p} {tper})
-XP pha phb vnw vdd vss rbb_pump
+XP pha phb vnwp vdd vss rbb_pump
+* ammeter on the pump's output: i(vm) is the pump's own current, whatever the sink takes
+VM vnwp vnw 0
 CL vnw 0 200p
 IL vnw 0 {iload}
 * the holding source: 1 TOhm away in the open-loop run, 1 Ohm in the held run
@@ -40,12 +44,12 @@ set fwdo_v = "$&fwdo"
 alterparam rhold=1
 reset
 tran 0.2n 3u
-meas tran iout_a avg i(vh) from=2u to=3u
+meas tran iout_a avg i(vm) from=2u to=3u
 meas tran vhold_v avg v(vh) from=2u to=3u
 meas tran vdd_v avg v(vdd) from=2u to=3u
 * one branch transfer each: A in the first half of a period, B in the second
-meas tran ia_c integ i(vh) from=2u to=2.05u
-meas tran ib_c integ i(vh) from=2.05u to=2.1u
+meas tran ia_c integ i(vm) from=2u to=2.05u
+meas tran ib_c integ i(vm) from=2.05u to=2.1u
 meas tran idd_a avg i(vdd) from=2u to=3u
 let fwd_1 = v(xp.fa)-v(xp.nwa)
 let fwd_2 = v(vnw)-v(xp.nwa)
@@ -54,7 +58,7 @@ let fwd_4 = v(vnw)-v(xp.nwb)
 * from 1 us on: the index of the first point past 1 us
 let late = time ge 1u
 let fwdh = max(max(vecmax(fwd_1*late-1*(1-late)), vecmax(fwd_2*late-1*(1-late))), max(vecmax(fwd_3*late-1*(1-late)), vecmax(fwd_4*late-1*(1-late))))
-* current into the held node flows into VH's plus terminal, so i(vh) is positive
+* the pump's current flows into VM's plus terminal, so i(vm) is positive
 let iout_ua = 1e6*iout_a
 let packet_mv = 1000*max(ia_c, ib_c)/200p
 let idd_ua = -1e6*idd_a

@@ -15,9 +15,10 @@ XD1PB DB PHB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
 XD1NB DB PHB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XD2PB BB DB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=4 m=1
 XD2NB BB DB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 m=1
-* stage capacitors, top plate on the flying node
-XCA FA BA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 m=5
-XCB FB BB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 m=5
+* stage capacitors, top plate on the flying node: 4 units of 16 x 16 um, about 2 pF per branch,
+* from studies/pump_cap_sweep.sh (ss_cold current against the ff_hot packet, doc/pump.md)
+XCA FA BA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 m=4
+XCB FB BB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 m=4
 * cross-coupled refill switches: each flying node is refilled to VDD while the other is lifted
 XMNA FA FB VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 m=1
 XMNB FB FA VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 m=1

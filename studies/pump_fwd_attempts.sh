@@ -43,8 +43,8 @@ export -f one; export root work R
 for a in $list; do [ -n "${edit[$a]+x}" ] || { echo "unknown attempt $a"; exit 1; }; done
 echo "# attempt corner iout_ua packet_mv eff_pct fwd_mv fwd_open_mv fwd_held_mv vout_mv"
 for a in $list; do for c in $corners; do echo "$a $c"; done; done |
-  while read -r a c; do
+  { while read -r a c; do
     while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do sleep 1; done
     one "$a" "$c" &
   done
-wait
+  wait; }  # wait inside the pipeline's subshell, where the jobs run

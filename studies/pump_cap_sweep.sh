@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# Study: stage capacitance per branch against the two rows that bound it, iout_ua at ss_cold
+# (at least 6.9) and packet_mv at ff_hot (at most 7.5). Each size edits a copy of the project
+# (never the product): the number of 16 x 16 um cap_mim_m3_1 units of both branch capacitors.
+# Runs the pump bench on the schematic at five corners with `signoff sim`; prints one line per
+# size and corner:  units corner iout_ua packet_mv eff_pct fwd_mv vout_mv
+# Usage: bash studies/pump_cap_sweep.sh [units ...]   (default: 3 4 5); JOBS=2 runs in parallel.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${WORK:-/tmp/sourcewell_cap}
+jobs=${JOBS:-2}
+corners="tt ss_cold ff_hot sf fs"
+list=${*:-3 4 5}
+
+one() {  # units corner
+  local u=$1 c=$2 d=$work/m$1.$2
+  rm -rf "$d"; mkdir -p "$d"
+  cp -r "$root/cells" "$root/benches" "$root/signoff" "$d/"
+  sed -i "s/^\(XC[AB] .*cap_mim_m3_1 W=16 L=16\) m=[0-9]*/\1 m=$u/" "$d/cells/rbb_pump.spice"
+  grep -q "^XCA .* m=$u\$" "$d/cells/rbb_pump.spice" || { echo "$u $c EDIT FAILED"; return; }
+  ( cd "$d" && signoff sim signoff/rbbgen_sky130.toml pump --schematic --corner "$c" > sim.out 2>&1 )
+  local l; l=$(grep -m1 "^pump $c:" "$d/sim.out") || { echo "$u $c FAILED (see $d/sim.out)"; return; }
+  local out="$u $c"
+  for f in iout_ua packet_mv eff_pct fwd_mv vout_mv; do
+    out="$out $(echo "$l" | tr ',' '\n' | sed -n "s/^ *$f=//p")"
+  done
+  echo "$out"
+}
+export -f one; export root work
+echo "# units corner iout_ua packet_mv eff_pct fwd_mv vout_mv"
+for u in $list; do for c in $corners; do echo "$u $c"; done; done |
+  { while read -r u c; do
+    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do sleep 1; done
+    one "$u" "$c" &
+  done
+  wait; }  # wait inside the pipeline's subshell, where the jobs run
