@@ -1,11 +1,13 @@
 dcfit: threshold, body effect and on-resistance of nfet_01v8 and pfet_01v8 at the pump's sizes
 * Device fit for the pump's hand analysis (analysis/pump_sizing.tcl). The hand analysis
 * evaluates Vout = (N+1) VDD - N Vfall - N I/(f C); Vfall needs Vt(Vsb) in the body-effect
-* form of the leakage lecture notes (section 1, substrate-voltage dependence):
+* form of System Integrated Circuit Engineering: Leakage Current Reduction Circuits, section 1
+* (substrate-voltage dependence of the threshold):
 *   Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF))
 * and the switch's on-resistance per square at |Vgs| = VDD.
 *
-* Run by ngspice directly, one thread (`ngspice -b benches/dcfit.sp` runs tt as written);
+* Run by ngspice directly, one thread (`ngspice -b benches/dcfit.sp` runs tt as written; run it
+* with a .spiceinit that sets ngbehavior=hsa, as signoff's runs do, or W and nf read differently);
 * analysis/fit_devices.tcl writes a copy per corner with the three corner lines below
 * replaced (model section, .temp, vdd) from signoff/rbbgen_sky130.limits.toml. Not through
 * `signoff sim`: the fit holds no cell of the design, and the configuration has no bench for it.
@@ -16,9 +18,12 @@ dcfit: threshold, body effect and on-resistance of nfet_01v8 and pfet_01v8 at th
 * bench: the switch stops moving charge when its current falls to a fixed small value, which is
 * what a constant-current threshold means). The gm-max (linear extrapolation) threshold is
 * printed beside it for reference only.
-* Fit: least squares of the lecture notes' form over Vsb = 0 to 1.8 V, grid over 2psiF in 5 mV
-* steps from 0.05 to 2 V, Vt0 and gamma in closed form at each step. On this short channel the
-* fitted 2psiF is an effective value of the fit, not the doping's 2 psiF.
+* Fit: least squares of the lecture notes' form over Vsb = 0 to 1.8 V, geometric grid over 2psiF
+* from 1 mV to 3 V in 1 % steps, Vt0 and gamma in closed form at each step. The fitted 2psiF is
+* an effective value of the fit, not the doping's 2 psiF: on these short channels Vt(Vsb) bends
+* more than the long-channel form, and the pfet's best 2psiF falls from about 60 mV (ff, 85 C) to
+* the grid's 1 mV end (ss, -40 C), where its Vt flattens above Vsb = 1.2 V (a grid that stopped at
+* 50 mV pinned it there). *_phi2_at_bound = 1 says the best point is an end of the grid.
 .lib "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
 .temp 27
 .param vdd=1.2
@@ -79,8 +84,9 @@ compose vsbv values $vsbs
 compose vtv values $vt_0 $vt_1 $vt_2 $vt_3 $vt_4 $vt_5 $vt_6
 set vtz = "$vt_0"
 let best = 1e9
-let p = 0.05
-while p < 2.0
+let p = 0.001
+let plast = 0.001
+while p < 3.0
   let x = sqrt(vsbv + p) - sqrt(p)
   let xm = mean(x)
   let vm = mean(vtv)
@@ -92,12 +98,16 @@ while p < 2.0
     let bg = g
     let bv = vm - g*xm
   end
-  let p = p + 0.005
+  let plast = p
+  let p = p*1.01
 end
+* 1 where the best 2psiF is the first or the last grid point
+let atb = (bp le 0.001) + (bp ge plast)
 let rmsmv = 1000*sqrt(best)
 echo "n_vt0 = $&bv"
 echo "n_gamma = $&bg"
 echo "n_phi2 = $&bp"
+echo "n_phi2_at_bound = $&atb"
 echo "n_fit_rms_mv = $&rmsmv"
 set nvtz = "$vtz"
 
@@ -139,8 +149,9 @@ compose vsbv values $vsbs
 compose vtv values $vt_0 $vt_1 $vt_2 $vt_3 $vt_4 $vt_5 $vt_6
 set vtz = "$vt_0"
 let best = 1e9
-let p = 0.05
-while p < 2.0
+let p = 0.001
+let plast = 0.001
+while p < 3.0
   let x = sqrt(vsbv + p) - sqrt(p)
   let xm = mean(x)
   let vm = mean(vtv)
@@ -152,12 +163,16 @@ while p < 2.0
     let bg = g
     let bv = vm - g*xm
   end
-  let p = p + 0.005
+  let plast = p
+  let p = p*1.01
 end
+* 1 where the best 2psiF is the first or the last grid point
+let atb = (bp le 0.001) + (bp ge plast)
 let rmsmv = 1000*sqrt(best)
 echo "p_vt0 = $&bv"
 echo "p_gamma = $&bg"
 echo "p_phi2 = $&bp"
+echo "p_phi2_at_bound = $&atb"
 echo "p_fit_rms_mv = $&rmsmv"
 set pvtz = "$vtz"
 

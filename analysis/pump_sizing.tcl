@@ -1,0 +1,454 @@
+#!/usr/bin/env tclsh
+# pump_sizing.tcl: hand analysis of the SKY130 charge pump (architecture, Charge pump).
+#
+#   tclsh analysis/pump_sizing.tcl [DEVICES.tcl]     prints name = number lines and one table
+#   set ::pump_sizing_lib 1; source analysis/pump_sizing.tcl     procs only (tests)
+#
+# Evaluates, for three rectifier kinds and the corners tt, ss_cold and ff_hot,
+#     Vout = (N+1) VDD - N Vfall - N I / (f C)
+# with the flying node's swing cut by its top-plate parasitic to a VDD, a = C / (C + Cpar),
+# and the charge per transfer taken from C + Cpar, so per stage Vout gains a VDD - Vfall - I/(B f Ct)
+# (B branches at f each, Ct = C + Cpar). Vfall per kind:
+#   nmos_diode  Vtn at Vsb = VNW, Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF)) (System
+#               Integrated Circuit Engineering: Leakage Current Reduction Circuits, section 1)
+#   pmos_diode  |Vtp| at Vsb = 0 (switched well)
+#   pmos_gate   the baseline: the gate rests at the stage's low level (VDD for N = 1), so the
+#               flying node stops at the higher of VNW + I R and VDD + |Vtp|; Vfall = floor - VNW
+# The device figures come from analysis/sky130_devices.tcl (analysis/fit_devices.tcl), the
+# stage capacitor from the cell cells/rbb_pump.spice; nothing here reads the kit directly.
+
+namespace eval pump {
+    variable root    [file normalize [file join [file dirname [info script]] ..]]
+    variable kinds   {nmos_diode pmos_diode pmos_gate}
+    variable corners {tt ss_cold ff_hot}
+    # device figures each corner must hold, all numbers
+    variable keys {vdd temp n_vt0 n_gamma n_phi2 p_vt0 p_gamma p_phi2 n_ron_sq p_ron_sq
+                   n_cgg_ff p_cgg_ff n_cdb_ff p_cdb_ff p_w_um p_l_um
+                   mim_ca_ff_um2 mim_cp_ff_um mim_dw_um}
+    # The design's operating values (architecture, Charge pump and Sign-off)
+    variable design {
+        n          1
+        branches   2
+        f_hz       10e6
+        cload_f    200e-12
+        iload_a    5e-6
+        t_start_s  100e-6
+        i_div_a    0.8e-6
+        need_row_a 6.9e-6
+        vnw_off_v  0.05
+        n_max      32
+    }
+    # halving one of two branch capacitors removes a quarter of the strength
+    variable catch_limit [expr {4.0/3.0}]
+}
+
+# ---- input checks ----
+
+# A plain finite decimal (Tcl's string is double also takes nan, inf and blanks).
+proc pump::is_num {s} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $s
+}
+
+# v checked as a number; how: any, nonneg (>= 0), pos (> 0), count (integer >= 1).
+proc pump::num {v what {how any}} {
+    if {![is_num $v]} { error "$what = '$v' is not a number" }
+    switch -- $how {
+        any    {}
+        nonneg { if {$v < 0} { error "$what = $v is negative" } }
+        pos    { if {$v <= 0} { error "$what = $v is not positive" } }
+        count  { if {![string is integer -strict $v] || $v < 1} { error "$what = $v is not a count of at least 1" } }
+        default { error "pump::num: unknown check $how" }
+    }
+    return $v
+}
+
+# Reads a device table in a safe interpreter (the file is data, not code that may act), and
+# checks that every corner holds every figure as a number.
+proc pump::load_devices {path} {
+    variable keys
+    if {![file readable $path]} { error "device table $path is missing" }
+    set f [open $path r]; set text [read $f]; close $f
+    set i [interp create -safe]
+    set rc [catch {interp eval $i $text} err]
+    if {!$rc} { set rc [catch {interp eval $i {set sky130_devices}} devs] }
+    interp delete $i
+    if {$rc} { error "device table $path does not read: [expr {[info exists devs] ? $devs : $err}]" }
+    if {[catch {dict size $devs}] || [dict size $devs] == 0} { error "device table $path holds no corner" }
+    dict for {c cd} $devs {
+        if {[catch {dict size $cd}]} { error "device table $path: corner $c is not a dict" }
+        foreach k $keys {
+            if {![dict exists $cd $k]} { error "device table $path: corner $c lacks $k" }
+            num [dict get $cd $k] "$c $k"
+        }
+    }
+    return $devs
+}
+
+proc pump::corner {devs name} {
+    if {![dict exists $devs $name]} { error "no corner $name in the device table (has [dict keys $devs])" }
+    return [dict get $devs $name]
+}
+
+# One device figure of a corner, checked.
+proc pump::fig {cd key {how any}} {
+    if {![dict exists $cd $key]} { error "device figure $key missing" }
+    return [num [dict get $cd $key] $key $how]
+}
+
+# The stage capacitor of the cell: W, L and m of XCA and XCB, which must match.
+proc pump::design_cap {cellfile} {
+    if {![file readable $cellfile]} { error "cell $cellfile is missing" }
+    set f [open $cellfile r]; set text [read $f]; close $f
+    set got {}
+    foreach inst {XCA XCB} {
+        if {![regexp -line "^$inst\\s+\\S+\\s+\\S+\\s+sky130_fd_pr__cap_mim_m3_1\\s+W=(\\S+)\\s+L=(\\S+)\\s+m=(\\S+)\\s*$" $text -> w l m]} {
+            error "$cellfile: no $inst cap_mim_m3_1 line with W, L and m"
+        }
+        lappend got [list [num $w "$inst W" pos] [num $l "$inst L" pos] [num $m "$inst m" count]]
+    }
+    if {[lindex $got 0] ne [lindex $got 1]} { error "$cellfile: XCA and XCB differ ([lindex $got 0] / [lindex $got 1])" }
+    return [lindex $got 0]
+}
+
+# ---- device and circuit terms ----
+
+# One branch's capacitor at the corner's cap setting, as the kit's subcircuit computes it.
+proc pump::mim_c {cd w l m} {
+    num $w W pos; num $l L pos; num $m m count
+    set dw [fig $cd mim_dw_um]
+    set wc [expr {$w + $dw}]
+    set lc [expr {$l + $dw}]
+    return [expr {$m * ([fig $cd mim_ca_ff_um2 nonneg] * $wc * $lc + [fig $cd mim_cp_ff_um nonneg] * 2 * ($wc + $lc)) * 1e-15}]
+}
+
+# Top-plate parasitic of one flying node, from the fit's on-state figures: the refill nfet's
+# drain and the other refill nfet's gate, the output pfet's source and the other output pfet's
+# gate, and the well switches' (2 of 16 um) source and gate. Wiring is not in the schematic.
+proc pump::cpar {cd} {
+    set k [expr {2.0 / [fig $cd p_w_um pos]}]
+    return [expr {([fig $cd n_cdb_ff nonneg] + [fig $cd n_cgg_ff nonneg]
+                   + (1 + $k) * ([fig $cd p_cdb_ff nonneg] + [fig $cd p_cgg_ff nonneg])) * 1e-15}]
+}
+
+# The lecture notes' body-effect form.
+proc pump::vt_body {vt0 gamma phi2 vsb} {
+    num $vt0 Vt0; num $gamma gamma nonneg; num $phi2 2psiF nonneg; num $vsb Vsb
+    if {$phi2 + $vsb < 0} { error "Vsb = $vsb is below -2psiF" }
+    return [expr {$vt0 + $gamma * (sqrt($phi2 + $vsb) - sqrt($phi2))}]
+}
+
+# ---- picks ----
+
+proc pump::pick_max {a b} { num $a a; num $b b; expr {$a >= $b ? $a : $b} }
+proc pump::pick_min {a b} { num $a a; num $b b; expr {$a <= $b ? $a : $b} }
+
+# The flying node's floor of the gate-driven switch: the higher of VNW + I R (the switch is
+# still on and the transfer ends by IR) and VDD + |Vtp| (the switch turns off first).
+# Returns {value term}, term ir or vtp.
+proc pump::floor_pick {v_ir v_thr} {
+    num $v_ir "VNW + I R"; num $v_thr "VDD + |Vtp|"
+    expr {$v_ir > $v_thr ? [list $v_ir ir] : [list $v_thr vtp]}
+}
+
+# The corner with the least (most) value in a dict corner -> value; the first in order on a tie.
+proc pump::corner_of_min {d} { corner_pick $d min }
+proc pump::corner_of_max {d} { corner_pick $d max }
+proc pump::corner_pick {d how} {
+    if {[dict size $d] == 0} { error "no corner to pick from" }
+    set best ""
+    dict for {c v} $d {
+        num $v "$c value"
+        if {$best eq "" || ($how eq "min" ? $v < $bv : $v > $bv)} { set best $c; set bv $v }
+    }
+    return $best
+}
+
+# The halved-capacitor fault misses the start-up row only while iout_ss_cold / need < 4/3.
+proc pump::fault_caught {ratio} {
+    variable catch_limit
+    num $ratio ratio nonneg
+    expr {$ratio < $catch_limit ? 1 : 0}
+}
+
+# ---- the pump ----
+
+# p: c_f (one branch's capacitor), cpar_f, f_hz (per branch), branches, n.
+proc pump::check_p {p} {
+    foreach {k how} {c_f pos cpar_f nonneg f_hz pos branches count n count} {
+        if {![dict exists $p $k]} { error "pump parameter $k missing" }
+        num [dict get $p $k] $k $how
+    }
+}
+
+# One held point: the current into VNW and how the transfer ends. Returns a dict with
+# iout (A), vfall (V, the flying node's end above VNW or the diode's drop) and term.
+proc pump::transfer {kind cd p vnw} {
+    check_p $p
+    num $vnw VNW pos
+    dict with p {}
+    set vdd [fig $cd vdd pos]
+    set ct  [expr {$c_f + $cpar_f}]
+    set a   [expr {$c_f / $ct}]
+    set bfc [expr {$branches * $f_hz * $ct}]
+    switch -- $kind {
+        nmos_diode {
+            set vfall [vt_body [fig $cd n_vt0] [fig $cd n_gamma nonneg] [fig $cd n_phi2 nonneg] $vnw]
+            set i [expr {$bfc * ($vdd + $n * ($a * $vdd - $vfall) - $vnw) / $n}]
+            set term vtn
+        }
+        pmos_diode {
+            set vfall [fig $cd p_vt0 pos]
+            set i [expr {$bfc * ($vdd + $n * ($a * $vdd - $vfall) - $vnw) / $n}]
+            set term vtp
+        }
+        pmos_gate {
+            # last stage: rests at low = VDD + (N-1) dV with dV = (VNW - VDD)/N, lifts by a VDD
+            set ron  [expr {[fig $cd p_ron_sq nonneg] * [fig $cd p_l_um pos] / [fig $cd p_w_um pos]}]
+            set low  [expr {$vnw - ($vnw - $vdd) / double($n)}]
+            set high [expr {$low + $a * $vdd}]
+            # the current if IR ends the transfer, then the floor that holds
+            set i_ir [expr {$bfc * ($high - $vnw) / (1 + $bfc * $ron)}]
+            lassign [floor_pick [expr {$vnw + $i_ir * $ron}] [expr {$low + [fig $cd p_vt0 pos]}]] fl term
+            set i [expr {$bfc * ($high - $fl)}]
+            set vfall [expr {$fl - $vnw}]
+        }
+        default { error "unknown rectifier kind $kind" }
+    }
+    # a rectifier that cannot reach VNW carries nothing, it does not sink
+    return [dict create iout [pick_max 0 $i] vfall $vfall term $term]
+}
+
+proc pump::iout {kind cd p vnw} { dict get [transfer $kind $cd $p $vnw] iout }
+
+# Open-loop VNW at a load current: the VNW where iout falls to iload. iout does not rise with
+# VNW, so bisection (60 halvings) between VDD and (N+1) VDD + 1 V finds it. Empty when the
+# kind cannot carry iload even at VNW = VDD.
+proc pump::vout {kind cd p iload} {
+    num $iload iload nonneg
+    check_p $p
+    set vdd [fig $cd vdd pos]
+    set lo $vdd
+    set hi [expr {([dict get $p n] + 1) * $vdd + 1.0}]
+    if {[iout $kind $cd $p $lo] < $iload} { return "" }
+    for {set k 0} {$k < 60} {incr k} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[iout $kind $cd $p $mid] > $iload} { set lo $mid } else { set hi $mid }
+    }
+    return [expr {($lo + $hi) / 2}]
+}
+
+# Least N (1 to n_max) whose current at vnw reaches need (or, with need 0, exceeds it: the
+# least N that reaches vnw at all); 0 when none does.
+proc pump::n_needed {kind cd p vnw need nmax} {
+    num $need need nonneg; num $nmax n_max count
+    for {set n 1} {$n <= $nmax} {incr n} {
+        dict set p n $n
+        set i [iout $kind $cd $p $vnw]
+        if {$need > 0 ? $i >= $need : $i > 0} { return $n }
+    }
+    return 0
+}
+
+# The start-up need at ss_cold: ramp of 200 pF from VDD to the held point in 100 us, the
+# 5 uA load and the VNW divider; the locked row rounds it up to 6.9 uA.
+proc pump::need {vdd} {
+    variable design
+    num $vdd VDD pos
+    dict with design {}
+    set ramp [expr {(0.5 * $vdd - $vnw_off_v) * $cload_f / $t_start_s}]
+    set arith [expr {$ramp + $iload_a + $i_div_a}]
+    return [list [pick_max $arith $need_row_a] $arith $ramp]
+}
+
+proc pump::vnw_held {vdd} {
+    variable design
+    num $vdd VDD pos
+    expr {1.5 * $vdd - [dict get $design vnw_off_v]}
+}
+
+# ---- the analysis ----
+
+proc pump::analyse {devs unit} {
+    variable kinds; variable corners; variable design
+    lassign $unit w l m
+    set r [dict create units $m unit_w $w unit_l $l]
+    foreach c $corners {
+        set cd [corner $devs $c]
+        set p [dict create c_f [mim_c $cd $w $l $m] cpar_f [cpar $cd] \
+                   f_hz [dict get $design f_hz] branches [dict get $design branches] n [dict get $design n]]
+        dict set r p $c $p
+        set vh [vnw_held [fig $cd vdd pos]]
+        dict set r vnw $c $vh
+        foreach k $kinds {
+            set t [transfer $k $cd $p $vh]
+            dict set r $k $c iout [dict get $t iout]
+            dict set r $k $c vfall [dict get $t vfall]
+            dict set r $k $c term [dict get $t term]
+            # one branch transfer's charge on the load capacitor
+            dict set r $k $c packet [expr {[dict get $t iout] / ([dict get $p branches] * [dict get $p f_hz]) / [dict get $design cload_f]}]
+            dict set r $k $c vout [vout $k $cd $p [dict get $design iload_a]]
+        }
+    }
+    set ss [corner $devs ss_cold]
+    lassign [need [fig $ss vdd pos]] nd arith ramp
+    dict set r need $nd
+    dict set r need_arith $arith
+    dict set r need_ramp $ramp
+    foreach k $kinds {
+        set iv {}; set pv {}
+        foreach c $corners {
+            dict set iv $c [dict get $r $k $c iout]
+            dict set pv $c [dict get $r $k $c packet]
+        }
+        dict set r $k worst_iout [corner_of_min $iv]
+        dict set r $k worst_packet [corner_of_max $pv]
+        set ratio [expr {[dict get $r $k ss_cold iout] / $nd}]
+        dict set r $k ratio $ratio
+        dict set r $k caught [fault_caught $ratio]
+        set nn [n_needed $k $ss [dict get $r p ss_cold] [dict get $r vnw ss_cold] $nd [dict get $design n_max]]
+        dict set r $k n_needed $nn
+        set voc ""
+        if {$nn > 0} {
+            set pf [dict get $r p ff_hot]
+            dict set pf n $nn
+            set voc [vout $k [corner $devs ff_hot] $pf 0]
+        }
+        dict set r $k voc_ff $voc
+        # the least N that reaches the held VNW at ss_cold at all, and its ff_hot open circuit
+        set nr [n_needed $k $ss [dict get $r p ss_cold] [dict get $r vnw ss_cold] 0 [dict get $design n_max]]
+        dict set r $k n_reach $nr
+        set voc ""
+        if {$nr > 0} {
+            set pf [dict get $r p ff_hot]
+            dict set pf n $nr
+            set voc [vout $k [corner $devs ff_hot] $pf 0]
+        }
+        dict set r $k voc_ff_reach $voc
+    }
+    # the baseline with one branch capacitor halved: each branch moves its own charge
+    set p [dict get $r p ss_cold]
+    set ph $p
+    dict set ph c_f [expr {[dict get $p c_f] / 2}]
+    dict set r halved_iout [expr {([iout pmos_gate $ss $p [dict get $r vnw ss_cold]] + [iout pmos_gate $ss $ph [dict get $r vnw ss_cold]]) / 2}]
+    return $r
+}
+
+# ---- the report ----
+
+# "none" where a figure does not exist (the kind cannot carry the load, or no N suffices)
+proc pump::fmt {v scale fmt} {
+    if {$v eq ""} { return none }
+    format $fmt [expr {$v * $scale}]
+}
+
+# One "name = number" line; a figure that does not exist becomes a comment with the reason.
+proc pump::say {name v scale fmt why} {
+    if {$v eq ""} { puts "# $name: none ($why)" } else { puts "$name = [fmt $v $scale $fmt]" }
+}
+
+proc pump::report {r devfile} {
+    variable kinds; variable corners; variable design; variable catch_limit
+    set b pmos_gate
+    puts "# pump_sizing: hand analysis of rbb_pump on SKY130 from [file tail $devfile]"
+    puts "# n_needed_* and n_reach_* = 0: no N up to [dict get $design n_max]"
+    puts "n_stages = [dict get $design n]"
+    puts "branches = [dict get $design branches]"
+    puts "f_branch_mhz = [expr {[dict get $design f_hz] / 1e6}]"
+    puts "mim_units_per_branch = [dict get $r units]"
+    foreach c $corners {
+        set p [dict get $r p $c]
+        puts "c_branch_pf_$c = [format %.4f [expr {[dict get $p c_f] * 1e12}]]"
+        puts "cpar_ff_$c = [format %.2f [expr {[dict get $p cpar_f] * 1e15}]]"
+    }
+    foreach k $kinds {
+        foreach c $corners {
+            say vout_mv_${k}_$c [dict get $r $k $c vout] 1e3 %.1f "cannot carry the 5 uA load"
+            puts "iout_ua_${k}_$c = [fmt [dict get $r $k $c iout] 1e6 %.3f]"
+            puts "packet_mv_${k}_$c = [fmt [dict get $r $k $c packet] 1e3 %.3f]"
+        }
+        puts "n_needed_ss_cold_$k = [dict get $r $k n_needed]"
+        say voc_mv_ff_hot_at_n_needed_$k [dict get $r $k voc_ff] 1e3 %.1f "no N up to [dict get $design n_max] meets the need"
+        puts "n_reach_ss_cold_$k = [dict get $r $k n_reach]"
+        say voc_mv_ff_hot_at_n_reach_$k [dict get $r $k voc_ff_reach] 1e3 %.1f "no N up to [dict get $design n_max] reaches VNW"
+    }
+    puts "packet_mv_ff_hot = [fmt [dict get $r $b ff_hot packet] 1e3 %.3f]"
+    puts "need_arith_ua = [fmt [dict get $r need_arith] 1e6 %.3f]"
+    puts "need_ua = [fmt [dict get $r need] 1e6 %.3f]"
+    puts "iout_ua_ss_cold = [fmt [dict get $r $b ss_cold iout] 1e6 %.3f]"
+    puts "iout_halved_ua_ss_cold = [fmt [dict get $r halved_iout] 1e6 %.3f]"
+    puts "catch_limit = [format %.4f $catch_limit]"
+    puts "catch_ratio = [format %.4f [dict get $r $b ratio]]"
+    puts "fault_caught_by_hand = [dict get $r $b caught]"
+    puts ""
+    puts "| Figure | Corner | nmos_diode | pmos_diode | pmos_gate (baseline) |"
+    puts "|---|---|---|---|---|"
+    proc row {label c vals} { puts "| $label | $c | [join $vals { | }] |" }
+    foreach c $corners {
+        set p [dict get $r p $c]
+        set cc [format %.3f [expr {[dict get $p c_f] * 1e12}]]
+        row "C per branch, pF ([dict get $r units] units [dict get $r unit_w] x [dict get $r unit_l] um)" $c [list $cc $cc $cc]
+    }
+    foreach c $corners {
+        set cp [format %.1f [expr {[dict get $r p $c cpar_f] * 1e15}]]
+        row "Top-plate parasitic, fF" $c [list $cp $cp $cp]
+    }
+    foreach c $corners {
+        set vals {}
+        foreach k $kinds { lappend vals "[format %.3f [dict get $r $k $c vfall]] ([dict get $r $k $c term])" }
+        row "Vfall at VNW = 1.5 VDD - 50 mV, V (ends by)" $c $vals
+    }
+    foreach {label key scale fmt} {
+        "vout open loop at 5 uA, mV (none: cannot carry 5 uA)" vout 1e3 %.0f
+        "iout at VNW = 1.5 VDD - 50 mV, uA" iout 1e6 %.2f
+        "Packet, one branch transfer on 200 pF, mV" packet 1e3 %.2f
+    } {
+        foreach c $corners {
+            set vals {}
+            foreach k $kinds { lappend vals [fmt [dict get $r $k $c $key] $scale $fmt] }
+            row $label $c $vals
+        }
+    }
+    foreach {label key fig} {"Corner of least iout" worst_iout iout "Corner of largest packet" worst_packet packet} {
+        set vals {}
+        foreach k $kinds {
+            set vs {}; foreach c $corners { lappend vs [dict get $r $k $c $fig] }
+            # the pick, and any corner tied with it
+            set pick [dict get $r $k $key]
+            set tied {}
+            foreach c $corners { if {[dict get $r $k $c $fig] == [dict get $r $k $pick $fig]} { lappend tied $c } }
+            lappend vals [expr {[llength $tied] == [llength $corners] ? "all equal" : [join $tied {, }]}]
+        }
+        row $label all $vals
+    }
+    set nd [format %.2f [expr {[dict get $r need] * 1e6}]]
+    row "Start-up need, uA" ss_cold [list $nd $nd $nd]
+    set vals {}; foreach k $kinds { lappend vals [format %.3f [dict get $r $k ratio]] }
+    row "iout / need (fault caught below 4/3)" ss_cold $vals
+    set vals {}; foreach k $kinds { lappend vals [dict get $r $k caught] }
+    row "Halved capacitor caught by start-up" ss_cold $vals
+    set vals {}; foreach k $kinds { set n [dict get $r $k n_needed]; lappend vals [expr {$n ? $n : "none to [dict get $design n_max]"}] }
+    row "N needed for the need" ss_cold $vals
+    set vals {}; foreach k $kinds { lappend vals [fmt [dict get $r $k voc_ff] 1e3 %.0f] }
+    row "Open-circuit VNW with that N, mV" ff_hot $vals
+    set vals {}; foreach k $kinds { set n [dict get $r $k n_reach]; lappend vals [expr {$n ? $n : "none to [dict get $design n_max]"}] }
+    row "N that reaches 1.5 VDD - 50 mV at all" ss_cold $vals
+    set vals {}; foreach k $kinds { lappend vals [fmt [dict get $r $k voc_ff_reach] 1e3 %.0f] }
+    row "Open-circuit VNW with that N, mV" ff_hot $vals
+}
+
+proc pump::main {argv} {
+    variable root
+    if {[llength $argv] > 1} { error "usage: tclsh analysis/pump_sizing.tcl \[DEVICES.tcl\]" }
+    set devfile [expr {[llength $argv] ? [lindex $argv 0] : [file join $root analysis sky130_devices.tcl]}]
+    set devs [load_devices $devfile]
+    set unit [design_cap [file join $root cells rbb_pump.spice]]
+    report [analyse $devs $unit] $devfile
+}
+
+if {![info exists ::pump_sizing_lib] && [info exists ::argv0]
+    && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {pump::main $::argv} err]} {
+        puts stderr "pump_sizing: $err"
+        exit 1
+    }
+}

@@ -1,0 +1,132 @@
+#!/usr/bin/env tclsh
+# tests/test_pump_sizing.tcl: the hand analysis's own checks (analysis/pump_sizing.tcl).
+# Each case prints "PASS name" or "FAIL name"; the script exits 1 when any case fails.
+# Cases: just past each limit it applies, both orders wherever it picks a least or greatest,
+# and inputs that must be refused (missing corner, garbled device table, negative C, ...).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set ::pump_sizing_lib 1
+source [file join $root analysis pump_sizing.tcl]
+
+set ::failed 0
+proc case {name ok} {
+    if {$ok} { puts "PASS $name" } else { puts "FAIL $name"; set ::failed 1 }
+}
+# a case whose script must raise an error
+proc refused {name script} {
+    case $name [catch {uplevel 1 $script}]
+}
+# a check that errors out is a failed case, never a crash of the script
+proc check {name script} {
+    if {[catch {uplevel 1 [list expr $script]} ok]} { puts "# $name: $ok"; set ok 0 }
+    case $name $ok
+}
+proc near {a b {tol 1e-9}} { expr {abs($a - $b) <= $tol * max(1.0, abs($b))} }
+
+set eps 1e-9
+
+# ---- the catch condition at 4/3 ----
+case catch_just_below_4_3 [expr {[pump::fault_caught [expr {4.0/3 - $eps}]] == 1}]
+case catch_just_above_4_3 [expr {[pump::fault_caught [expr {4.0/3 + $eps}]] == 0}]
+refused catch_refuses_negative_ratio { pump::fault_caught -0.1 }
+refused catch_refuses_text { pump::fault_caught abc }
+
+# ---- the floor pick: VNW + I R just above and just below VDD + |Vtp| ----
+lassign [pump::floor_pick [expr {2.0 + $eps}] 2.0] v t
+case floor_ir_just_above [expr {$t eq "ir" && [near $v [expr {2.0 + $eps}] 0]}]
+lassign [pump::floor_pick [expr {2.0 - $eps}] 2.0] v t
+case floor_ir_just_below [expr {$t eq "vtp" && $v == 2.0}]
+refused floor_refuses_text { pump::floor_pick x 2.0 }
+
+# ---- greatest and least of two, both orders ----
+case pick_max_order_ab [expr {[pump::pick_max 1.5 2.5] == 2.5}]
+case pick_max_order_ba [expr {[pump::pick_max 2.5 1.5] == 2.5}]
+case pick_min_order_ab [expr {[pump::pick_min 1.5 2.5] == 1.5}]
+case pick_min_order_ba [expr {[pump::pick_min 2.5 1.5] == 1.5}]
+# the need picks the larger of the arithmetic and the locked row: a VDD whose ramp lifts the
+# arithmetic above 6.9 uA must win, and the row must win below it
+lassign [pump::need 1.14] nd arith
+case need_row_above_arith [expr {$arith < 6.9e-6 && [near $nd 6.9e-6]}]
+lassign [pump::need 3.0] nd arith
+case need_arith_above_row [expr {$arith > 6.9e-6 && [near $nd $arith]}]
+
+# ---- corner of least and greatest, both orders ----
+case corner_min_order_ab [expr {[pump::corner_of_min {tt 2.0 ss_cold 1.0}] eq "ss_cold"}]
+case corner_min_order_ba [expr {[pump::corner_of_min {ss_cold 1.0 tt 2.0}] eq "ss_cold"}]
+case corner_max_order_ab [expr {[pump::corner_of_max {tt 2.0 ff_hot 3.0}] eq "ff_hot"}]
+case corner_max_order_ba [expr {[pump::corner_of_max {ff_hot 3.0 tt 2.0}] eq "ff_hot"}]
+refused corner_pick_refuses_empty { pump::corner_of_min {} }
+
+# ---- a made-up corner whose answer is known by hand ----
+# 1 V, |Vtp| 0.5 V, no parasitic, ron 0: a = 1, the node lifts to 2 V, the switch turns off
+# at 1.5 V, so at VNW 1.2 V the floor is VDD + |Vtp| and iout = 2 x 1 MHz x 1 pF x 0.5 V = 1 uA;
+# at VNW 1.8 V the floor is VNW and iout = 2 x 1 MHz x 1 pF x 0.2 V = 0.4 uA.
+set cd {vdd 1.0 temp 27 n_vt0 0.5 n_gamma 0.2 n_phi2 0.6 p_vt0 0.5 p_gamma 0.2 p_phi2 0.6
+        n_ron_sq 0 p_ron_sq 0 n_cgg_ff 0 p_cgg_ff 0 n_cdb_ff 0 p_cdb_ff 0 p_w_um 16 p_l_um 0.15
+        mim_ca_ff_um2 2 mim_cp_ff_um 0 mim_dw_um 0}
+set p {c_f 1e-12 cpar_f 0 f_hz 1e6 branches 2 n 1}
+if {[catch {pump::transfer pmos_gate $cd $p 1.2} t]} { set t {iout -1 term none} }
+check gate_floor_vtp_known {[near [dict get $t iout] 1e-6] && [dict get $t term] eq "vtp"}
+if {[catch {pump::transfer pmos_gate $cd $p 1.8} t]} { set t {iout -1 term none} }
+check gate_floor_ir_known {[near [dict get $t iout] 0.4e-6] && [dict get $t term] eq "ir"}
+# the diode kinds: pmos Vout = 2 - 0.5 = 1.5 V open circuit; nmos with Vt(1.2) by the form
+check pmos_diode_known {[near [pump::iout pmos_diode $cd $p 1.2] [expr {2e-12 * 1e6 * 0.3}]]}
+set vtn [expr {0.5 + 0.2 * (sqrt(0.6 + 1.2) - sqrt(0.6))}]
+check nmos_diode_body_effect {[near [pump::iout nmos_diode $cd $p 1.2] [expr {2e-12 * 1e6 * (2.0 - $vtn - 1.2)}]]}
+check pmos_diode_voc_known {[near [pump::vout pmos_diode $cd $p 0] 1.5 1e-9]}
+# the threshold caps the gate-driven switch at 1 uA here: just below it there is an open-loop
+# VNW (the switch turns off before VNW + I R binds up to 1.5 V), just above it there is none
+check vout_carries_just_below_cap {[pump::vout pmos_gate $cd $p 0.999e-6] ne "" && [pump::vout pmos_gate $cd $p 0.999e-6] > 1.5}
+check vout_none_just_above_cap {[pump::vout pmos_gate $cd $p 1.001e-6] eq ""}
+# a rectifier that cannot reach VNW carries nothing
+check diode_no_reverse_current {[pump::iout pmos_diode $cd $p 1.9] == 0}
+# the mim unit as the kit computes it: 2 fF/um2 x 16 x 16 um, no perimeter
+check mim_unit_known {[near [pump::mim_c $cd 16 16 1] 512e-15]}
+
+# ---- inputs that must be refused ----
+refused negative_c { pump::iout pmos_gate $cd [dict replace $p c_f -1e-12] 1.2 }
+refused zero_c { pump::iout pmos_gate $cd [dict replace $p c_f 0] 1.2 }
+refused text_f { pump::iout pmos_gate $cd [dict replace $p f_hz ten] 1.2 }
+refused negative_f { pump::iout pmos_gate $cd [dict replace $p f_hz -1e6] 1.2 }
+refused negative_vdd { pump::iout pmos_gate [dict replace $cd vdd -1.0] $p 1.2 }
+refused nan_vdd { pump::iout pmos_gate [dict replace $cd vdd nan] $p 1.2 }
+refused missing_device_figure { pump::iout pmos_gate [dict remove $cd p_vt0] $p 1.2 }
+refused unknown_kind { pump::iout ndiode $cd $p 1.2 }
+refused stages_zero { pump::iout pmos_gate $cd [dict replace $p n 0] 1.2 }
+
+# ---- the device table ----
+set devfile [file join $root analysis sky130_devices.tcl]
+set devs {}
+case device_table_reads [expr {![catch {pump::load_devices $devfile} devs]}]
+refused missing_corner { pump::corner $devs nosuch }
+set tmp [file join $root build tests pump_sizing]
+file mkdir $tmp
+proc write {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+set f [open $devfile r]; set good [read $f]; close $f
+# garbled: one figure made non-numeric
+set bad [regsub -line {^(\s+p_vt0\s+)\S+} $good {\1 1.0x2}]
+write $tmp/garbled.tcl $bad
+case garbled_fixture_differs [expr {$bad ne $good}]
+refused garbled_device_table { pump::load_devices $tmp/garbled.tcl }
+# one figure dropped
+write $tmp/dropped.tcl [regsub -line -all {^\s+n_gamma\s+\S+\n} $good ""]
+refused device_figure_dropped { pump::load_devices $tmp/dropped.tcl }
+# not Tcl at all, and a table that tries to act
+write $tmp/broken.tcl "dict set sky130_devices tt \{\n"
+refused device_table_broken { pump::load_devices $tmp/broken.tcl }
+write $tmp/acts.tcl "exec rm -rf /nonexistent\nset sky130_devices {}\n"
+refused device_table_runs_nothing { pump::load_devices $tmp/acts.tcl }
+refused device_table_missing { pump::load_devices $tmp/nosuch.tcl }
+
+# ---- the script as run: exits 0 and prints its verdict on the real table, non-zero on bad input ----
+set tclsh [info nameofexecutable]
+set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl]} out]
+case script_runs [expr {!$rc && [regexp -line {^fault_caught_by_hand = [01]$} $out]
+                        && [regexp -line {^catch_ratio = [0-9.]+$} $out]
+                        && [regexp -line {^\| Figure \| Corner \|} $out]}]
+case script_exits_nonzero_on_garbled [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] $tmp/garbled.tcl 2>@1}]
+# a table without ss_cold
+write $tmp/no_ss.tcl [regsub {dict set sky130_devices ss_cold \{[^\}]*\}} $good ""]
+case script_exits_nonzero_on_missing_corner [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] $tmp/no_ss.tcl 2>@1}]
+
+exit $::failed
