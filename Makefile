@@ -13,11 +13,17 @@ all: gds
 gds: $(SKY130_GDS)
 
 # rbb_pump places rbb_rectifier, so its GDS follows the rectifier's script too.
-build/gds/rbb_pump.gds: layout/rbb_rectifier.tcl
-build/gds/%.gds: layout/%.tcl $(LAYOUT_SRC)
+# The layouts read device sizes and the MIM unit count from the schematics.
+build/gds/rbb_pump.gds: layout/rbb_rectifier.tcl cells/rbb_rectifier.spice
+build/gds/%.gds: layout/%.tcl cells/%.spice $(LAYOUT_SRC)
 	@mkdir -p build/gds build/mag
+	@rm -f $@
 	CELL=$* $(MAGIC) layout/make_gds.tcl > build/gds/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/$*.magic.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/$*.magic.log; exit 1)
+
+# The device table of the hand analysis (committed; remade only when its deck or script changes).
+analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/rbbgen_sky130.limits.toml
+	tclsh analysis/fit_devices.tcl -j 2
 
 # The sign-off run: every check of the SKY130 configuration. Its last line is the verdict.
 signoff: gds

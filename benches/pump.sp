@@ -8,6 +8,8 @@ rbb_pump alone: start-up from VNW = VDD into 200 pF and the sink, then VNW held 
 *   the sink does not count against the pump: the 6.9 uA row already holds the 5 uA load,
 *   and the packet row is the whole charge of one transfer, as with no load. The first microsecond is left out of fwd: it starts
 *   from a DC point with VNW forced to 1.66 V or more, which the pump never passes through.
+* stress_mv: the largest voltage across a gate or drain-source of the refill, output and well
+*   switches (node pairs that one switch joins), over the open-loop run and the held run from 1 us.
 .param iload=5u
 .param tper=100n
 .param vhold={1.5*vdd-0.05}
@@ -36,6 +38,13 @@ let fwd_2 = v(vnw)-v(xp.nwa)
 let fwd_3 = v(xp.fb)-v(xp.nwb)
 let fwd_4 = v(vnw)-v(xp.nwb)
 let fwdo = max(max(vecmax(fwd_1), vecmax(fwd_2)), max(vecmax(fwd_3), vecmax(fwd_4)))
+* largest voltage across a gate or drain-source of the pump's switches (the cells' build rule:
+* at most VDD plus its tolerance): every pair of nodes that one refill, output or well switch joins
+let st_1 = max(abs(v(xp.fa)-v(xp.fb)), max(abs(v(xp.fa)-v(vdd)), abs(v(xp.fb)-v(vdd))))
+let st_2 = max(max(abs(v(xp.fa)-v(vnw)), abs(v(xp.fb)-v(vnw))), max(abs(v(xp.nwa)-v(vnw)), abs(v(xp.nwb)-v(vnw))))
+let st_3 = max(abs(v(xp.nwa)-v(xp.fa)), abs(v(xp.nwb)-v(xp.fb)))
+let sto = vecmax(max(st_1, max(st_2, st_3)))
+set sto_v = "$&sto"
 let vout_mv = 1000*vout_v
 let ripple_mv = 1000*ripple_v
 print vout_mv ripple_mv
@@ -57,6 +66,10 @@ let fwd_3 = v(xp.fb)-v(xp.nwb)
 let fwd_4 = v(vnw)-v(xp.nwb)
 * from 1 us on: the index of the first point past 1 us
 let late = time ge 1u
+let st_1 = max(abs(v(xp.fa)-v(xp.fb)), max(abs(v(xp.fa)-v(vdd)), abs(v(xp.fb)-v(vdd))))
+let st_2 = max(max(abs(v(xp.fa)-v(vnw)), abs(v(xp.fb)-v(vnw))), max(abs(v(xp.nwa)-v(vnw)), abs(v(xp.nwb)-v(vnw))))
+let st_3 = max(abs(v(xp.nwa)-v(xp.fa)), abs(v(xp.nwb)-v(xp.fb)))
+let sth = vecmax(max(st_1, max(st_2, st_3))*late)
 let fwdh = max(max(vecmax(fwd_1*late-1*(1-late)), vecmax(fwd_2*late-1*(1-late))), max(vecmax(fwd_3*late-1*(1-late)), vecmax(fwd_4*late-1*(1-late))))
 * the pump's current flows into VM's plus terminal, so i(vm) is positive
 let iout_ua = 1e6*iout_a
@@ -67,6 +80,7 @@ let fwd_mv = 1000*max($fwdo_v, fwdh)
 * the two parts of fwd_mv, to tell a start-up edge from the steady state
 let fwd_open_mv = 1000*$fwdo_v
 let fwd_held_mv = 1000*fwdh
-print iout_ua packet_mv idd_ua eff_pct fwd_mv fwd_open_mv fwd_held_mv
+let stress_mv = 1000*max($sto_v, sth)
+print iout_ua packet_mv idd_ua eff_pct fwd_mv fwd_open_mv fwd_held_mv stress_mv
 .endc
 .end

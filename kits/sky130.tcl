@@ -1,0 +1,98 @@
+# kits/sky130.tcl: the SKY130 (sky130A) table that the layout primitives read.
+# Names and the few numbers that placement needs, nothing else; the primitives in prims/
+# hold the drawing logic (OpenFASOC's split of technology table from generator logic).
+# Lengths in um. Magic runs with the kit's sky130A.magicrc (internal grid 0.005 um).
+
+namespace eval kit {
+    variable t
+    array set t {
+        name        sky130A
+        grid        0.005
+
+        dev,nfet    sky130_fd_pr__nfet_01v8
+        dev,pfet    sky130_fd_pr__pfet_01v8
+        dev,mim     sky130_fd_pr__cap_mim_m3_1
+
+        gen,lib     sky130
+        gen,nfet    sky130_fd_pr__nfet_01v8
+        gen,pfet    sky130_fd_pr__pfet_01v8
+        gen,mim     sky130_fd_pr__cap_mim_m3_1
+
+        nwell       nwell
+        ntap        nsd
+        ntapc       nsc
+        ptap        psd
+        ptapc       psc
+        li          locali
+        diffc,nfet  ndiffc
+        diffc,pfet  pdiffc
+        polyc       polycont
+        mcon        viali
+        m1          metal1
+        m2          metal2
+        m3          metal3
+        m4          metal4
+        mim         mimcap
+        mimc        mimcapcontact
+    }
+
+    # Contacts: Magic type, the lower and upper layer, the contact box that Magic needs
+    # (its own border included), and how far both metals reach past it. The reach is the
+    # larger of the two directional enclosure rules, so one square via is legal in any
+    # direction: mcon 0.06 (m1.5), via1 0.03 (via.5a), via2 0.045 (via2.5), via3 0.03 (via3.5).
+    variable via
+    array set via {
+        mcon {type viali lo locali hi metal1 size 0.17 reach 0.06}
+        via1 {type via1  lo metal1 hi metal2 size 0.26 reach 0.03}
+        via2 {type via2  lo metal2 hi metal3 size 0.28 reach 0.045}
+        via3 {type via3  lo metal3 hi metal4 size 0.32 reach 0.03}
+    }
+
+    # Widths and spacings that placement and wiring use (the rule named in each case).
+    variable rule
+    array set rule {
+        well_s        1.27
+        well_tap_in   0.18
+        well_ptap_s   0.5
+        tap_w         0.53
+        tap_cont_w    0.17
+        tap_cont_end  0.3
+        tap_cont_s    0.19
+        mim_unit      16
+        mim_pitch     17.6
+        mim_m3_s      1.34
+        mim_w_min     2
+        mim_w_max     30
+    }
+    # well_s: nwell.2a; well_tap_in: diff/tap.8; well_ptap_s: a margin over tap.9 (0.13);
+    # tap_w: tap stripe so that the contact has 0.18 on each long side (licon.7 asks 0.12);
+    # tap_cont_end: contacts stop short of a ring's corners (as the kit's guard rings do);
+    # tap_cont_s: contact to contact, the larger of licon.2 (0.17) and mcon.2 (0.19);
+    # mim_pitch: unit to unit in a column, as the generator draws 16 um units (0.2 um of bottom
+    # plate round each, 1.2 um apart; capm.2a asks 0.84); mim_m3_s: capm.11.
+}
+
+proc kit::get {key} {
+    variable t
+    if {![info exists t($key)]} { error "kit $::kit::t(name): no entry $key" }
+    return $t($key)
+}
+
+proc kit::rule {key} {
+    variable rule
+    if {![info exists rule($key)]} { error "kit $::kit::t(name): no rule $key" }
+    return $rule($key)
+}
+
+proc kit::via {name} {
+    variable via
+    if {![info exists via($name)]} { error "kit $::kit::t(name): no contact $name" }
+    return $via($name)
+}
+
+# Snap a length in um to the manufacturing grid (round half away from zero).
+proc kit::snap {x} {
+    set g [get grid]
+    set n [expr {$x >= 0 ? int($x / $g + 0.5) : -int(-$x / $g + 0.5)}]
+    return [format %.3f [expr {$n * $g}]]
+}

@@ -1,0 +1,196 @@
+# layout/make_gds.tcl: build one cell and write build/gds/$CELL.gds.
+# Run from the repository root by the Makefile:
+#   CELL=rbb_pump magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_gds.tcl
+# It sources the kit table and the primitives, then layout/$CELL.tcl, which defines
+# proc cell::$CELL; every cell is drawn in Magic's memory from its script, subcells first.
+# .mag files go to build/mag (never committed). Any failing step ends Magic with exit 1
+# (Magic's quit would end with status 0).
+
+# First of all, so that no failure below leaves an old GDS behind for make to take
+if {[info exists ::env(CELL)]} { file delete -force [file join build gds $::env(CELL).gds] }
+
+namespace eval draw {}
+namespace eval cell {
+    variable made {}
+    variable needs
+    variable pins
+    array set needs {}
+    array set pins {}
+}
+
+# --- plain wiring on the grid, in um: box, paint and label, nothing from the kit's generators
+
+# Paint layer over a rectangle given by two corners (any order).
+proc draw::rect {layer x1 y1 x2 y2} {
+    set xa [kit::snap [expr {min($x1, $x2)}]]
+    set xb [kit::snap [expr {max($x1, $x2)}]]
+    set ya [kit::snap [expr {min($y1, $y2)}]]
+    set yb [kit::snap [expr {max($y1, $y2)}]]
+    if {$xa >= $xb || $ya >= $yb} { error "draw::rect $layer: empty box $x1 $y1 $x2 $y2" }
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+    return [list $xa $ya $xb $yb]
+}
+
+# A wire of width w from (x1,y1) to (x2,y2); horizontal or vertical, ends squared by w/2.
+proc draw::wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {$x1 == $x2} {
+        return [rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]]
+    } elseif {$y1 == $y2} {
+        return [rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]]
+    }
+    error "draw::wire $layer: ($x1,$y1)-($x2,$y2) is not straight"
+}
+
+# One square contact centred at (x,y), with both metals reaching past it as the kit says.
+proc draw::via {name x y} {
+    array set v [kit::via $name]
+    set h [expr {$v(size) / 2.0}]
+    set r [expr {$h + $v(reach)}]
+    rect $v(lo) [expr {$x - $r}] [expr {$y - $r}] [expr {$x + $r}] [expr {$y + $r}]
+    rect $v(hi) [expr {$x - $r}] [expr {$y - $r}] [expr {$x + $r}] [expr {$y + $r}]
+    rect $v(type) [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    return [list [expr {$x - $r}] [expr {$y - $r}] [expr {$x + $r}] [expr {$y + $r}]]
+}
+
+# A stack of contacts at (x,y) from layer lo up to layer hi (li m1 m2 m3 m4).
+proc draw::stack {lo hi x y} {
+    set order {li mcon m1 via1 m2 via2 m3 via3 m4}
+    set a [lsearch $order $lo]
+    set b [lsearch $order $hi]
+    if {$a < 0 || $b < 0 || $a >= $b} { error "draw::stack: $lo to $hi" }
+    for {set i [expr {$a + 1}]} {$i < $b} {incr i 2} { via [lindex $order $i] $x $y }
+}
+
+# A net label on a metal, centred on (x,y), in the edit cell; with a port index when given.
+proc draw::pin {text layer x y {port {}}} {
+    set x [kit::snap $x]
+    set y [kit::snap $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    # plain command names: Magic does not know its commands by a ::name
+    label $text c $layer
+    if {$port ne {}} {
+        port make $port
+    }
+}
+
+# Centre of a box {x1 y1 x2 y2}.
+proc draw::cx {b} { expr {([lindex $b 0] + [lindex $b 2]) / 2.0} }
+proc draw::cy {b} { expr {([lindex $b 1] + [lindex $b 3]) / 2.0} }
+
+# --- the run
+namespace eval make_gds {
+    variable root [pwd]
+    proc fail {msg} {
+        puts stderr "make_gds: $msg"
+        exit 1
+    }
+    proc run {} {
+        variable root
+        if {![info exists ::env(CELL)] || $::env(CELL) eq ""} { fail "CELL is not set" }
+        set cell $::env(CELL)
+        set script [file join $root layout $cell.tcl]
+        if {![file exists $script]} { fail "no layout script $script" }
+        file mkdir [file join $root build gds] [file join $root build mag]
+        set ::draw::magdir [file join $root build mag]
+        # at global level, so that namespaces kit, prim and cell are ::kit, ::prim, ::cell
+        uplevel #0 [list source [file join $root kits sky130.tcl]]
+        foreach p {mos mim_array guard_ring tap_strip} {
+            uplevel #0 [list source [file join $root prims $p.tcl]]
+        }
+        if {[tech name] ne [kit::get name]} { fail "Magic runs [tech name], the kit table is [kit::get name]" }
+        uplevel #0 [list source $script]
+        drc off
+        # the full rule set, as signoff runs it
+        drc style drc(full)
+        # the cell's script draws it (and its subcells) and leaves it the edit cell
+        cell::make $cell
+        select top cell
+        drc on
+        drc catchup
+        drc check
+        drc catchup
+        # a quick look only: signoff's drc (KLayout deck and Magic's full rules) is the judge
+        set n 0
+        foreach {why boxes} [drc listall why] {
+            incr n [llength $boxes]
+            puts "make_gds: Magic DRC [llength $boxes] x $why"
+            foreach b [lrange $boxes 0 2] {
+                puts "make_gds:     at [lmap v $b {format %.3f [expr {$v * [magic::i2u 1]}]}] um"
+            }
+        }
+        puts "make_gds: $cell Magic DRC count: $n"
+        drc off
+        # keep the .mag views out of the repository
+        foreach c [cellname list allcells] {
+            if {$c eq "(UNNAMED)"} continue
+            catch {cellname filepath $c $::draw::magdir}
+        }
+        writeall force
+        gds write [file join $root build gds $cell.gds]
+        puts "make_gds: wrote build/gds/$cell.gds"
+    }
+}
+
+# cell::dev CELL INST: the instance's parameters in the schematic cells/CELL.spice, the
+# source of truth for sizes, as a dict with lower-case keys (w l nf m ...).
+proc cell::dev {cellname inst} {
+    set path [file join $::make_gds::root cells $cellname.spice]
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    # join SPICE continuation lines first
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] $inst]} {
+            set out [dict create]
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^([A-Za-z_]+)=(\S+)$} $word -> k v]} { dict set out [string tolower $k] $v }
+            }
+            if {![dict exists $out m]} { dict set out m 1 }
+            if {![dict exists $out nf]} { dict set out nf 1 }
+            return $out
+        }
+    }
+    error "cells/$cellname.spice has no instance $inst"
+}
+
+# cell::mos NAME KIND CELL X Y ?ANCHOR?: prim::mos with the sizes of instance NAME in CELL's
+# schematic (m must be 1: a multiplier would be drawn as fingers, which LVS tells apart).
+proc cell::mos {name kind cellname x y {anchor centre}} {
+    set d [dev $cellname $name]
+    if {[dict get $d m] != 1} { error "$cellname $name: m=[dict get $d m]; draw it as fingers (nf)" }
+    return [prim::mos $name $kind [dict get $d w] [dict get $d l] [dict get $d nf] $x $y $anchor]
+}
+
+# cell::make NAME loads (creates) the cell NAME and calls its drawing proc once, after the
+# cells that its script lists in cell::needs(NAME). A cell's proc may leave its pins in
+# cell::pins(NAME) for the cells that place it.
+proc cell::make {name} {
+    variable made
+    variable needs
+    if {[lsearch $made $name] >= 0} { return $name }
+    if {[info commands ::cell::$name] eq ""} {
+        set script [file join $::make_gds::root layout $name.tcl]
+        if {![file exists $script]} { error "no layout script for $name" }
+        uplevel #0 [list source $script]
+    }
+    if {[info exists needs($name)]} {
+        foreach sub $needs($name) { make $sub }
+    }
+    load $name -force
+    box values 0 0 0 0
+    ::cell::$name
+    lappend made $name
+    return $name
+}
+
+if {[catch {make_gds::run} err]} {
+    puts stderr "make_gds: $err"
+    puts stderr $::errorInfo
+    # exit, not quit: Magic's quit ends with status 0 and make must see the failure
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,180 @@
+# prims/mos.tcl: one MOS transistor from the kit's Magic generator, with its fingers strapped.
+# Reads only the kit table (kits/*.tcl) and draws with draw:: (plain box/paint).
+#
+# prim::mos NAME KIND W L NF X Y ?ANCHOR?  places the generator's cell for KIND (nfet or pfet)
+# with total width W split over NF fingers (the generator takes the width of one finger), its
+# centre at (X,Y) um (ANCHOR col0: its column 0 at X), and returns a dict of pin boxes
+# {x1 y1 x2 y2} in um, and cols (the columns' x):
+#   a     metal2 bar on the even diffusion columns (0, 2, ...), at their top end
+#   b     metal2 bar on the odd columns (1, 3, ...), at their bottom end
+#   g     metal1 gate strap left of column 0 (big enough for a via1)
+#   box   the device's extent, straps included; well: the generator's own N-well (pfet)
+# A and B are source or drain at will: the device is symmetric, and LVS permutes them.
+
+namespace eval prim {
+    variable gencache
+    array set gencache {}
+}
+
+# The rectangles of a cell written by Magic, by layer, in um: {layer {{x1 y1 x2 y2} ...} ...}
+proc prim::read_rects {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    # the file was just written by this Magic, in its internal units: to um by Magic's own conversion
+    set u [magic::i2u 1]
+    set layer ""
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend out $layer [list [expr {$x1 * $u}] [expr {$y1 * $u}] [expr {$x2 * $u}] [expr {$y2 * $u}]]
+        }
+    }
+    return $out
+}
+
+# The generator's cell for KIND with PARAMS (made once), and its rectangles.
+proc prim::gencell {kind params} {
+    variable gencache
+    set key [list $kind $params]
+    if {[info exists gencache($key)]} { return $gencache($key) }
+    set lib [kit::get gen,lib]
+    set dev [kit::get gen,$kind]
+    set p [magic::gencell_defaults $dev $lib $params]
+    # the generator's own check clamps bad values and says so on stderr; refuse that instead
+    set checked [${lib}::${dev}_check $p]
+    foreach k [dict keys $params] {
+        if {[dict get $checked $k] != [dict get $params $k]} {
+            error "prim::gencell $kind: the generator changes $k [dict get $params $k] to [dict get $checked $k]"
+        }
+    }
+    set c [magic::gencell_makecell ${lib}::${dev} {*}$checked]
+    cellname filepath $c $::draw::magdir
+    writeall force $c
+    set r [read_rects [file join $::draw::magdir $c.mag]]
+    if {[dict size $r] == 0} { error "prim::gencell $kind: the generator drew nothing for $params" }
+    set gencache($key) [list $c $r]
+    return $gencache($key)
+}
+
+# Place cell C with its origin at (x,y) um under instance name NAME.
+proc prim::place {c name x y} {
+    set x [kit::snap $x]
+    set y [kit::snap $y]
+    box values 0 0 0 0
+    getcell $c child 0 0 parent ${x}um ${y}um
+    identify $name
+    return $name
+}
+
+# Bounding box of a list of boxes.
+proc prim::bbox {boxes} {
+    set b [lindex $boxes 0]
+    foreach r $boxes {
+        set b [list [expr {min([lindex $b 0], [lindex $r 0])}] [expr {min([lindex $b 1], [lindex $r 1])}] \
+                   [expr {max([lindex $b 2], [lindex $r 2])}] [expr {max([lindex $b 3], [lindex $r 3])}]]
+    }
+    return $b
+}
+
+# Bounding box of the rectangles in RECTS that touch or overlap box C.
+proc prim::touching {c rects} {
+    lassign $c x1 y1 x2 y2
+    set hit {}
+    foreach r $rects {
+        lassign $r a1 b1 a2 b2
+        if {$a1 <= $x2 && $a2 >= $x1 && $b1 <= $y2 && $b2 >= $y1} { lappend hit $r }
+    }
+    if {$hit eq {}} { error "prim::touching: no metal on the contact at $c" }
+    return [bbox $hit]
+}
+
+proc prim::shift {b x y} {
+    list [expr {[lindex $b 0] + $x}] [expr {[lindex $b 1] + $y}] [expr {[lindex $b 2] + $x}] [expr {[lindex $b 3] + $y}]
+}
+
+proc prim::mos {name kind W L nf x y {anchor centre}} {
+    if {$kind ni {nfet pfet}} { error "prim::mos $name: kind $kind is neither nfet nor pfet" }
+    if {$nf < 1 || $nf != int($nf)} { error "prim::mos $name: nf $nf" }
+    set x [kit::snap $x]
+    set y [kit::snap $y]
+    set wf [kit::snap [expr {double($W) / $nf}]]
+    if {abs($wf * $nf - $W) > 1e-6} { error "prim::mos $name: W $W does not split into $nf fingers on the grid" }
+    # guard 0: the cells draw their own taps and rings
+    lassign [gencell $kind [dict create w $wf l $L nf $nf m 1 guard 0]] c r
+    if {$anchor eq "col0"} {
+        # X is where column 0 goes: devices of one inverter line up column by column
+        set c0 [lindex [lsort -real -index 0 [dict get $r [kit::get diffc,$kind]]] 0]
+        set x [kit::snap [expr {$x - ([lindex $c0 0] + [lindex $c0 2]) / 2.0}]]
+    } elseif {$anchor ne "centre"} {
+        error "prim::mos $name: anchor $anchor is neither centre nor col0"
+    }
+    place $c $name $x $y
+
+    # diffusion columns and gate pads: the metal1 (with its mcons) on each contact
+    set metal [concat [dict get $r [kit::get m1]] [dict get $r [kit::get mcon]]]
+    set cols {}
+    foreach c [dict get $r [kit::get diffc,$kind]] { lappend cols [touching $c $metal] }
+    set top {}
+    set bot {}
+    foreach c [dict get $r [kit::get polyc]] {
+        if {[lindex $c 1] > 0} { lappend top [touching $c $metal] } else { lappend bot [touching $c $metal] }
+    }
+    set cols [lsort -real -index 0 $cols]
+    if {[llength $cols] != $nf + 1} { error "prim::mos $name: [llength $cols] diffusion columns for nf $nf" }
+    if {[llength $top] == 0} { error "prim::mos $name: no top gate contact" }
+    if {$nf > 1 && [llength $bot] == 0} { error "prim::mos $name: no bottom gate contact" }
+
+    array set v1 [kit::via via1]
+    set vh [expr {$v1(size) / 2.0 + $v1(reach)}]
+    set ctop [lindex [lindex $cols 0] 3]
+    set cbot [lindex [lindex $cols 0] 1]
+    # a: via1 at the top end of even columns; b: at the bottom end of odd columns
+    set ya [expr {$y + $ctop - $vh}]
+    set yb [expr {$y + $cbot + $vh}]
+    set xa {}
+    set xb {}
+    set i 0
+    foreach b $cols {
+        set xc [expr {$x + ([lindex $b 0] + [lindex $b 2]) / 2.0}]
+        if {$i % 2 == 0} {
+            draw::via via1 $xc $ya
+            lappend xa $xc
+        } else {
+            draw::via via1 $xc $yb
+            lappend xb $xc
+        }
+        incr i
+    }
+    set m2 [kit::get m2]
+    set pa [draw::rect $m2 [expr {[lindex $xa 0] - $vh}] [expr {$ya - $vh}] [expr {[lindex $xa end] + $vh}] [expr {$ya + $vh}]]
+    set pb [draw::rect $m2 [expr {[lindex $xb 0] - $vh}] [expr {$yb - $vh}] [expr {[lindex $xb end] + $vh}] [expr {$yb + $vh}]]
+
+    # gate: metal1 bars over the pads, joined by a strap left of column 0 (0.2 um clear of
+    # column 0's via, so that a via1 on the strap keeps metal2 apart from bar a)
+    set m1 [kit::get m1]
+    set sx2 [expr {[lindex $xa 0] - $vh - 0.2}]
+    set sx1 [expr {$sx2 - 2 * $vh}]
+    set tb [bbox $top]
+    set ttop [expr {$y + [lindex $tb 3]}]
+    set bars [list [draw::rect $m1 $sx1 [expr {$y + [lindex $tb 1]}] [expr {$x + [lindex $tb 2]}] $ttop]]
+    set bb [bbox $bot]
+    set bbot [expr {$y + [lindex $bb 1]}]
+    if {$nf > 1} {
+        lappend bars [draw::rect $m1 $sx1 $bbot [expr {$x + [lindex $bb 2]}] [expr {$y + [lindex $bb 3]}]]
+        set pg [draw::rect $m1 $sx1 $bbot $sx2 $ttop]
+    } else {
+        # one finger: the bottom pad is joined through the poly; widen it to the m1 area rule
+        lappend bars [draw::rect $m1 $sx2 $bbot [expr {$x + [lindex $bb 2]}] [expr {$y + [lindex $bb 3]}]]
+        set pg [draw::rect $m1 $sx1 [expr {$ttop - 2 * $vh}] $sx2 $ttop]
+    }
+
+    set all {}
+    foreach {layer boxes} $r { foreach b $boxes { lappend all [shift $b $x $y] } }
+    set well {}
+    if {[dict exists $r [kit::get nwell]]} { set well [prim::bbox [lmap b [dict get $r [kit::get nwell]] {shift $b $x $y}]] }
+    set xs {}
+    foreach b $cols { lappend xs [expr {$x + ([lindex $b 0] + [lindex $b 2]) / 2.0}] }
+    return [dict create a $pa b $pb g $pg cols $xs box [bbox [concat $all [list $pa $pb $pg] $bars]] well $well cell $c]
+}

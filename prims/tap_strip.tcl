@@ -1,0 +1,48 @@
+# prims/tap_strip.tcl: a tap stripe (N-well tap or substrate tap) with its contacts, li and m1.
+# Reads only the kit table; draws with draw:: (plain box/paint).
+#
+# prim::tap_strip KIND X1 Y1 X2 Y2 ?WELL? ?END?  draws the tap diffusion over the box (um), KIND n
+# (N-well tap) or p (substrate tap), a row of contacts along its long axis, li over them, and
+# a metal1 stripe joined to the li by mcons. With WELL 1 (KIND n) it paints the N-well around
+# the tap too. Returns {m1 BOX li BOX diff BOX}.
+
+proc prim::tap_strip {kind x1 y1 x2 y2 {well 0} {end {}}} {
+    if {$kind ni {n p}} { error "prim::tap_strip: kind $kind is neither n nor p" }
+    set x1 [kit::snap $x1]; set y1 [kit::snap $y1]
+    set x2 [kit::snap $x2]; set y2 [kit::snap $y2]
+    set w [expr {min($x2 - $x1, $y2 - $y1)}]
+    if {$w + 1e-9 < [kit::rule tap_w]} { error "prim::tap_strip: $w um is narrower than the tap width [kit::rule tap_w]" }
+    set cw [expr {[kit::rule tap_cont_w] / 2.0}]
+    set ce [expr {$end eq {} ? [kit::rule tap_cont_end] : $end}]
+    # li reaches past the tap contact by the li rule (li.5), m1 past the mcon by the kit's reach
+    set lr 0.08
+    # li and m1 run to 0.1 um of the stripe's ends, past the contacts, so that the sides of
+    # a ring overlap at its corners
+    set le 0.1
+    array set mc [kit::via mcon]
+    set r $mc(reach)
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        set c [list [expr {$x1 + $ce}] [expr {$yc - $cw}] [expr {$x2 - $ce}] [expr {$yc + $cw}]]
+        set l [list [expr {$x1 + $le}] [expr {$yc - $cw - $lr}] [expr {$x2 - $le}] [expr {$yc + $cw + $lr}]]
+        set m [list [expr {$x1 + $le}] [expr {$yc - $cw - $r}] [expr {$x2 - $le}] [expr {$yc + $cw + $r}]]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set c [list [expr {$xc - $cw}] [expr {$y1 + $ce}] [expr {$xc + $cw}] [expr {$y2 - $ce}]]
+        set l [list [expr {$xc - $cw - $lr}] [expr {$y1 + $le}] [expr {$xc + $cw + $lr}] [expr {$y2 - $le}]]
+        set m [list [expr {$xc - $cw - $r}] [expr {$y1 + $le}] [expr {$xc + $cw + $r}] [expr {$y2 - $le}]]
+    }
+    lassign $c cx1 cy1 cx2 cy2
+    if {$cx1 >= $cx2 || $cy1 >= $cy2} { error "prim::tap_strip: $x1 $y1 $x2 $y2 is too short for a contact" }
+    set diff [draw::rect [kit::get ${kind}tap] $x1 $y1 $x2 $y2]
+    if {$well} {
+        if {$kind ne "n"} { error "prim::tap_strip: a well around a substrate tap" }
+        set e [kit::rule well_tap_in]
+        draw::rect [kit::get nwell] [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+    }
+    draw::rect [kit::get ${kind}tapc] $cx1 $cy1 $cx2 $cy2
+    set li [draw::rect [kit::get li] {*}$l]
+    set m1 [draw::rect [kit::get m1] {*}$m]
+    draw::rect $mc(type) $cx1 $cy1 $cx2 $cy2
+    return [dict create m1 $m1 li $li diff $diff]
+}
