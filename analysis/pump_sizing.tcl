@@ -12,14 +12,31 @@
 #   nmos_diode  Vtn at Vsb = VNW, Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF)) (System
 #               Integrated Circuit Engineering: Leakage Current Reduction Circuits, section 1)
 #   pmos_diode  |Vtp| at Vsb = 0 (switched well)
-#   pmos_gate   the baseline: the gate rests at the stage's low level (VDD for N = 1), so the
-#               flying node stops at the higher of VNW + I R and VDD + |Vtp|; Vfall = floor - VNW
+#   pmos_gate   the baseline, first model (the architecture's premise): the refill brings each
+#               flying node back to VDD, the output switch's gate rests at the stage's low level
+#               (VDD for N = 1), so the flying node stops at the higher of VNW + I R and
+#               VDD + |Vtp|; Vfall = floor - VNW
+# and, for pmos_gate at N = 1, the second model, the refill level: the refill nfet (source on the
+# refilled node, body at VSS) stops at its gate, the other flying node, less Vtn(Vsb = V_low):
+#     V_low  = min(VDD, V_stop - Vtn(V_low))            (the gate's level late in the half period)
+#     V_stop = max(VNW + I R, V_low + |Vtp|)            (the output switch's gate rests at V_low)
+#     I      = B f (C + Cpar) (V_low + a VDD - V_stop)
+# solved as a fixed point by iteration with a count limit (pmos_gate_refill). Where |Vtp| exceeds
+# Vtn(Vsb = V_low) its only fixed point is the premise's, V_low = VDD: each step from below
+# raises V_low by |Vtp| - Vtn. Beside it a bound,
+# pmos_gate_edge: the output switch's gate still at its own post-edge low, V_stop - a VDD, while
+# the transfer runs (the refill has not begun), so V_stop = max(VNW + I R, V_stop - a VDD + |Vtp|).
+# The switch's gate lies between those two levels during a transfer, so the two bracket the
+# refill model for the same thresholds. Stress: the largest |FA - FB|, just after an edge,
+# (V_low + a VDD) - (V_stop - a VDD), against the build rule's VDD plus tolerance, 1.26 V.
 # The device figures come from analysis/sky130_devices.tcl (analysis/fit_devices.tcl), the
 # stage capacitor from the cell cells/rbb_pump.spice; nothing here reads the kit directly.
 
 namespace eval pump {
     variable root    [file normalize [file join [file dirname [info script]] ..]]
     variable kinds   {nmos_diode pmos_diode pmos_gate}
+    # the gate-driven switch's models: the premise (refill to VDD), the refill level, its bound
+    variable gate_models {pmos_gate pmos_gate_refill pmos_gate_edge}
     variable corners {tt ss_cold ff_hot}
     # device figures each corner must hold, all numbers
     variable keys {vdd temp n_vt0 n_gamma n_phi2 p_vt0 p_gamma p_phi2 n_ron_sq p_ron_sq
@@ -40,6 +57,12 @@ namespace eval pump {
     }
     # halving one of two branch capacitors removes a quarter of the strength
     variable catch_limit [expr {4.0/3.0}]
+    # the cells' build rule (the row pump_stress): no gate or drain-source above VDD plus its
+    # tolerance, 1.2 V + 5 %
+    variable stress_limit_v 1.26
+    # the refill fixed point: steps allowed, and the change (V) below which it has converged
+    variable refill_maxit 1000
+    variable refill_tol_v 1e-9
 }
 
 # ---- input checks ----
@@ -150,6 +173,28 @@ proc pump::floor_pick {v_ir v_thr} {
     expr {$v_ir > $v_thr ? [list $v_ir ir] : [list $v_thr vtp]}
 }
 
+# The refilled node's level: the lower of VDD (the refill nfet's drain; it cannot pass more) and
+# its gate less its threshold. Returns {value term}, term vdd or vtn; a tie is the premise, vdd.
+proc pump::refill_pick {vdd v_gt} {
+    num $vdd VDD; num $v_gt "V_g - Vtn"
+    expr {$v_gt < $vdd ? [list $v_gt vtn] : [list $vdd vdd]}
+}
+
+# Largest |FA - FB|: just after an edge one node has risen from V_low by a VDD and the other
+# fallen from V_stop by a VDD; both cross-coupled pairs see it, gate to source.
+proc pump::stress {v_low v_stop a vdd} {
+    num $v_low V_low; num $v_stop V_stop; num $a a nonneg; num $vdd VDD pos
+    expr {($v_low + $a * $vdd) - ($v_stop - $a * $vdd)}
+}
+
+# 1 when a stress (V) keeps to the build rule's limit, 1.26 V unless given.
+proc pump::stress_met {v {limit ""}} {
+    variable stress_limit_v
+    if {$limit eq ""} { set limit $stress_limit_v }
+    num $v stress; num $limit "stress limit" pos
+    expr {$v <= $limit ? 1 : 0}
+}
+
 # The corner with the least (most) value in a dict corner -> value; the first in order on a tie.
 proc pump::corner_of_min {d} { corner_pick $d min }
 proc pump::corner_of_max {d} { corner_pick $d max }
@@ -168,6 +213,13 @@ proc pump::fault_caught {ratio} {
     variable catch_limit
     num $ratio ratio nonneg
     expr {$ratio < $catch_limit ? 1 : 0}
+}
+
+# iout at ss_cold against the need: {ratio caught}.
+proc pump::catch_of {iout need} {
+    num $iout iout nonneg; num $need need pos
+    set r [expr {$iout / $need}]
+    list $r [fault_caught $r]
 }
 
 # ---- the pump ----
@@ -211,11 +263,71 @@ proc pump::transfer {kind cd p vnw} {
             lassign [floor_pick [expr {$vnw + $i_ir * $ron}] [expr {$low + [fig $cd p_vt0 pos]}]] fl term
             set i [expr {$bfc * ($high - $fl)}]
             set vfall [expr {$fl - $vnw}]
+            set lv [dict create v_low $low v_stop $fl term_low vdd steps 0]
+        }
+        pmos_gate_refill - pmos_gate_edge {
+            set lv [refill_levels $cd $p $vnw [expr {$kind eq "pmos_gate_refill" ? "rest" : "edge"}]]
+            set i [expr {$bfc * ($a * $vdd + [dict get $lv v_low] - [dict get $lv v_stop])}]
+            set vfall [expr {[dict get $lv v_stop] - $vnw}]
+            set term [dict get $lv term_stop]
         }
         default { error "unknown rectifier kind $kind" }
     }
     # a rectifier that cannot reach VNW carries nothing, it does not sink
-    return [dict create iout [pick_max 0 $i] vfall $vfall term $term]
+    set t [dict create iout [pick_max 0 $i] vfall $vfall term $term a $a]
+    if {[info exists lv]} {
+        set t [dict merge $t $lv]
+        dict set t stress [stress [dict get $lv v_low] [dict get $lv v_stop] $a $vdd]
+    }
+    return $t
+}
+
+# The second model's levels of the gate-driven pump at N = 1: V_low, the refilled node's level,
+# and V_stop, where a transfer ends. gate rest: the output switch's gate rests at V_low while
+# its transfer runs; gate edge: it is still at its post-edge low, V_stop - a VDD (the bound).
+# Iterates from the premise (V_low = VDD) until neither level moves by more than refill_tol_v,
+# at most maxit steps; errors out when it does not converge. Returns a dict of v_low, v_stop,
+# term_low (vdd/vtn), term_stop (ir/vtp) and steps.
+proc pump::refill_levels {cd p vnw {gate rest} {maxit ""}} {
+    variable refill_maxit; variable refill_tol_v
+    if {$maxit eq ""} { set maxit $refill_maxit }
+    num $maxit "step limit" count
+    if {$gate ni {rest edge}} { error "refill_levels: gate '$gate' is neither rest nor edge" }
+    check_p $p
+    num $vnw VNW pos
+    dict with p {}
+    if {$n != 1} { error "the refill model is for N = 1 (the refill nfet's drain is VDD), not N = $n" }
+    set vdd  [fig $cd vdd pos]
+    set vtp  [fig $cd p_vt0 pos]
+    set vt0  [fig $cd n_vt0]
+    set gam  [fig $cd n_gamma nonneg]
+    set phi2 [fig $cd n_phi2 nonneg]
+    set ron  [expr {[fig $cd p_ron_sq nonneg] * [fig $cd p_l_um pos] / [fig $cd p_w_um pos]}]
+    set ct   [expr {$c_f + $cpar_f}]
+    set a    [expr {$c_f / $ct}]
+    set bfc  [expr {$branches * $f_hz * $ct}]
+    if {$gate eq "edge" && $a * $vdd <= $vtp} {
+        error "gate at its post-edge low: a VDD = [expr {$a * $vdd}] V never opens the output switch (|Vtp| = $vtp V)"
+    }
+    # the premise as the start
+    set x $vdd
+    set s [expr {$vdd + $vtp}]
+    for {set k 1} {$k <= $maxit} {incr k} {
+        # the transfer's end: IR with the switch still on, or the switch's gate plus |Vtp|
+        set i_ir [expr {$bfc * ($x + $a * $vdd - $vnw) / (1 + $bfc * $ron)}]
+        set g    [expr {$gate eq "rest" ? $x : $s - $a * $vdd}]
+        lassign [floor_pick [expr {$vnw + $i_ir * $ron}] [expr {$g + $vtp}]] s2 tstop
+        # the refill's end: VDD, or the refill nfet's gate (V_stop) less Vtn at Vsb = V_low
+        if {$x < -$phi2} { error "the refill level fell to $x V, below -2psiF: no fixed point" }
+        lassign [refill_pick $vdd [expr {$s2 - [vt_body $vt0 $gam $phi2 $x]}]] x2 tlow
+        set dx [expr {abs($x2 - $x) + abs($s2 - $s)}]
+        set x $x2
+        set s $s2
+        if {$dx <= $refill_tol_v} {
+            return [dict create v_low $x v_stop $s term_low $tlow term_stop $tstop steps $k]
+        }
+    }
+    error "the refill levels did not converge in $maxit steps (last V_low $x V, V_stop $s V)"
 }
 
 proc pump::iout {kind cd p vnw} { dict get [transfer $kind $cd $p $vnw] iout }
@@ -269,9 +381,10 @@ proc pump::vnw_held {vdd} {
 # ---- the analysis ----
 
 proc pump::analyse {devs unit} {
-    variable kinds; variable corners; variable design
+    variable kinds; variable corners; variable design; variable gate_models
     lassign $unit w l m
     set r [dict create units $m unit_w $w unit_l $l]
+    set all [concat $kinds [lrange $gate_models 1 end]]
     foreach c $corners {
         set cd [corner $devs $c]
         set p [dict create c_f [mim_c $cd $w $l $m] cpar_f [cpar $cd] \
@@ -279,11 +392,12 @@ proc pump::analyse {devs unit} {
         dict set r p $c $p
         set vh [vnw_held [fig $cd vdd pos]]
         dict set r vnw $c $vh
-        foreach k $kinds {
+        foreach k $all {
             set t [transfer $k $cd $p $vh]
-            dict set r $k $c iout [dict get $t iout]
-            dict set r $k $c vfall [dict get $t vfall]
-            dict set r $k $c term [dict get $t term]
+            foreach f {iout vfall term v_low v_stop term_low steps stress} {
+                if {[dict exists $t $f]} { dict set r $k $c $f [dict get $t $f] }
+            }
+            if {[dict exists $t stress]} { dict set r $k $c stress_met [stress_met [dict get $t stress]] }
             # one branch transfer's charge on the load capacitor
             dict set r $k $c packet [expr {[dict get $t iout] / ([dict get $p branches] * [dict get $p f_hz]) / [dict get $design cload_f]}]
             dict set r $k $c vout [vout $k $cd $p [dict get $design iload_a]]
@@ -294,7 +408,7 @@ proc pump::analyse {devs unit} {
     dict set r need $nd
     dict set r need_arith $arith
     dict set r need_ramp $ramp
-    foreach k $kinds {
+    foreach k $all {
         set iv {}; set pv {}
         foreach c $corners {
             dict set iv $c [dict get $r $k $c iout]
@@ -302,9 +416,11 @@ proc pump::analyse {devs unit} {
         }
         dict set r $k worst_iout [corner_of_min $iv]
         dict set r $k worst_packet [corner_of_max $pv]
-        set ratio [expr {[dict get $r $k ss_cold iout] / $nd}]
+        lassign [catch_of [dict get $r $k ss_cold iout] $nd] ratio caught
         dict set r $k ratio $ratio
-        dict set r $k caught [fault_caught $ratio]
+        dict set r $k caught $caught
+    }
+    foreach k $kinds {
         set nn [n_needed $k $ss [dict get $r p ss_cold] [dict get $r vnw ss_cold] $nd [dict get $design n_max]]
         dict set r $k n_needed $nn
         set voc ""
@@ -325,11 +441,15 @@ proc pump::analyse {devs unit} {
         }
         dict set r $k voc_ff_reach $voc
     }
-    # the baseline with one branch capacitor halved: each branch moves its own charge
+    # the baseline with one branch capacitor halved: each branch moves its own charge, taken as if
+    # the other branch were its twin (in the refill models the branches set each other's levels)
     set p [dict get $r p ss_cold]
     set ph $p
     dict set ph c_f [expr {[dict get $p c_f] / 2}]
-    dict set r halved_iout [expr {([iout pmos_gate $ss $p [dict get $r vnw ss_cold]] + [iout pmos_gate $ss $ph [dict get $r vnw ss_cold]]) / 2}]
+    foreach k $gate_models {
+        dict set r $k halved_iout [expr {([iout $k $ss $p [dict get $r vnw ss_cold]] + [iout $k $ss $ph [dict get $r vnw ss_cold]]) / 2}]
+    }
+    dict set r halved_iout [dict get $r pmos_gate halved_iout]
     return $r
 }
 
@@ -348,6 +468,7 @@ proc pump::say {name v scale fmt why} {
 
 proc pump::report {r devfile} {
     variable kinds; variable corners; variable design; variable catch_limit
+    variable gate_models; variable stress_limit_v
     set b pmos_gate
     puts "# pump_sizing: hand analysis of rbb_pump on SKY130 from [file tail $devfile]"
     puts "# n_needed_* and n_reach_* = 0: no N up to [dict get $design n_max]"
@@ -379,6 +500,31 @@ proc pump::report {r devfile} {
     puts "catch_limit = [format %.4f $catch_limit]"
     puts "catch_ratio = [format %.4f [dict get $r $b ratio]]"
     puts "fault_caught_by_hand = [dict get $r $b caught]"
+    puts "# pmos_gate: first model, the premise (refill to VDD, pmos_gate); second model, the refill"
+    puts "# level (pmos_gate_refill); its bound with the switch's gate at its post-edge low (pmos_gate_edge)"
+    puts "stress_limit_mv = [format %.0f [expr {$stress_limit_v * 1e3}]]"
+    foreach k $gate_models {
+        foreach c $corners {
+            puts "v_low_mv_${k}_$c = [fmt [dict get $r $k $c v_low] 1e3 %.1f]"
+            puts "v_stop_mv_${k}_$c = [fmt [dict get $r $k $c v_stop] 1e3 %.1f]"
+            if {$k ne $b} {
+                puts "iout_ua_${k}_$c = [fmt [dict get $r $k $c iout] 1e6 %.3f]"
+                puts "packet_mv_${k}_$c = [fmt [dict get $r $k $c packet] 1e3 %.3f]"
+                say vout_mv_${k}_$c [dict get $r $k $c vout] 1e3 %.1f "cannot carry the 5 uA load"
+                puts "refill_steps_${k}_$c = [dict get $r $k $c steps]"
+            }
+            puts "stress_mv_${k}_$c = [fmt [dict get $r $k $c stress] 1e3 %.1f]"
+            puts "stress_met_${k}_$c = [dict get $r $k $c stress_met]"
+        }
+    }
+    foreach k [lrange $gate_models 1 end] {
+        puts "iout_halved_ua_ss_cold_$k = [fmt [dict get $r $k halved_iout] 1e6 %.3f]"
+        puts "catch_ratio_$k = [format %.4f [dict get $r $k ratio]]"
+        puts "fault_caught_by_hand_$k = [dict get $r $k caught]"
+    }
+    puts "packet_mv_ff_hot_refill = [fmt [dict get $r pmos_gate_refill ff_hot packet] 1e3 %.3f]"
+    puts "catch_ratio_refill = [format %.4f [dict get $r pmos_gate_refill ratio]]"
+    puts "fault_caught_by_hand_refill = [dict get $r pmos_gate_refill caught]"
     puts ""
     puts "| Figure | Corner | nmos_diode | pmos_diode | pmos_gate (baseline) |"
     puts "|---|---|---|---|---|"
@@ -434,6 +580,34 @@ proc pump::report {r devfile} {
     row "N that reaches 1.5 VDD - 50 mV at all" ss_cold $vals
     set vals {}; foreach k $kinds { lappend vals [fmt [dict get $r $k voc_ff_reach] 1e3 %.0f] }
     row "Open-circuit VNW with that N, mV" ff_hot $vals
+
+    # the gate-driven switch's two models and the bound, N = 1
+    puts ""
+    puts "| Figure | Corner | pmos_gate, first model: refill to VDD (premise) | pmos_gate, second model: refill level | bound: switch's gate at its post-edge low |"
+    puts "|---|---|---|---|---|"
+    foreach {label key scale fmt endkey} {
+        "V_low, refilled node, V (ends by)" v_low 1 %.3f term_low
+        "V_stop, transfer's end, V (ends by)" v_stop 1 %.3f term
+        "iout at VNW = 1.5 VDD - 50 mV, uA" iout 1e6 %.2f ""
+        "Packet, one branch transfer on 200 pF, mV" packet 1e3 %.2f ""
+        "vout open loop at 5 uA, mV (none: cannot carry 5 uA)" vout 1e3 %.0f ""
+        "Stress, \\|FA - FB\\| just after an edge, mV" stress 1e3 %.0f ""
+        "Stress within 1.26 V (1 met, 0 not)" stress_met 1 %d ""
+    } {
+        foreach c $corners {
+            set vals {}
+            foreach k $gate_models {
+                set v [fmt [dict get $r $k $c $key] $scale $fmt]
+                if {$endkey ne ""} { append v " ([dict get $r $k $c $endkey])" }
+                lappend vals $v
+            }
+            row $label $c $vals
+        }
+    }
+    set vals {}; foreach k $gate_models { lappend vals [format %.3f [dict get $r $k ratio]] }
+    row "iout / need (fault caught below 4/3)" ss_cold $vals
+    set vals {}; foreach k $gate_models { lappend vals [dict get $r $k caught] }
+    row "Halved capacitor caught by start-up" ss_cold $vals
 }
 
 proc pump::main {argv} {

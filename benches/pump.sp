@@ -6,8 +6,9 @@ rbb_pump alone: start-up from VNW = VDD into 200 pF and the sink, then VNW held 
 * Run 2 (held): VNW on a 1 Ohm source at 1.5 VDD - 50 mV; iout_ua, packet_mv, idd_ua and
 *   eff_pct are read from 2 us to 3 us, on the current out of the pump's VNW port (VM), so
 *   the sink does not count against the pump: the 6.9 uA row already holds the 5 uA load,
-*   and the packet row is the whole charge of one transfer, as with no load. The first microsecond is left out of fwd: it starts
-*   from a DC point with VNW forced to 1.66 V or more, which the pump never passes through.
+*   and the packet row is the whole charge of one transfer, as with no load. The first
+*   microsecond is left out of fwd: it starts from a DC point with VNW forced to 1.66 V or
+*   more, which the pump never passes through.
 * stress_mv: the largest voltage across a gate or drain-source of the refill, output and well
 *   switches (node pairs that one switch joins), over the open-loop run and the held run from 1 us.
 .param iload=5u

@@ -162,22 +162,24 @@ proc cell::rbb_pump {} {
     set c(FB) [expr {$c(BB) + 1.5}]
     set c(BA) [expr {$c(FB) + 1.5}]
     set c(FA) [expr {$c(BA) + 1.5}]
-    # units, their count and size from the schematic (XCA, XCB: W=L=16, m units)
-    set cap [cell::dev rbb_pump XCA]
-    if {$cap ne [cell::dev rbb_pump XCB]} { error "rbb_pump: XCA and XCB differ in the schematic" }
-    if {[dict get $cap w] != [kit::rule mim_unit] || [dict get $cap l] != [kit::rule mim_unit]} {
-        error "rbb_pump: XCA is not the kit's [kit::rule mim_unit] um unit"
+    # units, their count and size from the schematic (XCA, XCB: W=L=16, m units each); the
+    # two counts may differ (a planted fault halves one), the columns keep their bottom ends
+    foreach x {XCA XCB} {
+        set cap [cell::dev rbb_pump $x]
+        if {[dict get $cap w] != [kit::rule mim_unit] || [dict get $cap l] != [kit::rule mim_unit]} {
+            error "rbb_pump: $x is not the kit's [kit::rule mim_unit] um unit"
+        }
+        set ncap($x) [dict get $cap m]
     }
-    set ncap [dict get $cap m]
     set u [kit::rule mim_unit]
     set s [kit::rule mim_m3_s]
     # first column: its bottom plate (0.2 um past the capacitor, as the generator draws it)
     # keeps kit rule mim_m3_s from the channel's via3 pads; its bottom end at y = 0.2
     set xa [expr {$c(FA) + 0.5 + $s + 0.7 + $u / 2.0 + 0.93}]
-    set ca [prim::mim_array XCA $ncap $u $u $xa 0.2 bottom]
+    set ca [prim::mim_array XCA $ncap(XCA) $u $u $xa 0.2 bottom]
     # the second column's capacitors keep the same distance from the first one's bottom plate
     set xb [expr {[lindex [dict get $ca m3] 2] + $s + 0.5 + ($xa - [lindex [dict get $ca mim] 0])}]
-    set cb [prim::mim_array XCB $ncap $u $u $xb 0.2 bottom]
+    set cb [prim::mim_array XCB $ncap(XCB) $u $u $xb 0.2 bottom]
 
     # plates out of the columns' bottom ends, nested: FA highest, then BA, FB, BB
     set yb(FA) [expr {[lindex [dict get $ca box] 1] - 1.2}]

@@ -33,7 +33,8 @@ proc prim::tap_strip {kind x1 y1 x2 y2 {well 0} {end {}}} {
         set m [list [expr {$xc - $cw - $r}] [expr {$y1 + $le}] [expr {$xc + $cw + $r}] [expr {$y2 - $le}]]
     }
     lassign $c cx1 cy1 cx2 cy2
-    if {$cx1 >= $cx2 || $cy1 >= $cy2} { error "prim::tap_strip: $x1 $y1 $x2 $y2 is too short for a contact" }
+    # a contact needs its whole square (licon.1, mcon.1): with the default ends, 0.77 um at least
+    if {$cx2 - $cx1 + 1e-9 < 2 * $cw || $cy2 - $cy1 + 1e-9 < 2 * $cw} { error "prim::tap_strip: $x1 $y1 $x2 $y2 is too short for a contact" }
     set diff [draw::rect [kit::get ${kind}tap] $x1 $y1 $x2 $y2]
     if {$well} {
         if {$kind ne "n"} { error "prim::tap_strip: a well around a substrate tap" }

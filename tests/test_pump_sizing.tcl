@@ -94,6 +94,77 @@ refused missing_device_figure { pump::iout pmos_gate [dict remove $cd p_vt0] $p 
 refused unknown_kind { pump::iout ndiode $cd $p 1.2 }
 refused stages_zero { pump::iout pmos_gate $cd [dict replace $p n 0] 1.2 }
 
+# ---- second model, the refill level: its picks, both orders and just past each limit ----
+# min(VDD, V_g - Vtn): the same two values in both orders, and V_g - Vtn just either side of VDD
+case refill_pick_vdd_lower [expr {[pump::refill_pick 1.0 1.2] eq {1.0 vdd}}]
+case refill_pick_vtn_lower [expr {[pump::refill_pick 1.2 1.0] eq {1.0 vtn}}]
+lassign [pump::refill_pick 1.2 [expr {1.2 - $eps}]] v t
+case refill_pick_just_below_vdd [expr {$t eq "vtn" && $v < 1.2}]
+lassign [pump::refill_pick 1.2 [expr {1.2 + $eps}]] v t
+case refill_pick_just_above_vdd [expr {$t eq "vdd" && $v == 1.2}]
+refused refill_pick_refuses_text { pump::refill_pick 1.2 x }
+# max(VNW + I R, V_low + |Vtp|): the same two values in both orders
+case refill_floor_ir_higher [expr {[pump::floor_pick 2.0 1.9] eq {2.0 ir}}]
+case refill_floor_vtp_higher [expr {[pump::floor_pick 1.9 2.0] eq {2.0 vtp}}]
+# the stress figure and the build rule's 1.26 V
+check stress_known {[near [pump::stress 0.9 1.7 1.0 1.2] 1.6]}
+case stress_just_below_limit [expr {[pump::stress_met [expr {1.26 - $eps}]] == 1}]
+case stress_just_above_limit [expr {[pump::stress_met [expr {1.26 + $eps}]] == 0}]
+case stress_own_limit_just_above [expr {[pump::stress_met [expr {1.0 + $eps}] 1.0] == 0}]
+refused stress_refuses_text { pump::stress_met 1.2v }
+refused stress_refuses_negative_a { pump::stress 0.9 1.7 -1 1.2 }
+# the catch from a current and the need, just either side of 4/3
+lassign [pump::catch_of [expr {6.9e-6 * (4.0/3 - $eps)}] 6.9e-6] ratio caught
+case refill_catch_just_below_4_3 [expr {$caught == 1}]
+lassign [pump::catch_of [expr {6.9e-6 * (4.0/3 + $eps)}] 6.9e-6] ratio caught
+case refill_catch_just_above_4_3 [expr {$caught == 0}]
+refused catch_refuses_zero_need { pump::catch_of 1e-6 0 }
+refused catch_refuses_negative_iout { pump::catch_of -1e-6 6.9e-6 }
+
+# ---- second model: answers known by hand on the made-up corner ----
+# Vtn 0.6 V flat (gamma 0) above |Vtp| 0.5 V: the refill stops at V_stop - Vtn, the floor never
+# binds, so at VNW 1.45 V: V_stop 1.45, V_low 0.85, iout = 2 MHz x 1 pF x (0.85 + 1 - 1.45) = 0.8 uA
+set cdv [dict replace $cd n_vt0 0.6 n_gamma 0 p_vt0 0.5]
+if {[catch {pump::transfer pmos_gate_refill $cdv $p 1.45} t]} { puts "# $t"; set t {iout -1 v_low -1 v_stop -1 term_low none term none} }
+check refill_vtn_regime_known {[near [dict get $t iout] 0.8e-6] && [near [dict get $t v_low] 0.85]
+                               && [near [dict get $t v_stop] 1.45] && [dict get $t term_low] eq "vtn" && [dict get $t term] eq "ir"}
+check refill_vtn_regime_stress {[near [dict get $t stress] [expr {0.85 + 1 - (1.45 - 1)}]]}
+# |Vtp| 0.7 V above Vtn 0.6 V: the only fixed point is the premise, V_low = VDD, V_stop = VDD + |Vtp|
+set cdp [dict replace $cd n_vt0 0.6 n_gamma 0 p_vt0 0.7]
+if {[catch {pump::transfer pmos_gate_refill $cdp $p 1.45} t]} { puts "# $t"; set t {iout -1 v_low -1 v_stop -1 term_low none term none} }
+check refill_vdd_regime_known {[near [dict get $t iout] 0.6e-6] && [near [dict get $t v_low] 1.0]
+                               && [near [dict get $t v_stop] 1.7] && [dict get $t term_low] eq "vdd" && [dict get $t term] eq "vtp"}
+check refill_vdd_regime_is_premise {[near [dict get $t iout] [pump::iout pmos_gate $cdp $p 1.45]]}
+# the bound (gate at its post-edge low) on the same corner: the floor 0.3 + 0.7 V stays below VNW
+if {[catch {pump::transfer pmos_gate_edge $cdp $p 1.45} t]} { puts "# $t"; set t {iout -1 v_low -1} }
+check edge_bound_known {[near [dict get $t iout] 0.8e-6] && [near [dict get $t v_low] 0.85]}
+refused edge_refuses_closed_switch { pump::transfer pmos_gate_edge [dict replace $cdp p_vt0 1.0] $p 1.45 }
+# with body effect and R: the answer satisfies both equations of the fixed point
+set cdb [dict replace $cd n_vt0 0.5 n_gamma 0.2 n_phi2 0.6 p_vt0 0.4 p_ron_sq 30000]
+if {[catch {pump::refill_levels $cdb $p 1.45} lv]} { puts "# $lv"; set lv {v_low -9 v_stop -9} }
+set x [dict get $lv v_low]; set s [dict get $lv v_stop]
+set ron [expr {30000 * 0.15 / 16}]
+set iir [expr {2e6 * 1e-12 * ($x + 1.0 - 1.45) / (1 + 2e6 * 1e-12 * $ron)}]
+check refill_body_fixed_point {$x > 0 && $x < 1.0 && [near $x [expr {$s - (0.5 + 0.2 * (sqrt(0.6 + $x) - sqrt(0.6)))}]]
+                               && [near $s [expr {max(1.45 + $iir * $ron, $x + 0.4)}]]}
+
+# ---- second model: a fixed point that does not converge errors out ----
+# Vtn rising steeper than 1 V/V (gamma 3, 2psiF 1 V) makes the map swing between VDD and 0.15 V
+set cdo [dict replace $cd n_vt0 0.2053 n_gamma 3 n_phi2 1 p_vt0 0.1]
+refused refill_oscillation_errors { pump::refill_levels $cdo $p 1.6 }
+# the known corner above needs more than one step from the premise
+refused refill_step_limit_errors { pump::refill_levels $cdv $p 1.45 rest 1 }
+case refill_converges_within_default [expr {![catch {pump::refill_levels $cdv $p 1.45}]}]
+
+# ---- second model: bad input ----
+refused refill_text_vnw { pump::refill_levels $cdv $p 1.4x }
+refused refill_negative_c { pump::refill_levels $cdv [dict replace $p c_f -1e-12] 1.45 }
+refused refill_two_stages { pump::refill_levels $cdv [dict replace $p n 2] 1.45 }
+refused refill_unknown_gate { pump::refill_levels $cdv $p 1.45 late }
+refused refill_zero_step_limit { pump::refill_levels $cdv $p 1.45 rest 0 }
+refused refill_missing_gamma { pump::refill_levels [dict remove $cdv n_gamma] $p 1.45 }
+refused refill_nan_vdd { pump::transfer pmos_gate_refill [dict replace $cdv vdd nan] $p 1.45 }
+
 # ---- the device table ----
 set devfile [file join $root analysis sky130_devices.tcl]
 set devs {}
@@ -124,6 +195,17 @@ set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl]} out]
 case script_runs [expr {!$rc && [regexp -line {^fault_caught_by_hand = [01]$} $out]
                         && [regexp -line {^catch_ratio = [0-9.]+$} $out]
                         && [regexp -line {^\| Figure \| Corner \|} $out]}]
+# the second model's figures, each corner once
+set ok [expr {!$rc && [regexp -line {^fault_caught_by_hand_refill = [01]$} $out]
+              && [regexp -line {^catch_ratio_refill = [0-9.]+$} $out]
+              && [regexp -line {^packet_mv_ff_hot_refill = [0-9.]+$} $out]}]
+foreach c {tt ss_cold ff_hot} {
+    foreach f {v_low_mv v_stop_mv iout_ua stress_mv} {
+        if {[llength [regexp -all -inline -line "^${f}_pmos_gate_refill_$c = \[0-9.\]+\$" $out]] != 1} { set ok 0 }
+    }
+    if {![regexp -line "^stress_met_pmos_gate_refill_$c = \[01\]\$" $out]} { set ok 0 }
+}
+case script_prints_refill_model $ok
 case script_exits_nonzero_on_garbled [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] $tmp/garbled.tcl 2>@1}]
 # a table without ss_cold
 write $tmp/no_ss.tcl [regsub {dict set sky130_devices ss_cold \{[^\}]*\}} $good ""]

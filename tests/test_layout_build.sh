@@ -1,0 +1,227 @@
+#!/usr/bin/env bash
+# tests/test_layout_build.sh: the layout build's own input checks (SKY130).
+# Each case copies the tracked tree into a scratch folder, makes one edit (sed on a schematic
+# or the kit table, a missing file, or a one-line test cell that calls a primitive at its
+# limit), runs the build, and prints one line:
+#   a bad input    PASS when the build exits non-zero, leaves no GDS anywhere under build/,
+#                  and says why (the message that the scripts give for that input);
+#   a good input   PASS when the build exits 0 and writes a non-empty GDS stream file.
+# The build is the Makefile's target (make build/gds/CELL.gds) or, where make itself would
+# stop first (no CELL, an unknown cell, a missing schematic), the Makefile's own magic command
+# line. The real build/ is never touched. A missing tool or a copy that fails is a FAIL of
+# every case. Limits are those of kits/sky130.tcl and prims/*.tcl: tap width 0.53 um, MIM
+# sides 2 to 30 um, MIM columns of 2 units or more, MOS finger width 0.42 um and length
+# 0.15 um (the kit generator's own minimum, which prim::gencell refuses to let it clamp);
+# "just past" is the next 0.005 um grid step.
+# 55 cases, about 50 Magic runs of 1 to 3 s each, one after another: about 75 s of one core.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+
+cases=()
+failed=0
+
+fail_all() {
+    echo "# $1"
+    # the case names are only known by running them: name the script's own case instead
+    echo "FAIL layout_build_setup"
+    exit 1
+}
+
+for tool in git tar make magic sed; do
+    command -v $tool >/dev/null || fail_all "$tool is not on PATH"
+done
+
+work=$(mktemp -d "${TMPDIR:-/tmp}/layout_build.XXXXXX") || fail_all "mktemp failed"
+trap 'rm -rf "$work"' EXIT
+base=$work/base
+mkdir "$base"
+# the tracked files as they are in the work tree (build/ is not tracked)
+git -C "$root" ls-files -z > "$work/files" || fail_all "git ls-files failed in $root"
+[ -s "$work/files" ] || fail_all "git ls-files listed nothing in $root"
+tar -C "$root" --null -T "$work/files" -cf - | tar -xf - -C "$base" || fail_all "copying the tracked tree failed"
+[ -e "$base/build" ] && fail_all "the tracked tree holds build/"
+
+# The Makefile's own magic command line (rcfile from PDK_ROOT), for the runs without make.
+printf 'include Makefile\nprint-magic:\n\t@echo $(MAGIC)\n' > "$work/print.mk"
+magic_cmd=$(make -s -C "$base" -f "$work/print.mk" print-magic 2>/dev/null)
+case "$magic_cmd" in magic\ *) ;; *) fail_all "no MAGIC command in the Makefile ('$magic_cmd')" ;; esac
+rcfile=$(echo "$magic_cmd" | sed -n 's/.*-rcfile \([^ ]*\).*/\1/p')
+[ -f "$rcfile" ] || fail_all "Magic rcfile '$rcfile' is missing (PDK_ROOT=${PDK_ROOT:-unset})"
+
+# ---- one case's tree, edits and build ----
+
+T=""      # the case's tree
+why=""    # why a case could not be set up (its FAIL then says so)
+
+tree() {
+    T=$work/$1
+    why=""
+    rm -rf "$T"
+    cp -a "$base" "$T"
+}
+
+# setp FILE INST KEY VALUE: KEY=VALUE on instance INST's line of FILE (a schematic).
+setp() {
+    local f=$1 inst=$2 key=$3 val=$4
+    sed -i -E "/^$inst /s/ $key=[^ ]*/ $key=$val/" "$T/$f"
+    grep -qE "^$inst .* $key=$val( |\$)" "$T/$f" || why="$why edit $inst $key=$val did not apply;"
+}
+
+# edit FILE SED-EXPRESSION: any other edit; it must change the file.
+edit() {
+    sed -i -E "$2" "$T/$1"
+    cmp -s "$T/$1" "$base/$1" && why="$why edit '$2' left $1 unchanged;"
+}
+
+# testcell TCL: a cell 'tcase' whose drawing proc is TCL (a primitive call), with a stub schematic
+# so that the Makefile's pattern rule builds it like any cell.
+testcell() {
+    printf '# test cell, written by tests/test_layout_build.sh\nproc cell::tcase {} { %s }\n' "$1" > "$T/layout/tcase.tcl"
+    printf '* tcase: stub schematic, written by tests/test_layout_build.sh\n.subckt tcase\n.ends\n' > "$T/cells/tcase.spice"
+}
+
+# stale CELL: an old GDS from an earlier run, which a failed build must not leave behind.
+stale() {
+    mkdir -p "$T/build/gds"
+    echo stale > "$T/build/gds/$1.gds"
+    touch -d '2000-01-01' "$T/build/gds/$1.gds"
+}
+
+rc=0
+run_make() {
+    (cd "$T" && make "build/gds/$1.gds" < /dev/null) > "$T/out" 2>&1
+    rc=$?
+}
+
+# run_magic [VAR=VALUE ...]: the Makefile's magic command line, with CELL as given (or unset).
+run_magic() {
+    (cd "$T" && env -u CELL "$@" $magic_cmd layout/make_gds.tcl < /dev/null) > "$T/out" 2>&1
+    rc=$?
+}
+
+# The build's words: make's output and every Magic log it left.
+said() { cat "$T/out" "$T"/build/gds/*.magic.log 2>/dev/null; }
+
+verdict() {
+    cases+=("$1")
+    if [ "$2" = ok ]; then echo "PASS $1"; else echo "FAIL $1"; failed=1; fi
+    rm -rf "$T"
+}
+
+# must_fail NAME PATTERN: non-zero exit, no GDS under build/, and PATTERN (ERE) in what it said.
+must_fail() {
+    local name=$1 pat=$2 gds
+    gds=$(find "$T/build" -name '*.gds' 2>/dev/null)
+    if [ -n "$why" ]; then
+        echo "# $name: not set up:$why"; verdict "$name" no
+    elif [ $rc -eq 0 ] || [ -n "$gds" ] || ! said | grep -qE -- "$pat"; then
+        echo "# $name: exit $rc; GDS left: ${gds:-none}; '$pat' said: $(said | grep -qE -- "$pat" && echo yes || echo no); its messages:"
+        said | grep -E '^make_gds: |^make: |^magic wrote' | grep -v 'Magic DRC' | head -3 | sed 's/^/#   /'
+        verdict "$name" no
+    else
+        verdict "$name" ok
+    fi
+}
+
+# must_build NAME CELL: exit 0 and a non-empty GDS stream file (HEADER record 00 06 00 02).
+must_build() {
+    local name=$1 g=$T/build/gds/$2.gds head
+    head=$(od -An -tx1 -N4 "$g" 2>/dev/null | tr -d ' \n')
+    if [ -n "$why" ]; then
+        echo "# $name: not set up:$why"; verdict "$name" no
+    elif [ $rc -ne 0 ] || [ ! -s "$g" ] || [ "$head" != 00060002 ]; then
+        echo "# $name: exit $rc; GDS $([ -e "$g" ] && echo "of $(wc -c < "$g") bytes" || echo missing), header '$head'; its messages:"
+        said | grep -E '^make_gds: |^make: |^magic wrote' | grep -v 'Magic DRC' | head -3 | sed 's/^/#   /'
+        verdict "$name" no
+    else
+        verdict "$name" ok
+    fi
+}
+
+R=cells/rbb_rectifier.spice
+P=cells/rbb_pump.spice
+
+# ---- the clean tree, and the capacitor columns of unequal length (a planted fault halves one) ----
+tree clean_rect; run_make rbb_rectifier; must_build clean_rectifier_builds rbb_rectifier
+tree clean_pump; run_make rbb_pump; must_build clean_pump_builds rbb_pump
+tree xca2; setp $P XCA m 2; run_make rbb_pump; must_build pump_xca2_xcb4_builds rbb_pump
+tree xcb2; setp $P XCB m 2; run_make rbb_pump; must_build pump_xca4_xcb2_builds rbb_pump
+
+# ---- which cell ----
+tree nocell; run_magic; must_fail cell_unset_fails 'CELL is not set'
+tree emptycell; run_magic CELL=; must_fail cell_empty_fails 'CELL is not set'
+tree unknown_s; run_magic CELL=nocell; must_fail cell_unknown_fails 'no layout script .*nocell\.tcl'
+tree unknown_m; run_make nocell; must_fail cell_unknown_make_fails "No rule to make target .*nocell\.gds"
+
+# ---- the schematic: absent, empty, garbled, an instance missing ----
+tree noschem_s; rm "$T/$R"; run_magic CELL=rbb_rectifier; must_fail schematic_absent_fails "couldn't open .*rbb_rectifier\.spice"
+tree noschem_m; rm "$T/$R"; run_make rbb_rectifier; must_fail schematic_absent_make_fails "No rule to make target .*rbb_rectifier\.spice"
+# the pump draws the rectifier as its subcell, from the rectifier's schematic
+tree noschem_p; rm "$T/$R"; run_magic CELL=rbb_pump; must_fail schematic_absent_subcell_fails "couldn't open .*rbb_rectifier\.spice"
+tree emptyschem; : > "$T/$R"; run_make rbb_rectifier; must_fail schematic_empty_fails 'has no instance XM'
+tree garbled_w; setp $R XMO W abc; run_make rbb_rectifier; must_fail schematic_w_not_number_fails 'expected floating-point number but got "?abc'
+tree garbled_m; setp $P XCA m four; run_make rbb_pump; must_fail schematic_cap_m_not_number_fails 'but got "?four'
+tree noinst_r; edit $R '/^XMW2 /d'; run_make rbb_rectifier; must_fail instance_xmw2_missing_fails 'has no instance XMW2'
+tree noinst_p; edit $P '/^XCB /d'; run_make rbb_pump; must_fail instance_xcb_missing_fails 'has no instance XCB'
+
+# ---- transistor sizes: fingers, minimum width and length (per finger), multiplier ----
+# XMO W=16 nf=8: 16.04 splits into 2.005 um fingers on the grid, 16.01 does not
+tree split_ok; setp $R XMO W 16.04; run_make rbb_rectifier; must_build mos_w_16.04_nf8_builds rbb_rectifier
+tree split_bad; setp $R XMO W 16.01; run_make rbb_rectifier; must_fail mos_w_16.01_nf8_fails 'does not split into 8 fingers'
+tree wmin_ok; setp $R XMW1 W 0.42; run_make rbb_rectifier; must_build mos_w_0.42_builds rbb_rectifier
+tree wmin_bad; setp $R XMW1 W 0.415; run_make rbb_rectifier; must_fail mos_w_0.415_fails 'changes w 0.415 to 0.42'
+tree wminn_bad; setp $P XD1NA W 0.415; run_make rbb_pump; must_fail mos_nfet_w_0.415_fails 'changes w 0.415 to 0.42'
+# the minimum is per finger: 8 x 0.42 builds, 8 x 0.415 = 3.32 fails though 3.32 > 0.42
+tree wfin_ok; setp $R XMO W 3.36; run_make rbb_rectifier; must_build mos_w_3.36_nf8_builds rbb_rectifier
+tree wfin_bad; setp $R XMO W 3.32; run_make rbb_rectifier; must_fail mos_w_3.32_nf8_fails 'changes w 0.415 to 0.42'
+# L=0.15 (the clean tree) is the minimum
+tree lmin_bad; setp $R XMW1 L 0.145; run_make rbb_rectifier; must_fail mos_l_0.145_fails 'changes l 0.145 to 0.15'
+tree nf0; setp $R XMW1 nf 0; run_make rbb_rectifier; must_fail mos_nf_0_fails 'prim::mos XMW1: nf 0'
+tree mult; setp $R XMW1 m 2; run_make rbb_rectifier; must_fail mos_m_2_fails 'm=2; draw it as fingers'
+
+# ---- stage capacitors: columns of 2 units or more, of the kit's 16 um unit, both branches ----
+tree xca1; setp $P XCA m 1; run_make rbb_pump; must_fail cap_xca_m_1_fails 'XCA: N 1 '
+tree xcb1; setp $P XCB m 1; run_make rbb_pump; must_fail cap_xcb_m_1_fails 'XCB: N 1 '
+tree xcafr; setp $P XCA m 2.5; run_make rbb_pump; must_fail cap_xca_m_2.5_fails 'XCA: N 2.5 '
+tree xcaw; setp $P XCA W 15; run_make rbb_pump; must_fail cap_xca_w_15_fails "XCA is not the kit's 16 um unit"
+tree xcbl; setp $P XCB L 17; run_make rbb_pump; must_fail cap_xcb_l_17_fails "XCB is not the kit's 16 um unit"
+
+# ---- the kit table ----
+tree nokit; edit kits/sky130.tcl 's/^( *name +)sky130A$/\1nokit/'; run_make rbb_rectifier; must_fail kit_name_nokit_fails 'the kit table is nokit'
+tree norule; edit kits/sky130.tcl '/^ *tap_w +0\.53$/d'; run_make rbb_rectifier; must_fail kit_rule_tap_w_missing_fails 'no rule tap_w'
+
+# ---- no old GDS survives a failed build (make removes it, and so does make_gds.tcl itself) ----
+tree stale_m; stale rbb_rectifier; edit $R '/^XMW2 /d'; run_make rbb_rectifier; must_fail stale_gds_removed_make 'has no instance XMW2'
+tree stale_s; stale rbb_rectifier; edit $R '/^XMW2 /d'; run_magic CELL=rbb_rectifier; must_fail stale_gds_removed_script 'has no instance XMW2'
+
+# ---- primitive limits, through a one-call test cell ----
+# prim::tap_strip: the narrower side at least kit rule tap_w (0.53), whichever side it is
+tree tap1; testcell 'prim::tap_strip p 0 0 5 0.53'; run_make tcase; must_build tap_w_0.530_builds tcase
+tree tap2; testcell 'prim::tap_strip p 0 0 5 0.525'; run_make tcase; must_fail tap_w_0.525_fails 'narrower than the tap width 0.53'
+tree tap3; testcell 'prim::tap_strip n 0 0 0.53 5 1'; run_make tcase; must_build tap_w_0.530_vertical_builds tcase
+tree tap4; testcell 'prim::tap_strip n 0 0 0.525 5 1'; run_make tcase; must_fail tap_w_0.525_vertical_fails 'narrower than the tap width 0.53'
+# off the origin, where the difference of two grid points is not exact in floating point
+tree tap5; testcell 'prim::tap_strip p 1.1 0.1 6.1 0.63'; run_make tcase; must_build tap_w_0.530_offset_builds tcase
+# the long side must hold a whole contact (0.17) past kit rule tap_cont_end (0.3) at both ends: 0.77
+tree tap6; testcell 'prim::tap_strip p 0 0 0.77 0.53'; run_make tcase; must_build tap_len_0.770_builds tcase
+tree tap7; testcell 'prim::tap_strip p 0 0 0.765 0.53'; run_make tcase; must_fail tap_len_0.765_fails 'too short for a contact'
+tree tap8; testcell 'prim::tap_strip x 0 0 5 0.53'; run_make tcase; must_fail tap_kind_x_fails 'kind x is neither n nor p'
+# prim::mim_array: W and L each from kit rules mim_w_min (2) to mim_w_max (30)
+for side in w l; do
+    for v in 2 1.995 30 30.005; do
+        if [ $side = w ]; then args="$v 16"; else args="16 $v"; fi
+        tree mim_$side$v; testcell "prim::mim_array XC 2 $args 0 0"; run_make tcase
+        case $v in
+            2|30) must_build mim_${side}_${v}_builds tcase ;;
+            *)    must_fail mim_${side}_${v}_fails "XC: $side $v out of the kit's range" ;;
+        esac
+    done
+done
+tree mimn1; testcell 'prim::mim_array XC 1 16 16 0 0'; run_make tcase; must_fail mim_n_1_fails 'XC: N 1 '
+# prim::guard_ring: an empty inner box, in x and in y
+tree ring1; testcell 'prim::guard_ring p 0 0 0 5'; run_make tcase; must_fail ring_empty_x_fails 'prim::guard_ring: empty box'
+tree ring2; testcell 'prim::guard_ring p 0 0 5 0'; run_make tcase; must_fail ring_empty_y_fails 'prim::guard_ring: empty box'
+tree ring3; testcell 'prim::guard_ring n 0 0 5 5'; run_make tcase; must_build ring_5x5_builds tcase
+
+echo "# ${#cases[@]} cases"
+exit $failed
