@@ -42,7 +42,7 @@ proc cell::rbb_pump {} {
     set x1(B) 11.5
     foreach br {A B} {
         set x2($br) [expr {$x1($br) + 1.8}]
-        # sizes from the schematic: inverter 1 W=2/1 nf=1, inverter 2 W=12 nf=4 / W=6 nf=2
+        # sizes from the schematic: inverter 1 W=2/1 nf=1, inverter 2 W=3 nf=2 / W=1.5 nf=1
         set p1($br) [cell::mos XD1P$br pfet rbb_pump $x1($br) $py col0]
         set n1($br) [cell::mos XD1N$br nfet rbb_pump $x1($br) $ny col0]
         set p2($br) [cell::mos XD2P$br pfet rbb_pump $x2($br) $py col0]
@@ -87,6 +87,11 @@ proc cell::rbb_pump {} {
         # inverter 2: output Bx on column 1, from PMOS bar b to NMOS bar a
         set xo [lindex [dict get $p2($br) cols] 1]
         draw::wire $m2 $wr $xo [draw::cy [dict get $p2($br) b]] $xo [draw::cy [dict get $n2($br) a]]
+        # a one-finger NMOS's bar a ends short of column 1: jog over to its centre
+        set xna [draw::cx [dict get $n2($br) a]]
+        if {abs($xna - $xo) > 1e-6} {
+            draw::wire $m2 $wr $xo [draw::cy [dict get $n2($br) a]] $xna [draw::cy [dict get $n2($br) a]]
+        }
         draw::via via2 $xo $t($br)
         set xout($br) $xo
         # sources: PMOS bars a up to the VDD tap, NMOS bars b down to the VSS tap
@@ -95,9 +100,14 @@ proc cell::rbb_pump {} {
             draw::wire $m2 $wr $xs [draw::cy [dict get $d $bar]] $xs $ytap
             draw::via via1 $xs $ytap
         }
-        set xs [lindex [dict get $p2($br) cols] 4]
-        draw::wire $m2 $wr $xs [draw::cy [dict get $p2($br) a]] $xs $ydd
-        draw::via via1 $xs $ydd
+        # a second VDD riser on inverter 2's last even column, when it has one past column 0
+        set c2 [dict get $p2($br) cols]
+        set ie [expr {([llength $c2] - 1) / 2 * 2}]
+        if {$ie > 0} {
+            set xs [lindex $c2 $ie]
+            draw::wire $m2 $wr $xs [draw::cy [dict get $p2($br) a]] $xs $ydd
+            draw::via via1 $xs $ydd
+        }
     }
     # VDD rail over the N-tap stripe, stacked down to it between the drivers' VDD risers
     set vdd [draw::wire $m3 2.0 $x0 $ydd $xr $ydd]
@@ -226,7 +236,8 @@ proc cell::rbb_pump {} {
     set rl [dict get $ring left]
     set taps [list [list $yss [lindex [dict get $ssd m1] 0]] [list $yrt [lindex [dict get $rtap m1] 0]]]
     foreach ry [list $rya $ryb] {
-        lappend taps [list $ry [expr {$rx + [draw::cx $rl]}]]
+        # the 0.8 um wire ends flush with the ring's right edge, clear of the devices inside
+        lappend taps [list $ry [expr {$rx + [lindex $rl 2] - 0.4}]]
     }
     foreach tp $taps {
         lassign $tp y x

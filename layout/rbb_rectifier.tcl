@@ -35,11 +35,14 @@ proc cell::rbb_rectifier {} {
     set wr $::cell::rect_wr
     array set rail $::cell::rect_rail
 
-    # the three PMOS, all bodies in the one well
-    # sizes from the schematic (XMO W=16 nf=8, XMW1 and XMW2 W=2 nf=1, L=0.15)
-    set w1 [cell::mos XMW1 pfet rbb_rectifier 0.0 0.0]
-    set mo [cell::mos XMO  pfet rbb_rectifier 4.2 0.0]
-    set w2 [cell::mos XMW2 pfet rbb_rectifier 8.4 0.0]
+    # the three PMOS, all bodies in the one well, left to right with a fixed gap between
+    # their extents (straps included), whatever sizes the schematic gives; each is placed by
+    # its column 0, which sits the same distance right of its extent's left edge
+    set gap 1.3
+    set w1 [cell::mos XMW1 pfet rbb_rectifier 0.0 0.0 col0]
+    set off [expr {0.0 - [lindex [dict get $w1 box] 0]}]
+    set mo [cell::mos XMO  pfet rbb_rectifier [kit::snap [expr {[lindex [dict get $w1 box] 2] + $gap + $off}]] 0.0 col0]
+    set w2 [cell::mos XMW2 pfet rbb_rectifier [kit::snap [expr {[lindex [dict get $mo box] 2] + $gap + $off}]] 0.0 col0]
 
     # XMO: D=FLY (a, up), S=VNW (b, down), G=GATE (up)
     set a [dict get $mo a]
