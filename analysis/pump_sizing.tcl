@@ -30,7 +30,8 @@
 # refill model for the same thresholds. Stress: the largest |FA - FB|, just after an edge,
 # (V_low + a VDD) - (V_stop - a VDD), against the build rule's VDD plus tolerance, 1.26 V.
 # The device figures come from analysis/sky130_devices.tcl (analysis/fit_devices.tcl), the
-# stage capacitor from the cell cells/rbb_pump.spice; nothing here reads the kit directly.
+# stage capacitor from the cell cells/rbb_pump.spice, the rectifier's switch widths from
+# cells/rbb_rectifier.spice; nothing here reads the kit directly.
 
 namespace eval pump {
     variable root    [file normalize [file join [file dirname [info script]] ..]]
@@ -133,6 +134,23 @@ proc pump::design_cap {cellfile} {
     return [lindex $got 0]
 }
 
+# The rectifier's switch widths (um): {W of XMO, W of XMW1 = XMW2}. The well switches' source
+# and gate load the flying node; the output switch must be the fit's pfet (its R and caps).
+proc pump::rectifier_w {cellfile} {
+    if {![file readable $cellfile]} { error "cell $cellfile is missing" }
+    set f [open $cellfile r]; set text [read $f]; close $f
+    set got {}
+    foreach inst {XMO XMW1 XMW2} {
+        set hits [regexp -all -inline -line "^$inst\\s+(?:\\S+\\s+){4}sky130_fd_pr__pfet_01v8\\s+L=\\S+\\s+W=(\\S+)\\s" $text]
+        if {[llength $hits] != 2} { error "$cellfile: not one $inst pfet_01v8 line with L and W" }
+        dict set got $inst [num [lindex $hits 1] "$inst W" pos]
+    }
+    if {[dict get $got XMW1] != [dict get $got XMW2]} {
+        error "$cellfile: XMW1 and XMW2 differ ([dict get $got XMW1] / [dict get $got XMW2])"
+    }
+    list [dict get $got XMO] [dict get $got XMW1]
+}
+
 # ---- device and circuit terms ----
 
 # One branch's capacitor at the corner's cap setting, as the kit's subcircuit computes it.
@@ -146,9 +164,10 @@ proc pump::mim_c {cd w l m} {
 
 # Top-plate parasitic of one flying node, from the fit's on-state figures: the refill nfet's
 # drain and the other refill nfet's gate, the output pfet's source and the other output pfet's
-# gate, and the well switches' (2 of 16 um) source and gate. Wiring is not in the schematic.
-proc pump::cpar {cd} {
-    set k [expr {2.0 / [fig $cd p_w_um pos]}]
+# gate, and the well switches' source and gate, scaled from the fit's pfet by width (w_well um,
+# read from the cell). Wiring is not in the schematic.
+proc pump::cpar {cd w_well} {
+    set k [expr {double([num $w_well "well switch W" pos]) / [fig $cd p_w_um pos]}]
     return [expr {([fig $cd n_cdb_ff nonneg] + [fig $cd n_cgg_ff nonneg]
                    + (1 + $k) * ([fig $cd p_cdb_ff nonneg] + [fig $cd p_cgg_ff nonneg])) * 1e-15}]
 }
@@ -380,14 +399,16 @@ proc pump::vnw_held {vdd} {
 
 # ---- the analysis ----
 
-proc pump::analyse {devs unit} {
+proc pump::analyse {devs unit rect} {
     variable kinds; variable corners; variable design; variable gate_models
     lassign $unit w l m
-    set r [dict create units $m unit_w $w unit_l $l]
+    lassign $rect w_out w_well
+    set r [dict create units $m unit_w $w unit_l $l w_well $w_well]
     set all [concat $kinds [lrange $gate_models 1 end]]
     foreach c $corners {
         set cd [corner $devs $c]
-        set p [dict create c_f [mim_c $cd $w $l $m] cpar_f [cpar $cd] \
+        if {$w_out != [fig $cd p_w_um pos]} { error "the cell's output switch is W=$w_out, the fit's pfet W=[fig $cd p_w_um]" }
+        set p [dict create c_f [mim_c $cd $w $l $m] cpar_f [cpar $cd $w_well] \
                    f_hz [dict get $design f_hz] branches [dict get $design branches] n [dict get $design n]]
         dict set r p $c $p
         set vh [vnw_held [fig $cd vdd pos]]
@@ -476,6 +497,7 @@ proc pump::report {r devfile} {
     puts "branches = [dict get $design branches]"
     puts "f_branch_mhz = [expr {[dict get $design f_hz] / 1e6}]"
     puts "mim_units_per_branch = [dict get $r units]"
+    puts "well_switch_w_um = [dict get $r w_well]"
     foreach c $corners {
         set p [dict get $r p $c]
         puts "c_branch_pf_$c = [format %.4f [expr {[dict get $p c_f] * 1e12}]]"
@@ -616,7 +638,8 @@ proc pump::main {argv} {
     set devfile [expr {[llength $argv] ? [lindex $argv 0] : [file join $root analysis sky130_devices.tcl]}]
     set devs [load_devices $devfile]
     set unit [design_cap [file join $root cells rbb_pump.spice]]
-    report [analyse $devs $unit] $devfile
+    set rect [rectifier_w [file join $root cells rbb_rectifier.spice]]
+    report [analyse $devs $unit $rect] $devfile
 }
 
 if {![info exists ::pump_sizing_lib] && [info exists ::argv0]

@@ -211,4 +211,29 @@ case script_exits_nonzero_on_garbled [catch {exec $tclsh [file join $root analys
 write $tmp/no_ss.tcl [regsub {dict set sky130_devices ss_cold \{[^\}]*\}} $good ""]
 case script_exits_nonzero_on_missing_corner [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] $tmp/no_ss.tcl 2>@1}]
 
+# ---- the rectifier's widths, read from its cell (pump::rectifier_w) ----
+set rt [file join $root build tests rectifier_w]
+file mkdir $rt
+proc rcell {path mo w1 w2} {
+    set f [open $path w]
+    puts $f ".subckt rbb_rectifier FLY GATE VNW NW VSS"
+    puts $f "XMO FLY GATE VNW NW sky130_fd_pr__pfet_01v8 L=0.15 W=$mo nf=8 m=1"
+    if {$w1 ne ""} { puts $f "XMW1 NW VNW FLY NW sky130_fd_pr__pfet_01v8 L=0.15 W=$w1 nf=6 m=1" }
+    puts $f "XMW2 NW FLY VNW NW sky130_fd_pr__pfet_01v8 L=0.15 W=$w2 nf=6 m=1"
+    puts $f ".ends"
+    close $f
+}
+rcell $rt/ok.spice 16 24 24
+check rectifier_w_reads_widths {[pump::rectifier_w $rt/ok.spice] eq {16 24}}
+check rectifier_w_reads_the_cell {[lindex [pump::rectifier_w [file join $root cells rbb_rectifier.spice]] 1] > 0}
+rcell $rt/diff12.spice 16 24 23.99
+refused rectifier_w_switches_differ_12 { pump::rectifier_w $rt/diff12.spice }
+rcell $rt/diff21.spice 16 23.99 24
+refused rectifier_w_switches_differ_21 { pump::rectifier_w $rt/diff21.spice }
+rcell $rt/garbled.spice 16 2x4 2x4
+refused rectifier_w_garbled_width { pump::rectifier_w $rt/garbled.spice }
+rcell $rt/missing.spice 16 "" 24
+refused rectifier_w_missing_switch { pump::rectifier_w $rt/missing.spice }
+refused rectifier_w_missing_file { pump::rectifier_w $rt/absent.spice }
+
 exit $::failed
