@@ -9,17 +9,19 @@ its rule now lives. Figures name their run; all are SKY130 schematic runs on 202
 Case 1: one branch transfer per decision is too weak at ss_cold
 ----------------------------------------------------------------
 
-Held, for start-up. The pump bench (commit 784f41e, 4 MIM units of 16 x 16 um per branch,
-ss_cold, VNW held at 1.5 VDD - 50 mV) gives 11.65 uA with both branches transferring every
-100 ns cycle. Run with a 200 ns clock (``signoff sim signoff/rbbgen_sky130.toml pump
---schematic --corner ss_cold --at tper=200n``), which is one branch transfer per 100 ns, as
-one transfer per decision would give, it gives 6.42 uA: above the 5.8 uA that the load and
-the VNW divider take, but below the 6.9 uA that start-up in 100 us needs, and any decision
-latency of more than one cycle takes it below the load. Rule, in the regulation loop's
-description (pending row design:review:6.1): from EN rising to the first trip both branches
-transfer every cycle; in regulation a decision is taken every half cycle (two interleaved
-latches, each resolving within one cycle at ss_cold), and the packet train is budgeted for
-that latency. Still open until rbb_clkgen and the regulation bench are built.
+Held. With the pump as now drawn (commit c6a0e50: 4 MIM units of 16 x 16 um per branch,
+slower bottom-plate edges, wide well switches), the schematic pump bench at ss_cold with VNW
+held at 1.5 VDD - 50 mV gives 9.13 uA with both branches transferring every 100 ns cycle. Run
+with a 200 ns clock (``signoff sim signoff/rbbgen_sky130.toml pump --schematic --corner
+ss_cold --at tper=200n``), which is one branch transfer per 100 ns, as one transfer per
+decision would give, it gives 5.47 uA: below the 5.8 uA that the load and the VNW divider
+take, and below the 6.9 uA that start-up in 100 us needs. (At commit 784f41e, with faster
+edges and narrow well switches, the same runs gave 11.65 and 6.42 uA.) Rule, in the
+regulation loop's description (pending row design:review:6.1): from EN rising to the first
+trip both branches transfer every cycle; in regulation a decision is taken every half cycle
+(two interleaved latches, each resolving within one cycle at ss_cold), so that both branches
+can transfer every cycle, and the packet train is budgeted for that latency. Still open until
+rbb_clkgen and the regulation bench are built.
 
 Case 2: a PMOS clamp cannot hold VNW near VDD during the power-up ramp
 ----------------------------------------------------------------------
@@ -47,8 +49,8 @@ Case 4: the split-capacitor fallback cannot carry the load after the first trip
 
 Held for the plan, by the arithmetic: half of either branch capacitor gives half the
 current, below the 5.8 uA of the load and the divider at ss_cold. The fallback is not
-built: the pump (4 units per branch) meets the current row at ss_cold and the packet row at
-ff_hot on the schematic with margin on both sides (studies/results/pump_cap_sweep.txt), so
-the window is open and the fallback is not used. Rule, in the charge pump's description
+built: the extracted pump (commit c6a0e50) meets the current row at ss_cold (8.27 uA against
+6.9) and the packet row at ff_hot (6.28 mV against 7.5) in ``signoff run``, so the window is
+open and the fallback is not used. Rule, in the charge pump's description
 (pending row design:review:6.4): if the fallback is ever used, its second segment switches
 back in after a few consecutive low decisions and out again at a trip.
