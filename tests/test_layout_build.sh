@@ -165,11 +165,12 @@ tree noinst_r; edit $R '/^XMW2 /d'; run_make rbb_rectifier; must_fail instance_x
 tree noinst_p; edit $P '/^XCB /d'; run_make rbb_pump; must_fail instance_xcb_missing_fails 'has no instance XCB'
 
 # ---- transistor sizes: fingers, minimum width and length (per finger), multiplier ----
+# (the minimum-width cases set XMW1 to one finger, so that W is the finger width)
 # XMO W=16 nf=8: 16.04 splits into 2.005 um fingers on the grid, 16.01 does not
 tree split_ok; setp $R XMO W 16.04; run_make rbb_rectifier; must_build mos_w_16.04_nf8_builds rbb_rectifier
 tree split_bad; setp $R XMO W 16.01; run_make rbb_rectifier; must_fail mos_w_16.01_nf8_fails 'does not split into 8 fingers'
-tree wmin_ok; setp $R XMW1 W 0.42; run_make rbb_rectifier; must_build mos_w_0.42_builds rbb_rectifier
-tree wmin_bad; setp $R XMW1 W 0.415; run_make rbb_rectifier; must_fail mos_w_0.415_fails 'changes w 0.415 to 0.42'
+tree wmin_ok; setp $R XMW1 nf 1; setp $R XMW1 W 0.42; run_make rbb_rectifier; must_build mos_w_0.42_builds rbb_rectifier
+tree wmin_bad; setp $R XMW1 nf 1; setp $R XMW1 W 0.415; run_make rbb_rectifier; must_fail mos_w_0.415_fails 'changes w 0.415 to 0.42'
 tree wminn_bad; setp $P XD1NA W 0.415; run_make rbb_pump; must_fail mos_nfet_w_0.415_fails 'changes w 0.415 to 0.42'
 # the minimum is per finger: 8 x 0.42 builds, 8 x 0.415 = 3.32 fails though 3.32 > 0.42
 tree wfin_ok; setp $R XMO W 3.36; run_make rbb_rectifier; must_build mos_w_3.36_nf8_builds rbb_rectifier
