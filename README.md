@@ -36,7 +36,8 @@ failed is on `signoff/pending`.
 | `prims/` | Magic Tcl primitives (mos, mim_array, guard_ring, tap_strip); they read only the kit table |
 | `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/CELL.gds` |
 | `benches/` | ngspice decks; each prints its figures as `name = number` under the specification's names |
-| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads |
+| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads (`make analysis/sky130_devices.tcl` refits them) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests and the planted faults |
-| `doc/` | design notes, the compute budget, the design-review table |
+| `doc/` | the pump (`pump.md`, `pump_sizing.md`), the layout notes, the compute budget (`compute.md`), the design-review table and the second review's cases |
+| `studies/` | sweeps and attempts that edit copies of the cells (never the product), with their results |

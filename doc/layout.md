@@ -19,26 +19,26 @@ The cells call only these (`cell::mos` in `make_gds.tcl` hands `prim::mos` the s
 and `draw::` (plain `box`/`paint`/`label` in um, also in `make_gds.tcl`).
 A and B of a transistor are drain or source at will: LVS permutes them.
 
-## rbb_rectifier (13.45 x 11.2 um)
+## rbb_rectifier (18.82 x 11.2 um at commit c0981bf)
 
 | Region, bottom to top | What |
 |---|---|
 | ring | substrate tap ring, VSS, 0.5 um outside the well |
 | N-tap stripe | net NW, under the NW rail (m3, 0.8 um), joined by via stacks |
 | rail m3 | VNW (1.0 um) |
-| devices, one N-well (NW) | XMW1 (nf 1), XMO (nf 8), XMW2 (nf 1), left to right |
+| devices, one N-well (NW) | XMW1 (W 24, nf 6), XMO (W 16, nf 8), XMW2 (W 24, nf 6), left to right, each placed by its column 0 with 1.3 um between the devices' extents, so any sizes the schematic gives line up |
 | rails m3 | FLY, GATE (0.8 um), above the ring, across the whole cell |
 
 XMO: bar a FLY (up), bar b VNW (down), gate up to GATE. XMW1: a FLY, b NW, gate down to VNW.
 XMW2: b VNW, gate up to FLY; its NW bar runs round its right side to the NW rail, because the
 three D/S pairs form a ring of three nets that can't all split top/bottom.
 
-## rbb_pump (66.69 x 76.6 um)
+## rbb_pump (72.06 x 76.6 um at commit c0981bf)
 
 | Region | What |
 |---|---|
 | left edge | VSS spine (m2, 3 um) to every tap stripe and both rectifier rings; VNW spine (m2, 2 um) joining the rectifiers' VNW rails; PHA, PHB and VDD (m3, 2 um) enter here |
-| bottom left | drivers: NMOS row over the VSS tap stripe, PMOS row in the VDD well under its N-tap stripe and the VDD rail; branch A left, B right; each inverter a column, PMOS over NMOS; DA, DB on metal2, PHx and Bx on two metal3 tracks between the rows |
+| bottom left | drivers: NMOS row over the VSS tap stripe, PMOS row in the VDD well under its N-tap stripe and the VDD rail; branch A left, B right; each inverter a column, PMOS over NMOS (second stage W 3 nf 2 over W 1.5 nf 1; a one-finger NMOS's output bar gets a metal2 jog); DA, DB on metal2, PHx and Bx on two metal3 tracks between the rows |
 | middle left | refill NMOS XMNA, XMNB: sources down to the VDD rail, drains and gates up to the FA and FB rails (m3) over their tap stripe |
 | top left | XRA, then XRB (each its own well NWA, NWB and VSS ring; wells checked against kit rule `well_s` when drawn) |
 | channel | four metal4 lines BB, FB, BA, FA; every metal3 stub ends on its line with a via3 |
@@ -48,19 +48,16 @@ Top-cell labels: ports PHA PHB VNW VDD VSS (port order 1 to 5), and FA FB BA BB 
 
 ## Figures
 
-Run: `signoff run signoff/rbbgen_sky130.toml --only drc,lvs,pex -v -j 3` (signoff 1.6c) on commit
-9395c95 with this layout work uncommitted on top of it, 2026-12-24.
+Run: `bash .ci/run` on a fresh clone of commit c0981bf beside the project, HOME empty, which runs
+`make test` and so `signoff run signoff/rbbgen_sky130.toml` (signoff 1.6c), 2026-12-25:
 
 | Cell | drc | lvs | pex | area_um2 | wiring_fF |
 |---|---|---|---|---|---|
-| rbb_rectifier | pass, no violation | pass, 3 devices and 5 ports | pass | 150.64 | 27.076 |
-| rbb_pump | pass, no violation | pass, 18 devices and 5 ports | pass | 5108.5 | 361.2 |
+| rbb_rectifier | pass (KLayout deck and Magic full rules) | pass | pass | 210.78 | 47.68 |
+| rbb_pump | pass (KLayout deck and Magic full rules) | pass | pass | 5519.8 | 395.71 |
 
-`signoff extract signoff/rbbgen_sky130.toml rbb_pump` (same tree and date) writes
-`build/extracted/rbb_pump.spice` with ports `PHA PHB VNW VDD VSS` and nets fa fb ba bb nwa nwb da db.
-
-The pump bench on the extracted netlist of the same layout (`signoff run signoff/rbbgen_sky130.toml
---only spec -j 3`, on commit caf96c8 with this layout work uncommitted, 2026-12-24, five corners; the
-scripts changed after it only in checks and refactoring, area and wiring figures unchanged): pump_iout 10.756 uA at ss_cold (min 6.9), pump_packet 6.5164 mV at
-ff_hot (max 7.5), pump_eff 63.695 % at ss_cold (stretch, min 40), pump_fwd 488.25 mV at sf (max 300:
-fails, as the schematic does, 482.2 mV at sf in studies/results/pump_fwd_attempts.txt).
+The extracted netlist keeps the ports `PHA PHB VNW VDD VSS` and the probed nets fa fb ba bb nwa nwb,
+which the pump bench reads after extraction (`signoff extract signoff/rbbgen_sky130.toml rbb_pump`
+writes it to `build/extracted/rbb_pump.spice`). The pump's figures after extraction are in
+doc/pump.md. The first drawing (commit 5e38312, well switches W 2, second driver W 12/6) measured
+150.64 and 5108.5 um2 with 27.1 and 361.2 fF of wiring.
