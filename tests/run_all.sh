@@ -11,6 +11,7 @@ tests=(
   "tclsh tests/test_pump_sizing.tcl"
   "bash tests/test_hand_vs_sim.sh"
   "bash tests/test_layout_build.sh"
+  "bash tests/test_faults_apply.sh"
 )
 misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
 
