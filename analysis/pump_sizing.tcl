@@ -442,25 +442,19 @@ proc pump::analyse {devs unit rect} {
         dict set r $k caught $caught
     }
     foreach k $kinds {
-        set nn [n_needed $k $ss [dict get $r p ss_cold] [dict get $r vnw ss_cold] $nd [dict get $design n_max]]
-        dict set r $k n_needed $nn
-        set voc ""
-        if {$nn > 0} {
-            set pf [dict get $r p ff_hot]
-            dict set pf n $nn
-            set voc [vout $k [corner $devs ff_hot] $pf 0]
+        # the least N that carries the need at ss_cold, and the least that reaches the held VNW
+        # at all (current 0); each with its ff_hot open-circuit output ("" when none does)
+        foreach {nkey vkey cur} [list n_needed voc_ff $nd n_reach voc_ff_reach 0] {
+            set nn [n_needed $k $ss [dict get $r p ss_cold] [dict get $r vnw ss_cold] $cur [dict get $design n_max]]
+            dict set r $k $nkey $nn
+            set voc ""
+            if {$nn > 0} {
+                set pf [dict get $r p ff_hot]
+                dict set pf n $nn
+                set voc [vout $k [corner $devs ff_hot] $pf 0]
+            }
+            dict set r $k $vkey $voc
         }
-        dict set r $k voc_ff $voc
-        # the least N that reaches the held VNW at ss_cold at all, and its ff_hot open circuit
-        set nr [n_needed $k $ss [dict get $r p ss_cold] [dict get $r vnw ss_cold] 0 [dict get $design n_max]]
-        dict set r $k n_reach $nr
-        set voc ""
-        if {$nr > 0} {
-            set pf [dict get $r p ff_hot]
-            dict set pf n $nr
-            set voc [vout $k [corner $devs ff_hot] $pf 0]
-        }
-        dict set r $k voc_ff_reach $voc
     }
     # the baseline with one branch capacitor halved: each branch moves its own charge, taken as if
     # the other branch were its twin (in the refill models the branches set each other's levels)
