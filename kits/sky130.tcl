@@ -12,11 +12,17 @@ namespace eval kit {
         dev,nfet    sky130_fd_pr__nfet_01v8
         dev,pfet    sky130_fd_pr__pfet_01v8
         dev,mim     sky130_fd_pr__cap_mim_m3_1
+        dev,pfet_lvt  sky130_fd_pr__pfet_01v8_lvt
+        dev,res_0p35  sky130_fd_pr__res_xhigh_po_0p35
+        dev,res_0p69  sky130_fd_pr__res_xhigh_po_0p69
 
         gen,lib     sky130
         gen,nfet    sky130_fd_pr__nfet_01v8
         gen,pfet    sky130_fd_pr__pfet_01v8
         gen,mim     sky130_fd_pr__cap_mim_m3_1
+        gen,pfet_lvt  sky130_fd_pr__pfet_01v8_lvt
+        gen,res_0p35  sky130_fd_pr__res_xhigh_po_0p35
+        gen,res_0p69  sky130_fd_pr__res_xhigh_po_0p69
 
         nwell       nwell
         ntap        nsd
@@ -26,6 +32,7 @@ namespace eval kit {
         li          locali
         diffc,nfet  ndiffc
         diffc,pfet  pdiffc
+        diffc,pfet_lvt  pdiffc
         polyc       polycont
         mcon        viali
         m1          metal1

@@ -96,8 +96,10 @@ namespace eval make_gds {
         set ::draw::magdir [file join $root build mag]
         # at global level, so that namespaces kit, prim and cell are ::kit, ::prim, ::cell
         uplevel #0 [list source [file join $root kits sky130.tcl]]
-        foreach p {mos mim_array guard_ring tap_strip} {
-            uplevel #0 [list source [file join $root prims $p.tcl]]
+        # every primitive, in any order: the namespace comes first
+        namespace eval ::prim {}
+        foreach p [lsort [glob -directory [file join $root prims] *.tcl]] {
+            uplevel #0 [list source $p]
         }
         if {[tech name] ne [kit::get name]} { fail "Magic runs [tech name], the kit table is [kit::get name]" }
         uplevel #0 [list source $script]
