@@ -1,19 +1,23 @@
-rbb_divider: tap ratio at the operating point and the VNW tap's step response
+rbb_divider: tap ratio and the VNW tap's step response, with the comparator on the taps
+* The comparator is idle (CLK low): its preamplifier's input capacitance is part of each
+* tap's bottom leg, which the compensation counts.
 .param vnwstep=20m
 .param tstep=100n
 .csparam vnwstep={vnwstep}
 .csparam tstep={tstep}
 VDD vdd 0 {vdd}
+VDDD vddd 0 {vdd}
 VSS vss 0 0
 VNW vnw 0 PWL(0 {1.5*vdd} {tstep} {1.5*vdd} {tstep+1n} {1.5*vdd+vnwstep} 2u {1.5*vdd+vnwstep})
-XD vnw tapn tapd vdd vss rbb_divider
+XD vnw tapn tapd vddd vss rbb_divider
+XC tapn tapd vss outp outn vdd vss rbb_comparator
 .control
 set noaskquit
 op
 * b/a against 1.5: b = TAPD/VDD, a = TAPN/VNW
-let ratio_err_ppm = 1e6*((v(tapd)/v(vdd))/(v(tapn)/v(vnw))/1.5-1)
+let ratio_err_ppm = 1e6*((v(tapd)/v(vddd))/(v(tapn)/v(vnw))/1.5-1)
 let ivnw_ua = -1e6*i(vnw)
-let ivdd_ua = -1e6*i(vdd)
+let ivdd_ua = -1e6*i(vddd)
 let tapn_mv = 1000*v(tapn)
 let tapd_mv = 1000*v(tapd)
 print ratio_err_ppm ivnw_ua ivdd_ua tapn_mv tapd_mv

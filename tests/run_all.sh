@@ -12,6 +12,8 @@ tests=(
   "bash tests/test_hand_vs_sim.sh"
   "bash tests/test_layout_build.sh"
   "bash tests/test_faults_apply.sh"
+  "bash tests/test_divider_hand.sh"
+  "bash tests/test_offset_ramp.sh"
 )
 misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
 
