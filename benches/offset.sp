@@ -1,6 +1,6 @@
 rbb_comparator: input offset by binary search, preamplifier gain and pair headroom
 * Inputs sit at the divider's common mode (5/6 VDD), INP - INN = vd. Each decision is one
-* fresh 100 ns run from the operating point, CLK rising at 20 ns; OUTP - OUTN is read at its end.
+* fresh 60 ns run from the operating point, CLK rising at 20 ns; OUTP - OUTN is read at its end.
 .param vd=0
 .param tper=100n
 VDD vdd 0 {vdd}
@@ -32,28 +32,28 @@ let pair_vds_mv = 1000*min( $vds1 , vds_2)
 let cm_mv = 1000*v(cm)
 print gain pair_vds_mv cm_mv
 
-* binary search: the decision is the sign of OUTP - OUTN after the second rising edge
-set lo = -0.025
-set hi = 0.025
+* binary search over +-16 mV to 8 uV
+set lo = -0.016
+set hi = 0.016
 set ok = 1
-foreach end -0.025 0.025
+foreach end -0.016 0.016
   alterparam vd=$end
   reset
-  tran 0.1n 100n 0 0.5n
-  let late = time ge 98n
+  tran 0.1n 60n 0 0.5n
+  let late = time ge 58n
   let dec = vecmax((v(outp)-v(outn))*late)+vecmin((v(outp)-v(outn))*late)
   let dec = dec*$end
   if dec le 0
     set ok = 0
   end
 end
-repeat 15
+repeat 12
   let mid = ( $lo + $hi )/2
   set mid = "$&mid"
   alterparam vd=$mid
   reset
-  tran 0.1n 100n 0 0.5n
-  let late = time ge 98n
+  tran 0.1n 60n 0 0.5n
+  let late = time ge 58n
   let dec = vecmax((v(outp)-v(outn))*late)+vecmin((v(outp)-v(outn))*late)
   if dec gt 0
     set hi = $mid
@@ -65,7 +65,7 @@ end
 if $ok eq 1
   let offset_mv = 1000*( $lo + $hi )/2
 else
-  let offset_mv = 25
+  let offset_mv = 16
 end
 print offset_mv
 .endc

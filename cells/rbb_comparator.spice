@@ -1,16 +1,13 @@
-* rbb_comparator: resistor-loaded preamplifier, StrongARM latch and SR latch
-* OUTP is high after a CLK rising edge that found INP above INN; both outputs hold
-* through the reset half of the clock. The preamplifier has res_xhigh_po loads and a
-* res_xhigh_po tail, so its load drop is a resistor ratio (no bias branch, no PMOS load).
+* rbb_comparator: clocked ratio comparator
 .subckt rbb_comparator INP INN CLK OUTP OUTN VDD VSS
-* preamplifier: pair drawn common-centroid (ABBA, end dummies), two units a device
+* preamplifier pair, two units a device
 XM1A DN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=1
 XM1B DN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=1
 XM2A DP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=1
 XM2B DP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=1
 XMX1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=1
 XMX2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 m=1
-* loads of 5 and tail of 3 units of 250 kOhm (w 0.35, l 43.75), one array with end dummies
+* loads and tail: the load drop is a resistor ratio, with no bias branch and no PMOS load
 XRLN1 VDD LN1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=43.75 mult=1
 XRLN2 LN1 LN2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=43.75 mult=1
 XRLN3 LN2 LN3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=43.75 mult=1
@@ -26,9 +23,8 @@ XRT2 T1 T2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=43.75 mult=1
 XRT3 T2 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=43.75 mult=1
 XRX1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=43.75 mult=1
 XRX2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=43.75 mult=1
-* StrongARM latch: input pair (common-centroid), NMOS and PMOS cross pairs, precharge.
-* The PMOS pair is low-Vt: at ss_cold a standard one stays off while both outputs sag to
-* mid-rail near the trip, and the latch then hangs for tens of ns.
+* StrongARM latch. The PMOS cross pair is low-Vt because at ss_cold a standard one stays
+* off while both outputs sag to mid-rail near the trip, and the latch then hangs for tens of ns.
 XM3A SN DP LT VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 m=1
 XM3B SN DP LT VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 m=1
 XM4A SP DN LT VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 m=1
@@ -49,7 +45,7 @@ XM13 SB RN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XM14 SB RN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
 XM15 RB RP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XM16 RB RP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-* SR latch of two NOR gates: SB rises when INP was above INN, and sets OUTP
+* SR latch: SB rises when INP was above INN and sets OUTP
 XM17 Q1 RB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
 XM18 OUTP OUTN Q1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
 XM19 OUTP RB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
