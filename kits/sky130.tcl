@@ -15,6 +15,7 @@ namespace eval kit {
         dev,pfet_lvt  sky130_fd_pr__pfet_01v8_lvt
         dev,res_0p35  sky130_fd_pr__res_xhigh_po_0p35
         dev,res_0p69  sky130_fd_pr__res_xhigh_po_0p69
+        dev,res_1p41  sky130_fd_pr__res_xhigh_po_1p41
 
         gen,lib     sky130
         gen,nfet    sky130_fd_pr__nfet_01v8
@@ -23,6 +24,7 @@ namespace eval kit {
         gen,pfet_lvt  sky130_fd_pr__pfet_01v8_lvt
         gen,res_0p35  sky130_fd_pr__res_xhigh_po_0p35
         gen,res_0p69  sky130_fd_pr__res_xhigh_po_0p69
+        gen,res_1p41  sky130_fd_pr__res_xhigh_po_1p41
 
         nwell       nwell
         ntap        nsd
@@ -78,6 +80,20 @@ namespace eval kit {
     # mim_pitch: unit to unit in a column, as the generator draws 16 um units (0.2 um of bottom
     # plate round each, 1.2 um apart; capm.2a asks 0.84); mim_m3_s: capm.11.
 }
+
+# Resistor arrays (prims/divider.tcl): the generator's layers for the xhigh_po body and its
+# contacts, the ring's clearance from the resistors' poly, and the metal1 clearance of the link
+# tracks from the unit ends and from each other.
+array set kit::t {
+    res         xpolyres
+    resc        xpolycontact
+}
+array set kit::rule {
+    res_ring_s    0.6
+    res_track_s   0.28
+}
+# res_ring_s: the 0.48 um that the generator keeps between its resistors and its own ring
+# (poly.9 in Magic's rules), with a margin.
 
 proc kit::get {key} {
     variable t

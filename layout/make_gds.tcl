@@ -108,6 +108,18 @@ namespace eval make_gds {
         drc style drc(full)
         # the cell's script draws it (and its subcells) and leaves it the edit cell
         cell::make $cell
+        # keep the .mag views out of the repository
+        foreach c [cellname list allcells] {
+            if {$c eq "(UNNAMED)"} continue
+            catch {cellname filepath $c $::draw::magdir}
+        }
+        writeall force
+        # Write the GDS ahead of the DRC run. After a full-rule check Magic's GDS writer drops
+        # the layers that it makes by bloat-all, such as the URPM of res_xhigh_po, which then
+        # reads back as a generic poly resistor.
+        gds write [file join $root build gds $cell.gds]
+        puts "make_gds: wrote build/gds/$cell.gds"
+
         select top cell
         drc on
         drc catchup
@@ -124,19 +136,12 @@ namespace eval make_gds {
         }
         puts "make_gds: $cell Magic DRC count: $n"
         drc off
-        # keep the .mag views out of the repository
-        foreach c [cellname list allcells] {
-            if {$c eq "(UNNAMED)"} continue
-            catch {cellname filepath $c $::draw::magdir}
-        }
-        writeall force
-        gds write [file join $root build gds $cell.gds]
-        puts "make_gds: wrote build/gds/$cell.gds"
     }
 }
 
 # cell::dev CELL INST: the instance's parameters in the schematic cells/CELL.spice, the
-# source of truth for sizes, as a dict with lower-case keys (w l nf m ...).
+# source of truth for sizes, as a dict with lower-case keys (w l nf m ...), and its model
+# (the last word that is no parameter) under the key model.
 proc cell::dev {cellname inst} {
     set path [file join $::make_gds::root cells $cellname.spice]
     set f [open $path r]
@@ -149,7 +154,11 @@ proc cell::dev {cellname inst} {
         if {[string equal -nocase [lindex $words 0] $inst]} {
             set out [dict create]
             foreach word [lrange $words 1 end] {
-                if {[regexp {^([A-Za-z_]+)=(\S+)$} $word -> k v]} { dict set out [string tolower $k] $v }
+                if {[regexp {^([A-Za-z_]+)=(\S+)$} $word -> k v]} {
+                    dict set out [string tolower $k] $v
+                } elseif {![string match *=* $word]} {
+                    dict set out model $word
+                }
             }
             if {![dict exists $out m]} { dict set out m 1 }
             if {![dict exists $out nf]} { dict set out nf 1 }

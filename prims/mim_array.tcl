@@ -10,6 +10,17 @@
 #   m3   extent of the bottom plates (other metal3 keeps kit rule mim_m3_s from the caps),
 #   mim  extent of the capacitors, box  extent of the whole column.
 
+# The generator's column of N units, plates strapped: {cell rects}, made once. A cell can read a
+# column's extent here before it places one.
+proc prim::mim_column {n w l} {
+    gencell mim [dict create w $w l $l nx 1 ny $n bconnect 1 tconnect 1]
+}
+
+# Unit to unit in a column of units L long: the kit's pitch for its 16 um unit, less 16 um plus L.
+proc prim::mim_pitch {l} {
+    kit::snap [expr {$l + [kit::rule mim_pitch] - [kit::rule mim_unit]}]
+}
+
 proc prim::mim_array {name n w l x y {anchor centre}} {
     if {$n < 2 || $n != int($n)} { error "prim::mim_array $name: N $n (the generator straps columns of 2 or more)" }
     foreach {k v} [list w $w l $l] {
@@ -17,7 +28,7 @@ proc prim::mim_array {name n w l x y {anchor centre}} {
     }
     set x [kit::snap $x]
     set y [kit::snap $y]
-    lassign [gencell mim [dict create w $w l $l nx 1 ny $n bconnect 1 tconnect 1]] c r
+    lassign [mim_column $n $w $l] c r
     if {$anchor eq "bottom"} {
         # Y is where the column's lowest shape goes
         set all {}
@@ -31,10 +42,9 @@ proc prim::mim_array {name n w l x y {anchor centre}} {
     # move every pin the cells rely on)
     set ys [lsort -real [lmap b [dict get $r [kit::get mimc]] {expr {([lindex $b 1] + [lindex $b 3]) / 2.0}}]]
     if {[llength $ys] != $n} { error "prim::mim_array $name: [llength $ys] units drawn, not $n" }
-    if {$w == [kit::rule mim_unit] && $l == [kit::rule mim_unit]} {
-        foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
-            if {abs($b - $a - [kit::rule mim_pitch]) > 0.001} { error "prim::mim_array $name: units [expr {$b - $a}] um apart, the kit says [kit::rule mim_pitch]" }
-        }
+    set pitch [mim_pitch $l]
+    foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
+        if {abs($b - $a - $pitch) > 0.001} { error "prim::mim_array $name: units [expr {$b - $a}] um apart, the kit says $pitch" }
     }
     set m4 [kit::get m4]
     set mim [bbox [dict get $r [kit::get mim]]]

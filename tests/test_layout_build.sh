@@ -11,9 +11,9 @@
 # line. The real build/ is never touched. A missing tool or a copy that fails is a FAIL of
 # every case. Limits are those of kits/sky130.tcl and prims/*.tcl: tap width 0.53 um, MIM
 # sides 2 to 30 um, MIM columns of 2 units or more, MOS finger width 0.42 um and length
-# 0.15 um (the kit generator's own minimum, which prim::gencell refuses to let it clamp);
-# "just past" is the next 0.005 um grid step.
-# 55 cases, about 50 Magic runs of 1 to 3 s each, one after another: about 75 s of one core.
+# 0.15 um, res_xhigh_po unit length 0.5 um (the kit generators' own minimums, which
+# prim::gencell refuses to let them clamp); "just past" is the next 0.005 um grid step.
+# 72 cases, about 67 Magic runs of 1 to 3 s each, one after another: up to about 100 s of one core.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 
@@ -223,6 +223,29 @@ tree mimn1; testcell 'prim::mim_array XC 1 16 16 0 0'; run_make tcase; must_fail
 tree ring1; testcell 'prim::guard_ring p 0 0 0 5'; run_make tcase; must_fail ring_empty_x_fails 'prim::guard_ring: empty box'
 tree ring2; testcell 'prim::guard_ring p 0 0 5 0'; run_make tcase; must_fail ring_empty_y_fails 'prim::guard_ring: empty box'
 tree ring3; testcell 'prim::guard_ring n 0 0 5 5'; run_make tcase; must_build ring_5x5_builds tcase
+
+# ---- prim::divider and rbb_divider ----
+# a small array of two strings builds, each refusal names the call, and L starts at the generator's
+# minimum (0.5 um)
+V=cells/rbb_divider.spice
+tree div1; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {B 1} {A 2} dummy} 0 0'; run_make tcase; must_build divider_small_builds tcase
+tree div2; testcell 'prim::divider divtest res_0p35 5 {{A 1} {A 2} dummy} 0 0'; run_make tcase; must_fail divider_first_not_dummy_fails 'prim::divider divtest: the first slot is not a dummy'
+tree div3; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {A 2}} 0 0'; run_make tcase; must_fail divider_last_not_dummy_fails 'prim::divider divtest: the last slot is not a dummy'
+tree div4; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {A 2} {A 1} dummy} 0 0'; run_make tcase; must_fail divider_unit_twice_fails 'prim::divider divtest: unit 1 of string A appears twice'
+tree div5; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {A 3} dummy} 0 0'; run_make tcase; must_fail divider_unit_missing_fails 'prim::divider divtest: string A misses unit 2 of 1 to 3'
+tree div6; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} A2 dummy} 0 0'; run_make tcase; must_fail divider_bad_slot_fails "prim::divider divtest: slot 3 'A2' is neither dummy nor"
+tree div7; testcell 'prim::divider divtest res_0p50 5 {dummy {A 1} dummy} 0 0'; run_make tcase; must_fail divider_kind_unknown_fails 'prim::divider divtest: unknown KIND res_0p50'
+tree div8; testcell 'prim::divider divtest nfet 5 {dummy {A 1} dummy} 0 0'; run_make tcase; must_fail divider_kind_nfet_fails 'prim::divider divtest: unknown KIND nfet'
+tree div9; testcell 'prim::divider divtest res_0p69 0.5 {dummy {A 1} dummy} 0 0'; run_make tcase; must_build divider_l_0.5_builds tcase
+tree div10; testcell 'prim::divider divtest res_0p69 0.495 {dummy {A 1} dummy} 0 0'; run_make tcase; must_fail divider_l_0.495_fails 'prim::divider divtest: .*changes l 0.495 to 0.50'
+# rbb_divider: the clean cell, and schematic edits that its placement can't draw
+tree divc; run_make rbb_divider; must_build clean_divider_builds rbb_divider
+tree divm; setp $V XCDB m 1; run_make rbb_divider; must_fail divider_xcdb_m_1_fails 'XCDB: N 1 '
+tree divw; setp $V XCNB W 5; run_make rbb_divider; must_fail divider_xcnb_w_5_fails 'XCNT W=6 and XCNB W=5; a stacked pair needs one width'
+tree divl; setp $V XRN3 L 180; run_make rbb_divider; must_build divider_xrn3_l_180_builds rbb_divider
+tree divk; edit $V 's/^(XRN3 .*)res_xhigh_po_1p41 /\1res_xhigh_po_0p69 /'; run_make rbb_divider; must_fail divider_xrn3_other_kind_fails 'XRN3 is sky130_fd_pr__res_xhigh_po_0p69 .* the array draws one kind'
+tree div11; testcell 'prim::divider divtest res_0p35 {5 5 6 5} {dummy {A 1} {A 2} dummy} 0 0'; run_make tcase; must_build divider_lengths_a_slot_builds tcase
+tree div12; testcell 'prim::divider divtest res_0p35 {5 5 6} {dummy {A 1} {A 2} dummy} 0 0'; run_make tcase; must_fail divider_lengths_count_fails 'prim::divider divtest: 3 lengths for 4 slots'
 
 echo "# ${#cases[@]} cases"
 exit $failed

@@ -1,9 +1,12 @@
-# Layout notes: rbb_rectifier and rbb_pump on SKY130
+# Layout notes: the SKY130 cells
 
-Built by `make build/gds/rbb_rectifier.gds build/gds/rbb_pump.gds` (Magic Tcl, `layout/make_gds.tcl`);
-`.mag` views go to `build/mag`, never committed. Device sizes are read from the schematics
-(`cells/*.spice`, through `cell::dev`), so a changed `W`, `nf` or MIM count is drawn as written or
-refused with a message; placement coordinates are the scripts' own.
+Built by `make build/gds/CELL.gds` (Magic Tcl, `layout/make_gds.tcl`); `.mag` views go to
+`build/mag`, never committed. The GDS is written before Magic's own DRC run, because after a
+full-rule check Magic's GDS writer drops the URPM layer of res_xhigh_po, and the resistors then
+read back as generic poly resistors. Device sizes are read from the schematics
+(`cells/*.spice`, through `cell::dev`, which also gives an instance's model), so a changed `W`,
+`nf` or MIM count is drawn as written or refused with a message; placement coordinates are the
+scripts' own.
 
 ## Primitives
 
@@ -11,7 +14,9 @@ refused with a message; placement coordinates are the scripts' own.
 |---|---|---|---|
 | `kits/sky130.tcl` | `kit::get`, `kit::rule`, `kit::via`, `kit::snap` | nothing: device, generator and layer names, contacts, placement rules | |
 | `prims/mos.tcl` | `prim::mos NAME nfet/pfet W L NF X Y ?col0?` | the kit generator's cell (finger width W/NF, no guard ring), via1 and a metal2 bar on the even columns' top ends (a) and the odd columns' bottom ends (b), metal1 gate bars joined by a strap left of column 0 | `a b g cols box well` |
-| `prims/mim_array.tcl` | `prim::mim_array NAME N W L X Y ?bottom?` | one generator column of N units, plates strapped on metal4 by the generator; checks the units' pitch against the kit | `top bot m3 mim box` |
+| `prims/mim_array.tcl` | `prim::mim_array NAME N W L X Y ?bottom?` | one generator column of N units, plates strapped on metal4 by the generator; checks the units' pitch against the kit (L + 1.6 um) | `top bot m3 mim box` |
+| `prims/mim_array.tcl` | `prim::mim_column N W L` | nothing: the generator's column cell and its rectangles, so that a cell can size a column before placing it | `{cell rects}` |
+| `prims/divider.tcl` | `prim::divider NAME KIND L SLOTS X Y` | a row of res_xhigh_po units with end dummies in its own cell NAME, series links, substrate ring (below) | `box node,S,K vss ring,SIDE` |
 | `prims/tap_strip.tcl` | `prim::tap_strip n/p X1 Y1 X2 Y2 ?WELL? ?END?` | tap diffusion, a contact row, li, mcons and a metal1 stripe (N-well around it if asked) | `m1 li diff` |
 | `prims/guard_ring.tcl` | `prim::guard_ring n/p X1 Y1 X2 Y2` | a closed ring of four tap stripes outside the box, li and metal1 all round | `outer inner m1 bottom top left right` |
 
@@ -45,6 +50,67 @@ three D/S pairs form a ring of three nets that can't all split top/bottom.
 | right | XCA, XCB: columns of 4 units (from the schematic's m); plates leave the bottom ends on metal4, nested FA, BA, FB, BB downwards, so no two cross; non-MIM metal3 stays 1.34 um (capm.11) and more from the capacitors |
 
 Top-cell labels: ports PHA PHB VNW VDD VSS (port order 1 to 5), and FA FB BA BB (metal4), NWA NWB (metal3).
+
+## prim::divider
+
+`prim::divider NAME KIND L SLOTS X Y` draws one row of unit resistors from the kit's
+res_xhigh_po generator (KIND res_0p35 or res_0p69, every unit L um long, at the generator's own
+pitch) in a Magic cell named NAME, and places it as instance NAME with the lower-left corner of
+its extent at (X, Y). SLOTS lists the row from left to right. A slot is the word `dummy` or
+`{STRING K}`, unit K of STRING, which runs from node K-1 to node K of that string. Both end slots
+must be dummies, and every unit 1 to n of a string must appear exactly once.
+
+Every unit end has a via1 and a metal2 riser. Node 0 and the even nodes are at the row's bottom
+end and the odd nodes at its top end, so unit K meets unit K+1 on one side, on a metal1 track
+between the row and the substrate ring. Overlapping links get tracks of their own, so you can
+give the units in any order. Each node leaves the array on the riser of unit K (node 0 on
+unit 1's), which crosses the ring and ends 0.6 um past it. A dummy has both ends on the ring.
+
+| Key | Box (um, in the calling cell) |
+|---|---|
+| `box` | extent of the array, the ring and the node risers |
+| `node,S,K` | metal2 end of node K of string S outside the ring, 0.32 x 0.6 um: bottom edge for even K (node 0 included), top edge for odd K |
+| `vss` | metal1 of the ring's bottom side (the dummies and the resistors' body) |
+| `ring,bottom` `ring,top` `ring,left` `ring,right` | metal1 of each side of the ring |
+
+Under a node box the riser crosses the ring's metal1, so you should join a node on metal2 or go
+up with via2 there. The call is refused, with a message that names it, for a KIND that is not a
+res_* entry of the kit table, an L that the generator would change (below 0.5 um), a slot of
+neither form, a missing or repeated unit, an end slot that is not a dummy, and a cell NAME that
+exists already. Note that at L = 0.5 um the generator draws a 0.34 um body, which Magic's DRC
+flags (P+ poly.1a); from L = 1 um the array is clean.
+
+## rbb_divider (37.27 x 103.46 um)
+
+| Region | What |
+|---|---|
+| middle | `divider_rbb_divider`: 15 units and 2 dummies of res_xhigh_po_0p69 (model and L 86.25 from the schematic) in a substrate ring (VSS) |
+| left | XCNT (10 units) over XCNB (8), 4 x 4 um MIM columns with their top plates (TAPN) strapped through; XCNB's bottom plates go straight across to the ring's left side |
+| right | XCDT (10) over XCDB (2), top plates (TAPD) strapped through; XCDT's bottom plates leave on the right and run down and under the array to VDD, XCDB's run under the pair to the ring's right side |
+| top | metal4 lines: VNW and TAPD, with TAPN above them; each tap rises on metal2 from its node straight to its line |
+| bottom | VDD line (metal4) under the array; node 0 of both strings lands on the ring with a via1 |
+
+The unit order between the dummies follows N D N N D N D N D N D N N D N:
+
+| Slot | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Unit | N1 | D1 | N9 | N6 | D2 | N5 | D6 | N4 | D5 | N3 | D4 | N7 | N8 | D3 | N2 |
+
+N's lower leg (N1 to N5) holds the centre slot and the pairs 1/15 and 6/10, its upper leg the
+pairs 3/13 and 4/12, so both legs are centred and spread about alike. D's upper leg is the single
+unit D6 next to the centre. N5 and N6, and D5 and D6, are close together, so the taps' links are
+short, and the tap capacitors sit on the side of their tap. Every resistor must have one model
+and one L (mult 1), and the two columns of a pair one W; the layout refuses anything else, as it
+refuses a column of fewer than 2 units.
+
+Ports: VNW 1, TAPN 2, TAPD 3, VDD 4 (metal4 lines), VSS 5 (metal1 of the ring).
+
+`signoff run` on a configuration that lists rbb_divider alone (`--only drc,lvs,pex`) passes drc
+(KLayout deck and Magic full rules), lvs and pex, with area_um2 3856 and wiring_fF 131.3. TAPN
+carries 44.4 fF of wiring (22.1 fF to VSS, 20.6 fF to VNW) and TAPD 31.0 fF (19.5 fF to VDD,
+9.0 fF to VSS). Most of it is the capacitors' own metal4 strapping, about 1.95 fF a unit to the
+unit's bottom plate and 0.26 fF a unit to the substrate (a lone column of 10 units, extracted
+alike). The rest, under 5 fF on each tap, is the array's links and risers and the line over it.
 
 ## Figures
 
