@@ -79,6 +79,20 @@ namespace eval kit {
     # plate round each, 1.2 um apart; capm.2a asks 0.84); mim_m3_s: capm.11.
 }
 
+# Resistor arrays (prims/divider.tcl): the generator's layers for the xhigh_po body and its
+# contacts, the ring's clearance from the resistors' poly, and the metal1 clearance of the link
+# tracks from the unit ends and from each other.
+array set kit::t {
+    res         xpolyres
+    resc        xpolycontact
+}
+array set kit::rule {
+    res_ring_s    0.6
+    res_track_s   0.28
+}
+# res_ring_s: the 0.48 um that the generator keeps between its resistors and its own ring
+# (poly.9 in Magic's rules), with a margin.
+
 proc kit::get {key} {
     variable t
     if {![info exists t($key)]} { error "kit $::kit::t(name): no entry $key" }
@@ -103,3 +117,20 @@ proc kit::snap {x} {
     set n [expr {$x >= 0 ? int($x / $g + 0.5) : -int(-$x / $g + 0.5)}]
     return [format %.3f [expr {$n * $g}]]
 }
+
+# Common-centroid pairs (prims/pair_cc.tcl)
+array set kit::rule {
+    pair_gap          0.42
+    pair_track_w      0.4
+    pair_track_pitch  0.8
+    pair_track_gap    0.4
+    pair_ring_gap     0.4
+    metal_s           0.14
+    m3_s              0.3
+    m1_area           0.083
+}
+# pair_gap: diffusion to diffusion between units, so that the via1 pads and metal2 risers of
+# neighbouring columns keep metal_s with a via2 pad beside them (0.2 would do); pair_track_*:
+# metal3 tracks (m3.1, m3.2 ask 0.3) and their clearance from the row; pair_ring_gap: units and
+# tracks to the tap ring's inner edge (diff/tap.3 asks 0.27); metal_s: m1.2 and m2.2; m3_s: m3.2;
+# m1_area: m1.6, in um2.

@@ -108,6 +108,18 @@ namespace eval make_gds {
         drc style drc(full)
         # the cell's script draws it (and its subcells) and leaves it the edit cell
         cell::make $cell
+        # keep the .mag views out of the repository
+        foreach c [cellname list allcells] {
+            if {$c eq "(UNNAMED)"} continue
+            catch {cellname filepath $c $::draw::magdir}
+        }
+        writeall force
+        # Write the GDS ahead of the DRC run. After a full-rule check Magic's GDS writer drops
+        # the layers that it makes by bloat-all, such as the URPM of res_xhigh_po, which then
+        # reads back as a generic poly resistor.
+        gds write [file join $root build gds $cell.gds]
+        puts "make_gds: wrote build/gds/$cell.gds"
+
         select top cell
         drc on
         drc catchup
@@ -124,14 +136,6 @@ namespace eval make_gds {
         }
         puts "make_gds: $cell Magic DRC count: $n"
         drc off
-        # keep the .mag views out of the repository
-        foreach c [cellname list allcells] {
-            if {$c eq "(UNNAMED)"} continue
-            catch {cellname filepath $c $::draw::magdir}
-        }
-        writeall force
-        gds write [file join $root build gds $cell.gds]
-        puts "make_gds: wrote build/gds/$cell.gds"
     }
 }
 
@@ -159,12 +163,12 @@ proc cell::dev {cellname inst} {
     error "cells/$cellname.spice has no instance $inst"
 }
 
-# cell::mos NAME KIND CELL X Y ?ANCHOR?: prim::mos with the sizes of instance NAME in CELL's
+# cell::mos NAME KIND CELL X Y ?ANCHOR? ?FLIP?: prim::mos with the sizes of instance NAME in CELL's
 # schematic (m must be 1: a multiplier would be drawn as fingers, which LVS tells apart).
-proc cell::mos {name kind cellname x y {anchor centre}} {
+proc cell::mos {name kind cellname x y {anchor centre} {flip 0}} {
     set d [dev $cellname $name]
     if {[dict get $d m] != 1} { error "$cellname $name: m=[dict get $d m]; draw it as fingers (nf)" }
-    return [prim::mos $name $kind [dict get $d w] [dict get $d l] [dict get $d nf] $x $y $anchor]
+    return [prim::mos $name $kind [dict get $d w] [dict get $d l] [dict get $d nf] $x $y $anchor $flip]
 }
 
 # cell::make NAME loads (creates) the cell NAME and calls its drawing proc once, after the

@@ -1,14 +1,15 @@
 # prims/mos.tcl: one MOS transistor from the kit's Magic generator, with its fingers strapped.
 # Reads only the kit table (kits/*.tcl) and draws with draw:: (plain box/paint).
 #
-# prim::mos NAME KIND W L NF X Y ?ANCHOR?  places the generator's cell for KIND (nfet or pfet)
+# prim::mos NAME KIND W L NF X Y ?ANCHOR?  places the generator's cell for KIND (nfet, pfet or pfet_lvt)
 # with total width W split over NF fingers (the generator takes the width of one finger), its
-# centre at (X,Y) um (ANCHOR col0: its column 0 at X), and returns a dict of pin boxes
+# centre at (X,Y) um (ANCHOR col0: its column 0 at X; FLIP 1: the mirror image, column 0 the
+# rightmost and the strap right of it), and returns a dict of pin boxes
 # {x1 y1 x2 y2} in um, and cols (the columns' x):
 #   a     metal2 bar on the even diffusion columns (0, 2, ...), at their top end
 #   b     metal2 bar on the odd columns (1, 3, ...), at their bottom end
-#   g     metal1 gate strap left of column 0 (big enough for a via1)
-#   box   the device's extent, straps included; well: the generator's own N-well (pfet)
+#   g     metal1 gate strap beside column 0, outside (big enough for a via1)
+#   box   the device's extent, straps included; well: the generator's own N-well (pfet, pfet_lvt)
 # A and B are source or drain at will: the device is symmetric, and LVS permutes them.
 
 namespace eval prim {
@@ -21,11 +22,15 @@ proc prim::read_rects {path} {
     set f [open $path r]
     set text [read $f]
     close $f
-    # the file was just written by this Magic, in its internal units: to um by Magic's own conversion
-    set u [magic::i2u 1]
+    # Scale by the file's own magscale: Magic drops it (and writes lambda units) when every
+    # coordinate of the cell is on the coarser grid, as for a W 5 L 2 transistor.
+    lassign [tech lambda] li ll
+    set lambda [expr {[magic::i2u 1] * double($ll) / $li}]
+    set u $lambda
     set layer ""
     set out [dict create]
     foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> sa sb]} { set u [expr {$lambda * $sa / double($sb)}]; continue }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             dict lappend out $layer [list [expr {$x1 * $u}] [expr {$y1 * $u}] [expr {$x2 * $u}] [expr {$y2 * $u}]]
@@ -94,9 +99,13 @@ proc prim::shift {b x y} {
     list [expr {[lindex $b 0] + $x}] [expr {[lindex $b 1] + $y}] [expr {[lindex $b 2] + $x}] [expr {[lindex $b 3] + $y}]
 }
 
-proc prim::mos {name kind W L nf x y {anchor centre}} {
-    if {$kind ni {nfet pfet}} { error "prim::mos $name: kind $kind is neither nfet nor pfet" }
+proc prim::mos {name kind W L nf x y {anchor centre} {flip 0}} {
+    if {$kind ni {nfet pfet pfet_lvt}} { error "prim::mos $name: kind $kind is not nfet, pfet or pfet_lvt" }
     if {$nf < 1 || $nf != int($nf)} { error "prim::mos $name: nf $nf" }
+    if {$flip ni {0 1}} { error "prim::mos $name: flip $flip is neither 0 nor 1" }
+    # flipped, column 0 is the rightmost and the strap goes right of it: the mirror image, as the
+    # generator draws its cell symmetric about its origin
+    set dir [expr {$flip ? -1 : 1}]
     set x [kit::snap $x]
     set y [kit::snap $y]
     set wf [kit::snap [expr {double($W) / $nf}]]
@@ -105,7 +114,7 @@ proc prim::mos {name kind W L nf x y {anchor centre}} {
     lassign [gencell $kind [dict create w $wf l $L nf $nf m 1 guard 0]] c r
     if {$anchor eq "col0"} {
         # X is where column 0 goes: devices of one inverter line up column by column
-        set c0 [lindex [lsort -real -index 0 [dict get $r [kit::get diffc,$kind]]] 0]
+        set c0 [lindex [lsort -real -index 0 [dict get $r [kit::get diffc,$kind]]] [expr {$flip ? "end" : 0}]]
         set x [kit::snap [expr {$x - ([lindex $c0 0] + [lindex $c0 2]) / 2.0}]]
     } elseif {$anchor ne "centre"} {
         error "prim::mos $name: anchor $anchor is neither centre nor col0"
@@ -115,13 +124,14 @@ proc prim::mos {name kind W L nf x y {anchor centre}} {
     # diffusion columns and gate pads: the metal1 (with its mcons) on each contact
     set metal [concat [dict get $r [kit::get m1]] [dict get $r [kit::get mcon]]]
     set cols {}
-    foreach c [dict get $r [kit::get diffc,$kind]] { lappend cols [touching $c $metal] }
+    foreach b [dict get $r [kit::get diffc,$kind]] { lappend cols [touching $b $metal] }
     set top {}
     set bot {}
-    foreach c [dict get $r [kit::get polyc]] {
-        if {[lindex $c 1] > 0} { lappend top [touching $c $metal] } else { lappend bot [touching $c $metal] }
+    foreach b [dict get $r [kit::get polyc]] {
+        if {[lindex $b 1] > 0} { lappend top [touching $b $metal] } else { lappend bot [touching $b $metal] }
     }
     set cols [lsort -real -index 0 $cols]
+    if {$flip} { set cols [lreverse $cols] }
     if {[llength $cols] != $nf + 1} { error "prim::mos $name: [llength $cols] diffusion columns for nf $nf" }
     if {[llength $top] == 0} { error "prim::mos $name: no top gate contact" }
     if {$nf > 1 && [llength $bot] == 0} { error "prim::mos $name: no bottom gate contact" }
@@ -133,11 +143,25 @@ proc prim::mos {name kind W L nf x y {anchor centre}} {
     # a: via1 at the top end of even columns; b: at the bottom end of odd columns
     set ya [expr {$y + $ctop - $vh}]
     set yb [expr {$y + $cbot + $vh}]
+    # move the two vias of a short single finger apart, outwards, when their pads would overlap
+    # in height and come closer than the metal spacing (an nfet of W 0.5 at L 0.15)
+    set apart 0
+    if {$nf == 1} {
+        lassign $cols c0 c1
+        set dx [expr {abs([lindex $c1 0] + [lindex $c1 2] - [lindex $c0 0] - [lindex $c0 2]) / 2.0 - 2 * $vh}]
+        set dy [expr {$ctop - $cbot - 4 * $vh}]
+        set s [kit::rule metal_s]
+        if {$dx < $s - 1e-6 && $dy < $s - 1e-6} {
+            set g [kit::get grid]
+            set apart [expr {ceil(($s - $dx) / 2.0 / $g - 1e-6) * $g}]
+        }
+    }
     set xa {}
     set xb {}
     set i 0
     foreach b $cols {
         set xc [expr {$x + ([lindex $b 0] + [lindex $b 2]) / 2.0}]
+        set xc [expr {$i % 2 == 0 ? $xc - $dir * $apart : $xc + $dir * $apart}]
         if {$i % 2 == 0} {
             draw::via via1 $xc $ya
             lappend xa $xc
@@ -148,25 +172,27 @@ proc prim::mos {name kind W L nf x y {anchor centre}} {
         incr i
     }
     set m2 [kit::get m2]
-    set pa [draw::rect $m2 [expr {[lindex $xa 0] - $vh}] [expr {$ya - $vh}] [expr {[lindex $xa end] + $vh}] [expr {$ya + $vh}]]
-    set pb [draw::rect $m2 [expr {[lindex $xb 0] - $vh}] [expr {$yb - $vh}] [expr {[lindex $xb end] + $vh}] [expr {$yb + $vh}]]
+    set pa [draw::rect $m2 [expr {[lindex $xa 0] - $dir * $vh}] [expr {$ya - $vh}] [expr {[lindex $xa end] + $dir * $vh}] [expr {$ya + $vh}]]
+    set pb [draw::rect $m2 [expr {[lindex $xb 0] - $dir * $vh}] [expr {$yb - $vh}] [expr {[lindex $xb end] + $dir * $vh}] [expr {$yb + $vh}]]
 
     # gate: metal1 bars over the pads, joined by a strap left of column 0 (0.2 um clear of
     # column 0's via, so that a via1 on the strap keeps metal2 apart from bar a)
     set m1 [kit::get m1]
-    set sx2 [expr {[lindex $xa 0] - $vh - 0.2}]
-    set sx1 [expr {$sx2 - 2 * $vh}]
+    set sx2 [expr {[lindex $xa 0] - $dir * ($vh + 0.2)}]
+    set sx1 [expr {$sx2 - $dir * 2 * $vh}]
     set tb [bbox $top]
     set ttop [expr {$y + [lindex $tb 3]}]
-    set bars [list [draw::rect $m1 $sx1 [expr {$y + [lindex $tb 1]}] [expr {$x + [lindex $tb 2]}] $ttop]]
+    set tfar [expr {$x + [lindex $tb [expr {$flip ? 0 : 2}]]}]
+    set bars [list [draw::rect $m1 $sx1 [expr {$y + [lindex $tb 1]}] $tfar $ttop]]
     set bb [bbox $bot]
     set bbot [expr {$y + [lindex $bb 1]}]
+    set bfar [expr {$x + [lindex $bb [expr {$flip ? 0 : 2}]]}]
     if {$nf > 1} {
-        lappend bars [draw::rect $m1 $sx1 $bbot [expr {$x + [lindex $bb 2]}] [expr {$y + [lindex $bb 3]}]]
+        lappend bars [draw::rect $m1 $sx1 $bbot $bfar [expr {$y + [lindex $bb 3]}]]
         set pg [draw::rect $m1 $sx1 $bbot $sx2 $ttop]
     } else {
         # one finger: the bottom pad is joined through the poly; widen it to the m1 area rule
-        lappend bars [draw::rect $m1 $sx2 $bbot [expr {$x + [lindex $bb 2]}] [expr {$y + [lindex $bb 3]}]]
+        lappend bars [draw::rect $m1 $sx2 $bbot $bfar [expr {$y + [lindex $bb 3]}]]
         set pg [draw::rect $m1 $sx1 [expr {$ttop - 2 * $vh}] $sx2 $ttop]
     }
 

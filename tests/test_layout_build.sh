@@ -12,8 +12,9 @@
 # every case. Limits are those of kits/sky130.tcl and prims/*.tcl: tap width 0.53 um, MIM
 # sides 2 to 30 um, MIM columns of 2 units or more, MOS finger width 0.42 um and length
 # 0.15 um (the kit generator's own minimum, which prim::gencell refuses to let it clamp);
-# "just past" is the next 0.005 um grid step.
-# 55 cases, about 50 Magic runs of 1 to 3 s each, one after another: about 75 s of one core.
+# "just past" is the next 0.005 um grid step. A common-centroid pair (prim::pair_cc) takes nfet or
+# pfet only; a low-Vt PMOS (prim::mos pfet_lvt) has the generator's minimum L of 0.35 um.
+# 66 cases, about 61 Magic runs of 1 to 3 s each, one after another: about 45 s of one core.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 
@@ -223,6 +224,22 @@ tree mimn1; testcell 'prim::mim_array XC 1 16 16 0 0'; run_make tcase; must_fail
 tree ring1; testcell 'prim::guard_ring p 0 0 0 5'; run_make tcase; must_fail ring_empty_x_fails 'prim::guard_ring: empty box'
 tree ring2; testcell 'prim::guard_ring p 0 0 5 0'; run_make tcase; must_fail ring_empty_y_fails 'prim::guard_ring: empty box'
 tree ring3; testcell 'prim::guard_ring n 0 0 5 5'; run_make tcase; must_build ring_5x5_builds tcase
+
+# ---- prim::pair_cc, and prim::mos's low-Vt PMOS ----
+# a pair at the generator's minimum W (0.42, at L 0.5) and minimum L (0.15, at W 1) builds, one grid step
+# below fails; so do a kind that is not nfet or pfet and two sizes whose contacts the pair can't reach
+tree pair_n; testcell 'prim::pair_cc pair_cc_t nfet 2 0.5 1 0 0'; run_make tcase; must_build pair_nfet_builds tcase
+tree pair_p; testcell 'prim::pair_cc pair_cc_t pfet 2 0.5 1 0 0 down'; run_make tcase; must_build pair_pfet_down_builds tcase
+tree pair_k; testcell 'prim::pair_cc pair_cc_t pfet_lvt 2 0.5 1 0 0'; run_make tcase; must_fail pair_kind_pfet_lvt_fails 'prim::pair_cc pair_cc_t: kind pfet_lvt is neither nfet nor pfet'
+tree pair_w1; testcell 'prim::pair_cc pair_cc_t nfet 0.42 0.5 1 0 0'; run_make tcase; must_build pair_w_0.42_builds tcase
+tree pair_w2; testcell 'prim::pair_cc pair_cc_t nfet 0.415 0.5 1 0 0'; run_make tcase; must_fail pair_w_0.415_fails 'prim::pair_cc pair_cc_t: .*changes w 0.415 to 0.42'
+tree pair_l1; testcell 'prim::pair_cc pair_cc_t nfet 1 0.15 1 0 0'; run_make tcase; must_build pair_l_0.15_builds tcase
+tree pair_l2; testcell 'prim::pair_cc pair_cc_t nfet 1 0.145 1 0 0'; run_make tcase; must_fail pair_l_0.145_fails 'prim::pair_cc pair_cc_t: .*changes l 0.145 to 0.15'
+tree pair_v; testcell 'prim::pair_cc pair_cc_t nfet 0.42 0.15 1 0 0'; run_make tcase; must_fail pair_w_0.42_l_0.15_fails 'pair_cc_t: the via1 pads of a finger'
+tree pair_nf; testcell 'prim::pair_cc pair_cc_t nfet 2 0.15 2 0 0'; run_make tcase; must_fail pair_nf_2_l_0.15_fails 'pair_cc_t: the generator contacts some gates at one end only'
+# prim::mos pfet_lvt: the generator's minimum L is 0.35
+tree lvt1; testcell 'prim::mos XL pfet_lvt 2 0.35 1 0 0'; run_make tcase; must_build mos_pfet_lvt_l_0.35_builds tcase
+tree lvt2; testcell 'prim::mos XL pfet_lvt 2 0.345 1 0 0'; run_make tcase; must_fail mos_pfet_lvt_l_0.345_fails 'changes l 0.345 to 0.35'
 
 echo "# ${#cases[@]} cases"
 exit $failed

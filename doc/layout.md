@@ -1,6 +1,6 @@
-# Layout notes: rbb_rectifier and rbb_pump on SKY130
+# Layout notes: rbb_rectifier, rbb_pump and rbb_comparator on SKY130
 
-Built by `make build/gds/rbb_rectifier.gds build/gds/rbb_pump.gds` (Magic Tcl, `layout/make_gds.tcl`);
+Built by `make build/gds/CELL.gds` for rbb_rectifier, rbb_pump and rbb_comparator (Magic Tcl, `layout/make_gds.tcl`);
 `.mag` views go to `build/mag`, never committed. Device sizes are read from the schematics
 (`cells/*.spice`, through `cell::dev`), so a changed `W`, `nf` or MIM count is drawn as written or
 refused with a message; placement coordinates are the scripts' own.
@@ -10,7 +10,8 @@ refused with a message; placement coordinates are the scripts' own.
 | File | Call | Draws | Returns (boxes in um) |
 |---|---|---|---|
 | `kits/sky130.tcl` | `kit::get`, `kit::rule`, `kit::via`, `kit::snap` | nothing: device, generator and layer names, contacts, placement rules | |
-| `prims/mos.tcl` | `prim::mos NAME nfet/pfet W L NF X Y ?col0?` | the kit generator's cell (finger width W/NF, no guard ring), via1 and a metal2 bar on the even columns' top ends (a) and the odd columns' bottom ends (b), metal1 gate bars joined by a strap left of column 0 | `a b g cols box well` |
+| `prims/mos.tcl` | `prim::mos NAME nfet/pfet/pfet_lvt W L NF X Y ?col0? ?FLIP?` | the kit generator's cell (finger width W/NF, no guard ring), via1 and a metal2 bar on the even columns' top ends (a) and the odd columns' bottom ends (b), metal1 gate bars joined by a strap beside column 0; with FLIP 1 the mirror image (column 0 rightmost, strap right of it) | `a b g cols box well` |
+| `prims/pair_cc.tcl` | `prim::pair_cc NAME nfet/pfet W L NF X Y ?up/down?` | a common-centroid pair D A B B A D of generator units in its own cell NAME, inside a tap ring, with a crossing pair of metal3 tracks for each terminal (see below) | `da ga sa db gb sb body vss ring axis units box` |
 | `prims/mim_array.tcl` | `prim::mim_array NAME N W L X Y ?bottom?` | one generator column of N units, plates strapped on metal4 by the generator; checks the units' pitch against the kit | `top bot m3 mim box` |
 | `prims/tap_strip.tcl` | `prim::tap_strip n/p X1 Y1 X2 Y2 ?WELL? ?END?` | tap diffusion, a contact row, li, mcons and a metal1 stripe (N-well around it if asked) | `m1 li diff` |
 | `prims/guard_ring.tcl` | `prim::guard_ring n/p X1 Y1 X2 Y2` | a closed ring of four tap stripes outside the box, li and metal1 all round | `outer inner m1 bottom top left right` |
@@ -46,6 +47,42 @@ three D/S pairs form a ring of three nets that can't all split top/bottom.
 
 Top-cell labels: ports PHA PHB VNW VDD VSS (port order 1 to 5), and FA FB BA BB (metal4), NWA NWB (metal3).
 
+## prim::pair_cc
+
+The pair is drawn in a cell of its own, named by the caller, so that a layout check can find it.
+Each of the six units is the generator's transistor of the same W, L and finger count; the two
+end dummies and the tap ring are on the body's net (VSS for nfet, the well for pfet). Each
+terminal of A and B has two metal3 tracks across the whole extent, drains and gates on the side
+that you name (up or down) and sources on the other. Left of the centre line A takes the track
+nearer the row and B the farther one; right of it they swap, and they cross on the centre line
+(A on a metal3 jog, B over it on metal4). Every net therefore has one near and one far riser and
+crosses the other once, and A leaves the left edge at the height where B leaves the right edge,
+so that your cell can route A and B as mirror images. The returned boxes are those track ends.
+
+The pair refuses a kind other than nfet or pfet, a size that the generator would change, a
+finger whose two via1 pads would come closer than 0.14 um (W 0.42 at L 0.15, for example), and
+several fingers at a length where the generator contacts each gate at one end only.
+
+## rbb_comparator (24.36 x 98.69 um)
+
+The cell is mirrored about one vertical axis, with the DN, SP and RP side on the left. Only
+these differ between the sides: XM0's gate strap and the CLK riser (left of the axis), the
+heights of the tracks that cross the axis, the supply spines and the output tracks of the
+buffers and the NOR latch.
+
+| Region, bottom to top | What |
+|---|---|
+| under the array | VDD (metal3) into LN1 and LP1; TAIL (metal3) out of T1, up on two metal4 lines at x = +-3 um over the array to the preamplifier's source tracks |
+| array | `divider_rbb_comparator` (prim::divider, res_0p35), slots dummy, LN5 LP1 LN4 LP2 T2 LN3 T1 LP3 T3 LN2 LP4 LN1 LP5, dummy: LN's and LP's unit K at mirror slots, DN and DP at the outer slots, T's far end tied to the array's ring |
+| preamplifier | `pair_cc_preamp`, drains and gates facing the array; DN and DP come up from the array's outer slots, under the pair and up both sides on metal4 to its drain tracks and on to the latch pair's gate tracks |
+| latch | `pair_cc_latch` (A = XM4, so that DN drives the left), XM6 and XM5 beside it on its drain tracks; XM0 over it on the source tracks; SP and SN rise on metal4 between the pair's units to the precharge devices |
+| PMOS row | XM8, XM10, XM12 left and XM7, XM9, XM11 right in one well between a VSS and a VDD stripe; the low-Vt pair is outermost, about 1 um of diffusion from the other PMOS; RP and RN each join their drains on a track and cross to the other side's gate line at equal length; CLK on one track across the precharge gates |
+| top rows | buffers and NOR latch as PMOS-over-NMOS columns (buffer, NOR on RB/SB, NOR on OUTN/OUTP), NMOS over a VSS stripe, PMOS under a VDD stripe |
+| edges | VSS spine (metal4) left and VDD spine right at x = +-11.6 um, tied to every ring and stripe; INP and INN leave the left and right edges on metal3; CLK, OUTP and OUTN reach the top on metal4 |
+
+Top-cell labels: ports INP INN CLK OUTP OUTN VDD VSS (port order 1 to 7), and DN DP TAIL SP SN
+(metal4), RP RN (metal3) and LT (metal2), which the benches probe after extraction.
+
 ## Figures
 
 Run: `bash .ci/run` on a fresh clone of commit c0981bf beside the project, HOME empty, which runs
@@ -55,6 +92,11 @@ Run: `bash .ci/run` on a fresh clone of commit c0981bf beside the project, HOME 
 |---|---|---|---|---|---|
 | rbb_rectifier | pass (KLayout deck and Magic full rules) | pass | pass | 210.78 | 47.68 |
 | rbb_pump | pass (KLayout deck and Magic full rules) | pass | pass | 5519.8 | 395.71 |
+
+For rbb_comparator, `signoff run` on a configuration that lists only that cell, with
+`--only drc,lvs,pex -j 2` (signoff 1.6c), passed drc (KLayout deck and Magic full rules), lvs
+and pex with 2404.1 um2 and 158.93 fF of wiring. After extraction DP and DN each carry
+16.22 fF in total, RP 11.83 fF and RN 11.97 fF, SP and SN 6.80 fF.
 
 The extracted netlist keeps the ports `PHA PHB VNW VDD VSS` and the probed nets fa fb ba bb nwa nwb,
 which the pump bench reads after extraction (`signoff extract signoff/rbbgen_sky130.toml rbb_pump`
