@@ -168,12 +168,12 @@ proc cell::dev {cellname inst} {
     error "cells/$cellname.spice has no instance $inst"
 }
 
-# cell::mos NAME KIND CELL X Y ?ANCHOR?: prim::mos with the sizes of instance NAME in CELL's
+# cell::mos NAME KIND CELL X Y ?ANCHOR? ?FLIP?: prim::mos with the sizes of instance NAME in CELL's
 # schematic (m must be 1: a multiplier would be drawn as fingers, which LVS tells apart).
-proc cell::mos {name kind cellname x y {anchor centre}} {
+proc cell::mos {name kind cellname x y {anchor centre} {flip 0}} {
     set d [dev $cellname $name]
     if {[dict get $d m] != 1} { error "$cellname $name: m=[dict get $d m]; draw it as fingers (nf)" }
-    return [prim::mos $name $kind [dict get $d w] [dict get $d l] [dict get $d nf] $x $y $anchor]
+    return [prim::mos $name $kind [dict get $d w] [dict get $d l] [dict get $d nf] $x $y $anchor $flip]
 }
 
 # cell::make NAME loads (creates) the cell NAME and calls its drawing proc once, after the

@@ -12,8 +12,10 @@
 # every case. Limits are those of kits/sky130.tcl and prims/*.tcl: tap width 0.53 um, MIM
 # sides 2 to 30 um, MIM columns of 2 units or more, MOS finger width 0.42 um and length
 # 0.15 um, res_xhigh_po unit length 0.5 um (the kit generators' own minimums, which
-# prim::gencell refuses to let them clamp); "just past" is the next 0.005 um grid step.
-# 72 cases, about 67 Magic runs of 1 to 3 s each, one after another: up to about 100 s of one core.
+# prim::gencell refuses to let them clamp); "just past" is the next 0.005 um grid step. A
+# common-centroid pair (prim::pair_cc) takes nfet or pfet only; a low-Vt PMOS (prim::mos
+# pfet_lvt) has the generator's minimum L of 0.35 um.
+# 83 cases, about 78 Magic runs of 1 to 3 s each, one after another: about 60 s of one core.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 
@@ -246,6 +248,22 @@ tree divl; setp $V XRN3 L 180; run_make rbb_divider; must_build divider_xrn3_l_1
 tree divk; edit $V 's/^(XRN3 .*)res_xhigh_po_1p41 /\1res_xhigh_po_0p69 /'; run_make rbb_divider; must_fail divider_xrn3_other_kind_fails 'XRN3 is sky130_fd_pr__res_xhigh_po_0p69 .* the array draws one kind'
 tree div11; testcell 'prim::divider divtest res_0p35 {5 5 6 5} {dummy {A 1} {A 2} dummy} 0 0'; run_make tcase; must_build divider_lengths_a_slot_builds tcase
 tree div12; testcell 'prim::divider divtest res_0p35 {5 5 6} {dummy {A 1} {A 2} dummy} 0 0'; run_make tcase; must_fail divider_lengths_count_fails 'prim::divider divtest: 3 lengths for 4 slots'
+
+# ---- prim::pair_cc, and prim::mos's low-Vt PMOS ----
+# a pair at the generator's minimum W (0.42, at L 0.5) and minimum L (0.15, at W 1) builds, one grid step
+# below fails; so do a kind that is not nfet or pfet and two sizes whose contacts the pair can't reach
+tree pair_n; testcell 'prim::pair_cc pair_cc_t nfet 2 0.5 1 0 0'; run_make tcase; must_build pair_nfet_builds tcase
+tree pair_p; testcell 'prim::pair_cc pair_cc_t pfet 2 0.5 1 0 0 down'; run_make tcase; must_build pair_pfet_down_builds tcase
+tree pair_k; testcell 'prim::pair_cc pair_cc_t pfet_lvt 2 0.5 1 0 0'; run_make tcase; must_fail pair_kind_pfet_lvt_fails 'prim::pair_cc pair_cc_t: kind pfet_lvt is neither nfet nor pfet'
+tree pair_w1; testcell 'prim::pair_cc pair_cc_t nfet 0.42 0.5 1 0 0'; run_make tcase; must_build pair_w_0.42_builds tcase
+tree pair_w2; testcell 'prim::pair_cc pair_cc_t nfet 0.415 0.5 1 0 0'; run_make tcase; must_fail pair_w_0.415_fails 'prim::pair_cc pair_cc_t: .*changes w 0.415 to 0.42'
+tree pair_l1; testcell 'prim::pair_cc pair_cc_t nfet 1 0.15 1 0 0'; run_make tcase; must_build pair_l_0.15_builds tcase
+tree pair_l2; testcell 'prim::pair_cc pair_cc_t nfet 1 0.145 1 0 0'; run_make tcase; must_fail pair_l_0.145_fails 'prim::pair_cc pair_cc_t: .*changes l 0.145 to 0.15'
+tree pair_v; testcell 'prim::pair_cc pair_cc_t nfet 0.42 0.15 1 0 0'; run_make tcase; must_fail pair_w_0.42_l_0.15_fails 'pair_cc_t: the via1 pads of a finger'
+tree pair_nf; testcell 'prim::pair_cc pair_cc_t nfet 2 0.15 2 0 0'; run_make tcase; must_fail pair_nf_2_l_0.15_fails 'pair_cc_t: the generator contacts some gates at one end only'
+# prim::mos pfet_lvt: the generator's minimum L is 0.35
+tree lvt1; testcell 'prim::mos XL pfet_lvt 2 0.35 1 0 0'; run_make tcase; must_build mos_pfet_lvt_l_0.35_builds tcase
+tree lvt2; testcell 'prim::mos XL pfet_lvt 2 0.345 1 0 0'; run_make tcase; must_fail mos_pfet_lvt_l_0.345_fails 'changes l 0.345 to 0.35'
 
 echo "# ${#cases[@]} cases"
 exit $failed
