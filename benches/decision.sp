@@ -2,8 +2,8 @@ rbb_comparator: decision time 0.1 mV either side of the trip
 * The trip is found first, as in the offset bench: a run a decision, from the operating point.
 * Each timed run holds the input 0.1 mV past the trip from the start. A bench current pulse
 * first sets the SR latch to the other sense, so the CLK edge at 20 ns must flip it; t_decide_ns
-* runs from that edge to the rising output at 90 % of VDD, or to the run's end when it never
-* gets there.
+* runs from that edge to the rising output at 90 % of VDD. A run whose output is not below 10 %
+* of VDD just before the edge, or never rises, counts the whole 100 ns after the edge.
 .param vd=0
 .param pre=0
 .param tper=100n
@@ -17,7 +17,7 @@ XC inp inn clk outp outn vdd vss rbb_comparator
 CP outp 0 5f
 CN outn 0 5f
 * preset: pre = 1 pushes OUTP high, -1 low, in the first 5 ns
-IPRE 0 outp PULSE(0 {50u*pre} 1n 0.1n 0.1n 5n 1)
+IPRE 0 outp PULSE(0 {500u*pre} 1n 0.1n 0.1n 5n 1)
 .control
 set noaskquit
 
@@ -53,14 +53,18 @@ alterparam vd=$vup
 reset
 tran 0.1n 120n 0 0.5n
 let hit = (v(outp) ge 0.9*v(vdd))*(time ge 20n)
+let before = vecmax(v(outp)*(time ge 18n)*(time le 20n)) lt 0.1*v(vdd)[0]
 let t_up_ns = 1e9*(vecmin(time*hit+120n*(1-hit))-20.1n)
+let t_up_ns = t_up_ns*before+99.9*(1-before)
 set t_up = "$&t_up_ns"
 alterparam pre=1
 alterparam vd=$vdn
 reset
 tran 0.1n 120n 0 0.5n
 let hit = (v(outn) ge 0.9*v(vdd))*(time ge 20n)
+let before = vecmax(v(outn)*(time ge 18n)*(time le 20n)) lt 0.1*v(vdd)[0]
 let t_dn_ns = 1e9*(vecmin(time*hit+120n*(1-hit))-20.1n)
+let t_dn_ns = t_dn_ns*before+99.9*(1-before)
 let t_up_ns = $t_up
 let t_decide_ns = max(t_up_ns, t_dn_ns)
 print t_up_ns t_dn_ns t_decide_ns

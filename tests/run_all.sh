@@ -14,6 +14,7 @@ tests=(
   "bash tests/test_faults_apply.sh"
   "bash tests/test_divider_hand.sh"
   "bash tests/test_offset_ramp.sh"
+  "bash tests/test_comparator_benches.sh"
 )
 misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
 
