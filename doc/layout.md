@@ -55,9 +55,11 @@ Top-cell labels: ports PHA PHB VNW VDD VSS (port order 1 to 5), and FA FB BA BB 
 ## prim::divider
 
 `prim::divider NAME KIND L SLOTS X Y` draws one row of unit resistors from the kit's
-res_xhigh_po generator (KIND res_0p35 or res_0p69, every unit L um long, at the generator's own
-pitch) in a Magic cell named NAME, and places it as instance NAME with the lower-left corner of
-its extent at (X, Y). SLOTS lists the row from left to right. A slot is the word `dummy` or
+res_xhigh_po generator (KIND res_0p35, res_0p69 or res_1p41) in a Magic cell named NAME, and
+places it as instance NAME with the lower-left corner of its extent at (X, Y). L is one length
+for every unit, or a list of one length a slot. Each unit is the generator's cell of its own, at
+the generator's row pitch, and its instance is named by its string and number (N5), a dummy by
+its slot (dummy1). SLOTS lists the row from left to right. A slot is the word `dummy` or
 `{STRING K}`, unit K of STRING, which runs from node K-1 to node K of that string. Both end slots
 must be dummies, and every unit 1 to n of a string must appear exactly once.
 
@@ -77,17 +79,17 @@ unit 1's), which crosses the ring and ends 0.6 um past it. A dummy has both ends
 Under a node box the riser crosses the ring's metal1, so you should join a node on metal2 or go
 up with via2 there. The call is refused, with a message that names it, for a KIND that is not a
 res_* entry of the kit table, an L that the generator would change (below 0.5 um), a slot of
-neither form, a missing or repeated unit, an end slot that is not a dummy, and a cell NAME that
-exists already. Note that at L = 0.5 um the generator draws a 0.34 um body, which Magic's DRC
+neither form, a missing or repeated unit, an end slot that is not a dummy, a list of lengths that
+does not match the slots, and a cell NAME that exists already. Note that at L = 0.5 um the generator draws a 0.34 um body, which Magic's DRC
 flags (P+ poly.1a); from L = 1 um the array is clean.
 
-## rbb_divider (37.27 x 103.46 um)
+## rbb_divider (53.51 x 185.04 um)
 
 | Region | What |
 |---|---|
-| middle | `divider_rbb_divider`: 15 units and 2 dummies of res_xhigh_po_0p69 (model and L 86.25 from the schematic) in a substrate ring (VSS) |
-| left | XCNT (10 units) over XCNB (8), 4 x 4 um MIM columns with their top plates (TAPN) strapped through; XCNB's bottom plates go straight across to the ring's left side |
-| right | XCDT (10) over XCDB (2), top plates (TAPD) strapped through; XCDT's bottom plates leave on the right and run down and under the array to VDD, XCDB's run under the pair to the ring's right side |
+| middle | `divider_rbb_divider`: 15 units and 2 dummies of res_xhigh_po_1p41 (model and each unit's L, 169.25 um, from the schematic) in a substrate ring (VSS) |
+| left | XCNT (10 units) over XCNB (6), 6 x 6 um MIM columns with their top plates (TAPN) strapped through; XCNB's bottom plates go straight across to the ring's left side |
+| right | XCDT (20) over XCDB (2), top plates (TAPD) strapped through; XCDT's bottom plates leave on the right and run down and under the array to VDD, XCDB's run under the pair to the ring's right side |
 | top | metal4 lines: VNW and TAPD, with TAPN above them; each tap rises on metal2 from its node straight to its line |
 | bottom | VDD line (metal4) under the array; node 0 of both strings lands on the ring with a via1 |
 
@@ -101,17 +103,15 @@ N's lower leg (N1 to N5) holds the centre slot and the pairs 1/15 and 6/10, its 
 pairs 3/13 and 4/12, so both legs are centred and spread about alike. D's upper leg is the single
 unit D6 next to the centre. N5 and N6, and D5 and D6, are close together, so the taps' links are
 short, and the tap capacitors sit on the side of their tap. Every resistor must have one model
-and one L (mult 1), and the two columns of a pair one W; the layout refuses anything else, as it
-refuses a column of fewer than 2 units.
+(mult 1), and the two columns of a pair one W; the layout refuses anything else, as it refuses a
+column of fewer than 2 units. Each unit is drawn with its own L from the schematic, so the
+planted fault that lengthens one unit reaches the layout and the extracted netlist.
 
 Ports: VNW 1, TAPN 2, TAPD 3, VDD 4 (metal4 lines), VSS 5 (metal1 of the ring).
 
-`signoff run` on a configuration that lists rbb_divider alone (`--only drc,lvs,pex`) passes drc
-(KLayout deck and Magic full rules), lvs and pex, with area_um2 3856 and wiring_fF 131.3. TAPN
-carries 44.4 fF of wiring (22.1 fF to VSS, 20.6 fF to VNW) and TAPD 31.0 fF (19.5 fF to VDD,
-9.0 fF to VSS). Most of it is the capacitors' own metal4 strapping, about 1.95 fF a unit to the
-unit's bottom plate and 0.26 fF a unit to the substrate (a lone column of 10 units, extracted
-alike). The rest, under 5 fF on each tap, is the array's links and risers and the line over it.
+After extraction TAPN carries 73 fF of wiring (40 fF to VNW, 31 fF to VSS) and TAPD 98 fF
+(77 fF to VDD, 18 fF to VSS), most of it the capacitors' own metal4 strapping. The divider bench
+measures the compensation with this wiring in place (doc/comparator.md).
 
 ## prim::pair_cc
 
@@ -151,21 +151,19 @@ Top-cell labels: ports INP INN CLK OUTP OUTN VDD VSS (port order 1 to 7), and DN
 
 ## Figures
 
-Run: `bash .ci/run` on a fresh clone of commit c0981bf beside the project, HOME empty, which runs
-`make test` and so `signoff run signoff/rbbgen_sky130.toml` (signoff 1.6c), 2026-12-25:
+Run: `signoff run signoff/rbbgen_sky130.toml -j 6` (signoff 1.6c) on commit a7441b5, 2026-12-25:
 
 | Cell | drc | lvs | pex | area_um2 | wiring_fF |
 |---|---|---|---|---|---|
-| rbb_rectifier | pass (KLayout deck and Magic full rules) | pass | pass | 210.78 | 47.68 |
+| rbb_rectifier | pass (KLayout deck and Magic full rules) | pass | pass | 210.78 | 47.67 |
 | rbb_pump | pass (KLayout deck and Magic full rules) | pass | pass | 5519.8 | 395.71 |
+| rbb_divider | pass (KLayout deck and Magic full rules) | pass | pass | 9901.5 | 264.02 |
+| rbb_comparator | pass (KLayout deck and Magic full rules) | pass | pass | 2404.1 | 158.93 |
 
-For rbb_comparator, `signoff run` on a configuration that lists only that cell, with
-`--only drc,lvs,pex -j 2` (signoff 1.6c), passed drc (KLayout deck and Magic full rules), lvs
-and pex with 2404.1 um2 and 158.93 fF of wiring. After extraction DP and DN each carry
-16.22 fF in total, RP 11.83 fF and RN 11.97 fF, SP and SN 6.80 fF.
-
-The extracted netlist keeps the ports `PHA PHB VNW VDD VSS` and the probed nets fa fb ba bb nwa nwb,
-which the pump bench reads after extraction (`signoff extract signoff/rbbgen_sky130.toml rbb_pump`
-writes it to `build/extracted/rbb_pump.spice`). The pump's figures after extraction are in
-doc/pump.md. The first drawing (commit 5e38312, well switches W 2, second driver W 12/6) measured
-150.64 and 5108.5 um2 with 27.1 and 361.2 fF of wiring.
+After extraction the comparator's DP and DN each carry 16.22 fF in total, RP 11.83 fF and RN
+11.97 fF, SP and SN 6.80 fF (`signoff extract` on the same tree). The extracted netlists keep
+the schematic's port order and the probed nets that the benches read: fa fb ba bb nwa nwb of
+rbb_pump, and dp dn tail rp rn sp sn lt of rbb_comparator. The pump's figures after extraction
+are in doc/pump.md, the divider's and comparator's in doc/comparator.md. The pump's first
+drawing (commit 5e38312, well switches W 2, second driver W 12/6) measured 150.64 and 5108.5 um2
+with 27.1 and 361.2 fF of wiring.
