@@ -1,17 +1,6 @@
-# layout/rbb_divider.tcl: rbb_divider (cells/rbb_divider.spice), ports VNW TAPN TAPD VDD VSS
-# Floorplan (x to the right, y up):
-#   middle  the resistor array (prim::divider divider_rbb_divider) in its substrate ring
-#   left    TAPN's capacitors, XCNT over XCNB, top-plate straps joined; the bottom-plate strap
-#           faces the array, so XCNB reaches the ring's left side (VSS) straight across
-#   right   TAPD's capacitors, XCDT over XCDB, top-plate straps joined; XCDT's bottom plates
-#           leave on the right and run down to the VDD line under the array, XCDB's pass under
-#           the pair's end to the ring's right side
-#   top     metal4 lines over the array: VNW and TAPD, and above them TAPN
-# The taps (node 5 of both strings) and VNW (node 9 of N) leave the array at its top edge, VDD
-# (node 6 of D) and VSS (node 0 of both) at its bottom edge. No supply wire runs beside the
-# taps' wiring.
+# rbb_divider layout
 
-# The kit's resistor kind whose device is MODEL.
+# Find the kit's resistor kind of a model
 proc cell::divider_kind {model} {
     foreach key [lsort [array names ::kit::t dev,res_*]] {
         if {$::kit::t($key) eq $model} { return [string range $key 4 end] }

@@ -1,26 +1,9 @@
-# prims/divider.tcl: interdigitated unit resistors with end dummies
-
-# prim::divider NAME KIND L SLOTS X Y draws the array in its own cell NAME and places it as
-# instance NAME in the edit cell, its extent's lower-left corner at (X,Y) um. KIND is a res_*
-# entry of the kit table, L the unit length, or a list of one length a slot. SLOTS runs left to
-# right, each slot the word dummy or {STRING K}, unit K of STRING, which runs from node K-1 to
-# node K of that string. Each unit is the generator's cell of its own, at the generator's row
-# pitch, and its instance is named by its string and number (N5), a dummy by its slot (dummy1).
-#
-# Every unit end has a via1 and a metal2 riser. Node 0 and the even nodes sit at the row's bottom
-# end, the odd nodes at its top end, so unit K meets unit K+1 on one side and the links run on
-# metal1 tracks between the row and the substrate ring. Each node leaves the array on the riser
-# of unit K (node 0 on unit 1's), which crosses the ring and ends 0.6 um past it.
-#
-# Returns boxes {x1 y1 x2 y2} in um in the edit cell:
-#   box           extent of the array (the ring and the node risers)
-#   node,S,K      metal2 end of node K of string S outside the ring: at the bottom edge for
-#                 even K (node 0 included), at the top edge for odd K
-#   vss           metal1 of the ring's bottom side (the ring, the dummies and the substrate)
-#   ring,SIDE     metal1 of each side of the ring (bottom top left right)
+# Interdigitated resistor array
 
 namespace eval prim {}
 
+# Draw the array in its own cell NAME and place it by its lower-left corner; SLOTS, the
+# lengths and the returned boxes are listed in doc/layout.md
 proc prim::divider {name kind l slots x y} {
     set call "prim::divider $name"
 

@@ -1,22 +1,7 @@
 # Common-centroid pair
 
-# prim::pair_cc NAME KIND W L NF X Y ?SIDE? draws devices A and B of one size (KIND nfet or
-# pfet, W split over NF fingers) as units D A B B A D of the kit's generator in the new cell
-# NAME, inside a tap ring, and places the cell as instance NAME with its extent's lower-left
-# corner at (X,Y) um. The dummies and the ring are on the body's net (VSS for nfet, the N-well's
-# net for pfet).
-#
-# Each terminal has a pair of metal3 tracks across the extent. On SIDE (up or down) of the row
-# run the drain tracks and then the gate tracks, on the other side the source tracks. In each
-# pair A takes the track nearer the row left of the centre line and the farther one right of
-# it, and B the others; the two cross at the centre line, A on metal3 and B over it on metal4.
-# So A and B have one near and one far riser each and cross each other's track once, and A's
-# tracks leave the left edge at the heights where B's leave the right edge.
-#
-# Returns, in the edit cell's um: da ga sa (A's tracks at the left edge), db gb sb (B's at the
-# right edge), body (metal1 of the ring's bottom side; also vss for nfet), ring (the metal1 of
-# the sides bottom top left right), axis (x of the centre line), units (the six units' centres)
-# and box (the extent).
+# Draw D A B B A D in its own cell NAME and place it by its lower-left corner; the tracks and
+# the returned boxes are listed in doc/layout.md
 proc prim::pair_cc {name kind W L nf x y {side up}} {
     set me "prim::pair_cc $name"
     if {$kind ni {nfet pfet}} { error "$me: kind $kind is neither nfet nor pfet" }

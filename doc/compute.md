@@ -1,9 +1,10 @@
 # Compute budget: measured cost
 
-The architecture's Compute budget gives all of CI 12,000 core-seconds, so that a 2-core machine
-finishes within 120 minutes. This table holds what each deck and the whole CI cost when measured;
-rows are added as blocks land (the top block's row is `design:budget:top_block` on
-signoff/pending).
+The architecture's Compute budget (after DR-17) gives all of CI 6,600 core-seconds, so that a
+2-core machine finishes within the specification's 60 minutes, each kit's `signoff run` with its
+faults 3,000 and the project's own tests 600. This table holds what each deck and the whole CI
+cost when measured; rows are added as blocks land (the top block's row is
+`design:budget:top_block` on signoff/pending).
 
 | Item | Measured | Run |
 |---|---|---|
@@ -12,8 +13,15 @@ signoff/pending).
 | The spec check (5 extracted pump runs) | 100 s wall | `.ci/run` below |
 | The fault check (rebuild, extraction, 5 pump runs) | 103 s wall | `.ci/run` below |
 | Project tests (tests/run_all.sh: 147 cases and 2 listed misses) | 111 core-seconds: test_layout_build.sh 85.1 (78.9 user + 6.2 system, 85.4 s wall), test_hand_vs_sim.sh 25.4, test_pump_sizing.tcl 0.25 | `/usr/bin/time` on each script in the clone of commit c0981bf, 2026-12-25, no other load |
-| Whole CI, `.ci/run` on a fresh clone, HOME empty | 4 min 59 s wall on 8 cores; 966 s user + 19 s system = 985 core-seconds | `/usr/bin/time -v bash .ci/run` in /work/ci-test, a clone of commit c0981bf beside the project, 2026-12-25 00:30 UTC, no other load |
-| Share of the budget | 985 of 12,000 core-seconds (8 %); on 2 cores about 8 to 9 minutes of the 120 | the line above |
+| Whole CI, `.ci/run` on a fresh clone, HOME empty | 4 min 59 s wall on 8 cores; 966 s user + 19 s system = 985 core-seconds | `/usr/bin/time -v bash .ci/run` in a clone of commit c0981bf beside the project, 2026-12-25 00:30 UTC, no other load |
+| Share of the budget then | 985 of 6,600 core-seconds (15 %) | the line above |
+| Extracted rbb_comparator, offset bench, one mismatch sample (14 decisions of 60 ns and two operating points, 0.84 us in all) | 1.16 s at tt, 1.23 s at ss_cold: about 1.4 s of one core per simulated us | `ngspice -b run.sp` in the run folders tt_sample_1 and ss_cold_sample_1 of `signoff run signoff/rbbgen_sky130.toml -j 6`, with its `.spiceinit`, commit a7441b5, 2026-12-25 |
+| Offset runs in one sign-off | 125: 120 for comparator_offset_sigma (40 samples at tt, ss_cold, ff_hot) and 5 for comparator_headroom, about 150 core-seconds | the line above |
+| Extracted decision bench at ss_cold (12 decisions of 60 ns, two timed runs of 120 ns) | 1.36 s, one run a sign-off | as above |
+| Extracted divider bench with the comparator (operating point and 1 us) | 2.55 s; 10 runs a sign-off (5 corners, 5 more for the fault divider_leg_missized) | as above |
+| `signoff run signoff/rbbgen_sky130.toml -j 6` with the divider and comparator | 2 min 23 s wall; 587 s user + 14 s system = 601 core-seconds, of the 3,000 for the kit | `/usr/bin/time -v`, commit a7441b5, 2026-12-25, no other load |
+| Project tests (tests/run_all.sh: 186 cases and 2 listed misses) | 89 core-seconds (83.5 user + 6.0 system, 86 s wall); tests/test_comparator_benches.sh, added later with 4 cases, 8.6 more | `/usr/bin/time bash tests/run_all.sh` on commit a7441b5, and `time bash tests/test_comparator_benches.sh` on b205326, 2026-12-25 |
+| Whole CI, `.ci/run` on a fresh clone, HOME empty | 4 min 1 s wall on 8 cores; 707 s user + 23 s system = 730 core-seconds, 11 % of the 6,600 | `/usr/bin/time -v bash .ci/run` in a clone of commit 06c40ee beside the project, 2026-12-25 02:44 UTC, no other load |
 
 Wire resistance ("rc" extraction) was measured once and is not used: about five times the time
 of capacitance alone at ss_cold for a change under 1 % in the pump's figures (doc/pump.md,
