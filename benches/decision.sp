@@ -1,9 +1,4 @@
 rbb_comparator: decision time 0.1 mV either side of the trip
-* The trip is found first, as in the offset bench: a run a decision, from the operating point.
-* Each timed run holds the input 0.1 mV past the trip from the start. A bench current pulse
-* first sets the SR latch to the other sense, so the CLK edge at 20 ns must flip it; t_decide_ns
-* runs from that edge to the rising output at 90 % of VDD. A run whose output is not below 10 %
-* of VDD just before the edge, or never rises, counts the whole 100 ns after the edge.
 .param vd=0
 .param pre=0
 .param tper=100n

@@ -1,6 +1,4 @@
-rbb_divider: tap ratio and the VNW tap's step response, with the comparator on the taps
-* The comparator is idle (CLK low): its preamplifier's input capacitance is part of each
-* tap's bottom leg, which the compensation counts.
+rbb_divider: tap ratio and step response with the comparator on the taps
 .param vnwstep=20m
 .param tstep=100n
 .csparam vnwstep={vnwstep}

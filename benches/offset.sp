@@ -1,6 +1,4 @@
-rbb_comparator: input offset by binary search, preamplifier gain and pair headroom
-* Inputs sit at the divider's common mode (5/6 VDD), INP - INN = vd. Each decision is one
-* fresh 60 ns run from the operating point, CLK rising at 20 ns; OUTP - OUTN is read at its end.
+rbb_comparator: offset by binary search, preamplifier gain and headroom
 .param vd=0
 .param tper=100n
 VDD vdd 0 {vdd}

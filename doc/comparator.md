@@ -89,12 +89,21 @@ over +-5 mV) and then times one decision 0.1 mV above and one 0.1 mV below it, e
 SR latch from the other state. A run whose output is not low before the edge counts the whole
 period, so a failed preset cannot pass.
 
+## Benches
+
+| Bench | Holds | Method | Figures |
+|---|---|---|---|
+| divider | rbb_divider, and rbb_comparator on the taps with CLK low, so that its input capacitance counts as it does in the loop | operating point with VNW = 1.5 VDD, then 1 us with a 20 mV step on VNW at 100 ns (1 ns edge); the divider's VDD pin has its own source | ratio_err_ppm (b/a against 1.5), tap_lag_ns (the last time the VNW tap is more than 1 mV from its final value, after the step), ivnw_ua, ivdd_ua, tapn_mv, tapd_mv |
+| offset | rbb_comparator with ideal inputs at 5/6 VDD, 5 fF on each output | two operating points at +-1 mV for the gain and the pair's headroom; then one fresh 60 ns run a decision, CLK rising at 20 ns, OUTP - OUTN read at the end: both ends of +-16 mV first, then 12 halvings to 8 uV; a search whose ends do not decide both ways prints 16 mV | offset_mv, gain, pair_vds_mv |
+| decision | as the offset bench, with a bench current pulse on OUTP in the first 5 ns | the trip by 12 halvings over +-5 mV; then two runs 0.1 mV above and below it, each with the SR latch preset to the other sense; from the CLK edge at 20 ns to the rising output at 90 % of VDD; a run whose output is not below 10 % of VDD just before the edge, or never rises, counts 99.9 ns | t_decide_ns (the larger), t_up_ns, t_dn_ns, trip_mv |
+
 ## Accuracy
 
 The random term of the accuracy budget with these figures is 3 x sqrt((1.0 mV x 1.8)^2 +
 (1030 ppm x 1.8 V)^2) = 7.8 mV on VNW, within the budget's 9 mV. The comparator's clocked
-kickback on the taps (study S4) is 1.1 to 1.5 mV peak to peak on TAPN, mostly common mode: the
-taps' difference moves 0.33 to 0.57 mV peak to peak, and its mean shifts by at most 0.01 mV.
+kickback on the taps (study S4, extracted) is 1.5 to 1.6 mV peak to peak on TAPN, mostly common
+mode: the taps' difference moves 0.38 to 0.43 mV peak to peak, and its mean shifts by at most
+0.003 mV.
 Memory in the preamplifier shows as hysteresis on a slow two-way ramp: 0.02 mV between the way
 up and the way down (test T1).
 
@@ -114,7 +123,7 @@ up and the way down (test T1).
 | S1 | `bash studies/divider_sizing.sh`, results in studies/results/divider_sizing.txt | be586ee | 2026-12-25 |
 | S2 | `signoff sim signoff/rbbgen_sky130.toml offset --schematic --corner C` for each corner | b205326 | 2026-12-25 |
 | S3 | `signoff sim signoff/rbbgen_sky130.toml offset --corner tt --samples 120`, with and without `--schematic` | a7441b5 | 2026-12-25 |
-| S4 | `bash studies/comparator_kickback.sh --schematic`, results in studies/results/comparator_kickback_schematic.txt | ce6d1ba | 2026-12-25 |
+| S4 | `bash studies/comparator_kickback.sh`, results in studies/results/comparator_kickback.txt (and with `--schematic` in comparator_kickback_schematic.txt, commit ce6d1ba) | 21a1792 | 2026-12-25 |
 | S5 | `signoff sim signoff/rbbgen_sky130.toml decision --schematic --corner ss_cold`, on the tree and on a copy with XM7 and XM8 as pfet_01v8 W 2 L 0.15 | b205326 | 2026-12-25 |
 | T1 | `bash tests/test_offset_ramp.sh` | b205326 | 2026-12-25 |
 | T2 | `bash tests/test_divider_hand.sh` | b205326 | 2026-12-25 |
