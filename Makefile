@@ -8,6 +8,7 @@ SKY130_GDS   := $(SKY130_CELLS:%=build/gds/%.gds)
 LAYOUT_SRC   := kits/sky130.tcl $(wildcard prims/*.tcl) layout/make_gds.tcl
 
 .PHONY: all gds signoff test clean
+.DELETE_ON_ERROR:
 all: gds
 
 gds: $(SKY130_GDS)

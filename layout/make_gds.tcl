@@ -201,6 +201,8 @@ proc cell::make {name} {
 if {[catch {make_gds::run} err]} {
     puts stderr "make_gds: $err"
     puts stderr $::errorInfo
+    # remove the GDS too: it is written before the DRC step, which can still fail
+    if {[info exists ::env(CELL)] && $::env(CELL) ne ""} { file delete -force [file join build gds $::env(CELL).gds] }
     # exit, not quit: Magic's quit ends with status 0 and make must see the failure
     exit 1
 }

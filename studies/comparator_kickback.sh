@@ -21,7 +21,8 @@ one() {  # corner
   # the clocked bench: CLK at 10 MHz on the comparator, VNW held, no step
   sed -e 's/^XC tapn tapd vss outp outn vdd vss rbb_comparator$/XC tapn tapd clk outp outn vdd vss rbb_comparator\nVCK clk 0 PULSE(0 {vdd} 20n 0.2n 0.2n 49.8n 100n)/' \
       -e 's/^\.param vnwstep=20m$/.param vnwstep=0/' \
-      -e '/^set tapn0/,/^print tap_lag_ns$/d' "$root/benches/divider.sp" |
+      -e 's/^\.param vddstep=20m$/.param vddstep=0/' \
+      -e '/^set tapn0/,/^print tap_lag_ns/d' "$root/benches/divider.sp" |
     sed -e 's/^print ratio_err_ppm .*/let idle_mv = 1000*(v(tapn)-v(tapd))\nprint idle_mv\ntran 0.2n 2u\nlet late = time ge 1u\nlet diff = 1000*(v(tapn)-v(tapd))\nmeas tran mean_mv avg diff from=1u to=2u\nmeas tran pp_mv pp diff from=1u to=2u\nlet tapn_mv = 1000*v(tapn)\nmeas tran tapn_pp_mv pp tapn_mv from=1u to=2u/' \
     > "$d/benches/divider.sp"
   grep -q '^VCK clk 0 PULSE' "$d/benches/divider.sp" || { echo "$c EDIT FAILED"; return; }

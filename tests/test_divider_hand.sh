@@ -3,7 +3,7 @@
 set -u
 cd "$(dirname "$0")/.."
 tol_pct=0.1
-cases="divider_hand_tapn_tt divider_hand_tapd_tt divider_hand_rejects_tap4 divider_hand_rejects_swapped_taps divider_hand_parse_rejects_garbled"
+cases="divider_hand_tapn_tt divider_hand_tapd_tt divider_hand_rejects_tap4 divider_hand_rejects_swapped_taps divider_hand_parse_rejects_garbled divider_lag_clean_tt divider_lag_sees_vnw_leg_off divider_lag_sees_vdd_leg_off"
 
 fail_all() {
     echo "# $1" >&2
@@ -41,7 +41,7 @@ fraction() {
             printf "%.9f\n", at / sum }' "$1"
 }
 
-for tool in signoff awk; do
+for tool in signoff ngspice awk; do
     command -v $tool >/dev/null || fail_all "$tool is not on PATH"
 done
 schem=cells/rbb_divider.spice
@@ -79,6 +79,23 @@ sed -E 's/^(XRN7 N6) N7 /\1 N7X /' "$schem" > build/tests/divider_garbled.spice
 garbled=$(fraction build/tests/divider_garbled.spice XRN VNW TAPN)
 echo "# tap moved down one unit: a = ${a_tap4:-none}; chain broken: a = ${garbled:-none}"
 
+# the lag measures on copies of the run with one bottom leg's compensation changed
+rundir=build/tests/divider_hand.signoff/spec/divider/tt
+lag_copy() {
+    local d=build/tests/divider_lag.$1
+    rm -rf "$d"; mkdir -p "$d"
+    cp "$rundir/run.sp" build/tests/divider_hand.signoff/spice/.spiceinit "$d/" 2>/dev/null || return 1
+    sed -E "$2" "$rundir/cells.spice" > "$d/cells.spice"
+    cmp -s "$d/cells.spice" "$rundir/cells.spice" && return 1
+    (cd "$d" && ngspice -b run.sp > run.log 2>&1) || return 1
+    awk -v n="$3" '$1 == n && $2 == "=" { print $3 }' "$d/run.log"
+}
+lag_n=$(fig tap_lag_ns); lag_d=$(fig tapd_lag_ns)
+lag_n_off=$(lag_copy vnwleg 's/^(XCNB .* m=)6( |$)/\110\2/I' tap_lag_ns)
+lag_d_off=$(lag_copy vddleg 's/^(XCDB .* m=)2( |$)/\18\2/I' tapd_lag_ns)
+echo "# lags at tt: VNW tap $lag_n ns, VDD tap $lag_d ns; XCNB 10 units: ${lag_n_off:-none}; XCDB 8 units: ${lag_d_off:-none}"
+over50() { is_num "$1" && awk -v v="$1" 'BEGIN { exit (v > 50) ? 0 : 1 }'; }
+
 failed=0
 verdict() { if [ "$2" = ok ]; then echo "PASS $1"; else echo "FAIL $1"; failed=1; fi; }
 within "$a_hand" "$a_sim" && verdict divider_hand_tapn_tt ok || verdict divider_hand_tapn_tt no
@@ -86,4 +103,7 @@ within "$b_hand" "$b_sim" && verdict divider_hand_tapd_tt ok || verdict divider_
 is_num "$a_tap4" && ! within "$a_tap4" "$a_sim" && verdict divider_hand_rejects_tap4 ok || verdict divider_hand_rejects_tap4 no
 within "$a_hand" "$b_sim" && verdict divider_hand_rejects_swapped_taps no || verdict divider_hand_rejects_swapped_taps ok
 [ -z "$garbled" ] && verdict divider_hand_parse_rejects_garbled ok || verdict divider_hand_parse_rejects_garbled no
+is_num "$lag_n" && is_num "$lag_d" && ! over50 "$lag_n" && ! over50 "$lag_d" && verdict divider_lag_clean_tt ok || verdict divider_lag_clean_tt no
+over50 "$lag_n_off" && verdict divider_lag_sees_vnw_leg_off ok || verdict divider_lag_sees_vnw_leg_off no
+over50 "$lag_d_off" && verdict divider_lag_sees_vdd_leg_off ok || verdict divider_lag_sees_vdd_leg_off no
 exit $failed

@@ -30,6 +30,7 @@ string have their centroid at the row's centre.
 |---|---|---|
 | ratio_err_ppm, every corner | -146 to -161 ppm (limit +-500) | sign-off run A |
 | tap_lag_ns, every corner | 0.7 ns (limit 50) | sign-off run A |
+| tapd_lag_ns, tt, ss_cold and ff_hot | 0.9 ns (limit 50) | run C |
 | ratio sigma, 40 mismatch samples at tt | 1030 ppm | study S1 |
 | area | 9901.5 um2 | sign-off run A |
 
@@ -93,7 +94,7 @@ period, so a failed preset cannot pass.
 
 | Bench | Holds | Method | Figures |
 |---|---|---|---|
-| divider | rbb_divider, and rbb_comparator on the taps with CLK low, so that its input capacitance counts as it does in the loop | operating point with VNW = 1.5 VDD, then 1 us with a 20 mV step on VNW at 100 ns (1 ns edge); the divider's VDD pin has its own source | ratio_err_ppm (b/a against 1.5), tap_lag_ns (the last time the VNW tap is more than 1 mV from its final value, after the step), ivnw_ua, ivdd_ua, tapn_mv, tapd_mv |
+| divider | rbb_divider, and rbb_comparator on the taps with CLK low, so that its input capacitance counts as it does in the loop | operating point with VNW = 1.5 VDD, then 1 us with a 20 mV step on VNW at 100 ns and one on the divider's own VDD source at 500 ns (1 ns edges) | ratio_err_ppm (b/a against 1.5), tap_lag_ns and tapd_lag_ns (the last time each tap is more than 1 mV from its final value, after its rail's step), ivnw_ua, ivdd_ua, tapn_mv, tapd_mv |
 | offset | rbb_comparator with ideal inputs at 5/6 VDD, 5 fF on each output | two operating points at +-1 mV for the gain and the pair's headroom; then one fresh 60 ns run a decision, CLK rising at 20 ns, OUTP - OUTN read at the end: both ends of +-16 mV first, then 12 halvings to 8 uV; a search whose ends do not decide both ways prints 16 mV | offset_mv, gain, pair_vds_mv |
 | decision | as the offset bench, with a bench current pulse on OUTP in the first 5 ns | the trip by 12 halvings over +-5 mV; then two runs 0.1 mV above and below it, each with the SR latch preset to the other sense; from the CLK edge at 20 ns to the rising output at 90 % of VDD; a run whose output is not below 10 % of VDD just before the edge, or never rises, counts 99.9 ns | t_decide_ns (the larger), t_up_ns, t_dn_ns, trip_mv |
 
@@ -120,6 +121,7 @@ up and the way down (test T1).
 |---|---|---|---|
 | A | `signoff run signoff/rbbgen_sky130.toml -j 6` | a7441b5 | 2026-12-25 |
 | B | `signoff sim signoff/rbbgen_sky130.toml decision --corner ss_cold` (extracted) | b205326 | 2026-12-25 |
+| C | `signoff sim signoff/rbbgen_sky130.toml divider --corner C` (extracted) at tt, ss_cold and ff_hot | 63ded6c with the VDD step added to the divider bench | 2026-12-25 |
 | S1 | `bash studies/divider_sizing.sh`, results in studies/results/divider_sizing.txt | be586ee | 2026-12-25 |
 | S2 | `signoff sim signoff/rbbgen_sky130.toml offset --schematic --corner C` for each corner | b205326 | 2026-12-25 |
 | S3 | `signoff sim signoff/rbbgen_sky130.toml offset --corner tt --samples 120`, with and without `--schematic` | a7441b5 | 2026-12-25 |
