@@ -22,6 +22,7 @@ cost when measured; rows are added as blocks land (the top block's row is
 | `signoff run signoff/rbbgen_sky130.toml -j 6` with the divider and comparator | 2 min 23 s wall; 587 s user + 14 s system = 601 core-seconds, of the 3,000 for the kit | `/usr/bin/time -v`, commit a7441b5, 2026-12-25, no other load |
 | Project tests (tests/run_all.sh: 186 cases and 2 listed misses) | 89 core-seconds (83.5 user + 6.0 system, 86 s wall); tests/test_comparator_benches.sh, added later with 4 cases, 8.6 more | `/usr/bin/time bash tests/run_all.sh` on commit a7441b5, and `time bash tests/test_comparator_benches.sh` on b205326, 2026-12-25 |
 | Whole CI, `.ci/run` on a fresh clone, HOME empty | 4 min 1 s wall on 8 cores; 707 s user + 23 s system = 730 core-seconds, 11 % of the 6,600 | `/usr/bin/time -v bash .ci/run` in a clone of commit 06c40ee beside the project, 2026-12-25 02:44 UTC, no other load |
+| Whole CI, `.ci/run` on a fresh clone, HOME empty | 7 min 2 s wall on 8 cores; 1,140 s user + 33 s system = 1,173 core-seconds, 18 % of the 6,600; the rise from 730 came with the divider bench's VDD step and the new layout and divider tests, and was not split by part | `/usr/bin/time -v bash .ci/run` in a clone of commit 1037eed beside the project, 2026-12-25 03:20 UTC, no other load |
 
 Wire resistance ("rc" extraction) was measured once and is not used: about five times the time
 of capacitance alone at ss_cold for a change under 1 % in the pump's figures (doc/pump.md,
