@@ -15,6 +15,9 @@ tests=(
   "bash tests/test_divider_hand.sh"
   "bash tests/test_offset_ramp.sh"
   "bash tests/test_comparator_benches.sh"
+  "bash tests/test_leakage_post.sh"
+  "bash tests/test_reduce_well.sh"
+  "bash tests/test_array_benches.sh"
 )
 misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
 

@@ -1,0 +1,35 @@
+sram8x8_well: the reduced well load against the whole extracted array, charged by one current
+.param iw=0.5u
+.param tstop=1.5u
+.csparam tstop={tstop}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* write every cell, then standby: bitlines at VDD, ACT low
+VWL wl 0 PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+VBLB blb 0 PWL(0 0 4n 0 4.1n {vdd})
+VACT act 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
+XA wl wl wl wl wl wl wl wl vdd vdd vdd vdd vdd vdd vdd vdd
++ blb blb blb blb blb blb blb blb act vnw1 vdd vss sram8x8
+XR vnw2 vdd vss sram8x8_well
+
+* both wells held at VDD, then released at 10 ns into the same current
+.model swrel sw vt={vdd/2} vh=0 ron=10 roff=1e13
+VREL rel 0 PWL(0 {vdd} 10n {vdd} 10.1n 0)
+S1 vnw1 vdd rel 0 swrel
+S2 vnw2 vdd rel 0 swrel
+I1 0 vnw1 {iw}
+I2 0 vnw2 {iw}
+
+.control
+set noaskquit
+tran 0.5n $&tstop 0 5n
+let level = 1.5*v(vdd)[0]
+meas tran t1 when v(vnw1)=$&level rise=1
+meas tran t2 when v(vnw2)=$&level rise=1
+let t_full_ns = 1e9*(t1 - 10n)
+let t_reduced_ns = 1e9*(t2 - 10n)
+let err_pct = 100*(t_reduced_ns/t_full_ns - 1)
+print t_full_ns t_reduced_ns err_pct
+.endc
+.end
