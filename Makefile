@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-SKY130_CELLS := rbb_rectifier rbb_pump rbb_divider rbb_comparator
+SKY130_CELLS := rbb_rectifier rbb_pump rbb_divider rbb_comparator sram8x8
 SKY130_GDS   := $(SKY130_CELLS:%=build/gds/%.gds)
 LAYOUT_SRC   := kits/sky130.tcl $(wildcard prims/*.tcl) layout/make_gds.tcl
 

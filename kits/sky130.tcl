@@ -136,3 +136,38 @@ array set kit::rule {
 # metal3 tracks (m3.1, m3.2 ask 0.3) and their clearance from the row; pair_ring_gap: units and
 # tracks to the tap ring's inner edge (diff/tap.3 asks 0.27); metal_s: m1.2 and m2.2; m3_s: m3.2;
 # m1_area: m1.6, in um2.
+
+# Hand-drawn devices (layout/sram8x8.tcl): diffusion and poly layers, and the front-end rules
+# that set the bit cell's pitch.
+array set kit::t {
+    diff,nfet   ndiff
+    diff,pfet   pdiff
+    poly        poly
+}
+array set kit::rule {
+    poly_s          0.21
+    poly_diff_s     0.075
+    diff_ext        0.25
+    poly_ext        0.13
+    cont            0.17
+    cont_end        0.06
+    cont_gate_s     0.055
+    cont_poly_in    0.05
+    cont_poly_end   0.08
+    pc_diff_s       0.19
+    pc_pdiff_s      0.235
+    li_w            0.17
+    li_s            0.17
+    li_end          0.08
+    mcon_s          0.19
+    m1_cont_in      0.03
+    diff_s          0.27
+    well_pdiff_in   0.18
+    well_ndiff_s    0.34
+    well_w          0.84
+}
+# poly_s: poly.2; poly_diff_s: poly.4; diff_ext: poly.7; poly_ext: poly.8; cont: licon.1;
+# cont_end: licon.5c (diffusion past a contact, in one direction); cont_gate_s: licon.11;
+# cont_poly_in and cont_poly_end: licon.8 and licon.8a; pc_diff_s: licon.14; pc_pdiff_s:
+# licon.9 with psdm.5a; li_w, li_s, li_end: li.1, li.3, li.5; mcon_s: mcon.2; m1_cont_in:
+# m1.4; diff_s: difftap.3; well_pdiff_in: difftap.8; well_ndiff_s: difftap.9; well_w: nwell.1.

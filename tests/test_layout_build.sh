@@ -14,8 +14,10 @@
 # 0.15 um, res_xhigh_po unit length 0.5 um (the kit generators' own minimums, which
 # prim::gencell refuses to let them clamp); "just past" is the next 0.005 um grid step. A
 # common-centroid pair (prim::pair_cc) takes nfet or pfet only; a low-Vt PMOS (prim::mos
-# pfet_lvt) has the generator's minimum L of 0.35 um.
-# 83 cases, about 78 Magic runs of 1 to 3 s each, one after another: about 60 s of one core.
+# pfet_lvt) has the generator's minimum L of 0.35 um. sram8x8 draws its bit cell from the
+# schematic's sizes: both halves alike, one finger, one L for each inverter's two gates, and the
+# access device no wider than the pull-down.
+# 90 cases, about 85 Magic runs of 1 to 3 s each, one after another: about 80 s of one core.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 
@@ -264,6 +266,16 @@ tree pair_nf; testcell 'prim::pair_cc pair_cc_t nfet 2 0.15 2 0 0'; run_make tca
 # prim::mos pfet_lvt: the generator's minimum L is 0.35
 tree lvt1; testcell 'prim::mos XL pfet_lvt 2 0.35 1 0 0'; run_make tcase; must_build mos_pfet_lvt_l_0.35_builds tcase
 tree lvt2; testcell 'prim::mos XL pfet_lvt 2 0.345 1 0 0'; run_make tcase; must_fail mos_pfet_lvt_l_0.345_fails 'changes l 0.345 to 0.35'
+
+# ---- sram8x8: the bit cell's sizes come from the schematic, its two halves alike ----
+S=cells/sram8x8.spice
+tree sram; run_make sram8x8; must_build clean_sram8x8_builds sram8x8
+tree sram_pd; setp $S XPD1 W 1; setp $S XPD2 W 1; run_make sram8x8; must_build sram_xpd_w_1_builds sram8x8
+tree sram_half; setp $S XPD2 W 1; run_make sram8x8; must_fail sram_xpd2_w_1_alone_fails 'sram8x8 XPD2: w 1 differs from XPD1.s 0.84; the bit cell is symmetric'
+tree sram_pg; setp $S XPG1 W 1; setp $S XPG2 W 1; run_make sram8x8; must_fail sram_xpg_wider_than_xpd_fails 'sram8x8: XPG1 W 1 is wider than XPD1 W 0.84'
+tree sram_nf; setp $S XPU1 nf 2; setp $S XPU2 nf 2; run_make sram8x8; must_fail sram_xpu_nf_2_fails 'sram8x8 XPU1: nf 2 m 1; the bit cell draws one finger'
+tree sram_l; setp $S XPU1 L 0.18; setp $S XPU2 L 0.18; run_make sram8x8; must_fail sram_xpu_l_differs_fails 'sram8x8: XPU1 L 0.18 differs from XPD1 L 0.15'
+tree sram_m; setp $S XMF m 2; run_make sram8x8; must_fail sram_xmf_m_2_fails 'sram8x8 XMF: m=2; draw it as fingers'
 
 echo "# ${#cases[@]} cases"
 exit $failed

@@ -12,7 +12,7 @@ scripts' own.
 
 | File | Call | Draws | Returns (boxes in um) |
 |---|---|---|---|
-| `kits/sky130.tcl` | `kit::get`, `kit::rule`, `kit::via`, `kit::snap` | nothing: device, generator and layer names, contacts, placement rules | |
+| `kits/sky130.tcl` | `kit::get`, `kit::rule`, `kit::via`, `kit::snap` | nothing: device, generator and layer names, contacts, placement rules, and the front-end rules of the hand-drawn bit cell | |
 | `prims/mos.tcl` | `prim::mos NAME nfet/pfet/pfet_lvt W L NF X Y ?col0? ?FLIP?` | the kit generator's cell (finger width W/NF, no guard ring), via1 and a metal2 bar on the even columns' top ends (a) and the odd columns' bottom ends (b), metal1 gate bars joined by a strap beside column 0; with FLIP 1 the mirror image (column 0 rightmost, strap right of it) | `a b g cols box well` |
 | `prims/pair_cc.tcl` | `prim::pair_cc NAME nfet/pfet W L NF X Y ?up/down?` | a common-centroid pair D A B B A D of generator units in its own cell NAME, inside a tap ring, with a crossing pair of metal3 tracks for each terminal (see below) | `da ga sa db gb sb body vss ring axis units box` |
 | `prims/mim_array.tcl` | `prim::mim_array NAME N W L X Y ?bottom?` | one generator column of N units, plates strapped on metal4 by the generator; checks the units' pitch against the kit (L + 1.6 um) | `top bot m3 mim box` |
@@ -149,6 +149,58 @@ buffers and the NOR latch.
 Top-cell labels: ports INP INN CLK OUTP OUTN VDD VSS (port order 1 to 7), and DN DP TAIL SP SN
 (metal4), RP RN (metal3) and LT (metal2), which the benches probe after extraction.
 
+## sram8x8 (29.12 x 26.95 um)
+
+The array holds 64 instances of the bit cell `sram6t`, 8 rows by 8 columns at a pitch of 2.54 x
+3.08 um, so the array itself measures 20.32 x 24.64 um. Odd rows are placed upside down, so rows
+2p and 2p+1 meet at their PMOS and share one N-well, and rows 2p+1 and 2p+2 meet at their word
+lines. Cell row r sits in array row r, counted from the bottom, and column c from the left.
+
+The bit cell is drawn in diffusion, poly and li by the layout script, with no generator. Its
+x and y coordinates are computed from the schematic's sizes (`XPU1`, `XPD1`, `XPG1` and their
+twins) and the front-end rules in the kit table, so other sizes are drawn as given. Pull-down
+W 1 and 1.26 um, access W 0.5 um and pull-up W 0.84 um were tried this way and came out clean
+in Magic's rules. The script refuses two halves of unequal size, more than one finger, pull-up
+and pull-down gates of different L (one poly line gates both) and an access device wider than
+the pull-down.
+
+| Region of the bit cell, bottom to top | What |
+|---|---|
+| word line | poly (0.2 um) along the bottom edge, with both access gates rising from it |
+| NMOS | one diffusion, BL PG1 Q PD1 SL PD2 QB PG2 BLB from left to right, 0.42 um tall under the access gates and 0.84 um under the pull-downs; BL and BLB rise to metal2, SL to a metal1 line across the cell |
+| cross-coupling | each inverter's gate carries a poly contact pad in the gap between the two gates; li joins Q to the pad of PD2 and QB to the pad of PD1 on two tracks, and each storage node's li strip jogs outwards to pass the other node's pad |
+| PMOS | Q PU1 VDDA PU2 QB in the N-well; VDDA rises on li to a metal1 line on the top edge, which the mirrored row shares |
+| bit lines | BL and BLB on metal2 (0.2 um) over the whole cell height |
+
+| Region of sram8x8 | What |
+|---|---|
+| left | word line contacts (poly to metal2), 0.6 um apart in x where two rows' word lines meet; metal2 stubs out over the ring; an N-tap stripe (`prim::tap_strip`) in each row pair's well, under the VNW spine (metal3) |
+| middle | the 8 x 8 array; one metal3 line across each row pair joins its two taps |
+| right of the array | VDDA spine (metal2) taking each row pair's supply line; a second N-tap stripe in each well, its well joined to the array's; SL spine (metal2) taking every row's source line |
+| right | footer `XMF` (W 8, nf 4) and clamp `XMC` (W 1) above it, kit generator devices through `cell::mos`; sources to the ring on metal2, drains to the SL spine, the clamp's gate on its drain, ACT out on metal3 |
+| ring | `prim::guard_ring p` (VSS) round everything; the bit lines cross its top side, the word lines its left side, VDDA and VNW its bottom side |
+
+Each well has a tap at both ends because Magic's full rules ask for every P-diffusion within
+15 um of an N-tap (LU.3), and the array is 20.3 um wide. The wells hold only the array's PMOS,
+and the footer and clamp rely on the ring for their substrate ties. Across the array each word
+line is poly only, about 21 um or 100 squares. The sign-off extraction keeps parasitics "c", so
+the extracted netlist carries no word line resistance.
+
+| Port | Index | Layer and place |
+|---|---|---|
+| WL0 to WL7 | 1 to 8 | metal2, left edge |
+| BL0 to BL7, BLB0 to BLB7 | 9 to 24 | metal2, top edge |
+| ACT | 25 | metal3, right edge |
+| VNW | 26 | metal3 spine, bottom edge |
+| VDDA | 27 | metal2 spine, bottom edge |
+| VSS | 28 | metal1 of the ring |
+
+SL is labelled on its spine (metal2), so that benches can probe `v(xdut.sl)` after extraction.
+After extraction VNW carries 45.65 fF of wiring: 22.22 fF to VSS (mostly the wells' own area
+capacitance in Magic's rules), 5.63 fF to VDDA, 5.29 fF to the bit lines, 9.2 fF to the 128
+storage nodes and the rest to SL and the word lines. SL carries 38.87 fF, VDDA 28.73 fF, each
+bit line about 5.4 fF and each word line about 5.7 fF.
+
 ## Figures
 
 Run: `signoff run signoff/rbbgen_sky130.toml -j 6` (signoff 1.6c) on commit a7441b5, 2026-12-25:
@@ -159,6 +211,11 @@ Run: `signoff run signoff/rbbgen_sky130.toml -j 6` (signoff 1.6c) on commit a744
 | rbb_pump | pass (KLayout deck and Magic full rules) | pass | pass | 5519.8 | 395.71 |
 | rbb_divider | pass (KLayout deck and Magic full rules) | pass | pass | 9901.5 | 264.02 |
 | rbb_comparator | pass (KLayout deck and Magic full rules) | pass | pass | 2404.1 | 158.93 |
+| sram8x8 | pass (KLayout deck and Magic full rules) | pass | pass | 784.78 | 212.82 |
+
+The sram8x8 row comes from `signoff run signoff/rbbgen_sky130.toml --only drc,lvs,pex -j 3`
+(signoff 1.6c) on the tree of its change over commit 785eb4e, 2026-12-25. In that run the four
+other cells gave the figures above unchanged.
 
 After extraction the comparator's DP and DN each carry 16.22 fF in total, RP 11.83 fF and RN
 11.97 fF, SP and SN 6.80 fF (`signoff extract` on the same tree). The extracted netlists keep
