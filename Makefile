@@ -26,6 +26,12 @@ build/gds/%.gds: layout/%.tcl cells/%.spice $(LAYOUT_SRC)
 analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/rbbgen_sky130.limits.toml
 	tclsh analysis/fit_devices.tcl -j 2
 
+# The array's reduced well load (committed; remade by hand after the array's layout changes,
+# and tests/test_reduce_well.sh fails while it differs from the layout)
+cells/sram8x8_well.spice: build/gds/sram8x8.gds analysis/reduce_well.py
+	signoff extract signoff/rbbgen_sky130.toml sram8x8
+	python3 analysis/reduce_well.py build/extracted/sram8x8.spice $@
+
 # The sign-off run: every check of the SKY130 configuration. Its last line is the verdict.
 signoff: gds
 	signoff run signoff/rbbgen_sky130.toml

@@ -1,6 +1,6 @@
 sram8x8: off-PFET channel current with the well at VDD and at 1.5 VDD
 .param vnwend={vdd}
-.param thold=200m
+.param thold=5
 .csparam thold={thold}
 
 * ngspice's default gmin puts 1 pS across every junction, about 1.7 pA a PFET here and as
@@ -24,11 +24,12 @@ VNWM vnw vnwa 0
 XA wl wl wl wl wl wl wl wl vdd d0 vdd d0 vdd d0 vdd d0
 + d0 vdd d0 vdd d0 vdd d0 vdd act vnwa vdda vss sram8x8
 
-* The source line settles through the clamp's subthreshold current, in about 0.1 s at
-* ss_cold; the run holds long enough for that and leaves the step size to ngspice.
+* The source line settles through the junction and subthreshold currents alone, in about a
+* second at ss_cold (2 s leave it 3 mV short of 20 s), so each run holds 5 s in 200 steps.
 .control
 set noaskquit
-tran 1m $&thold 0
+let tstep = thold/200
+tran $&tstep $&thold 0
 let ivdda_vdd_pa = -1e12*i(vdda)[length(time)-1]
 let sl_vdd_mv = 1000*v(xa.sl)[length(time)-1]
 print ivdda_vdd_pa sl_vdd_mv
@@ -36,7 +37,8 @@ show m : id vgs vds ibs ibd > show_vdd.txt
 let vhigh = 1.5*v(vdd)[0]
 alterparam vnwend=$&vhigh
 reset
-tran 1m $&thold 0
+let tstep = thold/200
+tran $&tstep $&thold 0
 let ivdda_hi_pa = -1e12*i(vdda)[length(time)-1]
 let ivnw_hi_pa = 1e12*i(vnwm)[length(time)-1]
 let sl_hi_mv = 1000*v(xa.sl)[length(time)-1]

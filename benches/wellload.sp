@@ -1,6 +1,6 @@
 sram8x8_well: the reduced well load against the whole extracted array, charged by one current
 .param iw=0.5u
-.param tstop=1.5u
+.param tstop=0.4u
 .csparam tstop={tstop}
 VDD vdd 0 {vdd}
 VSS vss 0 0

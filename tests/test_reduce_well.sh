@@ -48,3 +48,13 @@ variant nopfet '/^X[01] /d; /^\+/d' && refuse reduce_no_pfet_fails $work/nopfet.
 variant noends '/^\.ends/d' && refuse reduce_no_ends_fails $work/noends.in
 variant name 's/^\.subckt arr /.subckt arr2 /' && refuse reduce_no_cell_fails $work/name.in
 refuse reduce_missing_netlist_fails $work/none.spice
+
+echo "# the committed sram8x8_well against a reduction of the array as now drawn"
+ok=0
+if [ -s build/gds/sram8x8.gds ] && signoff extract signoff/rbbgen_sky130.toml sram8x8 > $work/extract.txt 2>&1 &&
+    python3 analysis/reduce_well.py build/extracted/sram8x8.spice $work/sram8x8_well.spice > $work/now.txt 2>&1; then
+    diff cells/sram8x8_well.spice $work/sram8x8_well.spice > $work/diff.txt && ok=1
+else
+    echo "# no GDS of sram8x8 to extract (make gds), or the extraction or reduction failed"
+fi
+check reduce_committed_matches_layout $ok "$(head -5 $work/diff.txt 2>/dev/null)"
