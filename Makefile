@@ -6,8 +6,9 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SKY130_CELLS := rbb_rectifier rbb_pump rbb_divider rbb_comparator
 SKY130_GDS   := $(SKY130_CELLS:%=build/gds/%.gds)
 LAYOUT_SRC   := kits/sky130.tcl $(wildcard prims/*.tcl) layout/make_gds.tcl
+CHECK_LAYOUT := klayout -b -r layout/check_layout.py -rd gds=
 
-.PHONY: all gds signoff test clean
+.PHONY: all gds check-layout signoff test clean
 .DELETE_ON_ERROR:
 all: gds
 
@@ -15,12 +16,20 @@ gds: $(SKY130_GDS)
 
 # rbb_pump places rbb_rectifier, so its GDS follows the rectifier's script too.
 # The layouts read device sizes and the MIM unit count from the schematics.
+# Only the GDS of SKY130_CELLS is checked, because a test cell that the pattern rule builds has
+# no row in the check's table.
 build/gds/rbb_pump.gds: layout/rbb_rectifier.tcl cells/rbb_rectifier.spice
-build/gds/%.gds: layout/%.tcl cells/%.spice $(LAYOUT_SRC)
+build/gds/%.gds: layout/%.tcl cells/%.spice $(LAYOUT_SRC) layout/check_layout.py
 	@mkdir -p build/gds build/mag
 	@rm -f $@
 	CELL=$* $(MAGIC) layout/make_gds.tcl > build/gds/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/$*.magic.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/$*.magic.log; exit 1)
+	$(if $(filter $*,$(SKY130_CELLS)),$(CHECK_LAYOUT)$@)
+
+# The layout invariant check on every GDS as it lies in build/gds. It rebuilds nothing, so
+# that a damaged GDS is checked as it is; a missing one fails.
+check-layout:
+	@status=0; for gds in $(SKY130_GDS); do $(CHECK_LAYOUT)$$gds || status=1; done; exit $$status
 
 # The device table of the hand analysis (committed; remade only when its deck or script changes).
 analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/rbbgen_sky130.limits.toml

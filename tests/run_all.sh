@@ -15,6 +15,7 @@ tests=(
   "bash tests/test_divider_hand.sh"
   "bash tests/test_offset_ramp.sh"
   "bash tests/test_comparator_benches.sh"
+  "bash tests/test_layout_invariants.sh"
 )
 misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
 

@@ -1,0 +1,290 @@
+# Layout invariant check
+
+import os
+import sys
+import time
+
+import klayout.db as db
+
+# Named cells that each GDS must hold, with their instance counts
+REQUIRED = {
+    "rbb_rectifier": {"rbb_rectifier": 1},
+    "rbb_pump": {"rbb_rectifier": 2},
+    "rbb_divider": {"divider_rbb_divider": 1},
+    "rbb_comparator": {"divider_rbb_comparator": 1, "pair_cc_preamp": 1, "pair_cc_latch": 1},
+    "sram8x8": {"sram8x8": 1},
+}
+
+RINGED = ("rbb_rectifier", "sram8x8")
+DUMMIED = ("pair_cc_", "divider_")
+
+# SKY130 GDS layers
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "via4": (71, 44), "m5": (72, 20),
+}
+
+# Conductors from a unit's terminals up to the ring, lower layer first
+LINKS = [("tap", "licon"), ("sd", "licon"), ("pc", "licon"), ("licon", "li"), ("li", "mcon"),
+         ("mcon", "m1"), ("m1", "via"), ("via", "m2"), ("m2", "via2"), ("via2", "m3"),
+         ("m3", "via3"), ("via3", "m4"), ("m4", "via4"), ("via4", "m5")]
+
+findings = []
+
+
+def report(ok, kind, where, text):
+    findings.append(ok)
+    print("check_layout: %s %s %s: %s" % ("ok  " if ok else "FAIL", kind, where, text), flush=True)
+
+
+def um(value):
+    return "%.3f" % value
+
+
+def box_text(box):
+    return "(%s, %s; %s, %s)" % (um(box.left), um(box.bottom), um(box.right), um(box.top))
+
+
+class Gds:
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(path)
+        self.dbu = self.layout.dbu
+        self.index = {}
+        for name, (layer, datatype) in LAYERS.items():
+            self.index[name] = self.layout.find_layer(layer, datatype)
+
+    def region(self, cell, name, coherent=False):
+        # Read a layer of a cell and everything below it, never of its parents
+        index = self.index[name]
+        if index is None:
+            region = db.Region()
+        else:
+            region = db.Region(self.layout.begin_shapes(cell.cell_index(), index))
+        region.min_coherence = coherent
+        return region.merged()
+
+    def dbox(self, box):
+        return box.to_dtype(self.dbu)
+
+
+# Find every placement of a cell by name
+def placements(gds, names):
+    layout = gds.layout
+    wanted = set()
+    for cell in layout.each_cell():
+        if cell.name in names or cell.name.startswith(DUMMIED):
+            wanted.add(cell.cell_index())
+    found = []
+    holds = {}
+
+    def walk(cell, trans, path):
+        for inst in cell.each_inst():
+            child = inst.cell
+            if child.cell_index() not in holds:
+                below = set(child.called_cells()) | {child.cell_index()}
+                holds[child.cell_index()] = bool(below & wanted)
+            if not holds[child.cell_index()]:
+                continue
+            label = inst.property(61)
+            for member in inst.cell_inst.each_cplx_trans():
+                full = trans * member
+                where = label if label else "%s@%s,%s" % (child.name, um(full.disp.x * gds.dbu), um(full.disp.y * gds.dbu))
+                if child.cell_index() in wanted:
+                    found.append((child, path + "/" + str(where), full))
+                walk(child, full, path + "/" + str(where))
+
+    for top in layout.top_cells():
+        if top.cell_index() in wanted:
+            found.append((top, top.name, db.ICplxTrans()))
+        walk(top, db.ICplxTrans(), top.name)
+    return found
+
+
+# Decide whether a closed tap ring in the cell surrounds its devices and well
+def ring_of(gds, cell):
+    tap = gds.region(cell, "tap", coherent=True)
+    devices = gds.region(cell, "diff") + gds.region(cell, "poly") + gds.region(cell, "nwell")
+    best = None
+    for polygon in tap.each():
+        if polygon.holes() == 0:
+            continue
+        ring = db.Region(polygon)
+        hull = db.Region(db.Polygon([p for p in polygon.each_point_hull()]))
+        inside = hull - ring
+        content = (devices + (tap - ring)).merged()
+        outside = content - inside
+        if content.is_empty():
+            continue
+        if outside.is_empty():
+            return True, "closed tap ring {ring} round its devices and well", polygon.bbox(), None
+        if best is None or outside.area() < best[0]:
+            best = (outside.area(), polygon, outside)
+    if devices.is_empty():
+        return False, "holds no devices or well", None, None
+    if best is None:
+        return False, "no closed tap ring round its devices and well", None, None
+    _, polygon, outside = best
+    return False, "tap ring {ring} leaves device or well shapes outside it, within {outside}", polygon.bbox(), outside.bbox()
+
+
+# Read the cell's conductors, with diffusion cut by its gates and poly cut at resistor bodies
+def conductors(gds, cell):
+    layers = {}
+    for name in LAYERS:
+        if name not in ("nwell", "diff", "poly", "polyres", "nsdm"):
+            layers[name] = gds.region(cell, name)
+    poly = gds.region(cell, "poly")
+    layers["sd"] = (gds.region(cell, "diff") - poly).merged()
+    layers["pc"] = (poly - gds.region(cell, "polyres")).merged()
+    return layers
+
+
+# Grow the net of the ring through every contact and metal of the cell
+def ring_net(layers, ring):
+    net = {name: db.Region() for name in layers}
+    net["tap"] = layers["tap"].interacting(ring)
+    size = -1
+    while True:
+        for lower, upper in LINKS:
+            net[upper] = (net[upper] + layers[upper].interacting(net[lower])).merged()
+            net[lower] = (net[lower] + layers[lower].interacting(net[upper])).merged()
+        grown = sum(region.count() for region in net.values())
+        if grown == size:
+            return net
+        size = grown
+
+
+# Decide whether both end units of the row are dummies tied to the cell's ring
+def dummies_of(gds, cell):
+    tap = gds.region(cell, "tap", coherent=True)
+    rings = db.Region([polygon for polygon in tap.each() if polygon.holes() > 0])
+    if rings.is_empty():
+        return False, "no closed tap ring to tie the dummies to"
+    layers = conductors(gds, cell)
+    net = ring_net(layers, rings)
+
+    # collect the units: placed cells that draw diffusion or poly
+    units = []
+    shapes = {}
+    for inst in cell.each_inst():
+        child = inst.cell
+        if child.cell_index() not in shapes:
+            shapes[child.cell_index()] = {name: gds.region(child, name) for name in ("diff", "poly", "polyres")}
+        own = shapes[child.cell_index()]
+        if own["diff"].is_empty() and own["poly"].is_empty():
+            continue
+        for member in inst.cell_inst.each_cplx_trans():
+            placed = {name: region.transformed(member) for name, region in own.items()}
+            box = (placed["diff"] + placed["poly"]).bbox()
+            label = inst.property(61) or "%s@%s,%s" % (child.name, um(member.disp.x * gds.dbu), um(member.disp.y * gds.dbu))
+            units.append((box.center(), str(label), placed))
+    if len(units) < 3:
+        return False, "%d units in the row, fewer than a dummy at each end and one unit between" % len(units)
+
+    # order the row along its longer spread
+    xs = [centre.x for centre, _, _ in units]
+    ys = [centre.y for centre, _, _ in units]
+    axis = 0 if max(xs) - min(xs) >= max(ys) - min(ys) else 1
+    units.sort(key=lambda unit: (unit[0].x, unit[0].y) if axis == 0 else (unit[0].y, unit[0].x))
+
+    free = []
+    for side, (centre, label, placed) in (("first", units[0]), ("last", units[-1])):
+        sd = layers["sd"].interacting(placed["diff"] - placed["poly"])
+        pc = layers["pc"].interacting(placed["poly"] - placed["polyres"])
+        terminals = sd.count() + pc.count()
+        loose = (sd - net["sd"]).merged().count() + (pc - net["pc"]).merged().count()
+        if terminals == 0 or loose > 0:
+            free.append("%s unit %s has %d of %d terminals off the ring" % (side, label, loose if terminals else 0, terminals))
+    if free:
+        return False, "; ".join(free)
+    return True, "end units %s and %s of %d are dummies on the ring" % (units[0][1], units[-1][1], len(units))
+
+
+# Decide whether every N-well region holds an N-tap
+def wells_of(gds, top):
+    wells = gds.region(top, "nwell")
+    ntap = (gds.region(top, "tap") & gds.region(top, "nsdm")).merged()
+    for polygon in wells.each():
+        well = db.Region(polygon)
+        where = "%s N-well %s" % (top.name, box_text(gds.dbox(polygon.bbox())))
+        if ntap.inside(well).is_empty():
+            report(False, "well", where, "holds no N-tap (tap 65/44 with nsdm 93/44)")
+        else:
+            report(True, "well", where, "holds an N-tap")
+
+
+def check(path):
+    name = os.path.basename(path)
+    stem = name[:-4] if name.endswith(".gds") else name
+    if stem not in REQUIRED or not name.endswith(".gds"):
+        report(False, "gds", name, "unknown GDS name (the check's table lists %s)" % ", ".join(n + ".gds" for n in REQUIRED))
+        return
+    if not os.path.isfile(path):
+        report(False, "gds", name, "missing")
+        return
+    try:
+        gds = Gds(path)
+    except Exception as error:
+        report(False, "gds", name, "unreadable: %s" % str(error).splitlines()[0])
+        return
+    if not list(gds.layout.top_cells()):
+        report(False, "gds", name, "holds no cell")
+        return
+
+    # count the named cells against the table
+    found = placements(gds, set(REQUIRED[stem]) | set(RINGED))
+    for cell_name, count in REQUIRED[stem].items():
+        seen = sum(1 for cell, _, _ in found if cell.name == cell_name)
+        if seen == count:
+            report(True, "cell", cell_name, "placed %d time%s, as %s must hold" % (seen, "" if seen == 1 else "s", name))
+        else:
+            report(False, "cell", cell_name, "placed %d time%s, but %s must hold it %d" % (seen, "" if seen == 1 else "s", name, count))
+
+    # check each placement of each named cell
+    rings = {}
+    dummies = {}
+    for cell, where, trans in found:
+        label = where if where == cell.name else "%s (%s)" % (where, cell.name)
+        if cell.name in RINGED:
+            if cell.cell_index() not in rings:
+                rings[cell.cell_index()] = ring_of(gds, cell)
+            ok, text, ring, outside = rings[cell.cell_index()]
+            # give the boxes where this placement puts them
+            boxes = {}
+            for key, box in (("ring", ring), ("outside", outside)):
+                if box is not None:
+                    boxes[key] = box_text(gds.dbox(box.transformed(trans)))
+            report(ok, "ring", label, text.format(**boxes))
+        if cell.name.startswith(DUMMIED):
+            if cell.cell_index() not in dummies:
+                dummies[cell.cell_index()] = dummies_of(gds, cell)
+            report(dummies[cell.cell_index()][0], "dummies", label, dummies[cell.cell_index()][1])
+
+    for top in gds.layout.top_cells():
+        wells_of(gds, top)
+
+
+def main():
+    path = globals().get("gds")
+    start = time.process_time()
+    if not path:
+        report(False, "gds", "(none)", "no GDS given; run klayout -b -r layout/check_layout.py -rd gds=FILE")
+        path = "(none)"
+    else:
+        try:
+            check(path)
+        except Exception as error:
+            report(False, "crash", os.path.basename(path), "%s: %s" % (type(error).__name__, error))
+    failed = findings.count(False)
+    seconds = time.process_time() - start
+    if failed or not findings:
+        print("check_layout: %s FAIL, %d of %d findings failed (%.2f s)" % (path, failed, len(findings), seconds))
+        sys.exit(1)
+    print("check_layout: %s PASS, %d findings (%.2f s)" % (path, len(findings), seconds))
+
+
+main()

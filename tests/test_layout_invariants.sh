@@ -1,0 +1,127 @@
+#!/usr/bin/env bash
+# Layout invariant check
+set -u
+cd "$(dirname "$0")/.."
+
+cases="ring_closed_passes ring_sides_abutting_passes ring_open_fails ring_gap_one_grid_step_fails
+ring_device_outside_fails pump_ring_each_rectifier_passes pump_outer_ring_only_fails
+pump_one_rectifier_fails rectifier_renamed_fails divider_complete_passes divider_no_left_dummy_fails
+divider_no_left_dummy_reversed_fails divider_no_right_dummy_fails divider_no_right_dummy_reversed_fails
+divider_dummy_end_loose_fails pair_complete_passes pair_no_end_dummy_fails well_with_tap_passes
+well_without_tap_fails well_ptap_only_fails gds_missing_fails gds_garbled_fails gds_truncated_fails
+gds_unknown_name_fails
+gds_not_given_fails real_gds_rbb_rectifier_passes real_gds_rbb_pump_passes real_gds_rbb_divider_passes
+real_gds_rbb_comparator_passes"
+
+fail_all() {
+    echo "# $1"
+    for c in $cases; do echo "FAIL $c"; done
+    exit 1
+}
+
+command -v klayout > /dev/null || fail_all "klayout is not on PATH"
+mkdir -p build/tests
+work=$(mktemp -d build/tests/layout_invariants.XXXXXX) || fail_all "mktemp failed under build/tests"
+trap 'rm -rf "$work"' EXIT
+
+# build the test layouts
+echo "# building the test layouts in $work"
+klayout -b -r tests/invariant_cases.py -rd out="$work" > "$work/cases.log" 2>&1 \
+    || { tail -5 "$work/cases.log"; fail_all "the test layouts were not built"; }
+
+failed=0
+out=""
+rc=0
+
+verdict() {
+    if [ "$2" = ok ]; then
+        echo "PASS $1"
+    else
+        echo "FAIL $1"
+        echo "# its check said:"
+        sed 's/^/#   /' "$out" | tail -6
+        failed=1
+    fi
+}
+
+# run the check on one GDS (-rd gds=PATH)
+check() {
+    out=$work/check.$1.out
+    shift
+    klayout -b -r layout/check_layout.py "$@" > "$out" 2>&1
+    rc=$?
+}
+
+# expect_pass NAME GDS: exit 0 and a PASS verdict
+expect_pass() {
+    check "$1" -rd gds="$2"
+    if [ $rc -eq 0 ] && tail -1 "$out" | grep -q " PASS, "; then verdict "$1" ok; else verdict "$1" no; fi
+}
+
+# expect_fail NAME GDS PATTERN [COUNT]: non-zero exit, a FAIL verdict and COUNT lines matching PATTERN
+expect_fail() {
+    local n
+    check "$1" -rd gds="$2"
+    n=$(grep -cE -- "$3" "$out")
+    if [ $rc -ne 0 ] && tail -1 "$out" | grep -q " FAIL, " && [ "$n" -ge "${4:-1}" ]; then
+        verdict "$1" ok
+    else
+        echo "# $1: exit $rc, $n lines match '$3'"
+        verdict "$1" no
+    fi
+}
+
+# rings round the rectifier, closed, cut and too small
+expect_pass ring_closed_passes "$work/ring_closed/rbb_rectifier.gds"
+expect_pass ring_sides_abutting_passes "$work/ring_sides_abutting/rbb_rectifier.gds"
+expect_fail ring_open_fails "$work/ring_open/rbb_rectifier.gds" 'FAIL ring rbb_rectifier: no closed tap ring'
+expect_fail ring_gap_one_grid_step_fails "$work/ring_gap_one_grid_step/rbb_rectifier.gds" 'FAIL ring rbb_rectifier: no closed tap ring'
+expect_fail ring_device_outside_fails "$work/ring_device_outside/rbb_rectifier.gds" 'FAIL ring rbb_rectifier: tap ring .* leaves device or well shapes outside it'
+
+# rings of the pump's two rectifiers, each checked on its own
+expect_pass pump_ring_each_rectifier_passes "$work/pump_ring_each/rbb_pump.gds"
+expect_fail pump_outer_ring_only_fails "$work/pump_outer_ring_only/rbb_pump.gds" 'FAIL ring rbb_pump/XR[12] \(rbb_rectifier\): no closed tap ring' 2
+expect_fail pump_one_rectifier_fails "$work/pump_one_rectifier/rbb_pump.gds" 'FAIL cell rbb_rectifier: placed 1 time, but rbb_pump.gds must hold it 2'
+expect_fail rectifier_renamed_fails "$work/rectifier_renamed/rbb_rectifier.gds" 'FAIL cell rbb_rectifier: placed 0 times'
+
+# end dummies of dividers and pairs
+expect_pass divider_complete_passes "$work/divider_complete/rbb_divider.gds"
+expect_fail divider_no_left_dummy_fails "$work/divider_no_left_dummy/rbb_divider.gds" 'FAIL dummies .*first unit A1 has 2 of 2 terminals off the ring'
+expect_fail divider_no_left_dummy_reversed_fails "$work/divider_no_left_dummy_reversed/rbb_divider.gds" 'FAIL dummies .*first unit A1 has 2 of 2 terminals off the ring'
+expect_fail divider_no_right_dummy_fails "$work/divider_no_right_dummy/rbb_divider.gds" 'FAIL dummies .*last unit A3 has 2 of 2 terminals off the ring'
+expect_fail divider_no_right_dummy_reversed_fails "$work/divider_no_right_dummy_reversed/rbb_divider.gds" 'FAIL dummies .*last unit A3 has 2 of 2 terminals off the ring'
+expect_fail divider_dummy_end_loose_fails "$work/divider_dummy_end_loose/rbb_divider.gds" 'FAIL dummies .*first unit dummy1 has 1 of 2 terminals off the ring'
+expect_pass pair_complete_passes "$work/pair_complete/rbb_comparator.gds"
+expect_fail pair_no_end_dummy_fails "$work/pair_no_end_dummy/rbb_comparator.gds" 'FAIL dummies .*\(pair_cc_latch\): last unit XA5 has 3 of 3 terminals off the ring'
+
+# N-well taps
+expect_pass well_with_tap_passes "$work/well_with_tap/rbb_rectifier.gds"
+expect_fail well_without_tap_fails "$work/well_without_tap/rbb_rectifier.gds" 'FAIL well rbb_rectifier N-well .* holds no N-tap'
+expect_fail well_ptap_only_fails "$work/well_ptap_only/rbb_rectifier.gds" 'FAIL well rbb_rectifier N-well .* holds no N-tap'
+
+# GDS files that can't be checked
+mkdir -p "$work/missing" "$work/garbled" "$work/truncated"
+expect_fail gds_missing_fails "$work/missing/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: missing'
+printf 'not a GDS stream\n' > "$work/garbled/rbb_rectifier.gds"
+expect_fail gds_garbled_fails "$work/garbled/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: unreadable'
+head -c 400 "$work/ring_closed/rbb_rectifier.gds" > "$work/truncated/rbb_rectifier.gds"
+expect_fail gds_truncated_fails "$work/truncated/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: unreadable'
+expect_fail gds_unknown_name_fails "$work/gds_unknown_name/rbb_other.gds" 'FAIL gds rbb_other.gds: unknown GDS name'
+check gds_not_given_fails
+if [ $rc -ne 0 ] && grep -q 'FAIL gds (none): no GDS given' "$out"; then verdict gds_not_given_fails ok; else verdict gds_not_given_fails no; fi
+
+# the built GDS, through make check-layout
+echo "# make gds, then make check-layout"
+out=$work/real.out
+make -s gds > "$out" 2>&1 && make -s check-layout >> "$out" 2>&1
+rc=$?
+for cell in rbb_rectifier rbb_pump rbb_divider rbb_comparator; do
+    if grep -q "^check_layout: build/gds/$cell.gds PASS, " "$out"; then
+        verdict real_gds_${cell}_passes ok
+    else
+        verdict real_gds_${cell}_passes no
+    fi
+done
+[ $rc -eq 0 ] || { echo "# make gds or make check-layout exited $rc"; failed=1; }
+
+exit $failed

@@ -34,7 +34,7 @@ failed is on `signoff/pending`.
 | `cells/` | one SPICE subcircuit a cell, ports in a fixed order with VDD and VSS last |
 | `kits/sky130.tcl` | the per-kit table: device, layer and generator names, unit sizes, placement rules |
 | `prims/` | Magic Tcl primitives (mos, pair_cc, divider, mim_array, guard_ring, tap_strip); they read only the kit table |
-| `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/CELL.gds` |
+| `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/CELL.gds`, and `check_layout.py` (KLayout) checks its guard rings, end dummies and well taps |
 | `benches/` | ngspice decks; each prints its figures as `name = number` under the specification's names |
 | `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads (`make analysis/sky130_devices.tcl` refits them) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

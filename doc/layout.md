@@ -6,7 +6,7 @@ full-rule check Magic's GDS writer drops the URPM layer of res_xhigh_po, and the
 read back as generic poly resistors. Device sizes are read from the schematics
 (`cells/*.spice`, through `cell::dev`, which also gives an instance's model), so a changed `W`,
 `nf` or MIM count is drawn as written or refused with a message; placement coordinates are the
-scripts' own.
+scripts' own. Each GDS of the sign-off cells is then checked by the layout invariant check (below).
 
 ## Primitives
 
@@ -148,6 +148,81 @@ buffers and the NOR latch.
 
 Top-cell labels: ports INP INN CLK OUTP OUTN VDD VSS (port order 1 to 7), and DN DP TAIL SP SN
 (metal4), RP RN (metal3) and LT (metal2), which the benches probe after extraction.
+
+## Layout invariant check
+
+The guard rings, end dummies and well taps that the primitives draw are checked on every built
+GDS by `layout/check_layout.py`, a KLayout script. For the cells in SKY130_CELLS, the rule
+`make build/gds/CELL.gds` runs it on the GDS that Magic has just written, and a failure fails the
+rule and removes the GDS. `make check-layout` runs it on every GDS of SKY130_CELLS as it lies in
+`build/gds`. That target rebuilds nothing, and it fails when a GDS is missing. To check one file,
+run:
+
+    klayout -b -r layout/check_layout.py -rd gds=build/gds/rbb_pump.gds
+
+The check prints one line for each finding (`ok` or `FAIL`, the invariant, the placement and what
+was found) and a last line with the verdict, PASS or FAIL. It exits non-zero on any failure. A
+missing, unreadable or empty GDS, a file name that the table below does not list, and a crash of
+the script are failures too. Each run takes about 2.5 s, nearly all of it KLayout's start-up.
+
+Cells are found by their names, never by the kit generators' hashed device cells. Each GDS must
+hold the named cells of its row exactly as many times as listed, counted over all placements, so
+a renamed or dropped cell fails. Any other cell named rbb_rectifier, sram8x8, `pair_cc_*` or
+`divider_*` in a GDS is checked as well. The sram8x8 row takes effect when sram8x8 is added to
+SKY130_CELLS.
+
+| GDS | Named cells it must hold |
+|---|---|
+| rbb_rectifier.gds | rbb_rectifier |
+| rbb_pump.gds | rbb_rectifier, twice |
+| rbb_divider.gds | divider_rbb_divider |
+| rbb_comparator.gds | divider_rbb_comparator, pair_cc_preamp, pair_cc_latch |
+| sram8x8.gds | sram8x8 |
+
+A finding names its placement by the path of instance names that Magic writes into the GDS
+(`rbb_pump/XRA`), or by the cell name and origin where an instance has no name.
+
+### Guard rings
+
+Every placement of rbb_rectifier and sram8x8 must sit inside a closed ring of tap (65/44) drawn
+in that cell (by `prim::guard_ring`). The tap of the cell and its subcells is merged, and shapes
+that touch only at a corner are kept apart. A ring is a merged polygon with a hole, and every
+diffusion (65/20), poly (66/20), N-well (64/20) and other tap shape of the cell must lie inside
+that hole. Only the cell's own shapes are read, so a ring drawn in the parent around several
+rectifiers passes for none of them. A ring cut by one 0.005 um grid step has no hole and fails,
+and so does a cell that draws none of those layers.
+
+### End dummies
+
+The units of a `pair_cc_*` or `divider_*` cell are the subcells that it places and that draw
+diffusion or poly. They are ordered along the row's longer extent. The first and the last unit
+must be dummies, so a cell with fewer than three units or without a closed tap ring fails.
+
+A dummy is a unit whose terminals are all joined to the cell's closed tap ring through the
+cell's own contacts and metals (licon, li, mcon, metal1 to metal5 and their vias). A transistor's
+terminals are its pieces of diffusion on either side of its gates, and its gates. A resistor's
+poly is cut where the resistor marker (66/13) covers its body, so its terminals are its two ends.
+`prim::pair_cc` shorts XD1 and XD2 to the ring on a metal1 plate, and `prim::divider` takes both
+ends of each dummy to the ring on metal2. Every other unit leaves the cell on its own tracks.
+A missing end dummy therefore leaves a working unit at that end of the row, and its terminals are
+off the ring. Connections drawn in the parent cell (node 0 of rbb_divider lands on the divider's
+ring there) are not read.
+
+### Well taps
+
+The N-well (64/20) of the whole GDS is merged, and each connected well must wholly contain at
+least one N-tap, that is tap (65/44) under nsdm (93/44).
+
+### Tests and fault
+
+`tests/test_layout_invariants.sh` runs the check on small layouts drawn by
+`tests/invariant_cases.py` and on the built GDS. The layouts cover closed, cut and abutting rings,
+a ring in the pump around two ringless rectifiers, dividers and pairs with and without their end
+dummies (either end, instances written in either order), wells with and without an N-tap, a
+renamed rectifier, and missing, unreadable and unknown files. The sign-off configuration's fault
+guard_ring_removed deletes the ring's tap and contacts from the rbb_rectifier cell of
+`build/gds/rbb_rectifier.gds` in a copy of the project, and `make check-layout` must then print
+`check_layout: FAIL ring rbb_rectifier: no closed tap ring round its devices and well`.
 
 ## Figures
 
