@@ -18,6 +18,7 @@ tests=(
   "bash tests/test_leakage_post.sh"
   "bash tests/test_reduce_well.sh"
   "bash tests/test_array_benches.sh"
+  "bash tests/test_layout_invariants.sh"
 )
 misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
 
