@@ -7,7 +7,7 @@ two kits under `$PDK_ROOT`:
 
 | Kit | VDD | Devices | State |
 |---|---|---|---|
-| SKY130 (sky130A) | 1.2 V | nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_xhigh_po, cap_mim_m3_1 | pump, rectifier, divider and comparator drawn and signed off after extraction; the rest on signoff/pending |
+| SKY130 (sky130A) | 1.2 V | nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_xhigh_po, cap_mim_m3_1 | pump, rectifier, divider, comparator and the 8x8 array (sram8x8, with its reduced well load sram8x8_well) drawn and signed off after extraction; the rest on signoff/pending |
 | SG13G2 (ihp-sg13g2) | 0.9 V | sg13_lv_nmos, sg13_lv_pmos, cap_cmim | not started; on signoff/pending |
 
 The plan is the architecture document of the project (kept beside the repository as shared/), the
@@ -35,9 +35,9 @@ failed is on `signoff/pending`.
 | `kits/sky130.tcl` | the per-kit table: device, layer and generator names, unit sizes, placement rules |
 | `prims/` | Magic Tcl primitives (mos, pair_cc, divider, mim_array, guard_ring, tap_strip); they read only the kit table |
 | `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/CELL.gds`, and `check_layout.py` (KLayout) checks its guard rings, end dummies and well taps |
-| `benches/` | ngspice decks; each prints its figures as `name = number` under the specification's names |
-| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads (`make analysis/sky130_devices.tcl` refits them) |
+| `benches/` | ngspice decks; each prints its figures as `name = number` under the specification's names (`leakage_post.py` sums the leakage bench's device tables) |
+| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads (`make analysis/sky130_devices.tcl` refits them); `reduce_well.py`, which writes `cells/sram8x8_well.spice` from the extracted array (`make cells/sram8x8_well.spice`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests and the planted faults |
-| `doc/` | the pump (`pump.md`, `pump_sizing.md`), the divider and comparator (`comparator.md`), the layout notes, the compute budget (`compute.md`), the design-review table and the second review's cases |
+| `doc/` | the pump (`pump.md`, `pump_sizing.md`), the divider and comparator (`comparator.md`), the array (`array.md`), the layout notes, the compute budget (`compute.md`), the design-review table and the second review's cases |
 | `studies/` | sweeps and attempts that edit copies of the cells (never the product), with their results |
