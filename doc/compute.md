@@ -23,6 +23,12 @@ cost when measured; rows are added as blocks land (the top block's row is
 | Project tests (tests/run_all.sh: 186 cases and 2 listed misses) | 89 core-seconds (83.5 user + 6.0 system, 86 s wall); tests/test_comparator_benches.sh, added later with 4 cases, 8.6 more | `/usr/bin/time bash tests/run_all.sh` on commit a7441b5, and `time bash tests/test_comparator_benches.sh` on b205326, 2026-12-25 |
 | Whole CI, `.ci/run` on a fresh clone, HOME empty | 4 min 1 s wall on 8 cores; 707 s user + 23 s system = 730 core-seconds, 11 % of the 6,600 | `/usr/bin/time -v bash .ci/run` in a clone of commit 06c40ee beside the project, 2026-12-25 02:44 UTC, no other load |
 | Whole CI, `.ci/run` on a fresh clone, HOME empty | 7 min 2 s wall on 8 cores; 1,140 s user + 33 s system = 1,173 core-seconds, 18 % of the 6,600; the rise from 730 came with the divider bench's VDD step and the new layout and divider tests, and was not split by part | `/usr/bin/time -v bash .ci/run` in a clone of commit 1037eed beside the project, 2026-12-25 03:20 UTC, no other load |
+| Extracted sram8x8, pattern bench (32 cycles of 10 ns, 0.32 us) | 15.2 s at tt, 15.0 s at ss_cold: about 47 s of one core per simulated us while the bit lines switch; 5 runs a sign-off, about 76 core-seconds | `ngspice -b run.sp` in copies of the run folders of `signoff run signoff/rbbgen_sky130.toml -j 6`, with its `.spiceinit`, commit 7b99dc8, 2026-12-25, no other load |
+| Extracted sram8x8, leakage bench (two holds of 5 s in 200 steps each) | 4.0 s at tt, 4.5 s at ss_cold; 5 runs a sign-off, about 21 core-seconds | as above |
+| Extracted sram8x8 and sram8x8_well, wellload bench (0.4 us) | 2.1 s at tt, one run a sign-off; the whole array alone takes 2.4 s for those 0.4 us (about 6 s per simulated us while the well charges, 0.8 s once it is still), sram8x8_well alone 0.26 s for 10 us | as above; the split from copies of the wellload deck with one load each, commit 9142302 |
+| Layout invariant check | 2.5 to 3 s wall a GDS, nearly all KLayout's start-up (the check itself 0.01 to 0.6 s); `make check-layout` on the five GDS 12.8 s wall, 11.5 s user | `time klayout -b -r layout/check_layout.py -rd gds=...` on each of the four older GDS, and `time make check-layout`, commits 559298d and 7b99dc8, 2026-12-25 |
+| `make test` (project tests, 255 cases and 2 listed misses, then `signoff run`) | 10 min 25 s wall on 8 cores; 1,387 s user + 57 s system = 1,444 core-seconds | `/usr/bin/time -v make test`, commit 559298d (its well_load_match row still failed as a schematic row; fixed in 7b99dc8), 2026-12-25, no other load |
+| `signoff run signoff/rbbgen_sky130.toml -j 6` with the array | 5 min 11 s wall; 1,117 s user + 28 s system = 1,144 core-seconds, of the 3,000 for the kit (spec 149 s wall, faults 161 s wall) | `/usr/bin/time -v`, commit 7b99dc8, 2026-12-25, no other load |
 
 Wire resistance ("rc" extraction) was measured once and is not used: about five times the time
 of capacitance alone at ss_cold for a change under 1 % in the pump's figures (doc/pump.md,
