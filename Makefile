@@ -1,6 +1,7 @@
 # sourcewell: one Makefile for every GDS, the sign-off run and the tests.
 # PDK_ROOT must hold sky130A; magic, netgen, klayout and ngspice come from the machine.
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SKY130_CELLS := rbb_rectifier rbb_pump rbb_divider rbb_comparator sram8x8

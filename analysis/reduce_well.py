@@ -117,9 +117,11 @@ def body_caps(shapes, workdir):
     """Charge that each PFET shape takes from the well beyond its junction diodes, off (gate
     and source on the supply, drain low) and on (gate low, both ends on the supply), while
     the well rises from VDD to 1.5 VDD at tt; as capacitances in F per device."""
-    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not os.environ.get("PDK_ROOT"):
+        raise ReduceError("PDK_ROOT is not set")
+    lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.exists(lib):
-        raise ReduceError(f"no sky130A model library under PDK_ROOT")
+        raise ReduceError("no sky130A model library under PDK_ROOT")
     os.makedirs(workdir, exist_ok=True)
     out = {}
     for i, (w, l, sa, sp, da, dp) in enumerate(sorted(shapes)):

@@ -15,7 +15,8 @@ is_num() { [[ "$1" =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; }
 for tool in signoff ngspice awk python3; do
     command -v $tool >/dev/null || fail_all "$tool is not on PATH"
 done
-models=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/continuous/models_fet.spice
+[ -n "${PDK_ROOT:-}" ] || fail_all "PDK_ROOT is not set"
+models=$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
 [ -r "$models" ] || fail_all "no sky130A FET models under PDK_ROOT"
 mkdir -p build/tests
 

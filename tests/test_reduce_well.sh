@@ -49,6 +49,11 @@ variant noends '/^\.ends/d' && refuse reduce_no_ends_fails $work/noends.in
 variant name 's/^\.subckt arr /.subckt arr2 /' && refuse reduce_no_cell_fails $work/name.in
 refuse reduce_missing_netlist_fails $work/none.spice
 
+echo "# no PDK_ROOT: the body charge cannot be simulated"
+out=$(env -u PDK_ROOT python3 analysis/reduce_well.py $fix $work/nopdk.spice --cell arr --name arr_well 2>&1); rc=$?
+ok=0; [ $rc -ne 0 ] && echo "$out" | grep -q 'PDK_ROOT is not set' && [ ! -e $work/nopdk.spice ] && ok=1
+check reduce_no_pdk_root_fails $ok "exit $rc: $out"
+
 echo "# the committed sram8x8_well against a reduction of the array as now drawn"
 ok=0
 if [ -s build/gds/sram8x8.gds ] && signoff extract signoff/rbbgen_sky130.toml sram8x8 > $work/extract.txt 2>&1 &&
