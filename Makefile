@@ -17,9 +17,10 @@ gds: $(SKY130_GDS)
 
 # rbb_pump places rbb_rectifier, so its GDS follows the rectifier's script too.
 # The layouts read device sizes and the MIM unit count from the schematics.
+build/gds/rbb_pump.gds: layout/rbb_rectifier.tcl cells/rbb_rectifier.spice
+
 # Only the GDS of SKY130_CELLS is checked, because a test cell that the pattern rule builds has
 # no row in the check's table.
-build/gds/rbb_pump.gds: layout/rbb_rectifier.tcl cells/rbb_rectifier.spice
 build/gds/%.gds: layout/%.tcl cells/%.spice $(LAYOUT_SRC) layout/check_layout.py
 	@mkdir -p build/gds build/mag
 	@rm -f $@
@@ -36,7 +37,7 @@ check-layout:
 analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/rbbgen_sky130.limits.toml
 	tclsh analysis/fit_devices.tcl -j 2
 
-# The array's reduced well load (committed; remade by hand after the array's layout changes,
+# The array's reduced well load (committed; remade with this target after the layout changes,
 # and tests/test_reduce_well.sh fails while it differs from the layout)
 cells/sram8x8_well.spice: build/gds/sram8x8.gds analysis/reduce_well.py
 	signoff extract signoff/rbbgen_sky130.toml sram8x8

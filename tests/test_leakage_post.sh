@@ -22,7 +22,7 @@ check() {
     if [ "$2" = 1 ]; then echo "PASS $1"; else echo "FAIL $1"; echo "# $3"; fi
 }
 
-# the sums, taken by hand from the two tables: off PFETs x1 (gate on its source) and x4
+# the sums, added up from the two tables' lines: off PFETs x1 (gate on its source) and x4
 # (gate on its drain) carry 3 + 1 pA, then 0.15 + 0.05 pA; the junctions of all four PFETs
 # add to 11 fA
 echo "# fixture tables"

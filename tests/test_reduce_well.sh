@@ -12,7 +12,7 @@ check() {
     if [ "$2" = 1 ]; then echo "PASS $1"; else echo "FAIL $1"; echo "# $3"; fi
 }
 
-# the values, taken by hand from the fixture: P+ on VDDA 0.2 + 0.3 um2 and 1.8 + 2 um
+# the values, summed from the fixture's lines: P+ on VDDA 0.2 + 0.3 um2 and 1.8 + 2 um
 # (X1 has its drain there), the other P+ 0.1 + 0.5 um2 and 1.2 + 3 um, half of it to VSS;
 # 2 fF from VNW to VDDA and 10 + 3 + 1.5 fF to the rest, the last two given in either order
 echo "# fixture netlist"

@@ -111,8 +111,8 @@ extract` first), and the file says so in its first lines.
 Without CBS and CBG the reduced load charged 26.6 % faster than the whole array (run S1): the
 PFETs take about 0.25 fF each beyond their diodes, 32.8 fF for the array (CBS 15.9 fF, CBG
 16.9 fF) against about 118 fF in all.
-tests/test_reduce_well.sh checks the reduction on a small netlist whose values were worked out
-by hand, refuses broken inputs, and fails when the committed sram8x8_well differs from a
+tests/test_reduce_well.sh checks the reduction on a small netlist whose sums are written out in
+the test's comments, refuses broken inputs, and fails when the committed sram8x8_well differs from a
 reduction of the array as now drawn.
 
 ## Runs
