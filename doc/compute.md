@@ -29,6 +29,7 @@ cost when measured; rows are added as blocks land (the top block's row is
 | Layout invariant check | 2.5 to 3 s wall a GDS, nearly all KLayout's start-up (the check itself 0.01 to 0.6 s); `make check-layout` on the five GDS 12.8 s wall, 11.5 s user | `time klayout -b -r layout/check_layout.py -rd gds=...` on each of the four older GDS, and `time make check-layout`, commits 559298d and 7b99dc8, 2026-12-25 |
 | `make test` (project tests, 255 cases and 2 listed misses, then `signoff run`) | 10 min 25 s wall on 8 cores; 1,387 s user + 57 s system = 1,444 core-seconds | `/usr/bin/time -v make test`, commit 559298d (its well_load_match row still failed as a schematic row; fixed in 7b99dc8), 2026-12-25, no other load |
 | `signoff run signoff/rbbgen_sky130.toml -j 6` with the array | 5 min 11 s wall; 1,117 s user + 28 s system = 1,144 core-seconds, of the 3,000 for the kit (spec 149 s wall, faults 161 s wall) | `/usr/bin/time -v`, commit 7b99dc8, 2026-12-25, no other load |
+| Whole CI with the array, `.ci/run` on a fresh clone, HOME empty | 10 min 19 s wall on 8 cores; 1,326 s user + 56 s system = 1,382 core-seconds, 21 % of the 6,600 | `/usr/bin/time -v bash .ci/run` in a clone of commit c184e3f beside the project, 2026-12-25 04:55 UTC, no other load |
 
 Wire resistance ("rc" extraction) was measured once and is not used: about five times the time
 of capacitance alone at ss_cold for a change under 1 % in the pump's figures (doc/pump.md,
