@@ -159,7 +159,8 @@ lines. Cell row r sits in array row r, counted from the bottom, and column c fro
 The bit cell is drawn in diffusion, poly and li by the layout script, with no generator. Its
 x and y coordinates are computed from the schematic's sizes (`XPU1`, `XPD1`, `XPG1` and their
 twins) and the front-end rules in the kit table, so other sizes are drawn as given. Pull-down
-W 1 and 1.26 um, access W 0.5 um and pull-up W 0.84 um were tried this way and came out clean
+W 1 and 1.26 um, access W 0.5 um and pull-up W 0.84 um were tried this way (Magic's DRC count in
+`make build/gds/sram8x8.gds` on edited schematics, not kept) and came out clean
 in Magic's rules. The script refuses two halves of unequal size, more than one finger, pull-up
 and pull-down gates of different L (one poly line gates both) and an access device wider than
 the pull-down.
@@ -196,7 +197,8 @@ the extracted netlist carries no word line resistance.
 | VSS | 28 | metal1 of the ring |
 
 SL is labelled on its spine (metal2), so that benches can probe `v(xdut.sl)` after extraction.
-After extraction VNW carries 45.65 fF of wiring: 22.22 fF to VSS (mostly the wells' own area
+After extraction (`signoff extract signoff/rbbgen_sky130.toml sram8x8`, commit d70f241,
+2026-12-25) VNW carries 45.65 fF of wiring: 22.22 fF to VSS (mostly the wells' own area
 capacitance in Magic's rules), 5.63 fF to VDDA, 5.29 fF to the bit lines, 9.2 fF to the 128
 storage nodes and the rest to SL and the word lines. SL carries 38.87 fF, VDDA 28.73 fF, each
 bit line about 5.4 fF and each word line about 5.7 fF.
@@ -288,9 +290,9 @@ Run: `signoff run signoff/rbbgen_sky130.toml -j 6` (signoff 1.6c) on commit a744
 | rbb_comparator | pass (KLayout deck and Magic full rules) | pass | pass | 2404.1 | 158.93 |
 | sram8x8 | pass (KLayout deck and Magic full rules) | pass | pass | 784.78 | 212.82 |
 
-The sram8x8 row comes from `signoff run signoff/rbbgen_sky130.toml --only drc,lvs,pex -j 3`
-(signoff 1.6c) on the tree of its change over commit 785eb4e, 2026-12-25. In that run the four
-other cells gave the figures above unchanged.
+The sram8x8 row comes from `signoff run signoff/rbbgen_sky130.toml -j 6` (signoff 1.6c) on
+commit 7b99dc8, 2026-12-25 (the same figures as the first run of the drawn cell, before its
+merge). In that run the four other cells gave the figures above unchanged.
 
 After extraction the comparator's DP and DN each carry 16.22 fF in total, RP 11.83 fF and RN
 11.97 fF, SP and SN 6.80 fF (`signoff extract` on the same tree). The extracted netlists keep
