@@ -1,34 +1,45 @@
-# sourcewell: one Makefile for every GDS, the sign-off run and the tests.
-# PDK_ROOT must hold sky130A; magic, netgen, klayout and ngspice come from the machine.
+# sourcewell: one Makefile for every GDS, the sign-off runs and the tests.
+# PDK_ROOT must hold sky130A and ihp-sg13g2; magic, netgen, klayout and ngspice come from the machine.
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+MAGICRC_SG13G2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC_SG13G2   := magic -dnull -noconsole -rcfile $(MAGICRC_SG13G2)
 SKY130_CELLS := rbb_rectifier rbb_pump rbb_divider rbb_comparator sram8x8
-SKY130_GDS   := $(SKY130_CELLS:%=build/gds/%.gds)
-LAYOUT_SRC   := kits/sky130.tcl $(wildcard prims/*.tcl) layout/make_gds.tcl
+SKY130_GDS   := $(SKY130_CELLS:%=build/gds/sky130/%.gds)
+SG13G2_CELLS :=
+SG13G2_GDS   := $(SG13G2_CELLS:%=build/gds/sg13g2/%.gds)
+LAYOUT_SRC   := $(wildcard prims/*.tcl) layout/make_gds.tcl
 CHECK_LAYOUT := klayout -b -r layout/check_layout.py -rd gds=
 
 .PHONY: all gds check-layout signoff test clean
 .DELETE_ON_ERROR:
 all: gds
 
-gds: $(SKY130_GDS)
+gds: $(SKY130_GDS) $(SG13G2_GDS)
 
 # rbb_pump places rbb_rectifier, so its GDS follows the rectifier's script too.
 # The layouts read device sizes and the MIM unit count from the schematics.
-build/gds/rbb_pump.gds: layout/rbb_rectifier.tcl cells/rbb_rectifier.spice
+build/gds/sky130/rbb_pump.gds: layout/rbb_rectifier.tcl cells/sky130/rbb_rectifier.spice
+build/gds/sg13g2/rbb_pump.gds: layout/rbb_rectifier.tcl cells/sg13g2/rbb_rectifier.spice
 
 # Only the GDS of SKY130_CELLS is checked, because a test cell that the pattern rule builds has
 # no row in the check's table.
-build/gds/%.gds: layout/%.tcl cells/%.spice $(LAYOUT_SRC) layout/check_layout.py
-	@mkdir -p build/gds build/mag
+build/gds/sky130/%.gds: layout/%.tcl cells/sky130/%.spice kits/sky130.tcl $(LAYOUT_SRC) layout/check_layout.py
+	@mkdir -p build/gds/sky130
 	@rm -f $@
-	CELL=$* $(MAGIC) layout/make_gds.tcl > build/gds/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/$*.magic.log; exit 1)
-	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/$*.magic.log; exit 1)
+	KIT=sky130 CELL=$* $(MAGIC) layout/make_gds.tcl > build/gds/sky130/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/sky130/$*.magic.log; exit 1)
+	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/sky130/$*.magic.log; exit 1)
 	$(if $(filter $*,$(SKY130_CELLS)),$(CHECK_LAYOUT)$@)
 
-# The layout invariant check on every GDS as it lies in build/gds. It rebuilds nothing, so
+build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYOUT_SRC)
+	@mkdir -p build/gds/sg13g2
+	@rm -f $@
+	KIT=sg13g2 CELL=$* $(MAGIC_SG13G2) layout/make_gds.tcl > build/gds/sg13g2/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/sg13g2/$*.magic.log; exit 1)
+	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/sg13g2/$*.magic.log; exit 1)
+
+# The layout invariant check on every SKY130 GDS as it lies in build/gds/sky130. It rebuilds nothing, so
 # that a damaged GDS is checked as it is; a missing one fails.
 check-layout:
 	@status=0; for gds in $(SKY130_GDS); do $(CHECK_LAYOUT)$$gds || status=1; done; exit $$status
@@ -39,7 +50,7 @@ analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/r
 
 # The array's reduced well load (committed; remade with this target after the layout changes,
 # and tests/test_reduce_well.sh fails while it differs from the layout)
-cells/sram8x8_well.spice: build/gds/sram8x8.gds analysis/reduce_well.py
+cells/sky130/sram8x8_well.spice: build/gds/sky130/sram8x8.gds analysis/reduce_well.py
 	signoff extract signoff/rbbgen_sky130.toml sram8x8
 	python3 analysis/reduce_well.py build/extracted/sram8x8.spice $@
 

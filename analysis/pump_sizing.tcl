@@ -30,8 +30,8 @@
 # refill model for the same thresholds. Stress: the largest |FA - FB|, just after an edge,
 # (V_low + a VDD) - (V_stop - a VDD), against the build rule's VDD plus tolerance, 1.26 V.
 # The device figures come from analysis/sky130_devices.tcl (analysis/fit_devices.tcl), the
-# stage capacitor from the cell cells/rbb_pump.spice, the rectifier's switch widths from
-# cells/rbb_rectifier.spice; nothing here reads the kit directly.
+# stage capacitor from the cell cells/sky130/rbb_pump.spice, the rectifier's switch widths from
+# cells/sky130/rbb_rectifier.spice; nothing here reads the kit directly.
 
 namespace eval pump {
     variable root    [file normalize [file join [file dirname [info script]] ..]]

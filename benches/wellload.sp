@@ -12,7 +12,7 @@ VACT act 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
 XA wl wl wl wl wl wl wl wl vdd vdd vdd vdd vdd vdd vdd vdd
 + blb blb blb blb blb blb blb blb act vnw1 vdd vss sram8x8
 * the reduced load is a generated netlist with no layout, so the deck reads it itself
-.include $ROOT/cells/sram8x8_well.spice
+.include $ROOT/cells/sky130/sram8x8_well.spice
 XR vnw2 vdd vss sram8x8_well
 
 * both wells held at VDD, then released at 10 ns into the same current

@@ -1,13 +1,7 @@
-# layout/make_gds.tcl: build one cell and write build/gds/$CELL.gds.
-# Run from the repository root by the Makefile:
-#   CELL=rbb_pump magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/make_gds.tcl
-# It sources the kit table and the primitives, then layout/$CELL.tcl, which defines
-# proc cell::$CELL; every cell is drawn in Magic's memory from its script, subcells first.
-# .mag files go to build/mag (never committed). Any failing step ends Magic with exit 1
-# (Magic's quit would end with status 0).
+# Build one cell's GDS
 
 # First of all, so that no failure below leaves an old GDS behind for make to take
-if {[info exists ::env(CELL)]} { file delete -force [file join build gds $::env(CELL).gds] }
+if {[info exists ::env(CELL)] && [info exists ::env(KIT)]} { file delete -force [file join build gds $::env(KIT) $::env(CELL).gds] }
 
 namespace eval draw {}
 namespace eval cell {
@@ -88,14 +82,19 @@ namespace eval make_gds {
     }
     proc run {} {
         variable root
+        if {![info exists ::env(KIT)] || $::env(KIT) eq ""} { fail "KIT is not set" }
         if {![info exists ::env(CELL)] || $::env(CELL) eq ""} { fail "CELL is not set" }
+        variable kit $::env(KIT)
         set cell $::env(CELL)
+        set table [file join $root kits $kit.tcl]
+        if {![file exists $table]} { fail "no kit table $table" }
         set script [file join $root layout $cell.tcl]
         if {![file exists $script]} { fail "no layout script $script" }
-        file mkdir [file join $root build gds] [file join $root build mag]
-        set ::draw::magdir [file join $root build mag]
+        set gdsdir [file join $root build gds $kit]
+        file mkdir $gdsdir [file join $root build mag $kit]
+        set ::draw::magdir [file join $root build mag $kit]
         # at global level, so that namespaces kit, prim and cell are ::kit, ::prim, ::cell
-        uplevel #0 [list source [file join $root kits sky130.tcl]]
+        uplevel #0 [list source $table]
         # every primitive, in any order: the namespace comes first
         namespace eval ::prim {}
         foreach p [lsort [glob -directory [file join $root prims] *.tcl]] {
@@ -117,8 +116,8 @@ namespace eval make_gds {
         # Write the GDS ahead of the DRC run. After a full-rule check Magic's GDS writer drops
         # the layers that it makes by bloat-all, such as the URPM of res_xhigh_po, which then
         # reads back as a generic poly resistor.
-        gds write [file join $root build gds $cell.gds]
-        puts "make_gds: wrote build/gds/$cell.gds"
+        gds write [file join $gdsdir $cell.gds]
+        puts "make_gds: wrote build/gds/$kit/$cell.gds"
 
         select top cell
         drc on
@@ -139,11 +138,11 @@ namespace eval make_gds {
     }
 }
 
-# cell::dev CELL INST: the instance's parameters in the schematic cells/CELL.spice, the
+# cell::dev CELL INST: the instance's parameters in the schematic cells/KIT/CELL.spice, the
 # source of truth for sizes, as a dict with lower-case keys (w l nf m ...), and its model
 # (the last word that is no parameter) under the key model.
 proc cell::dev {cellname inst} {
-    set path [file join $::make_gds::root cells $cellname.spice]
+    set path [file join $::make_gds::root cells $::make_gds::kit $cellname.spice]
     set f [open $path r]
     set text [read $f]
     close $f
@@ -165,7 +164,7 @@ proc cell::dev {cellname inst} {
             return $out
         }
     }
-    error "cells/$cellname.spice has no instance $inst"
+    error "cells/$::make_gds::kit/$cellname.spice has no instance $inst"
 }
 
 # cell::mos NAME KIND CELL X Y ?ANCHOR? ?FLIP?: prim::mos with the sizes of instance NAME in CELL's
@@ -202,7 +201,7 @@ if {[catch {make_gds::run} err]} {
     puts stderr "make_gds: $err"
     puts stderr $::errorInfo
     # remove the GDS too: it is written before the DRC step, which can still fail
-    if {[info exists ::env(CELL)] && $::env(CELL) ne ""} { file delete -force [file join build gds $::env(CELL).gds] }
+    if {[info exists ::env(CELL)] && $::env(CELL) ne "" && [info exists ::env(KIT)]} { file delete -force [file join build gds $::env(KIT) $::env(CELL).gds] }
     # exit, not quit: Magic's quit ends with status 0 and make must see the failure
     exit 1
 }

@@ -1,4 +1,4 @@
-# layout/rbb_pump.tcl: rbb_pump (cells/rbb_pump.spice), ports PHA PHB VNW VDD VSS.
+# layout/rbb_pump.tcl: rbb_pump (cells/sky130/rbb_pump.spice), ports PHA PHB VNW VDD VSS.
 # Floorplan (x to the right, y up; um):
 #   left edge  VSS spine (m2) and VNW spine (m2); PHA, PHB and VDD come in on metal3
 #   bottom     phase drivers: NMOS row over a substrate tap stripe (VSS), PMOS row in the

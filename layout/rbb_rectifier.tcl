@@ -1,4 +1,4 @@
-# layout/rbb_rectifier.tcl: rbb_rectifier (cells/rbb_rectifier.spice), ports FLY GATE VNW NW VSS.
+# layout/rbb_rectifier.tcl: rbb_rectifier (cells/sky130/rbb_rectifier.spice), ports FLY GATE VNW NW VSS.
 # Floorplan, left to right in one N-well (net NW): XMW1, XMO, XMW2; the well's N-tap stripe
 # under the devices; a closed substrate tap ring (VSS) around the well. Metal3 rails cross the
 # cell: FLY and GATE above the ring, VNW and NW (over the N-tap) below the devices. Each

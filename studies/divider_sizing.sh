@@ -12,7 +12,7 @@ list=${*:-A_w0p69_c4 B_w1p41_c4 C_w1p41_c6 D_built}
 
 # edit VARIANT DIR: the variant's units and capacitors in DIR's schematic
 edit() {
-  local f=$2/cells/rbb_divider.spice
+  local f=$2/cells/sky130/rbb_divider.spice
   case $1 in
     A_w0p69_c4) sed -i -E 's/res_xhigh_po_1p41 L=169.25/res_xhigh_po_0p69 L=86.25/; s/W=6 L=6/W=4 L=4/; s/^(XCNB .* m=)6/\18/; s/^(XCDT .* m=)20/\110/' "$f" ;;
     B_w1p41_c4) sed -i -E 's/W=6 L=6/W=4 L=4/; s/^(XCNB .* m=)6/\18/; s/^(XCDT .* m=)20/\110/' "$f" ;;

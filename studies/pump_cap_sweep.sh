@@ -16,8 +16,8 @@ one() {  # units corner
   local u=$1 c=$2 d=$work/m$1.$2
   rm -rf "$d"; mkdir -p "$d"
   cp -r "$root/cells" "$root/benches" "$root/signoff" "$d/"
-  sed -i "s/^\(XC[AB] .*cap_mim_m3_1 W=16 L=16\) m=[0-9]*/\1 m=$u/" "$d/cells/rbb_pump.spice"
-  grep -q "^XCA .* m=$u\$" "$d/cells/rbb_pump.spice" || { echo "$u $c EDIT FAILED"; return; }
+  sed -i "s/^\(XC[AB] .*cap_mim_m3_1 W=16 L=16\) m=[0-9]*/\1 m=$u/" "$d/cells/sky130/rbb_pump.spice"
+  grep -q "^XCA .* m=$u\$" "$d/cells/sky130/rbb_pump.spice" || { echo "$u $c EDIT FAILED"; return; }
   ( cd "$d" && signoff sim signoff/rbbgen_sky130.toml pump --schematic --corner "$c" > sim.out 2>&1 )
   local l; l=$(grep -m1 "^pump $c:" "$d/sim.out") || { echo "$u $c FAILED (see $d/sim.out)"; return; }
   local out="$u $c"

@@ -22,9 +22,9 @@ one() {  # size corner
   local pw pnf nw nnf; IFS=/ read -r pw pnf nw nnf <<< "$s"
   rm -rf "$d"; mkdir -p "$d"
   cp -r "$root/cells" "$root/benches" "$root/signoff" "$d/"
-  for f in rbb_pump rbb_rectifier; do git -C "$root" show "$base:cells/$f.spice" > "$d/cells/$f.spice" || { echo "$s $c NO BASE $base"; return; }; done
-  sed -i "s/^\(XD2P[AB] .*\) W=[0-9.]* nf=[0-9]*/\1 W=$pw nf=$pnf/; s/^\(XD2N[AB] .*\) W=[0-9.]* nf=[0-9]*/\1 W=$nw nf=$nnf/" "$d/cells/rbb_pump.spice"
-  [ "$(grep -c "^XD2[PN][AB] .* W=\($pw nf=$pnf\|$nw nf=$nnf\) " "$d/cells/rbb_pump.spice")" = 4 ] || { echo "$s $c EDIT FAILED"; return; }
+  for f in rbb_pump rbb_rectifier; do git -C "$root" show "$base:cells/$f.spice" > "$d/cells/sky130/$f.spice" || { echo "$s $c NO BASE $base"; return; }; done
+  sed -i "s/^\(XD2P[AB] .*\) W=[0-9.]* nf=[0-9]*/\1 W=$pw nf=$pnf/; s/^\(XD2N[AB] .*\) W=[0-9.]* nf=[0-9]*/\1 W=$nw nf=$nnf/" "$d/cells/sky130/rbb_pump.spice"
+  [ "$(grep -c "^XD2[PN][AB] .* W=\($pw nf=$pnf\|$nw nf=$nnf\) " "$d/cells/sky130/rbb_pump.spice")" = 4 ] || { echo "$s $c EDIT FAILED"; return; }
   ( cd "$d" && signoff sim signoff/rbbgen_sky130.toml pump --schematic --corner "$c" > sim.out 2>&1 )
   local l; l=$(grep -m1 "^pump $c:" "$d/sim.out") || { echo "$s $c FAILED (see $d/sim.out)"; return; }
   local out="$s $c"

@@ -12,8 +12,11 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${WORK:-/tmp/sourcewell_fwd}
 jobs=${JOBS:-2}
 corners="tt ss_cold ff_hot sf fs"
-R=cells/rbb_rectifier.spice
-P=cells/rbb_pump.spice
+R=cells/sky130/rbb_rectifier.spice
+P=cells/sky130/rbb_pump.spice
+# the same cells as BASE holds them, before the move into cells/sky130/
+RB=cells/rbb_rectifier.spice
+PB=cells/rbb_pump.spice
 base=${BASE:-5e38312}
 # the slower bottom-plate edge of studies/pump_driver_sweep.sh (second driver W=3 and 1.5)
 SLOW='s/^\(XD2P[AB] .*\) W=12 nf=4/\1 W=3 nf=1/; s/^\(XD2N[AB] .*\) W=6 nf=2/\1 W=1.5 nf=1/'
@@ -56,7 +59,7 @@ one() {  # attempt corner
   local a=$1 c=$2 d=$work/$1.$2
   rm -rf "$d"; mkdir -p "$d"
   cp -r "$root/cells" "$root/benches" "$root/signoff" "$d/"
-  git -C "$root" show "$base:$R" > "$d/$R" && git -C "$root" show "$base:$P" > "$d/$P" || { echo "$a $c NO BASE $base"; return; }
+  git -C "$root" show "$base:$RB" > "$d/$R" && git -C "$root" show "$base:$PB" > "$d/$P" || { echo "$a $c NO BASE $base"; return; }
   # an edit that changes nothing is a broken attempt, not a result
   if [ -n "${edit[$a]}" ]; then cp "$d/$R" "$d/r.orig"; sed -i "${edit[$a]}" "$d/$R"; cmp -s "$d/$R" "$d/r.orig" && { echo "$a $c EDIT FAILED"; return; }; fi
   if [ -n "${pedit[$a]:-}" ]; then cp "$d/$P" "$d/p.orig"; sed -i "${pedit[$a]}" "$d/$P"; cmp -s "$d/$P" "$d/p.orig" && { echo "$a $c EDIT FAILED"; return; }; fi

@@ -44,7 +44,7 @@ fraction() {
 for tool in signoff ngspice awk; do
     command -v $tool >/dev/null || fail_all "$tool is not on PATH"
 done
-schem=cells/rbb_divider.spice
+schem=cells/sky130/rbb_divider.spice
 [ -r "$schem" ] || fail_all "$schem is missing"
 
 # hand: unit counts of the schematic

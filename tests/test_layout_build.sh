@@ -6,7 +6,7 @@
 #   a bad input    PASS when the build exits non-zero, leaves no GDS anywhere under build/,
 #                  and says why (the message that the scripts give for that input);
 #   a good input   PASS when the build exits 0 and writes a non-empty GDS stream file.
-# The build is the Makefile's target (make build/gds/CELL.gds) or, where make itself would
+# The build is the Makefile's target (make build/gds/sky130/CELL.gds) or, where make itself would
 # stop first (no CELL, an unknown cell, a missing schematic), the Makefile's own magic command
 # line. The real build/ is never touched. A missing tool or a copy that fails is a FAIL of
 # every case. Limits are those of kits/sky130.tcl and prims/*.tcl: tap width 0.53 um, MIM
@@ -81,30 +81,30 @@ edit() {
 # so that the Makefile's pattern rule builds it like any cell.
 testcell() {
     printf '# test cell, written by tests/test_layout_build.sh\nproc cell::tcase {} { %s }\n' "$1" > "$T/layout/tcase.tcl"
-    printf '* tcase: stub schematic, written by tests/test_layout_build.sh\n.subckt tcase\n.ends\n' > "$T/cells/tcase.spice"
+    printf '* tcase: stub schematic, written by tests/test_layout_build.sh\n.subckt tcase\n.ends\n' > "$T/cells/sky130/tcase.spice"
 }
 
 # stale CELL: an old GDS from an earlier run, which a failed build must not leave behind.
 stale() {
-    mkdir -p "$T/build/gds"
-    echo stale > "$T/build/gds/$1.gds"
-    touch -d '2000-01-01' "$T/build/gds/$1.gds"
+    mkdir -p "$T/build/gds/sky130"
+    echo stale > "$T/build/gds/sky130/$1.gds"
+    touch -d '2000-01-01' "$T/build/gds/sky130/$1.gds"
 }
 
 rc=0
 run_make() {
-    (cd "$T" && make "build/gds/$1.gds" < /dev/null) > "$T/out" 2>&1
+    (cd "$T" && make "build/gds/sky130/$1.gds" < /dev/null) > "$T/out" 2>&1
     rc=$?
 }
 
 # run_magic [VAR=VALUE ...]: the Makefile's magic command line, with CELL as given (or unset).
 run_magic() {
-    (cd "$T" && env -u CELL "$@" $magic_cmd layout/make_gds.tcl < /dev/null) > "$T/out" 2>&1
+    (cd "$T" && env -u CELL KIT=sky130 "$@" $magic_cmd layout/make_gds.tcl < /dev/null) > "$T/out" 2>&1
     rc=$?
 }
 
 # The build's words: make's output and every Magic log it left.
-said() { cat "$T/out" "$T"/build/gds/*.magic.log 2>/dev/null; }
+said() { cat "$T/out" "$T"/build/gds/sky130/*.magic.log 2>/dev/null; }
 
 verdict() {
     cases+=("$1")
@@ -129,7 +129,7 @@ must_fail() {
 
 # must_build NAME CELL: exit 0 and a non-empty GDS stream file (HEADER record 00 06 00 02).
 must_build() {
-    local name=$1 g=$T/build/gds/$2.gds head
+    local name=$1 g=$T/build/gds/sky130/$2.gds head
     head=$(od -An -tx1 -N4 "$g" 2>/dev/null | tr -d ' \n')
     if [ -n "$why" ]; then
         echo "# $name: not set up:$why"; verdict "$name" no
@@ -142,8 +142,8 @@ must_build() {
     fi
 }
 
-R=cells/rbb_rectifier.spice
-P=cells/rbb_pump.spice
+R=cells/sky130/rbb_rectifier.spice
+P=cells/sky130/rbb_pump.spice
 
 # ---- the clean tree, and the capacitor columns of unequal length (a planted fault halves one) ----
 tree clean_rect; run_make rbb_rectifier; must_build clean_rectifier_builds rbb_rectifier
@@ -154,6 +154,8 @@ tree xcb2; setp $P XCB m 2; run_make rbb_pump; must_build pump_xca4_xcb2_builds 
 # ---- which cell ----
 tree nocell; run_magic; must_fail cell_unset_fails 'CELL is not set'
 tree emptycell; run_magic CELL=; must_fail cell_empty_fails 'CELL is not set'
+tree kit_unset; (cd "$T" && env -u KIT CELL=rbb_rectifier $magic_cmd layout/make_gds.tcl < /dev/null) > "$T/out" 2>&1; rc=$?; must_fail kit_unset_fails 'KIT is not set'
+tree unknown_kit; run_magic CELL=rbb_rectifier KIT=nokit; must_fail kit_unknown_fails 'no kit table .*nokit\.tcl'
 tree unknown_s; run_magic CELL=nocell; must_fail cell_unknown_fails 'no layout script .*nocell\.tcl'
 tree unknown_m; run_make nocell; must_fail cell_unknown_make_fails "No rule to make target .*nocell\.gds"
 
@@ -231,7 +233,7 @@ tree ring3; testcell 'prim::guard_ring n 0 0 5 5'; run_make tcase; must_build ri
 # ---- prim::divider and rbb_divider ----
 # a small array of two strings builds, each refusal names the call, and L starts at the generator's
 # minimum (0.5 um)
-V=cells/rbb_divider.spice
+V=cells/sky130/rbb_divider.spice
 tree div1; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {B 1} {A 2} dummy} 0 0'; run_make tcase; must_build divider_small_builds tcase
 tree div2; testcell 'prim::divider divtest res_0p35 5 {{A 1} {A 2} dummy} 0 0'; run_make tcase; must_fail divider_first_not_dummy_fails 'prim::divider divtest: the first slot is not a dummy'
 tree div3; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {A 2}} 0 0'; run_make tcase; must_fail divider_last_not_dummy_fails 'prim::divider divtest: the last slot is not a dummy'
@@ -268,7 +270,7 @@ tree lvt1; testcell 'prim::mos XL pfet_lvt 2 0.35 1 0 0'; run_make tcase; must_b
 tree lvt2; testcell 'prim::mos XL pfet_lvt 2 0.345 1 0 0'; run_make tcase; must_fail mos_pfet_lvt_l_0.345_fails 'changes l 0.345 to 0.35'
 
 # ---- sram8x8: the bit cell's sizes come from the schematic, its two halves alike ----
-S=cells/sram8x8.spice
+S=cells/sky130/sram8x8.spice
 tree sram; run_make sram8x8; must_build clean_sram8x8_builds sram8x8
 tree sram_pd; setp $S XPD1 W 1; setp $S XPD2 W 1; run_make sram8x8; must_build sram_xpd_w_1_builds sram8x8
 tree sram_half; setp $S XPD2 W 1; run_make sram8x8; must_fail sram_xpd2_w_1_alone_fails 'sram8x8 XPD2: w 1 differs from XPD1.s 0.84; the bit cell is symmetric'

@@ -116,7 +116,7 @@ out=$work/real.out
 make -s gds > "$out" 2>&1 && make -s check-layout >> "$out" 2>&1
 rc=$?
 for cell in rbb_rectifier rbb_pump rbb_divider rbb_comparator; do
-    if grep -q "^check_layout: build/gds/$cell.gds PASS, " "$out"; then
+    if grep -q "^check_layout: build/gds/sky130/$cell.gds PASS, " "$out"; then
         verdict real_gds_${cell}_passes ok
     else
         verdict real_gds_${cell}_passes no

@@ -56,9 +56,9 @@ check reduce_no_pdk_root_fails $ok "exit $rc: $out"
 
 echo "# the committed sram8x8_well against a reduction of the array as now drawn"
 ok=0
-if [ -s build/gds/sram8x8.gds ] && signoff extract signoff/rbbgen_sky130.toml sram8x8 > $work/extract.txt 2>&1 &&
+if [ -s build/gds/sky130/sram8x8.gds ] && signoff extract signoff/rbbgen_sky130.toml sram8x8 > $work/extract.txt 2>&1 &&
     python3 analysis/reduce_well.py build/extracted/sram8x8.spice $work/sram8x8_well.spice > $work/now.txt 2>&1; then
-    diff cells/sram8x8_well.spice $work/sram8x8_well.spice > $work/diff.txt && ok=1
+    diff cells/sky130/sram8x8_well.spice $work/sram8x8_well.spice > $work/diff.txt && ok=1
 else
     echo "# no GDS of sram8x8 to extract (make gds), or the extraction or reduction failed"
 fi

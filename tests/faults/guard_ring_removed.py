@@ -1,13 +1,13 @@
 # This is a deliberate test bug, planted by signoff in a copy of the project and never run on
 # the product: it deletes the tap diffusion of the rbb_rectifier cell's guard ring, and the
-# contacts on it, from the built build/gds/rbb_rectifier.gds. The ring's li and metal1 stay.
+# contacts on it, from the built build/gds/sky130/rbb_rectifier.gds. The ring's li and metal1 stay.
 # The layout invariant check (make check-layout) must then refuse that GDS.
 
 import sys
 
 import klayout.db as db
 
-path = "build/gds/rbb_rectifier.gds"
+path = "build/gds/sky130/rbb_rectifier.gds"
 layout = db.Layout()
 layout.read(path)
 cell = layout.cell("rbb_rectifier")

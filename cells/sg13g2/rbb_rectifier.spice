@@ -1,0 +1,6 @@
+* rbb_rectifier: one output switch of the cross-coupled pump, with its switched well
+.subckt rbb_rectifier FLY GATE VNW NW VSS
+XMO FLY GATE VNW NW sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+XMW1 NW VNW FLY NW sg13_lv_pmos w=24u l=0.13u ng=6 m=1
+XMW2 NW FLY VNW NW sg13_lv_pmos w=24u l=0.13u ng=6 m=1
+.ends

@@ -34,9 +34,9 @@ failed is on `signoff/pending`.
 | `cells/` | one SPICE subcircuit a cell, ports in a fixed order with VDD and VSS last |
 | `kits/sky130.tcl` | the per-kit table: device, layer and generator names, unit sizes, placement rules |
 | `prims/` | Magic Tcl primitives (mos, pair_cc, divider, mim_array, guard_ring, tap_strip); they read only the kit table |
-| `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/CELL.gds`, and `check_layout.py` (KLayout) checks its guard rings, end dummies and well taps |
+| `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/sky130/CELL.gds`, and `check_layout.py` (KLayout) checks its guard rings, end dummies and well taps |
 | `benches/` | ngspice decks; each prints its figures as `name = number` under the specification's names (`leakage_post.py` sums the leakage bench's device tables) |
-| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads (`make analysis/sky130_devices.tcl` refits them); `reduce_well.py`, which writes `cells/sram8x8_well.spice` from the extracted array (`make cells/sram8x8_well.spice`) |
+| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads (`make analysis/sky130_devices.tcl` refits them); `reduce_well.py`, which writes `cells/sky130/sram8x8_well.spice` from the extracted array (`make cells/sky130/sram8x8_well.spice`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests and the planted faults |
 | `doc/` | the pump (`pump.md`, `pump_sizing.md`), the divider and comparator (`comparator.md`), the array (`array.md`), the layout notes, the compute budget (`compute.md`), the design-review table and the second review's cases |

@@ -100,7 +100,7 @@ cut below 1) or a doubled shift (a cut near 280) cannot pass.
 ## Reduced well load
 
 The top benches hang sram8x8_well on VNW instead of the whole array. analysis/reduce_well.py
-writes it from the extracted netlist (`make cells/sram8x8_well.spice`, which runs `signoff
+writes it from the extracted netlist (`make cells/sky130/sram8x8_well.spice`, which runs `signoff
 extract` first), and the file says so in its first lines.
 
 | Element | From |

@@ -1,6 +1,6 @@
 # Layout notes: the SKY130 cells
 
-Built by `make build/gds/CELL.gds` (Magic Tcl, `layout/make_gds.tcl`); `.mag` views go to
+Built by `make build/gds/sky130/CELL.gds` (Magic Tcl, `layout/make_gds.tcl`); `.mag` views go to
 `build/mag`, never committed. The GDS is written before Magic's own DRC run, because after a
 full-rule check Magic's GDS writer drops the URPM layer of res_xhigh_po, and the resistors then
 read back as generic poly resistors. Device sizes are read from the schematics
@@ -160,7 +160,7 @@ The bit cell is drawn in diffusion, poly and li by the layout script, with no ge
 x and y coordinates are computed from the schematic's sizes (`XPU1`, `XPD1`, `XPG1` and their
 twins) and the front-end rules in the kit table, so other sizes are drawn as given. Pull-down
 W 1 and 1.26 um, access W 0.5 um and pull-up W 0.84 um were tried this way (Magic's DRC count in
-`make build/gds/sram8x8.gds` on edited schematics, not kept) and came out clean
+`make build/gds/sky130/sram8x8.gds` on edited schematics, not kept) and came out clean
 in Magic's rules. The script refuses two halves of unequal size, more than one finger, pull-up
 and pull-down gates of different L (one poly line gates both) and an access device wider than
 the pull-down.
@@ -207,12 +207,12 @@ bit line about 5.4 fF and each word line about 5.7 fF.
 
 The guard rings, end dummies and well taps that the primitives draw are checked on every built
 GDS by `layout/check_layout.py`, a KLayout script. For the cells in SKY130_CELLS, the rule
-`make build/gds/CELL.gds` runs it on the GDS that Magic has just written, and a failure fails the
+`make build/gds/sky130/CELL.gds` runs it on the GDS that Magic has just written, and a failure fails the
 rule and removes the GDS. `make check-layout` runs it on every GDS of SKY130_CELLS as it lies in
 `build/gds`. That target rebuilds nothing, and it fails when a GDS is missing. To check one file,
 run:
 
-    klayout -b -r layout/check_layout.py -rd gds=build/gds/rbb_pump.gds
+    klayout -b -r layout/check_layout.py -rd gds=build/gds/sky130/rbb_pump.gds
 
 The check prints one line for each finding (`ok` or `FAIL`, the invariant, the placement and what
 was found) and a last line with the verdict, PASS or FAIL. It exits non-zero on any failure. A
@@ -275,7 +275,7 @@ a ring in the pump around two ringless rectifiers, dividers and pairs with and w
 dummies (either end, instances written in either order), wells with and without an N-tap, a
 renamed rectifier, and missing, unreadable and unknown files. The sign-off configuration's fault
 guard_ring_removed deletes the ring's tap and contacts from the rbb_rectifier cell of
-`build/gds/rbb_rectifier.gds` in a copy of the project, and `make check-layout` must then print
+`build/gds/sky130/rbb_rectifier.gds` in a copy of the project, and `make check-layout` must then print
 `check_layout: FAIL ring rbb_rectifier: no closed tap ring round its devices and well`.
 
 ## Figures

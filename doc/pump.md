@@ -4,7 +4,7 @@ The charge pump of sourcewell (architecture, Charge pump): two branches driven b
 complementary phases, N = 1, cross-coupled NMOS refill switches, and one rbb_rectifier per
 branch (a gate-driven PMOS output switch whose well goes to the higher of its flying node and
 VNW through two well switches, in its own N-well with an N-tap and a closed substrate ring).
-Cells: `cells/rbb_pump.spice`, `cells/rbb_rectifier.spice`; layout: `layout/rbb_pump.tcl`,
+Cells: `cells/sky130/rbb_pump.spice`, `cells/sky130/rbb_rectifier.spice`; layout: `layout/rbb_pump.tcl`,
 `layout/rbb_rectifier.tcl` from the primitives in `prims/` (doc/layout.md); bench:
 `benches/pump.sp`.
 

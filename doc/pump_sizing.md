@@ -6,7 +6,7 @@ comparison with the schematic simulation. Generated figures come from:
 | Item | Run |
 |---|---|
 | Device table | `analysis/sky130_devices.tcl`, written by `tclsh analysis/fit_devices.tcl -j 2` from `benches/dcfit.sp` at tt, ss_cold and ff_hot (commit caf96c8 with the fit deck and scripts of commit 9395c95, 2026-12-24, ngspice-45, one thread per run, `sky130.lib.spice`); unchanged since |
-| Hand tables | `tclsh analysis/pump_sizing.tcl` on that table, `cells/rbb_pump.spice` (4 units of cap_mim_m3_1 16 x 16 um per branch) and `cells/rbb_rectifier.spice` (output switch W=16, well switches XMW1/XMW2 W=24 nf=6), commit c6a0e50 plus this change (the top-plate parasitic reads the well switches' width from the cell; it took 2 um before), 2026-12-25 |
+| Hand tables | `tclsh analysis/pump_sizing.tcl` on that table, `cells/sky130/rbb_pump.spice` (4 units of cap_mim_m3_1 16 x 16 um per branch) and `cells/sky130/rbb_rectifier.spice` (output switch W=16, well switches XMW1/XMW2 W=24 nf=6), commit c6a0e50 plus this change (the top-plate parasitic reads the well switches' width from the cell; it took 2 um before), 2026-12-25 |
 | Simulation | `signoff sim signoff/rbbgen_sky130.toml pump --schematic --corner C --out build/hand3/sim_C -j 1`, one run for each C of tt, ss_cold, ff_hot, commit c6a0e50 (second driver stage XD2P W=3 nf=2, XD2N W=1.5 nf=1; well switches W=24 nf=6), 2026-12-25, ngspice-45; every row of the bench met at the three corners |
 | Simulated node levels | a copy of each corner's run deck from that run (`spec/pump/C/run.sp`, its `cells.spice` and the run's `.spiceinit`), the held run alone (`.param rhold=1`, `tran 0.2n 3u`, the bench's step): V_low = v(xp.fa) at 2.9999 us and v(xp.fb) at 2.9499 us, 0.1 ns before the edge that lifts each node, V_stop = v(xp.fa) at 2.9499 us and v(xp.fb) at 2.9999 us, and max \|v(xp.fa) - v(xp.fb)\| from 2 us to 3 us; for the edge at 2.9 us (PHA rises, A lifted): the 10 % and 90 % crossings of v(xp.ba), the largest FA and least FB from 2.9 to 2.95 us, and the charge through VM up to the 90 % crossing over that of the half period; v(xp.nwa) at 2.9499 us (ss_cold). The copy's iout equals the run's to the printed digit (17.897, 9.1258, 24.790 uA). A copy at `tran 0.05n` (ss_cold) gives the same levels within 1 mV and the least of FB 16 mV higher. Run output is not committed; `tests/test_hand_vs_sim.sh` makes the ss_cold copy each time it runs |
 | What each change did | the same copies with the cells edited back to the sizes of 5e38312 (drivers XD2P W=12 nf=4, XD2N W=6 nf=2; well switches W=2 nf=1): both back, only the drivers new, only the well switches new; the whole deck (open loop and held run) and the held copy above, commit c6a0e50, 2026-12-25, ngspice-45. The copy with both back gives the 5e38312 figures of the earlier edition of this document to the printed digit (iout 18.286, 11.645, 25.501 uA; V_low 0.998, 0.913, 1.132 V; stress_mv 1211.3, 1149.5, 1284.3) |
@@ -17,7 +17,7 @@ Vout = (N+1) VDD - N Vfall - N I / (f C), with B = 2 branches at f = 10 MHz each
 capacitor C from the kit's area and perimeter capacitance at the corner's cap setting (tt
 typical, ss_cold low, ff_hot high), and the flying node's top-plate parasitic Cpar (switch
 junctions and gates from the fit; the well switches' share scaled from the fit's pfet by their
-width, which the script reads from `cells/rbb_rectifier.spice`). Per stage the node lifts by a VDD,
+width, which the script reads from `cells/sky130/rbb_rectifier.spice`). Per stage the node lifts by a VDD,
 a = C / (C + Cpar), and a transfer moves (C + Cpar) times its fall.
 
 | Kind | Vfall | Threshold used |
