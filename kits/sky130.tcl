@@ -25,6 +25,7 @@ namespace eval kit {
         gen,res_0p35  sky130_fd_pr__res_xhigh_po_0p35
         gen,res_0p69  sky130_fd_pr__res_xhigh_po_0p69
         gen,res_1p41  sky130_fd_pr__res_xhigh_po_1p41
+        gen,mos     {}
 
         nwell       nwell
         ntap        nsd
@@ -41,8 +42,14 @@ namespace eval kit {
         m2          metal2
         m3          metal3
         m4          metal4
+        m5          metal5
+        m6          {}
         mim         mimcap
         mimc        mimcapcontact
+        mimb        m4
+        mimp        m3
+        mimt        m4
+        stack       {li mcon m1 via1 m2 via2 m3 via3 m4}
     }
 
     # Contacts: Magic type, the lower and upper layer, the contact box that Magic needs
@@ -67,6 +74,7 @@ namespace eval kit {
         tap_cont_w    0.17
         tap_cont_end  0.3
         tap_cont_s    0.19
+        tap_m1_reach  0.06
         mim_unit      16
         mim_pitch     17.6
         mim_m3_s      1.34
@@ -76,7 +84,8 @@ namespace eval kit {
     # well_s: nwell.2a; well_tap_in: diff/tap.8; well_ptap_s: a margin over tap.9 (0.13);
     # tap_w: tap stripe so that the contact has 0.18 on each long side (licon.7 asks 0.12);
     # tap_cont_end: contacts stop short of a ring's corners (as the kit's guard rings do);
-    # tap_cont_s: contact to contact, the larger of licon.2 (0.17) and mcon.2 (0.19);
+    # tap_cont_s: contact to contact, the larger of licon.2 (0.17) and mcon.2 (0.19); tap_m1_reach:
+# metal1 past the mcons (m1.5);
     # mim_pitch: unit to unit in a column, as the generator draws 16 um units (0.2 um of bottom
     # plate round each, 1.2 um apart; capm.2a asks 0.84); mim_m3_s: capm.11.
 }
@@ -97,13 +106,18 @@ array set kit::rule {
 
 proc kit::get {key} {
     variable t
-    if {![info exists t($key)]} { error "kit $::kit::t(name): no entry $key" }
+    if {![info exists t($key)] || $t($key) eq ""} { error "kit $::kit::t(name): no entry $key" }
     return $t($key)
+}
+
+proc kit::has {key} {
+    variable t
+    expr {[info exists t($key)] && $t($key) ne ""}
 }
 
 proc kit::rule {key} {
     variable rule
-    if {![info exists rule($key)]} { error "kit $::kit::t(name): no rule $key" }
+    if {![info exists rule($key)] || $rule($key) eq ""} { error "kit $::kit::t(name): no rule $key" }
     return $rule($key)
 }
 
@@ -129,13 +143,14 @@ array set kit::rule {
     pair_ring_gap     0.4
     metal_s           0.14
     m3_s              0.3
+    m_area            0.0676
     m1_area           0.083
 }
 # pair_gap: diffusion to diffusion between units, so that the via1 pads and metal2 risers of
 # neighbouring columns keep metal_s with a via2 pad beside them (0.2 would do); pair_track_*:
 # metal3 tracks (m3.1, m3.2 ask 0.3) and their clearance from the row; pair_ring_gap: units and
 # tracks to the tap ring's inner edge (diff/tap.3 asks 0.27); metal_s: m1.2 and m2.2; m3_s: m3.2;
-# m1_area: m1.6, in um2.
+# m_area: m2.6 and m1_area: m1.6, in um2.
 
 # Hand-drawn devices (layout/sram8x8.tcl): diffusion and poly layers, and the front-end rules
 # that set the bit cell's pitch.

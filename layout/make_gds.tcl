@@ -37,24 +37,34 @@ proc draw::wire {layer w x1 y1 x2 y2} {
     error "draw::wire $layer: ($x1,$y1)-($x2,$y2) is not straight"
 }
 
-# One square contact centred at (x,y), with both metals reaching past it as the kit says.
+# One square contact centred at (x,y), with both metals reaching past it as the kit says
+# (hi_reach, where given, for the upper metal).
 proc draw::via {name x y} {
     array set v [kit::via $name]
     set h [expr {$v(size) / 2.0}]
     set r [expr {$h + $v(reach)}]
+    set rh [expr {[info exists v(hi_reach)] ? $h + $v(hi_reach) : $r}]
     rect $v(lo) [expr {$x - $r}] [expr {$y - $r}] [expr {$x + $r}] [expr {$y + $r}]
-    rect $v(hi) [expr {$x - $r}] [expr {$y - $r}] [expr {$x + $r}] [expr {$y + $r}]
+    rect $v(hi) [expr {$x - $rh}] [expr {$y - $rh}] [expr {$x + $rh}] [expr {$y + $rh}]
     rect $v(type) [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    return [list [expr {$x - $r}] [expr {$y - $r}] [expr {$x + $r}] [expr {$y + $r}]]
+    return [list [expr {$x - $rh}] [expr {$y - $rh}] [expr {$x + $rh}] [expr {$y + $rh}]]
 }
 
-# A stack of contacts at (x,y) from layer lo up to layer hi (li m1 m2 m3 m4).
+# A stack of contacts at (x,y) from layer lo up to layer hi, in the kit's order of layers and
+# contacts (li m1 m2 ... as the kit table names them).
 proc draw::stack {lo hi x y} {
-    set order {li mcon m1 via1 m2 via2 m3 via3 m4}
+    set order [kit::get stack]
     set a [lsearch $order $lo]
     set b [lsearch $order $hi]
     if {$a < 0 || $b < 0 || $a >= $b} { error "draw::stack: $lo to $hi" }
     for {set i [expr {$a + 1}]} {$i < $b} {incr i 2} { via [lindex $order $i] $x $y }
+    # the metals between two contacts get a pad of the kit's smallest area
+    set h [expr {sqrt([kit::rule m_area]) / 2.0}]
+    for {set i [expr {$a + 2}]} {$i < $b} {incr i 2} {
+        set layer [lindex $order $i]
+        if {$layer in {li}} continue
+        rect [kit::get $layer] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
 }
 
 # A net label on a metal, centred on (x,y), in the edit cell; with a port index when given.
@@ -154,7 +164,18 @@ proc cell::dev {cellname inst} {
             set out [dict create]
             foreach word [lrange $words 1 end] {
                 if {[regexp {^([A-Za-z_]+)=(\S+)$} $word -> k v]} {
-                    dict set out [string tolower $k] $v
+                    set k [string tolower $k]
+                    # lengths in metres (w=16u, w=1.6e-05) are taken in um
+                    if {$k in {w l}} {
+                        if {[regexp -nocase {^([0-9.eE+-]+)u$} $v -> num]} {
+                            set v $num
+                        } elseif {[string is double -strict $v] && $v > 0 && $v < 1e-3} {
+                            set v [expr {$v * 1e6}]
+                        }
+                    }
+                    # fingers: ng or nf, as the kit's model names them
+                    if {$k eq "ng"} { set k nf }
+                    dict set out $k $v
                 } elseif {![string match *=* $word]} {
                     dict set out model $word
                 }

@@ -122,7 +122,7 @@ proc cell::rbb_divider {} {
     # array to D's node 6
     set ydd [expr {$ay1 - 1.0}]
     set b [dict get $col(XCDT) bot]
-    set xe [expr {[lindex [dict get $col(XCDB) m3] 2] + 0.3 + $w4 / 2.0}]
+    set xe [expr {[lindex [dict get $col(XCDB) plate] 2] + 0.3 + $w4 / 2.0}]
     set ye [expr {[lindex $b 1] + $w4 / 2.0}]
     draw::wire $m4 $w4 [draw::cx $b] $ye $xe $ye
     draw::wire $m4 $w4 $xe $ye $xe $ydd

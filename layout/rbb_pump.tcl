@@ -54,8 +54,9 @@ proc cell::rbb_pump {} {
     set tw [kit::rule tap_w]
     set xl [expr {$x1(A) - 1.2}]
     set xr [expr {$x2(B) + 2.7}]
-    set ssd [prim::tap_strip p [expr {$xl + 0.2}] [expr {$yss - $tw / 2.0}] [expr {$xr - 0.2}] [expr {$yss + $tw / 2.0}]]
-    set ddt [prim::tap_strip n [expr {$xl + 0.2}] [expr {$ydd - $tw / 2.0}] [expr {$xr - 0.2}] [expr {$ydd + $tw / 2.0}]]
+    set ti [expr {max(0.2, [kit::rule well_tap_in])}]
+    set ssd [prim::tap_strip p [expr {$xl + $ti}] [expr {$yss - $tw / 2.0}] [expr {$xr - $ti}] [expr {$yss + $tw / 2.0}]]
+    set ddt [prim::tap_strip n [expr {$xl + $ti}] [expr {$ydd - $tw / 2.0}] [expr {$xr - $ti}] [expr {$ydd + $tw / 2.0}]]
     set welltop [expr {[lindex [dict get $ddt diff] 3] + [kit::rule well_tap_in]}]
     draw::rect [kit::get nwell] $xl [expr {$py - 2.2}] $xr $welltop
 
@@ -187,8 +188,12 @@ proc cell::rbb_pump {} {
     # keeps kit rule mim_m3_s from the channel's via3 pads; its bottom end at y = 0.2
     set xa [expr {$c(FA) + 0.5 + $s + 0.7 + $u / 2.0 + 0.93}]
     set ca [prim::mim_array XCA $ncap(XCA) $u $u $xa 0.2 bottom]
-    # the second column's capacitors keep the same distance from the first one's bottom plate
-    set xb [expr {[lindex [dict get $ca m3] 2] + $s + 0.5 + ($xa - [lindex [dict get $ca mim] 0])}]
+    # the second column's bottom plates keep kit rule mim_m3_s from the first one's, and its
+    # capacitors 0.5 um more than that
+    set pa [dict get $ca plate]
+    set over [expr {[lindex [dict get $ca mim] 0] - [lindex $pa 0]}]
+    set gap [expr {max($s, $s + 0.5 - $over)}]
+    set xb [expr {[lindex $pa 2] + $gap + ($xa - [lindex $pa 0])}]
     set cb [prim::mim_array XCB $ncap(XCB) $u $u $xb 0.2 bottom]
 
     # plates out of the columns' bottom ends, nested: FA highest, then BA, FB, BB
@@ -196,10 +201,14 @@ proc cell::rbb_pump {} {
     set yb(BA) [expr {$yb(FA) - 1.5}]
     set yb(FB) [expr {$yb(BA) - 1.5}]
     set yb(BB) [expr {$yb(FB) - 1.5}]
-    foreach net {FA BA FB BB} strap [list [dict get $ca top] [dict get $ca bot] [dict get $cb top] [dict get $cb bot]] {
+    foreach net {FA BA FB BB} col [list $ca $ca $cb $cb] plate {top bot top bot} {
+        set strap [dict get $col $plate]
+        set layer [dict get $col ${plate}layer]
         set xs [draw::cx $strap]
         set ws [expr {[lindex $strap 2] - [lindex $strap 0]}]
-        draw::wire $m4 $ws $xs [lindex $strap 1] $xs $yb($net)
+        draw::wire [kit::get $layer] $ws $xs [lindex $strap 1] $xs $yb($net)
+        # a strap above metal4 comes down to it where its line turns
+        if {$layer ne "m4"} { draw::stack m4 $layer $xs $yb($net) }
         draw::wire $m4 $w4 $xs $yb($net) $c($net) $yb($net)
     }
 

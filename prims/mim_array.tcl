@@ -1,13 +1,14 @@
 # prims/mim_array.tcl: N units of the kit's MIM capacitor in one column, plates shared.
 # Reads only the kit table; the units come from the kit's Magic generator (prims/mos.tcl's
-# prim::gencell), which abuts them at its own spacing and straps each plate on metal4 along
-# the column: the top plates (mimcap contact, metal4) on a strap over the units' centres,
-# the bottom plates (metal3) through via3 at their right edge onto a second metal4 strap.
+# prim::gencell), which abuts them at its own spacing and straps each plate along the column:
+# the top plates on a strap over the units' centres (kit layer mimt), the bottom plates (kit
+# layer mimp) on a strap at their right edge (kit layer mimb).
 #
 # prim::mim_array NAME N W L X Y ?ANCHOR?  places the column with its centre at (X,Y) um (ANCHOR
 # bottom: its lowest shape at Y) and returns
-#   top  metal4 strap of the top plates, bot  metal4 strap of the bottom plates,
-#   m3   extent of the bottom plates (other metal3 keeps kit rule mim_m3_s from the caps),
+#   top, bot  the straps of the top and bottom plates along the column, on the kit's layers
+#             toplayer and botlayer (logical names: m4 on both for SKY130),
+#   plate     extent of the bottom plates (other metal on their layer keeps kit rule mim_m3_s),
 #   mim  extent of the capacitors, box  extent of the whole column.
 
 # The generator's column of N units, plates strapped: {cell rects}, made once. A cell can read a
@@ -46,26 +47,44 @@ proc prim::mim_array {name n w l x y {anchor centre}} {
     foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
         if {abs($b - $a - $pitch) > 0.001} { error "prim::mim_array $name: units [expr {$b - $a}] um apart, the kit says $pitch" }
     }
-    set m4 [kit::get m4]
+    # the straps at the column's end: the top plates' on the kit's layer mimt over the units'
+    # centres, the bottom plates' on layer mimb, apart from it
+    set tl [kit::get [kit::get mimt]]
+    set bl [kit::get [kit::get mimb]]
+    set pl [kit::get [kit::get mimp]]
     set mim [bbox [dict get $r [kit::get mim]]]
-    set top_y [lindex [bbox [dict get $r $m4]] 3]
-    set ends {}
-    foreach b [dict get $r $m4] {
-        if {[lindex $b 3] == $top_y} { lappend ends $b }
-    }
-    set ends [lsort -real -index 0 $ends]
-    if {[llength $ends] != 2} { error "prim::mim_array $name: [llength $ends] metal4 straps reach the column's end, not 2" }
-    set bot_y [lindex [bbox [dict get $r $m4]] 1]
-    set straps {}
-    foreach e $ends {
-        lappend straps [shift [list [lindex $e 0] $bot_y [lindex $e 2] $top_y] $x $y]
-    }
-    # the strap over the capacitors' centres is the top plate's, the one at the right the bottom's
-    set cmid [expr {$x + ([lindex $mim 0] + [lindex $mim 2]) / 2.0}]
-    lassign $straps s0 s1
-    if {!([lindex $s0 0] <= $cmid && $cmid <= [lindex $s0 2])} { error "prim::mim_array $name: no metal4 strap over the capacitors' centres" }
+    set cmid [expr {([lindex $mim 0] + [lindex $mim 2]) / 2.0}]
     set all {}
-    foreach {layer boxes} $r { foreach b $boxes { lappend all [shift $b $x $y] } }
-    return [dict create top $s0 bot $s1 m3 [shift [bbox [dict get $r [kit::get m3]]] $x $y] \
-                mim [shift $mim $x $y] box [bbox $all] cell $c]
+    foreach {layer boxes} $r { lappend all {*}$boxes }
+    lassign [bbox [dict get $r $tl]] -> bot_y -> top_y
+    set top {}
+    foreach b [dict get $r $tl] {
+        if {[lindex $b 3] == $top_y && [lindex $b 0] <= $cmid && $cmid <= [lindex $b 2]} { lappend top $b }
+    }
+    if {[llength $top] != 1} { error "prim::mim_array $name: [llength $top] top-plate straps over the capacitors' centres reach the column's end, not 1" }
+    set top [lindex $top 0]
+    set s0 [shift [list [lindex $top 0] $bot_y [lindex $top 2] $top_y] $x $y]
+    lassign [bbox [dict get $r $bl]] -> bot_y -> top_y
+    set ends {}
+    foreach b [dict get $r $bl] {
+        if {[lindex $b 3] == $top_y && ($bl ne $tl || $b ne $top)} { lappend ends $b }
+    }
+    if {[llength $ends] != 1} { error "prim::mim_array $name: [llength $ends] bottom-plate straps reach the column's end, not 1" }
+    set bot [lindex $ends 0]
+    # a bottom-plate strap that shares the top strap's place (both at the centre, on two
+    # layers) can't leave the column beside it; a strap of its own runs along the plates'
+    # right edge instead
+    if {[lindex $bot 0] < [lindex $top 2] && [lindex $top 0] < [lindex $bot 2]} {
+        set plates [bbox [dict get $r $pl]]
+        set w [expr {[lindex $bot 2] - [lindex $bot 0]}]
+        set s1 [shift [list [expr {[lindex $plates 2] - $w}] $bot_y [lindex $plates 2] $top_y] $x $y]
+        draw::rect $bl {*}$s1
+    } else {
+        set s1 [shift [list [lindex $bot 0] $bot_y [lindex $bot 2] $top_y] $x $y]
+    }
+    set box {}
+    foreach b $all { lappend box [shift $b $x $y] }
+    return [dict create top $s0 bot $s1 toplayer [kit::get mimt] botlayer [kit::get mimb] \
+                plate [shift [bbox [dict get $r $pl]] $x $y] \
+                mim [shift $mim $x $y] box [bbox [concat $box [list $s1]]] cell $c]
 }

@@ -32,6 +32,8 @@ proc prim::read_rects {path} {
     foreach line [split $text \n] {
         if {[regexp {^magscale (\d+) (\d+)} $line -> sa sb]} { set u [expr {$lambda * $sa / double($sb)}]; continue }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        # Magic's record of what its DRC has checked, not a layer
+        if {$layer eq "checkpaint"} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             dict lappend out $layer [list [expr {$x1 * $u}] [expr {$y1 * $u}] [expr {$x2 * $u}] [expr {$y2 * $u}]]
         }
@@ -111,7 +113,10 @@ proc prim::mos {name kind W L nf x y {anchor centre} {flip 0}} {
     set wf [kit::snap [expr {double($W) / $nf}]]
     if {abs($wf * $nf - $W) > 1e-6} { error "prim::mos $name: W $W does not split into $nf fingers on the grid" }
     # guard 0: the cells draw their own taps and rings
-    lassign [gencell $kind [dict create w $wf l $L nf $nf m 1 guard 0]] c r
+    # the kit's own generator options (for example no vias of its own on the fingers)
+    set params [dict create w $wf l $L nf $nf m 1 guard 0]
+    if {[kit::has gen,mos]} { set params [dict merge $params [kit::get gen,mos]] }
+    lassign [gencell $kind $params] c r
     if {$anchor eq "col0"} {
         # X is where column 0 goes: devices of one inverter line up column by column
         set c0 [lindex [lsort -real -index 0 [dict get $r [kit::get diffc,$kind]]] [expr {$flip ? "end" : 0}]]
@@ -122,7 +127,13 @@ proc prim::mos {name kind W L nf x y {anchor centre} {flip 0}} {
     place $c $name $x $y
 
     # diffusion columns and gate pads: the metal1 (with its mcons) on each contact
-    set metal [concat [dict get $r [kit::get m1]] [dict get $r [kit::get mcon]]]
+    # on a kit without local interconnect the contact is itself part of metal1
+    set metal [dict get $r [kit::get m1]]
+    if {[kit::has mcon]} {
+        lappend metal {*}[dict get $r [kit::get mcon]]
+    } else {
+        lappend metal {*}[dict get $r [kit::get diffc,$kind]]
+    }
     set cols {}
     foreach b [dict get $r [kit::get diffc,$kind]] { lappend cols [touching $b $metal] }
     set top {}
@@ -175,10 +186,11 @@ proc prim::mos {name kind W L nf x y {anchor centre} {flip 0}} {
     set pa [draw::rect $m2 [expr {[lindex $xa 0] - $dir * $vh}] [expr {$ya - $vh}] [expr {[lindex $xa end] + $dir * $vh}] [expr {$ya + $vh}]]
     set pb [draw::rect $m2 [expr {[lindex $xb 0] - $dir * $vh}] [expr {$yb - $vh}] [expr {[lindex $xb end] + $dir * $vh}] [expr {$yb + $vh}]]
 
-    # gate: metal1 bars over the pads, joined by a strap left of column 0 (0.2 um clear of
+    # gate: metal1 bars over the pads, joined by a strap left of column 0 (0.2 um, or the metal
+    # spacing where larger, clear of
     # column 0's via, so that a via1 on the strap keeps metal2 apart from bar a)
     set m1 [kit::get m1]
-    set sx2 [expr {[lindex $xa 0] - $dir * ($vh + 0.2)}]
+    set sx2 [expr {[lindex $xa 0] - $dir * ($vh + max(0.2, [kit::rule metal_s]))}]
     set sx1 [expr {$sx2 - $dir * 2 * $vh}]
     set tb [bbox $top]
     set ttop [expr {$y + [lindex $tb 3]}]

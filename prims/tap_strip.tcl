@@ -14,13 +14,12 @@ proc prim::tap_strip {kind x1 y1 x2 y2 {well 0} {end {}}} {
     if {$w + 1e-9 < [kit::rule tap_w]} { error "prim::tap_strip: $w um is narrower than the tap width [kit::rule tap_w]" }
     set cw [expr {[kit::rule tap_cont_w] / 2.0}]
     set ce [expr {$end eq {} ? [kit::rule tap_cont_end] : $end}]
-    # li reaches past the tap contact by the li rule (li.5), m1 past the mcon by the kit's reach
+    # li reaches past the tap contact by the li rule (li.5), m1 past its contact by the kit's reach
     set lr 0.08
     # li and m1 run to 0.1 um of the stripe's ends, past the contacts, so that the sides of
     # a ring overlap at its corners
     set le 0.1
-    array set mc [kit::via mcon]
-    set r $mc(reach)
+    set r [kit::rule tap_m1_reach]
     if {$x2 - $x1 >= $y2 - $y1} {
         set yc [expr {($y1 + $y2) / 2.0}]
         set c [list [expr {$x1 + $ce}] [expr {$yc - $cw}] [expr {$x2 - $ce}] [expr {$yc + $cw}]]
@@ -42,8 +41,13 @@ proc prim::tap_strip {kind x1 y1 x2 y2 {well 0} {end {}}} {
         draw::rect [kit::get nwell] [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
     }
     draw::rect [kit::get ${kind}tapc] $cx1 $cy1 $cx2 $cy2
-    set li [draw::rect [kit::get li] {*}$l]
     set m1 [draw::rect [kit::get m1] {*}$m]
-    draw::rect $mc(type) $cx1 $cy1 $cx2 $cy2
+    # a kit with local interconnect: li over the tap contacts, mcons up to metal1; without
+    # it the tap contact lands on metal1 itself
+    set li {}
+    if {[kit::has li]} {
+        set li [draw::rect [kit::get li] {*}$l]
+        draw::rect [kit::get mcon] $cx1 $cy1 $cx2 $cy2
+    }
     return [dict create m1 $m1 li $li diff $diff]
 }

@@ -1,0 +1,175 @@
+# SG13G2 kit table
+
+# The IHP SG13G2 (ihp-sg13g2) table that the layout primitives read, with the same keys as
+# kits/sky130.tcl. Lengths in um on Magic's 0.005 um grid. An empty entry is a layer or device
+# that this kit has not (li, mcon) or that no cell draws on this kit yet; kit::get and kit::rule
+# refuse it, and kit::has tells.
+
+namespace eval kit {
+    variable t
+    array set t {
+        name        ihp-sg13g2
+        grid        0.005
+
+        dev,nfet    sg13_lv_nmos
+        dev,pfet    sg13_lv_pmos
+        dev,mim     cap_cmim
+        dev,pfet_lvt  {}
+        dev,res_0p35  {}
+        dev,res_0p69  {}
+        dev,res_1p41  {}
+
+        gen,lib     sg13g2
+        gen,nfet    sg13_lv_nmos
+        gen,pfet    sg13_lv_pmos
+        gen,mim     cap_cmim
+        gen,pfet_lvt  {}
+        gen,res_0p35  {}
+        gen,res_0p69  {}
+        gen,res_1p41  {}
+        gen,mos     {viasrc 0 viadrn 0 viagate 0}
+
+        nwell       nwell
+        ntap        nsd
+        ntapc       nsc
+        ptap        psd
+        ptapc       psc
+        li          {}
+        diffc,nfet  ndiffc
+        diffc,pfet  pdiffc
+        diffc,pfet_lvt  {}
+        polyc       polycont
+        mcon        {}
+        m1          metal1
+        m2          metal2
+        m3          metal3
+        m4          metal4
+        m5          metal5
+        m6          metal6
+        mim         mimcap
+        mimc        mimcapcontact
+        mimb        m5
+        mimp        m5
+        mimt        m6
+        stack       {m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6}
+    }
+
+    # Contacts: the box that Magic needs (its cut of 0.19 um and a 0.005 um border), and how far
+    # both metals reach past it. Reach 0.045 gives the 0.05 um endcap (V1.c1 and Mn.c1) on
+    # every side. TopVia1 (via5): 0.42 um cut with a 0.1 um border; its TopMetal1 pad is the
+    # 1.64 um minimum width (TM1.a), past the 0.42 um enclosure of TV1.d.
+    variable via
+    array set via {
+        via1 {type via1 lo metal1 hi metal2 size 0.2 reach 0.045}
+        via2 {type via2 lo metal2 hi metal3 size 0.2 reach 0.045}
+        via3 {type via3 lo metal3 hi metal4 size 0.2 reach 0.045}
+        via4 {type via4 lo metal4 hi metal5 size 0.2 reach 0.045}
+        via5 {type via5 lo metal5 hi metal6 size 0.62 reach 0.0 hi_reach 0.51}
+    }
+
+    variable rule
+    array set rule {
+        well_s        1.8
+        well_tap_in   0.24
+        well_ptap_s   0.5
+        tap_w         0.52
+        tap_cont_w    0.16
+        tap_cont_end  0.3
+        tap_cont_s    0.18
+        tap_m1_reach  0.05
+        mim_unit      16
+        mim_pitch     17.8
+        mim_m3_s      0.6
+        mim_w_min     2
+        mim_w_max     30
+    }
+    # well_s: NW.b1 (wells of different nets); well_tap_in: NW.e; well_ptap_s: a margin over NW.f
+    # (0.24); tap_w: the 0.16 um contact with 0.18 on each long side (Cnt.c asks 0.07);
+    # tap_cont_s: Cnt.b; tap_m1_reach: M1.c1; mim_pitch: unit to unit as the generator draws
+    # 16 um units (0.6 um of Metal5 round each, MIM.c, and 0.6 um between plates);
+    # mim_m3_s: other metal on the bottom plate's layer (Metal5) kept 0.6 um away.
+}
+
+# Resistor arrays: not drawn on this kit yet
+array set kit::t {
+    res         {}
+    resc        {}
+}
+array set kit::rule {
+    res_ring_s    {}
+    res_track_s   {}
+}
+
+proc kit::get {key} {
+    variable t
+    if {![info exists t($key)] || $t($key) eq ""} { error "kit $::kit::t(name): no entry $key" }
+    return $t($key)
+}
+
+proc kit::has {key} {
+    variable t
+    expr {[info exists t($key)] && $t($key) ne ""}
+}
+
+proc kit::rule {key} {
+    variable rule
+    if {![info exists rule($key)] || $rule($key) eq ""} { error "kit $::kit::t(name): no rule $key" }
+    return $rule($key)
+}
+
+proc kit::via {name} {
+    variable via
+    if {![info exists via($name)]} { error "kit $::kit::t(name): no contact $name" }
+    return $via($name)
+}
+
+# Snap a length in um to the manufacturing grid (round half away from zero).
+proc kit::snap {x} {
+    set g [get grid]
+    set n [expr {$x >= 0 ? int($x / $g + 0.5) : -int(-$x / $g + 0.5)}]
+    return [format %.3f [expr {$n * $g}]]
+}
+
+# Common-centroid pairs: not drawn on this kit yet
+array set kit::rule {
+    pair_gap          {}
+    pair_track_w      {}
+    pair_track_pitch  {}
+    pair_track_gap    {}
+    pair_ring_gap     {}
+    metal_s           0.24
+    m3_s              0.24
+    m_area            0.144
+    m1_area           0.09
+}
+# metal_s: M2.e (lines wider than 0.39 um over a run past 1 um), which covers M1.b, M1.e and
+# M2.b; m3_s: M3.e; m_area: Mn.d (Metal2 to Metal5) and m1_area: M1.d, in um2.
+
+# Hand-drawn devices: the bit cell is not drawn on this kit yet
+array set kit::t {
+    diff,nfet   ndiff
+    diff,pfet   pdiff
+    poly        poly
+}
+array set kit::rule {
+    poly_s          {}
+    poly_diff_s     {}
+    diff_ext        {}
+    poly_ext        {}
+    cont            {}
+    cont_end        {}
+    cont_gate_s     {}
+    cont_poly_in    {}
+    cont_poly_end   {}
+    pc_diff_s       {}
+    pc_pdiff_s      {}
+    li_w            {}
+    li_s            {}
+    li_end          {}
+    mcon_s          {}
+    m1_cont_in      {}
+    diff_s          {}
+    well_pdiff_in   {}
+    well_ndiff_s    {}
+    well_w          {}
+}
