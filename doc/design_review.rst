@@ -1,56 +1,254 @@
-Second review of the plan: cases that held
-==========================================
+Design reviews: findings and coverage
+=====================================
 
-The second review of the plan (four cases, found by reading the plan and the specification)
-was checked here with the shortest simulation that shows each case. Each case that held for
-the plan is entered below in this project's own words, with the run that shows it and where
-its rule now lives. Figures name their run; all are SKY130 schematic runs on 2026-12-24.
+The plan of sourcewell was reviewed three times before and during the build. The design review
+of the plan gave DR-1 to DR-12, the second review gave cases 6.1 to 6.4, and the review of the
+changed plan gave DR-13 to DR-17. The reviewers' figures come from short probes of their own
+(ideal clocks, and schematics or the extracted pump), so a failing case below stands in the
+review's numbers unless a project run is named beside it.
 
-Case 1: one branch transfer per decision is too weak at ss_cold
-----------------------------------------------------------------
+Each finding has one row. A row that names a key of ``signoff/pending`` stays open until that
+key leaves the list, and you can find the part still to be built in the key's text. In the
+Severity column, high means that a row of the specification or its 60-minute CI limit would
+fail, or that a P+ to N-well junction would be forward-biased past 300 mV, medium that a row or
+a fault would be judged wrongly or not at all, and low that only a margin would shrink.
 
-Held. With the pump as now drawn (commit c6a0e50: 4 MIM units of 16 x 16 um per branch,
-slower bottom-plate edges, wide well switches), the schematic pump bench at ss_cold with VNW
-held at 1.5 VDD - 50 mV gives 9.13 uA with both branches transferring every 100 ns cycle. Run
-with a 200 ns clock (``signoff sim signoff/rbbgen_sky130.toml pump --schematic --corner
-ss_cold --at tper=200n``), which is one branch transfer per 100 ns, as one transfer per
-decision would give, it gives 5.47 uA: below the 5.8 uA that the load and the VNW divider
-take, and below the 6.9 uA that start-up in 100 us needs. (At commit 784f41e, with faster
-edges and narrow well switches, the same runs gave 11.65 and 6.42 uA.) Rule, in the
-regulation loop's description (pending row design:review:6.1): from EN rising to the first
-trip both branches transfer every cycle; in regulation a decision is taken every half cycle
-(two interleaved latches, each resolving within one cycle at ss_cold), so that both branches
-can transfer every cycle, and the packet train is budgeted for that latency. Still open until
-rbb_clkgen and the regulation bench are built.
+Findings
+--------
 
-Case 2: a PMOS clamp cannot hold VNW near VDD during the power-up ramp
-----------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
 
-Held. ``studies/review/case_6_2_clamp.sp`` (pfet_01v8 with gate at 0 V and its well on VNW,
-ss, -40 C, VDD from 0 to 1.14 V in 10 us, 200 pF on VNW) gives a largest VDD - VNW of
-584 mV at 20 um and 520 mV at 200 um, against the 300 mV limit: width does not cure it,
-because the clamp has no gate drive until VDD passes its threshold. Rule, in the description
-of rbb_clamp and of the power-up bench (pending rows design:cell:rbb_clamp,
-design:bench:powerup, design:review:6.2): VNW is charged through an NMOS with a boosted gate
-before any P+ region in a VNW well is joined to VDD, those P+ regions reach VDD through a
-header PMOS whose own well is on VDD, and the power-up bench runs at ss_cold.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - DR-1
+     - With the 8x8 array in every top-level run, sign-off would take about 50 to 170 minutes per
+       kit on 8 cores against 20.
+     - high
+     - The top benches hang the reduced load sram8x8_well on VNW, and the whole array runs
+       only in the pattern, leakage, retention and power-up benches.
+     - Row well_load_match, 1.13 % against 2 % (run D), and the measured cost of the pump and
+       the array in doc/compute.md. The top block's cost is pending as design:budget:top_block.
+   * - DR-2
+     - At ss_cold with VNW at 1.71 V the output switch conducts only above VDD + \|Vtp\| =
+       2.05 V, and 2.5 pF per branch gave 8.7 to 14.5 uA against the 6.9 uA that start-up
+       needs.
+     - high
+     - The hand analysis uses the floor max(VNW + IR, VDD + \|Vtp\|), the branch capacitor is
+       sized from the ss_cold simulation, and no gate is driven past VDD.
+     - Rows pump_iout (8.27 uA at ss_cold) and pump_stress (at most 1147.7 mV) pass at every
+       corner (run A). The hand analysis against the schematic is the listed miss
+       hand_vs_sim_ss_cold.
+   * - DR-3
+     - At ff_hot with no load and 2.5 pF per branch, VNW peaked about 24 mV above the trip,
+       which gave 12 + 24 + 10 = 46 mV against the 40 mV of vnw_high.
+     - high
+     - vnw_high carries the trip error and the whole packet train after a trip, and vnw_low
+       the trip error and the decay during the loop's latency.
+     - The pump's share is row pump_packet, 6.28 mV at ff_hot against 7.5 (run A). The packets
+       per trip are pending as design:bench:regulation.
+   * - DR-4
+     - At ff_hot and 5 uA, 0.5 pF on the VNW tap (about 0.5 MOhm source) delayed the tap by
+       about 3 clocks, and the ripple reached 30 to 33 mV.
+     - high
+     - Both dividers are frequency-compensated with the comparator's input counted in the
+       bottom legs, and the preamplifier isolates the taps from the latch's kickback.
+     - Row divider_lag, 0.7 ns at every corner against 50 (run B), and the kickback study S4
+       in doc/comparator.md. The loop at ff_hot and 5 uA is pending as
+       design:bench:regulation.
+   * - DR-5
+     - At ss_cold, diode-connected pfet_01v8 loads gave a differential gain of 0.005 (0.024 at
+       tt), so the latch offset reached the input undivided.
+     - high
+     - The SKY130 preamplifier has res_xhigh_po loads and tail.
+     - Rows comparator_headroom (gain 7.5 to 8.5, pair_vds_mv 332 to 564 against at least
+       100) and comparator_offset_sigma (0.98 to 1.00 mV against 4), run B.
+   * - DR-6
+     - At ss_cold with the input within 2 mV of the trip, a cross-coupled inverter pair took
+       231 ns to reach 100 mV, so a register sampling at 50 ns could pass a runt to the phases.
+     - high
+     - A StrongARM latch regenerates in NMOS devices behind the preamplifier, and a
+       latch-based clock gate turns a late decision into a withheld toggle.
+     - Row comparator_decision, 12.7 ns at ss_cold 0.1 mV past the trip against 50 (run C).
+       The clock gate, runts and edge skew are pending as design:bench:decision and
+       design:cell:rbb_clkgen.
+   * - DR-7
+     - With one capacitor halved at ss_cold and 5 uA, VNW never entered the band, the settling
+       measure failed and the void run counted as no catch.
+     - medium
+     - t_settle_us is printed in every run (the last time outside the band, or the stop time
+       less 1 us), and the measures that may fail are listed.
+     - The pump bench's figures are window averages and integrals that always give a value,
+       and the fault pump_cap_halved is caught (run A). t_settle_us is pending as
+       design:bench:startup.
+   * - DR-8
+     - On SG13G2 at ss_cold and 5 uA, one branch capacitor halved still started up in about
+       16 us, so the fault was not caught.
+     - medium
+     - The hand analysis states the catch condition per kit (ss_cold current below 4/3 of the
+       need), and where it is not met the fault becomes a listed miss rather than a smaller
+       pump.
+     - On SKY130 the fault pump_cap_halved is caught by pump_iout, 5.88 uA at ss_cold against
+       6.9 (run A). SG13G2: open, issue 8 in progress.
+   * - DR-9
+     - Magic names device cells by kind and a hash, so the first rbb_pump had no rectifier
+       cell and one outer ring would pass for all.
+     - medium
+     - rbb_rectifier is a cell of its own with the switch, well switches, tap and closed ring,
+       and the guard-ring fault removes one rectifier's ring.
+     - The fault guard_ring_removed is caught by ``make check-layout`` in ``signoff run``, and
+       tests/test_layout_invariants.sh fails a renamed or ringless rectifier (doc/layout.md,
+       Layout invariant check).
+   * - DR-10
+     - A VDD ramp with EN high can leave VNW behind VDD and forward-bias the array's P+
+       sources, and the clamp was described as conducting through its body diode.
+     - high
+     - The modes table was corrected, the level shifter resets to clamp-on, and the pump is
+       released only after the first decision.
+     - Open. Pending as design:bench:powerup (fwd_mv with EN low and high),
+       design:cell:rbb_clamp and design:cell:por.
+   * - DR-11
+     - At tt and ss_cold with the well at 1.5 VDD the array-supply pin current turned negative
+       through the source junctions, so cut_ratio could fail or pass wrongly.
+     - medium
+     - The leakage bench sums the off PFETs' channel current from ngspice's device table and
+       prints the junction and pin currents beside it.
+     - Stretch row leakage_cut, 7.65 to 69.4 against at least 3 (run D). At ss_cold the pin
+       current would have given 4.2 instead of 69.
+   * - DR-12
+     - On SG13G2, a = 1/2 from 2 units and b = 3/4 from 4 units made the VNW divider draw three
+       times the VDD divider's current, 4.8 uA through the pump.
+     - low
+     - The VNW divider has 6 units with the tap at 3 (a = 3/6), so both dividers draw the same
+       current on both kits.
+     - On SKY130 the divider bench gives ivnw_ua 0.80 and ivdd_ua 0.80 at tt (run E).
+       SG13G2: open, issue 8 in progress.
+   * - DR-13
+     - On the extracted pump with branch B skipped, the pump's own current was -2.2 uA at
+       ff_hot and -7.8 uA at tt, and per-branch gating left VNW 7 to 10 mV below the lower
+       trip.
+     - high
+     - Each decision allows or withholds the next toggle of the complementary phase pair, and
+       there is no dead time between the phases.
+     - Open. Pending as design:bench:decision (transfers per cycle with the input low) and
+       design:bench:regulation (packets per trip, vnw_low at ff_hot and tt).
+   * - DR-14
+     - At ss_cold with a 10 us ramp and EN high, VNW lagged by 887 mV at 8.2 us, and the pump
+       started open loop from VDD - 0.3 V gave 324.5 mV of forward bias against 300.
+     - high
+     - One detector of VDD - VNW with a threshold of about 50 mV releases the header, then the
+       clamp, then the pump.
+     - Open. Pending as design:bench:powerup and design:cell:rbb_clamp. The detector and the
+       pump bench's start from the lowest VNW it allows are not yet on ``signoff/pending``.
+   * - DR-15
+     - At ss_cold with a 10 us ramp, the clamp's source on VDD forward-biased its own switched
+       well by 278 mV (devices only) to 473 mV (300 fF of well capacitance to ground).
+     - high
+     - A MIM capacitor of about three times the well's capacitance to ground ties the switched
+       well to VDD (165 to 179 mV in the probe), and the rectifier wells are checked the same
+       way.
+     - Open. Pending as design:cell:rbb_clamp and design:bench:powerup, whose fwd_mv includes
+       the clamp and rectifier wells.
+   * - DR-16
+     - The power-up bench's 20 runs a kit of up to 20 us on the whole array would cost 2,000 to
+       12,400 core-seconds.
+     - high
+     - The bench hangs sram8x8_pwr, a reduced load from the generator of sram8x8_well, which
+       is compared once with the whole array at ss_cold with EN high.
+     - Open with design:bench:powerup. sram8x8_pwr and its comparison run are not yet on
+       ``signoff/pending``.
+   * - DR-17
+     - The budget of 12,000 core-seconds takes 100 minutes on a 2-core machine, against the
+       60 minutes that the specification allows CI.
+     - high
+     - All of CI must fit 6,600 core-seconds, each kit's ``signoff run`` 3,000 and the tests
+       600, and the top block's target is 1 s of one core per simulated us.
+     - doc/compute.md gives the measured cost of every deck built so far, and the whole CI
+       took 1,382 core-seconds before the SG13G2 configuration (run F). The top block is
+       pending as design:budget:top_block.
+   * - 6.1
+     - One branch transfer per decision is too weak at ss_cold. The schematic pump gives
+       9.13 uA with both branches every 100 ns but 5.47 uA with one transfer per 100 ns,
+       against 5.8 uA for the load and divider (run G).
+     - high
+     - Both branches transfer every cycle until the first trip, and in regulation two
+       interleaved latches take a decision every half cycle.
+     - Open. Pending as design:review:6.1, design:cell:rbb_clkgen and
+       design:bench:regulation.
+   * - 6.2
+     - A PMOS clamp cannot hold VNW near VDD on a 10 us ramp at ss_cold. A pfet_01v8 clamp
+       leaves VDD - VNW at 584 mV (20 um) and 520 mV (200 um) against 300 mV (run H).
+     - high
+     - The array's P+ sources sit on VDDA behind a header whose well is on VDD, and the clamp's
+       well is switched as for DR-15 (architecture, Modes).
+     - Open. Pending as design:review:6.2, design:cell:rbb_clamp and design:bench:powerup at
+       ss_cold.
+   * - 6.3
+     - Nothing detects that VDD is up, so a decision register that wakes as decided could
+       release the clamp during the ramp.
+     - high
+     - A power-on reset (rbb_por) holds the clamp on, the registers cleared and the header off
+       until VDD is up.
+     - Open. Pending as design:review:6.3, design:cell:por and design:bench:powerup from both
+       initial states of each storage node.
+   * - 6.4
+     - The split-capacitor fallback cannot carry the load after the first trip, because half of
+       a branch capacitor gives half the current, below the 5.8 uA of the load and divider.
+     - high
+     - None while the fallback is unused, because the extracted pump keeps the window open
+       (8.27 uA at ss_cold and 6.28 mV at ff_hot, run A).
+     - Pending as design:review:6.4 until the top block's sign-off. If the fallback is ever
+       used, its second segment switches back in after three consecutive low decisions.
 
-Case 3: nothing detects that VDD is up
---------------------------------------
+Runs
+----
 
-Held for the plan, by reading: no cell senses VDD and the power-up bench starts from one
-operating point. Not built yet. Rule, in the descriptions of the new cell por and of the
-power-up bench (pending rows design:cell:por, design:bench:powerup, design:review:6.3): a
-power-on reset holds the clamp on and the decision register cleared until VDD supports a
-valid decision, and the power-up bench runs from both initial states of each storage node.
+All runs are on SKY130. Runs G and H simulate the schematic, and the other simulation runs use
+extracted netlists.
 
-Case 4: the split-capacitor fallback cannot carry the load after the first trip
--------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 14 26
 
-Held for the plan, by the arithmetic: half of either branch capacitor gives half the
-current, below the 5.8 uA of the load and the divider at ss_cold. The fallback is not
-built: the extracted pump (commit c6a0e50) meets the current row at ss_cold (8.27 uA against
-6.9) and the packet row at ff_hot (6.28 mV against 7.5) in ``signoff run``, so the window is
-open and the fallback is not used. Rule, in the charge pump's description
-(pending row design:review:6.4): if the fallback is ever used, its second segment switches
-back in after a few consecutive low decisions and out again at a trip.
+   * - Run
+     - Command
+     - Commit
+     - Date
+   * - A
+     - ``signoff run signoff/rbbgen_sky130.toml -j 6`` (doc/pump.md, Extracted figures)
+     - c6a0e50
+     - 2026-12-25
+   * - B
+     - ``signoff run signoff/rbbgen_sky130.toml -j 6`` (doc/comparator.md, run A)
+     - a7441b5
+     - 2026-12-25
+   * - C
+     - ``signoff sim signoff/rbbgen_sky130.toml decision --corner ss_cold`` (doc/comparator.md,
+       run B)
+     - b205326
+     - 2026-12-25
+   * - D
+     - ``signoff run signoff/rbbgen_sky130.toml -j 6`` (doc/array.md, run A)
+     - 7b99dc8
+     - 2026-12-25
+   * - E
+     - ``signoff sim signoff/rbbgen_sky130.toml divider --corner tt``
+     - f575fb4
+     - 2026-12-25
+   * - F
+     - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty (doc/compute.md)
+     - c184e3f
+     - 2026-12-25
+   * - G
+     - ``signoff sim signoff/rbbgen_sky130.toml pump --schematic --corner ss_cold``, then the
+       same with ``--at tper=200n``
+     - f575fb4
+     - 2026-12-25
+   * - H
+     - ``ngspice -b studies/review/case_6_2_clamp.sp``
+     - f575fb4
+     - 2026-12-25

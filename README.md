@@ -39,5 +39,5 @@ failed is on `signoff/pending`.
 | `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads (`make analysis/sky130_devices.tcl` refits them); `reduce_well.py`, which writes `cells/sky130/sram8x8_well.spice` from the extracted array (`make cells/sky130/sram8x8_well.spice`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests and the planted faults |
-| `doc/` | the pump (`pump.md`, `pump_sizing.md`), the divider and comparator (`comparator.md`), the array (`array.md`), the layout notes, the compute budget (`compute.md`), the design-review table and the second review's cases |
+| `doc/` | the pump (`pump.md`, `pump_sizing.md`), the divider and comparator (`comparator.md`), the array (`array.md`), the layout notes, the compute budget (`compute.md`), the design reviews' findings and what covers each (`design_review.rst`) |
 | `studies/` | sweeps and attempts that edit copies of the cells (never the product), with their results |
