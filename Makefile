@@ -8,12 +8,12 @@ MAGICRC_SG13G2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC_SG13G2   := magic -dnull -noconsole -rcfile $(MAGICRC_SG13G2)
 SKY130_CELLS := rbb_rectifier rbb_pump rbb_divider rbb_comparator sram8x8
 SKY130_GDS   := $(SKY130_CELLS:%=build/gds/sky130/%.gds)
-SG13G2_CELLS :=
+SG13G2_CELLS := rbb_rectifier rbb_pump
 SG13G2_GDS   := $(SG13G2_CELLS:%=build/gds/sg13g2/%.gds)
 LAYOUT_SRC   := $(wildcard prims/*.tcl) layout/make_gds.tcl
 CHECK_LAYOUT := klayout -b -r layout/check_layout.py -rd gds=
 
-.PHONY: all gds check-layout signoff test clean
+.PHONY: all gds check-layout signoff signoff-sky130 signoff-sg13g2 test clean
 .DELETE_ON_ERROR:
 all: gds
 
@@ -54,14 +54,20 @@ cells/sky130/sram8x8_well.spice: build/gds/sky130/sram8x8.gds analysis/reduce_we
 	signoff extract signoff/rbbgen_sky130.toml sram8x8
 	python3 analysis/reduce_well.py build/extracted/sram8x8.spice $@
 
-# The sign-off run: every check of the SKY130 configuration. Its last line is the verdict.
-signoff: gds
+# The sign-off runs: every check of both kits' configurations. Each run's last line is its
+# verdict, and the target fails when either run fails.
+signoff: signoff-sky130 signoff-sg13g2
+
+signoff-sky130: gds
 	signoff run signoff/rbbgen_sky130.toml
+
+signoff-sg13g2: gds
+	signoff run signoff/rbbgen_sg13g2.toml
 
 # The project's own tests, then the sign-off run (README: the test command).
 test: gds
 	bash tests/run_all.sh
-	$(MAKE) signoff
+	$(MAKE) -k signoff
 
 clean:
 	rm -rf build
