@@ -44,9 +44,12 @@ build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYO
 check-layout:
 	@status=0; for gds in $(SKY130_GDS); do $(CHECK_LAYOUT)$$gds || status=1; done; exit $$status
 
-# The device table of the hand analysis (committed; remade only when its deck or script changes).
+# The device tables of the hand analysis (committed; remade only when a deck or the script changes).
 analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/rbbgen_sky130.limits.toml
-	tclsh analysis/fit_devices.tcl -j 2
+	tclsh analysis/fit_devices.tcl sky130 -j 2
+
+analysis/sg13g2_devices.tcl: benches/dcfit_sg13g2.sp analysis/fit_devices.tcl signoff/rbbgen_sg13g2.limits.toml
+	tclsh analysis/fit_devices.tcl sg13g2 -j 2
 
 # The array's reduced well load (committed; remade with this target after the layout changes,
 # and tests/test_reduce_well.sh fails while it differs from the layout)

@@ -1,24 +1,50 @@
 #!/usr/bin/env tclsh
-# fit_devices.tcl: the SKY130 device table of the pump's hand analysis.
+# Device table of the pump's hand analysis
 #
-#   tclsh analysis/fit_devices.tcl [-j JOBS]        (JOBS 1 or 2, default 1)
+#   tclsh analysis/fit_devices.tcl KIT [-j JOBS]        (KIT sky130 or sg13g2; JOBS 1 or 2)
 #
-# Runs benches/dcfit.sp once per corner tt, ss_cold and ff_hot, each in build/analysis/CORNER/
-# with one ngspice thread, and writes analysis/sky130_devices.tcl: one dict per corner with the
+# Runs the kit's fit deck once per corner tt, ss_cold and ff_hot, each in build/analysis/KIT/CORNER/
+# with one ngspice thread, and writes analysis/KIT_devices.tcl: one dict per corner with the
 # corner's vdd and temp, the body-effect fit of both devices (form of System Integrated Circuit
 # Engineering: Leakage Current Reduction Circuits, section 1), on-resistance per square, kp,
-# gate and junction capacitance, and the kit's cap_mim_m3_1 parameters at the corner's cap
-# setting. Process, temp, vdd, res and cap of each corner come from the locked limits file.
+# gate and junction capacitance, and the kit's MIM parameters at the corner's cap setting.
+# Process, temp, vdd, res and cap of each corner come from the kit's locked limits file.
 # Any missing tool, file, figure or number stops it with a message and a non-zero exit; the
 # table is written only when all three corners are complete.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set corners {tt ss_cold ff_hot}
-set limits  [file join $root signoff rbbgen_sky130.limits.toml]
-set deck    [file join $root benches dcfit.sp]
-set out     [file join $root analysis sky130_devices.tcl]
-set pdk     [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set ngdir   [file join $pdk sky130A libs.tech ngspice]
+
+# Kit tables: the fit deck, the model library and how a process names its section, the
+# res/cap settings a corner may take, the .spiceinit lines, and the reader of the MIM figures.
+set kits {
+    sky130 {
+        deck       dcfit.sp
+        models     sky130A/libs.tech/ngspice/sky130.lib.spice
+        section    %s
+        processes  {tt ss ff sf fs}
+        rc_default typical
+        rc_pairs   {{typical typical} {low low} {low high} {high low} {high high}}
+        spiceinit  {{set num_threads=1} {set ng_nomodcheck} {set ngbehavior=hsa}}
+        mim        cap_mim_m3_1
+        mim_reader mim_from_rc_files
+    }
+    sg13g2 {
+        deck       dcfit_sg13g2.sp
+        models     ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+        section    mos_%s
+        processes  {tt ss ff sf fs}
+        rc_default typ
+        rc_pairs   {{typ typ} {typ bcs} {typ wcs} {bcs typ} {bcs bcs} {bcs wcs} {wcs typ} {wcs bcs} {wcs wcs}}
+        spiceinit  {{set num_threads=1} {set ng_nomodcheck}
+                    {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi}
+                    {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi}
+                    {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi}
+                    {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi}}
+        mim        cap_cmim
+        mim_reader mim_from_cap_lib
+    }
+}
 
 # Figures that the deck must print, each once, as "name = number".
 set figures {
@@ -82,33 +108,105 @@ proc kit_param {path name} {
     return [expr {$unit eq "u" ? $v * 1e-6 : $v}]
 }
 
-# ---- inputs ----
-if {[llength $argv] == 0} {
-    set jobs 1
-} elseif {[llength $argv] == 2 && [lindex $argv 0] eq "-j" && [lindex $argv 1] in {1 2}} {
-    set jobs [lindex $argv 1]
-} else {
-    die "usage: tclsh analysis/fit_devices.tcl \[-j 1|2\]"
+# A product of plain numbers ("0.9*1.5E-15"), as the kit writes its corner parameters.
+proc product {s what} {
+    set v 1.0
+    foreach factor [split [string map {" " ""} $s] *] {
+        if {![is_num $factor]} { die "$what = '$s' is not a number or a product of numbers" }
+        set v [expr {$v * $factor}]
+    }
+    return $v
 }
+
+# The mim unit's geometry terms: m3_dw from the kit's r+c model, tol_m3 and the area and
+# perimeter capacitance from the corner's res/cap file. The subcircuit must still use them
+# as wc = w + m3_dw + tol_m3, carea = camimc wc lc, cperim = cpmimc 2 (wc + lc).
+# Returns {area fF/um^2, perimeter fF/um, edge bias um}.
+proc mim_from_rc_files {pdk res cap} {
+    set ngdir [file join $pdk sky130A libs.tech ngspice]
+    set mimsub [slurp [file join $pdk sky130A libs.ref sky130_fd_pr spice sky130_fd_pr__cap_mim_m3_1.model.spice]]
+    foreach pat {{wc = 'w\+m3_dw\*1e6\+tol_m3\*1e6'} {carea = 'camimc\*\(wc\)\*\(lc\)'} {cperim = 'cpmimc\*\(\(wc\)\+\(lc\)\)\*2'}} {
+        if {![regexp $pat $mimsub]} { die "cap_mim_m3_1 model no longer reads $pat; update fit_devices.tcl" }
+    }
+    set m3_dw [kit_param [file join $ngdir sky130_fd_pr__model__r+c.model.spice] m3_dw]
+    set rc [file join $ngdir r+c "res_${res}__cap_${cap}"]
+    list [expr {[kit_param ${rc}__lin.spice camimc] * 1e15}] \
+         [expr {[kit_param ${rc}__lin.spice cpmimc] * 1e15}] \
+         [expr {($m3_dw + [kit_param $rc.spice tol_m3]) * 1e6}]
+}
+
+# cap_cmim: area capacitance cap_carea from the corner's section of cornerCAP.lib, perimeter
+# CJSW from the cmim_core model, no edge bias. The subcircuit must still hand w and l to the
+# model in um (l=l/sf w=w/sf with sf=1E-6) and the model must take CJ=cap_carea.
+proc mim_from_cap_lib {pdk res cap} {
+    set mdir [file join $pdk ihp-sg13g2 libs.tech ngspice models]
+    set mod [slurp [file join $mdir capacitors_mod.lib]]
+    foreach pat {{\.param sf=1E-6} {C1 1 MINUS cmim_core l=l/sf w=w/sf scale=1}} {
+        if {![regexp -- $pat $mod]} { die "cap_cmim subcircuit no longer reads $pat; update fit_devices.tcl" }
+    }
+    if {![regexp -line {^\.model cmim_core C \((.*)\)\s*$} $mod -> card]} { die "capacitors_mod.lib: no cmim_core model line" }
+    if {![regexp {(^|\s)CJ=cap_carea(\s|$)} $card]} { die "cmim_core no longer takes CJ=cap_carea: $card" }
+    if {![regexp {(^|\s)CJSW=(\S+)(\s|$)} $card -> - cjsw]} { die "cmim_core has no CJSW: $card" }
+    if {![is_num $cjsw]} { die "cmim_core CJSW = $cjsw is not a number" }
+    # collect the section's lines
+    set section {}
+    set state before
+    foreach line [split [slurp [file join $mdir cornerCAP.lib]] \n] {
+        set line [string trim $line]
+        if {$state eq "before" && [string equal -nocase $line ".LIB cap_$cap"]} { set state in; continue }
+        if {$state eq "in" && [string equal -nocase $line ".ENDL cap_$cap"]} { set state done; break }
+        if {$state eq "in"} { append section $line \n }
+    }
+    if {$state ne "done"} { die "cornerCAP.lib: no complete section cap_$cap" }
+    set hits [regexp -all -inline -line {^\.param cap_carea\s*=\s*(.+?)\s*$} $section]
+    if {[llength $hits] != 2} { die "cornerCAP.lib cap_$cap: expected one cap_carea, found [expr {[llength $hits]/2}]" }
+    set carea [product [lindex $hits 1] "cap_$cap cap_carea"]
+    list [expr {$carea * 1e15}] [expr {$cjsw * 1e15}] 0
+}
+
+# ---- inputs ----
+set usage "usage: tclsh analysis/fit_devices.tcl sky130|sg13g2 \[-j 1|2\]"
+set kit [lindex $argv 0]
+if {$kit eq ""} { die $usage }
+if {![dict exists $kits $kit]} { die "unknown kit '$kit' (known: [join [dict keys $kits] {, }])" }
+set kitdef [dict get $kits $kit]
+set opts [lrange $argv 1 end]
+if {[llength $opts] == 0} {
+    set jobs 1
+} elseif {[llength $opts] == 2 && [lindex $opts 0] eq "-j" && [lindex $opts 1] in {1 2}} {
+    set jobs [lindex $opts 1]
+} else {
+    die $usage
+}
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set" }
+set pdk $::env(PDK_ROOT)
 if {[auto_execok ngspice] eq ""} { die "ngspice is not on PATH" }
-set libfile [file join $ngdir sky130.lib.spice]
+set limits  [file join $root signoff rbbgen_$kit.limits.toml]
+set deck    [file join $root benches [dict get $kitdef deck]]
+set out     [file join $root analysis ${kit}_devices.tcl]
+set libfile [file join $pdk [dict get $kitdef models]]
 if {![file readable $libfile]} { die "model library $libfile missing (PDK_ROOT=$pdk)" }
 set deck_text [slurp $deck]
 set table [read_corners $limits]
 
-# The mim unit's geometry terms: m3_dw from the kit's r+c model, tol_m3 and the area and
-# perimeter capacitance from the corner's res/cap file; the subcircuit must still use them
-# as wc = w + m3_dw + tol_m3, carea = camimc wc lc, cperim = cpmimc 2 (wc + lc).
-set mimsub [slurp [file join $pdk sky130A libs.ref sky130_fd_pr spice sky130_fd_pr__cap_mim_m3_1.model.spice]]
-foreach pat {{wc = 'w\+m3_dw\*1e6\+tol_m3\*1e6'} {carea = 'camimc\*\(wc\)\*\(lc\)'} {cperim = 'cpmimc\*\(\(wc\)\+\(lc\)\)\*2'}} {
-    if {![regexp $pat $mimsub]} { die "cap_mim_m3_1 model no longer reads $pat; update fit_devices.tcl" }
-}
-set m3_dw [kit_param [file join $ngdir sky130_fd_pr__model__r+c.model.spice] m3_dw]
-
-# Device sizes of the fit, from the deck's own instance lines.
+# Device sizes of the fit, from the deck's own instance lines: L, W and fingers (nf or ng),
+# in um as the deck writes them or with a u suffix.
 foreach {dev inst} {n XMN p XMP} {
-    if {![regexp -line "^$inst .* L=(\\S+) W=(\\S+) nf=(\\S+)" $deck_text -> l w nf]} { die "$deck: no $inst line with L, W, nf" }
-    set size($dev) [list ${dev}_l_um $l ${dev}_w_um $w ${dev}_nf $nf]
+    set hits [regexp -all -inline -line "^$inst\\s.*\$" $deck_text]
+    if {[llength $hits] != 1} { die "$deck: expected one $inst line, found [llength $hits]" }
+    set params [dict create]
+    foreach token [lrange [lindex $hits 0] 6 end] {
+        if {![regexp {^([A-Za-z]+)=(\S+)$} $token -> key value]} { die "$deck: $inst: unread parameter $token" }
+        set key [string tolower $key]
+        if {$key eq "ng"} { set key nf }
+        regexp {^(.*)u$} $value -> value
+        if {![is_num $value]} { die "$deck: $inst $key = $value is not a length in um" }
+        dict set params $key $value
+    }
+    foreach key {l w nf} {
+        if {![dict exists $params $key]} { die "$deck: no $inst line with L, W and nf or ng" }
+    }
+    set size($dev) [list ${dev}_l_um [dict get $params l] ${dev}_w_um [dict get $params w] ${dev}_nf [dict get $params nf]]
 }
 
 # ---- one deck per corner ----
@@ -120,11 +218,11 @@ foreach c $corners {
         if {![dict exists $cd $k]} { die "$limits: corner $c has no $k" }
     }
     set proc_ [dict get $cd process]
-    if {$proc_ ni {tt ss ff sf fs}} { die "$limits: corner $c process $proc_ is not a section of sky130.lib.spice" }
-    set res [expr {[dict exists $cd res] ? [dict get $cd res] : "typical"}]
-    set cap [expr {[dict exists $cd cap] ? [dict get $cd cap] : "typical"}]
-    if {!(($res eq "typical" && $cap eq "typical") || ($res in {low high} && $cap in {low high}))} {
-        die "$limits: corner $c has res $res, cap $cap; the kit has typical/typical or low/high pairs"
+    if {$proc_ ni [dict get $kitdef processes]} { die "$limits: corner $c process $proc_ is not a section of [file tail $libfile]" }
+    set res [expr {[dict exists $cd res] ? [dict get $cd res] : [dict get $kitdef rc_default]}]
+    set cap [expr {[dict exists $cd cap] ? [dict get $cd cap] : [dict get $kitdef rc_default]}]
+    if {[list $res $cap] ni [dict get $kitdef rc_pairs]} {
+        die "$limits: corner $c has res $res, cap $cap; the kit has the res/cap pairs [join [dict get $kitdef rc_pairs] {, }]"
     }
     dict set cd res $res
     dict set cd cap $cap
@@ -133,19 +231,19 @@ foreach c $corners {
     # the deck with its three corner lines replaced; each must be there exactly once
     set d $deck_text
     foreach {pat new} [list \
-        {^\.lib .*$}        ".lib \"$libfile\" $proc_" \
+        {^\.lib .*$}        ".lib \"$libfile\" [format [dict get $kitdef section] $proc_]" \
         {^\.temp .*$}       ".temp [dict get $cd temp]" \
         {^\.param vdd=.*$}  ".param vdd=[dict get $cd vdd]"] {
         if {[regexp -all -line $pat $d] != 1} { die "$deck: expected one line matching $pat" }
         regsub -line $pat $d $new d
     }
-    set dir [file join $root build analysis $c]
+    set dir [file join $root build analysis $kit $c]
     file mkdir $dir
     foreach f {dcfit.sp dcfit.log .spiceinit} { file delete -force [file join $dir $f] }
     set fh [open [file join $dir dcfit.sp] w]; puts -nonewline $fh $d; close $fh
-    # as signoff's runs: one thread, and the kit's reading of W with nf
+    # as signoff's runs of the kit: one thread, its own reading of W with fingers, its OSDI models
     set fh [open [file join $dir .spiceinit] w]
-    puts $fh "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    foreach line [dict get $kitdef spiceinit] { puts $fh [string map [list \$PDK_ROOT $pdk] $line] }
     close $fh
     lappend rundirs $c $dir
 }
@@ -160,7 +258,7 @@ while {[llength $queue]} {
     }
     set queue [lrange $queue [expr {2*$jobs}] end]
     foreach {c fh} $running {
-        if {[catch {close $fh} err]} { die "ngspice failed at $c (build/analysis/$c/dcfit.log): $err" }
+        if {[catch {close $fh} err]} { die "ngspice failed at $c (build/analysis/$kit/$c/dcfit.log): $err" }
     }
 }
 
@@ -174,7 +272,7 @@ foreach {c dir} $rundirs {
                  res [dict get $cd res] cap [dict get $cd cap]]
     foreach name $figures {
         set hits [regexp -all -inline -line "^${name} = (.*)\$" $log]
-        if {[llength $hits] != 2} { die "$c: figure $name printed [expr {[llength $hits]/2}] times, not once (build/analysis/$c/dcfit.log)" }
+        if {[llength $hits] != 2} { die "$c: figure $name printed [expr {[llength $hits]/2}] times, not once (build/analysis/$kit/$c/dcfit.log)" }
         set v [string trim [lindex $hits 1]]
         if {![is_num $v]} { die "$c: figure $name = '$v' is not a number" }
         dict set row $name $v
@@ -188,37 +286,37 @@ foreach {c dir} $rundirs {
         dict set row {*}[lrange $size($dev) 2 3]
         dict set row {*}[lrange $size($dev) 4 5]
     }
-    # MIM parameters at the corner's res/cap file (typical/typical for tt)
-    set rc [file join $ngdir r+c "res_[dict get $cd res]__cap_[dict get $cd cap]"]
-    dict set row mim_ca_ff_um2 [format %.6g [expr {[kit_param ${rc}__lin.spice camimc] * 1e15}]]
-    dict set row mim_cp_ff_um  [format %.6g [expr {[kit_param ${rc}__lin.spice cpmimc] * 1e15}]]
-    dict set row mim_dw_um     [format %.6g [expr {($m3_dw + [kit_param $rc.spice tol_m3]) * 1e6}]]
+    # MIM parameters at the corner's res/cap setting
+    lassign [[dict get $kitdef mim_reader] $pdk [dict get $cd res] [dict get $cd cap]] ca cp dw
+    dict set row mim_ca_ff_um2 [format %.6g $ca]
+    dict set row mim_cp_ff_um  [format %.6g $cp]
+    dict set row mim_dw_um     [format %.6g $dw]
     dict set result $c $row
 }
 
 # ---- the table ----
 set commit [expr {[catch {exec git -C $root rev-parse --short HEAD} h] ? "unknown" : $h}]
-set dirty  [expr {[catch {exec git -C $root diff --quiet HEAD -- benches/dcfit.sp analysis/fit_devices.tcl}] ? ", with benches/dcfit.sp or this script changed since" : ""}]
+set dirty  [expr {[catch {exec git -C $root diff --quiet HEAD -- benches/[dict get $kitdef deck] analysis/fit_devices.tcl}] ? ", with benches/[dict get $kitdef deck] or this script changed since" : ""}]
 set date   [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set tmp $out.tmp
 set fh [open $tmp w]
 puts $fh "# Generated by analysis/fit_devices.tcl; do not edit. Rerun it to refresh."
-puts $fh "# Run: benches/dcfit.sp at [join $corners {, }], commit $commit$dirty, $date, ngspice one thread,"
-puts $fh "# models \$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice, corners from signoff/rbbgen_sky130.limits.toml."
+puts $fh "# Run: benches/[dict get $kitdef deck] at [join $corners {, }], commit $commit$dirty, $date, ngspice one thread,"
+puts $fh "# models \$PDK_ROOT/[dict get $kitdef models], corners from signoff/rbbgen_$kit.limits.toml."
 puts $fh "# Read by analysis/pump_sizing.tcl. Units: V, C (temp), Ohm per square, uA/V^2, fF, um;"
 puts $fh "# *_vt0, *_gamma, *_phi2 fit Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF)) to the constant-current"
 puts $fh "# threshold (100 nA W/L, |Vds| 0.1 V); p_* thresholds are |Vtp|; *_phi2 is an effective 2psiF of the fit;"
 puts $fh "# *_vtgm_vsb0 is the gm-max threshold, for reference only."
-puts $fh "# mim_*: cap_mim_m3_1 area (fF/um^2) and perimeter (fF/um) capacitance and the edge bias added to W and L."
+puts $fh "# mim_*: [dict get $kitdef mim] area (fF/um^2) and perimeter (fF/um) capacitance and the edge bias added to W and L."
 puts $fh ""
-puts $fh "set sky130_devices \[dict create\]"
+puts $fh "set ${kit}_devices \[dict create\]"
 dict for {c row} $result {
     foreach dev {n p} {
         if {[dict get $row ${dev}_phi2_at_bound]} {
             puts $fh "# $c: ${dev}_phi2 is the grid's end: the form cannot bend as fast as this Vt(Vsb); see ${dev}_fit_rms_mv."
         }
     }
-    puts $fh "dict set sky130_devices $c {"
+    puts $fh "dict set ${kit}_devices $c {"
     dict for {k v} $row { puts $fh [format "    %-16s %s" $k $v] }
     puts $fh "}"
 }

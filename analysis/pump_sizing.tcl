@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# pump_sizing.tcl: hand analysis of the SKY130 charge pump (architecture, Charge pump).
+# pump_sizing.tcl: hand analysis of the charge pump (architecture, Charge pump).
 #
-#   tclsh analysis/pump_sizing.tcl [DEVICES.tcl]     prints name = number lines and one table
+#   tclsh analysis/pump_sizing.tcl KIT [DEVICES.tcl]     KIT sky130 or sg13g2; prints name = number lines and tables
 #   set ::pump_sizing_lib 1; source analysis/pump_sizing.tcl     procs only (tests)
 #
 # Evaluates, for three rectifier kinds and the corners tt, ss_cold and ff_hot,
@@ -28,10 +28,11 @@
 # the transfer runs (the refill has not begun), so V_stop = max(VNW + I R, V_stop - a VDD + |Vtp|).
 # The switch's gate lies between those two levels during a transfer, so the two bracket the
 # refill model for the same thresholds. Stress: the largest |FA - FB|, just after an edge,
-# (V_low + a VDD) - (V_stop - a VDD), against the build rule's VDD plus tolerance, 1.26 V.
-# The device figures come from analysis/sky130_devices.tcl (analysis/fit_devices.tcl), the
-# stage capacitor from the cell cells/sky130/rbb_pump.spice, the rectifier's switch widths from
-# cells/sky130/rbb_rectifier.spice; nothing here reads the kit directly.
+# (V_low + a VDD) - (V_stop - a VDD), against the build rule's VDD plus tolerance (row pump_stress).
+# The device figures come from analysis/KIT_devices.tcl (analysis/fit_devices.tcl), the
+# stage capacitor from the cell cells/KIT/rbb_pump.spice, the rectifier's switch widths from
+# cells/KIT/rbb_rectifier.spice, the start-up row and the stress limit from the rows pump_iout
+# and pump_stress of signoff/rbbgen_KIT.toml; nothing here reads the kit directly.
 
 namespace eval pump {
     variable root    [file normalize [file join [file dirname [info script]] ..]]
@@ -43,7 +44,8 @@ namespace eval pump {
     variable keys {vdd temp n_vt0 n_gamma n_phi2 p_vt0 p_gamma p_phi2 n_ron_sq p_ron_sq
                    n_cgg_ff p_cgg_ff n_cdb_ff p_cdb_ff p_w_um p_l_um
                    mim_ca_ff_um2 mim_cp_ff_um mim_dw_um}
-    # The design's operating values (architecture, Charge pump and Sign-off)
+    # The design's operating values (architecture, Charge pump and Sign-off); the start-up row
+    # need_row_a comes from the kit's configuration (pump::use_kit)
     variable design {
         n          1
         branches   2
@@ -52,15 +54,21 @@ namespace eval pump {
         iload_a    5e-6
         t_start_s  100e-6
         i_div_a    0.8e-6
-        need_row_a 6.9e-6
         vnw_off_v  0.05
         n_max      32
+        units_max  64
     }
+    # Kits: the names their cells give the MIM unit and the output switch, and the unit of a
+    # length written without a suffix (SKY130 cells run with scale 1e-6, SG13G2 in metres)
+    variable kits {
+        sky130 {mim sky130_fd_pr__cap_mim_m3_1 pfet sky130_fd_pr__pfet_01v8 bare_um 1}
+        sg13g2 {mim cap_cmim pfet sg13_lv_pmos bare_um 1e6}
+    }
+    variable kit ""
     # halving one of two branch capacitors removes a quarter of the strength
     variable catch_limit [expr {4.0/3.0}]
-    # the cells' build rule (the row pump_stress): no gate or drain-source above VDD plus its
-    # tolerance, 1.2 V + 5 %
-    variable stress_limit_v 1.26
+    # the cells' build rule (the row pump_stress), set by pump::use_kit
+    variable stress_limit_v ""
     # the refill fixed point: steps allowed, and the change (V) below which it has converged
     variable refill_maxit 1000
     variable refill_tol_v 1e-9
@@ -86,15 +94,68 @@ proc pump::num {v what {how any}} {
     return $v
 }
 
+# The kit's entry of the kits table; an unknown kit is refused.
+proc pump::kit_entry {kit} {
+    variable kits
+    if {![dict exists $kits $kit]} { error "unknown kit '$kit' (known: [join [dict keys $kits] {, }])" }
+    dict get $kits $kit
+}
+
+# One number of one [[spec]] row of a configuration: key (min or max) of the row named name,
+# which must be given in unit. Other lines of the file are not read.
+proc pump::config_row {path name key unit} {
+    if {![file readable $path]} { error "configuration $path is missing" }
+    set f [open $path r]; set text [read $f]; close $f
+    set rows {}
+    set in 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$in} { lappend rows $cur }
+            set in [expr {$line eq "\[\[spec\]\]"}]
+            set cur {}
+            continue
+        }
+        if {$in && [regexp {^(name|min|max|unit)\s*=\s*("[^"]*"|[^\s#]+)\s*(#.*)?$} $line -> k v]} {
+            if {[dict exists $cur $k]} { error "$path: a \[\[spec\]\] row gives $k twice" }
+            regexp {^"(.*)"$} $v -> v
+            dict set cur $k $v
+        }
+    }
+    if {$in} { lappend rows $cur }
+    set found {}
+    foreach row $rows {
+        if {[dict exists $row name] && [dict get $row name] eq $name} { lappend found $row }
+    }
+    if {[llength $found] != 1} { error "$path: [llength $found] rows named $name, not one" }
+    set row [lindex $found 0]
+    if {![dict exists $row $key]} { error "$path: row $name has no $key" }
+    if {![dict exists $row unit] || [dict get $row unit] ne $unit} { error "$path: row $name is not in $unit" }
+    num [dict get $row $key] "$name $key" pos
+}
+
+# Selects the kit: its start-up row (pump_iout, uA) and stress limit (pump_stress, mV).
+proc pump::use_kit {kit {config ""}} {
+    variable root; variable design; variable stress_limit_v
+    kit_entry $kit
+    if {$config eq ""} { set config [file join $root signoff rbbgen_$kit.toml] }
+    set need [config_row $config pump_iout min uA]
+    set stress [config_row $config pump_stress max mV]
+    dict set design need_row_a [expr {$need * 1e-6}]
+    set stress_limit_v [expr {$stress * 1e-3}]
+    set [namespace current]::kit $kit
+}
+
 # Reads a device table in a safe interpreter (the file is data, not code that may act), and
-# checks that every corner holds every figure as a number.
-proc pump::load_devices {path} {
+# checks that every corner holds every figure as a number. The table sets KIT_devices.
+proc pump::load_devices {path kit} {
     variable keys
+    kit_entry $kit
     if {![file readable $path]} { error "device table $path is missing" }
     set f [open $path r]; set text [read $f]; close $f
     set i [interp create -safe]
     set rc [catch {interp eval $i $text} err]
-    if {!$rc} { set rc [catch {interp eval $i {set sky130_devices}} devs] }
+    if {!$rc} { set rc [catch {interp eval $i [list set ${kit}_devices]} devs] }
     interp delete $i
     if {$rc} { error "device table $path does not read: [expr {[info exists devs] ? $devs : $err}]" }
     if {[catch {dict size $devs}] || [dict size $devs] == 0} { error "device table $path holds no corner" }
@@ -119,16 +180,54 @@ proc pump::fig {cd key {how any}} {
     return [num [dict get $cd $key] $key $how]
 }
 
-# The stage capacitor of the cell: W, L and m of XCA and XCB, which must match.
-proc pump::design_cap {cellfile} {
+# A length in um: a number with a u suffix is in um, one without takes the kit's bare unit.
+proc pump::length_um {v bare what} {
+    if {[regexp {^(.*)u$} $v -> x]} { return [num $x $what pos] }
+    num $v $what pos
+    expr {$bare == 1 ? $v : double([format %.9g [expr {$v * $bare}]])}
+}
+
+# One instance of a cell: the single line that starts with inst, nodes node names, then the
+# device name and key=value parameters (w, l, nf or ng, m; no others). Returns a dict of
+# w_um, l_um, fingers (1 when not given) and m (1 when not given).
+proc pump::cell_device {text inst nodes device kit what} {
+    set bare [dict get [kit_entry $kit] bare_um]
+    set lines [regexp -all -inline -line "^$inst\\s.*\$" $text]
+    if {[llength $lines] != 1} { error "$what: not one $inst line" }
+    set tokens [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $tokens [expr {$nodes + 1}]] ne $device} { error "$what: $inst is not a $device with $nodes nodes" }
+    set params [dict create]
+    foreach token [lrange $tokens [expr {$nodes + 2}] end] {
+        if {![regexp {^([A-Za-z]+)=(\S+)$} $token -> key value]} { error "$what: $inst: unread parameter '$token'" }
+        set key [string tolower $key]
+        if {$key ni {w l nf ng m}} { error "$what: $inst: unknown parameter $key" }
+        if {$key in {nf ng}} { set key fingers }
+        if {[dict exists $params $key]} { error "$what: $inst gives $key twice" }
+        dict set params $key $value
+    }
+    foreach key {w l} {
+        if {![dict exists $params $key]} { error "$what: $inst has no [string toupper $key]" }
+    }
+    set fingers [expr {[dict exists $params fingers] ? [dict get $params fingers] : 1}]
+    set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+    dict create w_um [length_um [dict get $params w] $bare "$inst W"] l_um [length_um [dict get $params l] $bare "$inst L"] \
+        fingers [num $fingers "$inst fingers" count] m [num $m "$inst m" count]
+}
+
+proc pump::read_cell {cellfile} {
     if {![file readable $cellfile]} { error "cell $cellfile is missing" }
     set f [open $cellfile r]; set text [read $f]; close $f
+    return $text
+}
+
+# The stage capacitor of the cell: W, L (um) and m of XCA and XCB, which must match.
+proc pump::design_cap {cellfile kit} {
+    set mim [dict get [kit_entry $kit] mim]
+    set text [read_cell $cellfile]
     set got {}
     foreach inst {XCA XCB} {
-        if {![regexp -line "^$inst\\s+\\S+\\s+\\S+\\s+sky130_fd_pr__cap_mim_m3_1\\s+W=(\\S+)\\s+L=(\\S+)\\s+m=(\\S+)\\s*$" $text -> w l m]} {
-            error "$cellfile: no $inst cap_mim_m3_1 line with W, L and m"
-        }
-        lappend got [list [num $w "$inst W" pos] [num $l "$inst L" pos] [num $m "$inst m" count]]
+        set d [cell_device $text $inst 2 $mim $kit $cellfile]
+        lappend got [list [dict get $d w_um] [dict get $d l_um] [dict get $d m]]
     }
     if {[lindex $got 0] ne [lindex $got 1]} { error "$cellfile: XCA and XCB differ ([lindex $got 0] / [lindex $got 1])" }
     return [lindex $got 0]
@@ -136,14 +235,12 @@ proc pump::design_cap {cellfile} {
 
 # The rectifier's switch widths (um): {W of XMO, W of XMW1 = XMW2}. The well switches' source
 # and gate load the flying node; the output switch must be the fit's pfet (its R and caps).
-proc pump::rectifier_w {cellfile} {
-    if {![file readable $cellfile]} { error "cell $cellfile is missing" }
-    set f [open $cellfile r]; set text [read $f]; close $f
+proc pump::rectifier_w {cellfile kit} {
+    set pfet [dict get [kit_entry $kit] pfet]
+    set text [read_cell $cellfile]
     set got {}
     foreach inst {XMO XMW1 XMW2} {
-        set hits [regexp -all -inline -line "^$inst\\s+(?:\\S+\\s+){4}sky130_fd_pr__pfet_01v8\\s+L=\\S+\\s+W=(\\S+)\\s" $text]
-        if {[llength $hits] != 2} { error "$cellfile: not one $inst pfet_01v8 line with L and W" }
-        dict set got $inst [num [lindex $hits 1] "$inst W" pos]
+        dict set got $inst [dict get [cell_device $text $inst 4 $pfet $kit $cellfile] w_um]
     }
     if {[dict get $got XMW1] != [dict get $got XMW2]} {
         error "$cellfile: XMW1 and XMW2 differ ([dict get $got XMW1] / [dict get $got XMW2])"
@@ -206,10 +303,11 @@ proc pump::stress {v_low v_stop a vdd} {
     expr {($v_low + $a * $vdd) - ($v_stop - $a * $vdd)}
 }
 
-# 1 when a stress (V) keeps to the build rule's limit, 1.26 V unless given.
+# 1 when a stress (V) keeps to the build rule's limit, the kit's unless given.
 proc pump::stress_met {v {limit ""}} {
     variable stress_limit_v
     if {$limit eq ""} { set limit $stress_limit_v }
+    if {$limit eq ""} { error "no stress limit: no kit selected" }
     num $v stress; num $limit "stress limit" pos
     expr {$v <= $limit ? 1 : 0}
 }
@@ -326,7 +424,8 @@ proc pump::refill_levels {cd p vnw {gate rest} {maxit ""}} {
     set a    [expr {$c_f / $ct}]
     set bfc  [expr {$branches * $f_hz * $ct}]
     if {$gate eq "edge" && $a * $vdd <= $vtp} {
-        error "gate at its post-edge low: a VDD = [expr {$a * $vdd}] V never opens the output switch (|Vtp| = $vtp V)"
+        return -code error -errorcode {PUMP SWITCH_CLOSED} \
+            "gate at its post-edge low: a VDD = [expr {$a * $vdd}] V never opens the output switch (|Vtp| = $vtp V)"
     }
     # the premise as the start
     set x $vdd
@@ -380,11 +479,29 @@ proc pump::n_needed {kind cd p vnw need nmax} {
     return 0
 }
 
+# Least number of MIM units (w x l um) per branch, 1 to umax, whose current at vnw reaches
+# need; 0 when none does. The top-plate parasitic stays as it is.
+proc pump::units_needed {kind cd p vnw need w l umax} {
+    num $need need pos; num $umax "unit limit" count
+    for {set m 1} {$m <= $umax} {incr m} {
+        dict set p c_f [mim_c $cd $w $l $m]
+        # a bound whose switch never opens at this size carries nothing; any other error stands
+        try {
+            set i [iout $kind $cd $p $vnw]
+        } trap {PUMP SWITCH_CLOSED} {} {
+            set i 0
+        }
+        if {$i >= $need} { return $m }
+    }
+    return 0
+}
+
 # The start-up need at ss_cold: ramp of 200 pF from VDD to the held point in 100 us, the
-# 5 uA load and the VNW divider; the locked row rounds it up to 6.9 uA.
+# 5 uA load and the VNW divider; the kit's row pump_iout rounds it up.
 proc pump::need {vdd} {
     variable design
     num $vdd VDD pos
+    if {![dict exists $design need_row_a]} { error "no start-up row: no kit selected" }
     dict with design {}
     set ramp [expr {(0.5 * $vdd - $vnw_off_v) * $cload_f / $t_start_s}]
     set arith [expr {$ramp + $iload_a + $i_div_a}]
@@ -465,6 +582,13 @@ proc pump::analyse {devs unit rect} {
         dict set r $k halved_iout [expr {([iout $k $ss $p [dict get $r vnw ss_cold]] + [iout $k $ss $ph [dict get $r vnw ss_cold]]) / 2}]
     }
     dict set r halved_iout [dict get $r pmos_gate halved_iout]
+
+    # units per branch that carry the need at ss_cold
+    foreach k $all {
+        set u [units_needed $k $ss [dict get $r p ss_cold] [dict get $r vnw ss_cold] $nd $w $l [dict get $design units_max]]
+        dict set r $k units_needed $u
+        dict set r $k c_needed [expr {$u ? [mim_c $ss $w $l $u] : ""}]
+    }
     return $r
 }
 
@@ -483,9 +607,9 @@ proc pump::say {name v scale fmt why} {
 
 proc pump::report {r devfile} {
     variable kinds; variable corners; variable design; variable catch_limit
-    variable gate_models; variable stress_limit_v
+    variable gate_models; variable stress_limit_v; variable kit
     set b pmos_gate
-    puts "# pump_sizing: hand analysis of rbb_pump on SKY130 from [file tail $devfile]"
+    puts "# pump_sizing: hand analysis of rbb_pump on [string toupper $kit] from [file tail $devfile]"
     puts "# n_needed_* and n_reach_* = 0: no N up to [dict get $design n_max]"
     puts "n_stages = [dict get $design n]"
     puts "branches = [dict get $design branches]"
@@ -541,6 +665,11 @@ proc pump::report {r devfile} {
     puts "packet_mv_ff_hot_refill = [fmt [dict get $r pmos_gate_refill ff_hot packet] 1e3 %.3f]"
     puts "catch_ratio_refill = [format %.4f [dict get $r pmos_gate_refill ratio]]"
     puts "fault_caught_by_hand_refill = [dict get $r pmos_gate_refill caught]"
+    puts "# units_needed_ss_cold_*: least MIM units of [dict get $r unit_w] x [dict get $r unit_l] um per branch for the need at ss_cold, 0: none up to [dict get $design units_max]"
+    foreach k [concat $kinds [lrange $gate_models 1 end]] {
+        puts "units_needed_ss_cold_$k = [dict get $r $k units_needed]"
+        say c_needed_pf_ss_cold_$k [dict get $r $k c_needed] 1e12 %.4f "no unit count up to [dict get $design units_max] meets the need"
+    }
     puts ""
     puts "| Figure | Corner | nmos_diode | pmos_diode | pmos_gate (baseline) |"
     puts "|---|---|---|---|---|"
@@ -601,15 +730,15 @@ proc pump::report {r devfile} {
     puts ""
     puts "| Figure | Corner | pmos_gate, first model: refill to VDD (premise) | pmos_gate, second model: refill level | bound: switch's gate at its post-edge low |"
     puts "|---|---|---|---|---|"
-    foreach {label key scale fmt endkey} {
+    foreach {label key scale fmt endkey} [subst -nobackslashes -novariables {
         "V_low, refilled node, V (ends by)" v_low 1 %.3f term_low
         "V_stop, transfer's end, V (ends by)" v_stop 1 %.3f term
         "iout at VNW = 1.5 VDD - 50 mV, uA" iout 1e6 %.2f ""
         "Packet, one branch transfer on 200 pF, mV" packet 1e3 %.2f ""
         "vout open loop at 5 uA, mV (none: cannot carry 5 uA)" vout 1e3 %.0f ""
         "Stress, \\|FA - FB\\| just after an edge, mV" stress 1e3 %.0f ""
-        "Stress within 1.26 V (1 met, 0 not)" stress_met 1 %d ""
-    } {
+        "Stress within [format %.3g $stress_limit_v] V (1 met, 0 not)" stress_met 1 %d ""
+    }] {
         foreach c $corners {
             set vals {}
             foreach k $gate_models {
@@ -628,11 +757,13 @@ proc pump::report {r devfile} {
 
 proc pump::main {argv} {
     variable root
-    if {[llength $argv] > 1} { error "usage: tclsh analysis/pump_sizing.tcl \[DEVICES.tcl\]" }
-    set devfile [expr {[llength $argv] ? [lindex $argv 0] : [file join $root analysis sky130_devices.tcl]}]
-    set devs [load_devices $devfile]
-    set unit [design_cap [file join $root cells rbb_pump.spice]]
-    set rect [rectifier_w [file join $root cells rbb_rectifier.spice]]
+    if {[llength $argv] < 1 || [llength $argv] > 2} { error "usage: tclsh analysis/pump_sizing.tcl sky130|sg13g2 \[DEVICES.tcl\]" }
+    set kit [lindex $argv 0]
+    use_kit $kit
+    set devfile [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root analysis ${kit}_devices.tcl]}]
+    set devs [load_devices $devfile $kit]
+    set unit [design_cap [file join $root cells $kit rbb_pump.spice] $kit]
+    set rect [rectifier_w [file join $root cells $kit rbb_rectifier.spice] $kit]
     report [analyse $devs $unit $rect] $devfile
 }
 

@@ -52,7 +52,7 @@ sim=$(echo "$line" | grep -oE '(^|[ ,:])iout_ua ?= ?[^, ]+' | sed -E 's/.*iout_u
 [ "$(echo "$sim" | grep -c .)" -eq 1 ] && is_num "$sim" || fail_all "signoff sim: iout_ua missing or unparsed ('$sim'); see $simlog"
 
 # ---- hand analysis: pmos_gate at ss_cold, both models ----
-handout=$(tclsh analysis/pump_sizing.tcl 2>&1) || fail_all "analysis/pump_sizing.tcl failed: $(echo "$handout" | tail -1)"
+handout=$(tclsh analysis/pump_sizing.tcl sky130 2>&1) || fail_all "analysis/pump_sizing.tcl failed: $(echo "$handout" | tail -1)"
 hand_fig() {
     local v
     v=$(echo "$handout" | sed -n "s/^$1 = //p")

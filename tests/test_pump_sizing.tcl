@@ -23,6 +23,11 @@ proc check {name script} {
 }
 proc near {a b {tol 1e-9}} { expr {abs($a - $b) <= $tol * max(1.0, abs($b))} }
 
+# select SKY130 for the cases up to the SG13G2 ones at the end
+set rc [catch {pump::use_kit sky130} err]
+if {$rc} { puts "# $err" }
+case kit_sky130_selects [expr {!$rc}]
+
 set eps 1e-9
 
 # ---- the catch condition at 4/3 ----
@@ -82,6 +87,21 @@ check vout_none_just_above_cap {[pump::vout pmos_gate $cd $p 1.001e-6] eq ""}
 check diode_no_reverse_current {[pump::iout pmos_diode $cd $p 1.9] == 0}
 # the mim unit as the kit computes it: 2 fF/um2 x 16 x 16 um, no perimeter
 check mim_unit_known {[near [pump::mim_c $cd 16 16 1] 512e-15]}
+
+# ---- MIM units per branch for a need, just either side of a whole unit and of the unit limit ----
+# pmos_diode at VNW 1.2 V: iout = 2 x 1 MHz x m x 512 fF x 0.3 V = m x 0.3072 uA, so 0.9216 uA
+# takes exactly 3 units
+set need3 0.9216e-6
+check units_just_below_three {[pump::units_needed pmos_diode $cd $p 1.2 [expr {$need3 * (1 - $eps)}] 16 16 64] == 3}
+check units_just_above_three {[pump::units_needed pmos_diode $cd $p 1.2 [expr {$need3 * (1 + $eps)}] 16 16 64] == 4}
+check units_none_within_limit {[pump::units_needed pmos_diode $cd $p 1.2 [expr {$need3 * (1 + $eps)}] 16 16 3] == 0}
+refused units_zero_limit { pump::units_needed pmos_diode $cd $p 1.2 $need3 16 16 0 }
+refused units_text_need { pump::units_needed pmos_diode $cd $p 1.2 1u 16 16 64 }
+# the bound's switch stays shut while a VDD <= |Vtp| 0.9 V (0.2 pF parasitic: a = 0.885 at 3
+# units, 0.911 at 4), which counts as no current, not as an error
+set cde [dict replace $cd p_vt0 0.9 n_vt0 0.6 n_gamma 0]
+check units_skip_closed_bound {[pump::units_needed pmos_gate_edge $cde [dict replace $p cpar_f 0.2e-12] 1.45 1e-12 16 16 64] == 4}
+refused units_other_error_stands { pump::units_needed pmos_gate_edge [dict remove $cde n_gamma] [dict replace $p cpar_f 0.2e-12] 1.45 1e-12 16 16 64 }
 
 # ---- inputs that must be refused ----
 refused negative_c { pump::iout pmos_gate $cd [dict replace $p c_f -1e-12] 1.2 }
@@ -168,7 +188,7 @@ refused refill_nan_vdd { pump::transfer pmos_gate_refill [dict replace $cdv vdd 
 # ---- the device table ----
 set devfile [file join $root analysis sky130_devices.tcl]
 set devs {}
-case device_table_reads [expr {![catch {pump::load_devices $devfile} devs]}]
+case device_table_reads [expr {![catch {pump::load_devices $devfile sky130} devs]}]
 refused missing_corner { pump::corner $devs nosuch }
 set tmp [file join $root build tests pump_sizing]
 file mkdir $tmp
@@ -178,20 +198,20 @@ set f [open $devfile r]; set good [read $f]; close $f
 set bad [regsub -line {^(\s+p_vt0\s+)\S+} $good {\1 1.0x2}]
 write $tmp/garbled.tcl $bad
 case garbled_fixture_differs [expr {$bad ne $good}]
-refused garbled_device_table { pump::load_devices $tmp/garbled.tcl }
+refused garbled_device_table { pump::load_devices $tmp/garbled.tcl sky130 }
 # one figure dropped
 write $tmp/dropped.tcl [regsub -line -all {^\s+n_gamma\s+\S+\n} $good ""]
-refused device_figure_dropped { pump::load_devices $tmp/dropped.tcl }
+refused device_figure_dropped { pump::load_devices $tmp/dropped.tcl sky130 }
 # not Tcl at all, and a table that tries to act
 write $tmp/broken.tcl "dict set sky130_devices tt \{\n"
-refused device_table_broken { pump::load_devices $tmp/broken.tcl }
+refused device_table_broken { pump::load_devices $tmp/broken.tcl sky130 }
 write $tmp/acts.tcl "exec rm -rf /nonexistent\nset sky130_devices {}\n"
-refused device_table_runs_nothing { pump::load_devices $tmp/acts.tcl }
-refused device_table_missing { pump::load_devices $tmp/nosuch.tcl }
+refused device_table_runs_nothing { pump::load_devices $tmp/acts.tcl sky130 }
+refused device_table_missing { pump::load_devices $tmp/nosuch.tcl sky130 }
 
 # ---- the script as run: exits 0 and prints its verdict on the real table, non-zero on bad input ----
 set tclsh [info nameofexecutable]
-set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl]} out]
+set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sky130} out]
 case script_runs [expr {!$rc && [regexp -line {^fault_caught_by_hand = [01]$} $out]
                         && [regexp -line {^catch_ratio = [0-9.]+$} $out]
                         && [regexp -line {^\| Figure \| Corner \|} $out]}]
@@ -206,10 +226,10 @@ foreach c {tt ss_cold ff_hot} {
     if {![regexp -line "^stress_met_pmos_gate_refill_$c = \[01\]\$" $out]} { set ok 0 }
 }
 case script_prints_refill_model $ok
-case script_exits_nonzero_on_garbled [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] $tmp/garbled.tcl 2>@1}]
+case script_exits_nonzero_on_garbled [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sky130 $tmp/garbled.tcl 2>@1}]
 # a table without ss_cold
 write $tmp/no_ss.tcl [regsub {dict set sky130_devices ss_cold \{[^\}]*\}} $good ""]
-case script_exits_nonzero_on_missing_corner [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] $tmp/no_ss.tcl 2>@1}]
+case script_exits_nonzero_on_missing_corner [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sky130 $tmp/no_ss.tcl 2>@1}]
 
 # ---- the rectifier's widths, read from its cell (pump::rectifier_w) ----
 set rt [file join $root build tests rectifier_w]
@@ -224,16 +244,117 @@ proc rcell {path mo w1 w2} {
     close $f
 }
 rcell $rt/ok.spice 16 24 24
-check rectifier_w_reads_widths {[pump::rectifier_w $rt/ok.spice] eq {16 24}}
-check rectifier_w_reads_the_cell {[lindex [pump::rectifier_w [file join $root cells rbb_rectifier.spice]] 1] > 0}
+check rectifier_w_reads_widths {[pump::rectifier_w $rt/ok.spice sky130] eq {16 24}}
+check rectifier_w_reads_the_cell {[lindex [pump::rectifier_w [file join $root cells sky130 rbb_rectifier.spice] sky130] 1] > 0}
 rcell $rt/diff12.spice 16 24 23.99
-refused rectifier_w_switches_differ_12 { pump::rectifier_w $rt/diff12.spice }
+refused rectifier_w_switches_differ_12 { pump::rectifier_w $rt/diff12.spice sky130 }
 rcell $rt/diff21.spice 16 23.99 24
-refused rectifier_w_switches_differ_21 { pump::rectifier_w $rt/diff21.spice }
+refused rectifier_w_switches_differ_21 { pump::rectifier_w $rt/diff21.spice sky130 }
 rcell $rt/garbled.spice 16 2x4 2x4
-refused rectifier_w_garbled_width { pump::rectifier_w $rt/garbled.spice }
+refused rectifier_w_garbled_width { pump::rectifier_w $rt/garbled.spice sky130 }
 rcell $rt/missing.spice 16 "" 24
-refused rectifier_w_missing_switch { pump::rectifier_w $rt/missing.spice }
-refused rectifier_w_missing_file { pump::rectifier_w $rt/absent.spice }
+refused rectifier_w_missing_switch { pump::rectifier_w $rt/missing.spice sky130 }
+refused rectifier_w_missing_file { pump::rectifier_w $rt/absent.spice sky130 }
+
+# ---- the kit argument ----
+puts "# kit argument"
+refused kit_unknown_refused { pump::use_kit nokit }
+refused kit_unknown_table_refused { pump::load_devices $devfile nokit }
+set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] nokit 2>@1} out]
+case script_nokit_fails [expr {$rc && [string match "*unknown kit 'nokit'*" $out]}]
+case script_without_kit_fails [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] 2>@1}]
+set rc [catch {exec $tclsh [file join $root analysis fit_devices.tcl] nokit 2>@1} out]
+case fit_nokit_fails [expr {$rc && [string match "*unknown kit 'nokit'*" $out]}]
+case fit_without_kit_fails [catch {exec $tclsh [file join $root analysis fit_devices.tcl] -j 2 2>@1}]
+# the SKY130 table read as the SG13G2 one sets no sg13g2_devices
+refused device_table_of_other_kit { pump::load_devices $devfile sg13g2 }
+set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sg13g2 $tmp/nosuch.tcl 2>@1} out]
+case script_missing_device_table_fails [expr {$rc && [string match "*device table*missing*" $out]}]
+
+# ---- the rows read from each kit's configuration ----
+check config_sky130_rows {[near [pump::config_row [file join $root signoff rbbgen_sky130.toml] pump_iout min uA] 6.9]
+                          && [near [pump::config_row [file join $root signoff rbbgen_sky130.toml] pump_stress max mV] 1260]}
+check config_sg13g2_rows {[near [pump::config_row [file join $root signoff rbbgen_sg13g2.toml] pump_iout min uA] 6.6]
+                          && [near [pump::config_row [file join $root signoff rbbgen_sg13g2.toml] pump_stress max mV] 945]}
+set ct [file join $root build tests config_row]
+file mkdir $ct
+proc spec_rows {path rows} {
+    set f [open $path w]
+    foreach row $rows { puts $f "\[\[spec\]\]\n$row\n" }
+    close $f
+}
+spec_rows $ct/ok.toml {{name = "pump_iout"
+min = 6.6
+unit = "uA"}}
+check config_fixture_reads {[near [pump::config_row $ct/ok.toml pump_iout min uA] 6.6]}
+spec_rows $ct/garbled.toml {{name = "pump_iout"
+min = 6.6x
+unit = "uA"}}
+refused config_garbled_min { pump::config_row $ct/garbled.toml pump_iout min uA }
+spec_rows $ct/unit.toml {{name = "pump_iout"
+min = 6.6
+unit = "mA"}}
+refused config_wrong_unit { pump::config_row $ct/unit.toml pump_iout min uA }
+spec_rows $ct/twice.toml {{name = "pump_iout"
+min = 6.6
+unit = "uA"} {name = "pump_iout"
+min = 6.9
+unit = "uA"}}
+refused config_row_twice { pump::config_row $ct/twice.toml pump_iout min uA }
+refused config_row_absent { pump::config_row $ct/ok.toml pump_stress max mV }
+refused config_missing_file { pump::config_row $ct/absent.toml pump_iout min uA }
+
+# ---- SG13G2 cells: ng= and lengths in metres with a u suffix ----
+puts "# SG13G2"
+proc gcell {path mo w1 w2 {extra ""}} {
+    set f [open $path w]
+    puts $f ".subckt rbb_rectifier FLY GATE VNW NW VSS"
+    puts $f "XMO FLY GATE VNW NW sg13_lv_pmos w=$mo l=0.13u ng=8 m=1$extra"
+    puts $f "XMW1 NW VNW FLY NW sg13_lv_pmos w=$w1 l=0.13u ng=6 m=1"
+    puts $f "XMW2 NW FLY VNW NW sg13_lv_pmos w=$w2 l=0.13u ng=6 m=1"
+    puts $f ".ends"
+    close $f
+}
+gcell $rt/g_ok.spice 16u 24u 24u
+check sg13g2_rectifier_w_reads_widths {[pump::rectifier_w $rt/g_ok.spice sg13g2] eq {16 24}}
+set f [open $rt/g_ok.spice r]; set gtext [read $f]; close $f
+if {[catch {pump::cell_device $gtext XMO 4 sg13_lv_pmos sg13g2 g_ok} d]} { puts "# $d"; set d {} }
+check sg13g2_output_switch_fingers {[dict exists $d fingers] && [dict get $d fingers] == 8 && [near [dict get $d w_um] 16] && [near [dict get $d l_um] 0.13]}
+if {[catch {pump::cell_device $gtext XMW1 4 sg13_lv_pmos sg13g2 g_ok} d]} { puts "# $d"; set d {} }
+check sg13g2_well_switch_fingers {[dict exists $d fingers] && [dict get $d fingers] == 6 && [near [dict get $d w_um] 24]}
+# a length without suffix is in metres on SG13G2
+gcell $rt/g_metres.spice 1.6e-05 24u 24u
+check sg13g2_bare_length_in_metres {[pump::rectifier_w $rt/g_metres.spice sg13g2] eq {16.0 24}}
+gcell $rt/g_garbled.spice 16x 24u 24u
+refused sg13g2_garbled_width { pump::rectifier_w $rt/g_garbled.spice sg13g2 }
+gcell $rt/g_both.spice 16u 24u 24u " nf=8"
+refused sg13g2_fingers_given_twice { pump::rectifier_w $rt/g_both.spice sg13g2 }
+gcell $rt/g_extra.spice 16u 24u 24u " as=1p"
+refused sg13g2_unknown_parameter { pump::rectifier_w $rt/g_extra.spice sg13g2 }
+refused sg13g2_cell_read_as_sky130 { pump::rectifier_w $rt/g_ok.spice sky130 }
+refused sky130_cell_read_as_sg13g2 { pump::rectifier_w $rt/ok.spice sg13g2 }
+check sg13g2_pump_cell_units {[pump::design_cap [file join $root cells sg13g2 rbb_pump.spice] sg13g2] eq {16 16 4}}
+
+# ---- SG13G2: the kit's rows, its table and one figure by hand ----
+case kit_sg13g2_selects [expr {![catch {pump::use_kit sg13g2}]}]
+# start-up at ss_cold: (0.5 x 0.855 - 0.05) V x 200 pF / 100 us + 5 uA + 0.8 uA = 6.555 uA,
+# below the row's 6.6 uA, which wins
+if {[catch {pump::need 0.855} nd]} { puts "# $nd"; set nd {0 0 0} }
+check sg13g2_need_known {[near [lindex $nd 1] 6.555e-6] && [near [lindex $nd 0] 6.6e-6]}
+case sg13g2_stress_just_below_limit [expr {[pump::stress_met [expr {0.945 - $eps}]] == 1}]
+case sg13g2_stress_just_above_limit [expr {[pump::stress_met [expr {0.945 + $eps}]] == 0}]
+set gdevfile [file join $root analysis sg13g2_devices.tcl]
+set gdevs {}
+case sg13g2_device_table_reads [expr {![catch {pump::load_devices $gdevfile sg13g2} gdevs]}]
+# cap_cmim at ss_cold (cap bcs): 4 x (0.9 x 1.5 fF/um2 x 16 x 16 um + 0.04 fF/um x 2 x 32 um)
+# = 4 x (345.6 + 2.56) fF = 1.39264 pF; at ff_hot (cap wcs) 4 x (422.4 + 2.56) fF = 1.69984 pF
+check sg13g2_branch_c_ss_cold_known {[near [pump::mim_c [pump::corner $gdevs ss_cold] 16 16 4] 1.39264e-12 1e-3]}
+check sg13g2_branch_c_ff_hot_known {[near [pump::mim_c [pump::corner $gdevs ff_hot] 16 16 4] 1.69984e-12 1e-3]}
+set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sg13g2} out]
+case sg13g2_script_runs [expr {!$rc && [regexp -line {^# pump_sizing: hand analysis of rbb_pump on SG13G2 } $out]
+                               && [regexp -line {^need_ua = 6\.600$} $out]
+                               && [regexp -line {^stress_limit_mv = 945$} $out]
+                               && [regexp -line {^units_needed_ss_cold_pmos_gate = [0-9]+$} $out]
+                               && [regexp -line {^fault_caught_by_hand = [01]$} $out]}]
 
 exit $::failed

@@ -1,7 +1,9 @@
-# Pump sizing by hand (SKY130)
+# Pump sizing by hand
 
 The hand analysis of rbb_pump that the architecture asks for (architecture, Charge pump), and its
-comparison with the schematic simulation. Generated figures come from:
+comparison with the schematic simulation. Both scripts take the kit as their first argument
+(`tclsh analysis/fit_devices.tcl sky130|sg13g2 -j 2`, `tclsh analysis/pump_sizing.tcl sky130|sg13g2`).
+The SKY130 pump comes first, and SG13G2 has its own section at the end. The SKY130 figures come from:
 
 | Item | Run |
 |---|---|
@@ -9,6 +11,7 @@ comparison with the schematic simulation. Generated figures come from:
 | Hand tables | `tclsh analysis/pump_sizing.tcl` on that table, `cells/sky130/rbb_pump.spice` (4 units of cap_mim_m3_1 16 x 16 um per branch) and `cells/sky130/rbb_rectifier.spice` (output switch W=16, well switches XMW1/XMW2 W=24 nf=6), commit c6a0e50 plus this change (the top-plate parasitic reads the well switches' width from the cell; it took 2 um before), 2026-12-25 |
 | Simulation | `signoff sim signoff/rbbgen_sky130.toml pump --schematic --corner C --out build/hand3/sim_C -j 1`, one run for each C of tt, ss_cold, ff_hot, commit c6a0e50 (second driver stage XD2P W=3 nf=2, XD2N W=1.5 nf=1; well switches W=24 nf=6), 2026-12-25, ngspice-45; every row of the bench met at the three corners |
 | Simulated node levels | a copy of each corner's run deck from that run (`spec/pump/C/run.sp`, its `cells.spice` and the run's `.spiceinit`), the held run alone (`.param rhold=1`, `tran 0.2n 3u`, the bench's step): V_low = v(xp.fa) at 2.9999 us and v(xp.fb) at 2.9499 us, 0.1 ns before the edge that lifts each node, V_stop = v(xp.fa) at 2.9499 us and v(xp.fb) at 2.9999 us, and max \|v(xp.fa) - v(xp.fb)\| from 2 us to 3 us; for the edge at 2.9 us (PHA rises, A lifted): the 10 % and 90 % crossings of v(xp.ba), the largest FA and least FB from 2.9 to 2.95 us, and the charge through VM up to the 90 % crossing over that of the half period; v(xp.nwa) at 2.9499 us (ss_cold). The copy's iout equals the run's to the printed digit (17.897, 9.1258, 24.790 uA). A copy at `tran 0.05n` (ss_cold) gives the same levels within 1 mV and the least of FB 16 mV higher. Run output is not committed; `tests/test_hand_vs_sim.sh` makes the ss_cold copy each time it runs |
+| The same with the kit argument | `tclsh analysis/fit_devices.tcl sky130 -j 2` and `tclsh analysis/pump_sizing.tcl sky130`, commit f575fb4 plus the kit argument, 2026-12-25, ngspice-45: the refit gives every figure of the device table to the printed digit, and the hand output gives every line below, with the units_needed_* lines added |
 | What each change did | the same copies with the cells edited back to the sizes of 5e38312 (drivers XD2P W=12 nf=4, XD2N W=6 nf=2; well switches W=2 nf=1): both back, only the drivers new, only the well switches new; the whole deck (open loop and held run) and the held copy above, commit c6a0e50, 2026-12-25, ngspice-45. The copy with both back gives the 5e38312 figures of the earlier edition of this document to the printed digit (iout 18.286, 11.645, 25.501 uA; V_low 0.998, 0.913, 1.132 V; stress_mv 1211.3, 1149.5, 1284.3) |
 
 ## Model
@@ -53,7 +56,7 @@ that is on, and the gate-drain voltage of the other refill nfet. The limit is th
 rule, VDD plus its tolerance, 1.2 V + 5 % = 1.26 V (the row pump_stress), at every corner. The
 figure takes the edge as a step: the switches carry no charge while the bottom plates move.
 
-## Tables (printed by `tclsh analysis/pump_sizing.tcl`)
+## Tables (printed by `tclsh analysis/pump_sizing.tcl sky130`)
 
 Against the earlier edition (5e38312), only the top-plate parasitic changed: the well switches
 of W=24 make it 61.0, 62.8 and 56.1 fF (was 30.1, 31.2 and 27.7 fF), a falls by 1.1 to 1.6 % (0.986 to 0.972 at
@@ -268,3 +271,101 @@ switches then taken at 2 um).
 The Table 1 design of the paper "Reversed Body Bias Generator with Thin Barrier Oxide FDSOI for
 Low Voltage Operation" (65 nm FDSOI, VDD 0.4 V, 1 MHz, three stages) is context only and is not
 compared here.
+
+## SG13G2
+
+The SG13G2 pump is the same circuit at VDD 0.9 V: two branches at 10 MHz each, N = 1, 4 units of
+cap_cmim 16 x 16 um per branch, output switch sg13_lv_pmos w=16u ng=8, well switches w=24u ng=6,
+refill switch sg13_lv_nmos w=4u ng=2, all at l=0.13u. The model is the one above, with the
+kit's own device table and its own rows: the start-up need is
+(0.5 x 0.855 V - 50 mV) x 200 pF / 100 us + 5 uA + 0.8 uA = 6.555 uA, which the row pump_iout
+rounds up to 6.6 uA, and the stress limit is the row pump_stress, 945 mV.
+
+| Item | Run |
+|---|---|
+| Device table | `analysis/sg13g2_devices.tcl`, written by `tclsh analysis/fit_devices.tcl sg13g2 -j 2` (`make analysis/sg13g2_devices.tcl`) from `benches/dcfit_sg13g2.sp` at tt, ss_cold and ff_hot, commit f575fb4 plus the kit argument, 2026-12-25, ngspice-45, one thread per run, `cornerMOSlv.lib` with the kit's PSP 103 OSDI models, MIM figures from `cornerCAP.lib` and `capacitors_mod.lib` |
+| Hand tables | `tclsh analysis/pump_sizing.tcl sg13g2` on that table and the cells `cells/sg13g2/rbb_pump.spice` and `cells/sg13g2/rbb_rectifier.spice` of f575fb4, same commit and date |
+| Simulation | `signoff sim signoff/rbbgen_sg13g2.toml pump --schematic --corner ss_cold --samples 0 --out build/hand_sg13g2/sim_ss_cold`, commit f575fb4, 2026-12-25, ngspice-45, 34 s; every row of the bench met |
+| Simulated node levels | a copy of that run's deck, its `cells.spice` and `.spiceinit`, the held run alone with the measures that `tests/test_hand_vs_sim.sh` takes for SKY130 (V_low 0.1 ns before the edge that lifts each node, V_stop 0.1 ns before the other edge, largest \|FA - FB\| from 2 us to 3 us); its iout equals the run's to the printed digit |
+
+### Device table
+
+The fit deck is the SKY130 one with the kit's devices and names. Thresholds are constant-current
+values (100 nA x W/L at \|Vds\| = 0.1 V), fitted to the lecture notes' body-effect form over
+Vsb = 0 to 1.8 V. Every fit lies inside the 2psiF grid, with an rms error below 0.2 mV.
+
+| Corner | VDD, V | Temp, C | cap | Vt0 n, V | gamma n | 2psiF n, V | \|Vtp\| p, V | gamma p | 2psiF p, V | Ron n / p, kOhm per square | cap_cmim area, fF/um2 | C per branch, pF | Top-plate parasitic, fF |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.900 | 27 | typ | 0.430 | 0.227 | 0.740 | 0.432 | 0.330 | 1.008 | 9.55 / 24.7 | 1.50 | 1.546 | 34.9 |
+| ss_cold | 0.855 | -40 | bcs | 0.531 | 0.224 | 0.940 | 0.553 | 0.338 | 1.280 | 13.8 / 35.4 | 1.35 | 1.393 | 34.6 |
+| ff_hot | 0.945 | 85 | wcs | 0.327 | 0.224 | 0.577 | 0.311 | 0.322 | 0.778 | 8.18 / 17.9 | 1.65 | 1.700 | 35.1 |
+
+cap_cmim has a perimeter term of 0.04 fF/um at every corner and no edge bias. Its temperature
+coefficients (0.02 % at -40 C) and its 55 mOhm series resistor are not in the hand model.
+
+### Hand figures
+
+VNW is held at 1.5 VDD - 50 mV (1.300, 1.2325 and 1.3675 V at tt, ss_cold and ff_hot).
+
+| Figure | Corner | nmos_diode | pmos_diode | pmos_gate, first model | pmos_gate, second model |
+|---|---|---|---|---|---|
+| Vfall, V (ends by) | tt | 0.559 (vtn) | 0.432 (vtp) | 0.032 (vtp) | 0.002 (ir) |
+| Vfall, V (ends by) | ss_cold | 0.644 (vtn) | 0.553 (vtp) | 0.176 (vtp) | 0.002 (ir) |
+| Vfall, V (ends by) | ff_hot | 0.469 (vtn) | 0.311 (vtp) | 0.003 (ir) | 0.002 (ir) |
+| iout, uA | tt | 0.00 | 1.52 | 14.17 | 11.53 |
+| iout, uA | ss_cold | 0.00 | 0.00 | 8.02 | 6.82 |
+| iout, uA | ff_hot | 1.19 | 6.67 | 17.38 | 17.12 |
+| Packet on 200 pF, mV | ff_hot | 0.30 | 1.67 | 4.34 | 4.28 |
+| N that reaches 1.5 VDD - 50 mV at all | ss_cold | 2 | 2 | 1 | |
+| Open-circuit VNW with that N, mV | ff_hot | 1793 | 2174 | 1871 | |
+| N that carries 6.6 uA | ss_cold | none to 32 | 8 | 1 | |
+| Open-circuit VNW with that N, mV | ff_hot | none | 5863 | 1871 | |
+| cap_cmim units per branch for 6.6 uA (N = 1) | ss_cold | none to 64 | none to 64 | 4 | 4 |
+| iout / need (fault caught below 4/3) | ss_cold | 0 | 0 | 1.216 | 1.034 |
+| iout with one branch capacitor halved, uA | ss_cold | | | 5.92 | 5.01 |
+| Stress, \|FA - FB\| just after an edge, mV | tt / ss_cold / ff_hot | | | 1328 / 1115 / 1427 | 1245 / 1073 / 1419 |
+
+The second model's V_low, V_stop and current are the bound's at all three corners, because the
+refill nfet's Vtn(Vsb = V_low) exceeds \|Vtp\| and the transfers end by I R. The gate-driven
+switch is the only kind that carries the need with one stage. It needs exactly the 4 units
+of the cell: 3 units give 5.92 uA (first model) and 5.01 uA (second model). By hand the
+capacitor fault is caught, because the ss_cold current stays below 4/3 x 6.6 = 8.8 uA by both
+models. The stress taken with a step edge exceeds 945 mV at every corner, as on SKY130.
+
+### Hand against simulation at ss_cold
+
+| Figure | First model | Second model | Simulation, f575fb4 | First / sim | Second / sim |
+|---|---|---|---|---|---|
+| iout, uA | 8.025 | 6.821 | 7.567 | 1.061 | 0.901 |
+| V_low, V | 0.855 | 0.639 | 0.680 | 1.257 | 0.940 |
+| V_stop, V | 1.408 | 1.234 | 1.233 | 1.142 | 1.001 |
+| Packet on 200 pF, mV | 2.006 | 1.705 | 1.900 | 1.056 | 0.898 |
+| vout open loop at 5 uA, mV | 1513 | 1513 | 1320 (after 30 us) | | |
+| Largest \|FA - FB\|, mV | 1115 | 1073 | 744 (held run), bench stress_mv 750.9 | | |
+
+The first model is 6.1 % high and the second 9.9 % low, so both lie within 15 % at ss_cold.
+The simulation ends each transfer at VNW + I R, as the second model does. Its refill level
+lies 41 mV above the second model's, because the refill nfet still conducts below its
+constant-current threshold through the 50 ns half period. The schematic current is
+7.567 / 6.6 = 1.146 times the need, below 4/3, so the capacitor fault is also caught by this rule
+in simulation. No tolerance gate compares the two on SG13G2 yet.
+
+### Limits of the fit
+
+- The gate capacitance is the model's intrinsic cgg, as on SKY130. PSP reports the overlap
+  capacitances apart (cgsol and cgdol, about 2.1 fF each for the refill nfet and 6.8 fF each
+  for the output pfet at ss_cold), and they are left out. Counting them would add about 40 fF to
+  the top-plate parasitic and lower the ss_cold current to about 7.59 uA (first model) and
+  6.35 uA (second model). The second model would then fall below 6.6 uA with 4 units.
+- The Vsb sweep covers 0 to 1.8 V. Where the open-circuit search of the nmos_diode goes above
+  Vsb = 1.8 V, its Vt is extrapolated.
+- The edge is taken as a step, and the drivers are not in the model, as on SKY130.
+
+### Against the architecture's statements
+
+| Statement (architecture, Charge pump, SG13G2 column) | Hand analysis | Simulation, f575fb4 |
+|---|---|---|
+| Flying-node floor at ss_cold about VNW + IR | first model 1.408 V (VDD + \|Vtp\|), second model 1.234 V (VNW + I R) | 1.233 V |
+| Current at ss_cold about 6.4 uA per pF per branch | 5.76 uA/pF (first model), 4.90 uA/pF (second), on 1.393 pF | 5.43 uA/pF |
+| Packet at ff_hot about 2.3 mV per pF per branch | 2.56 mV/pF (first model), 2.52 mV/pF (second), on 1.700 pF | not run |
+| Strength from ss_cold to ff_hot about 1.4 times | 2.17 times (first model), 2.51 times (second) | not run |
