@@ -1,10 +1,5 @@
 # SG13G2 kit table
 
-# The IHP SG13G2 (ihp-sg13g2) table that the layout primitives read, with the same keys as
-# kits/sky130.tcl. Lengths in um on Magic's 0.005 um grid. An empty entry is a layer or device
-# that this kit has not (li, mcon) or that no cell draws on this kit yet; kit::get and kit::rule
-# refuse it, and kit::has tells.
-
 namespace eval kit {
     variable t
     array set t {

@@ -1,7 +1,4 @@
-# kits/sky130.tcl: the SKY130 (sky130A) table that the layout primitives read.
-# Names and the few numbers that placement needs, nothing else; the primitives in prims/
-# hold the drawing logic (OpenFASOC's split of technology table from generator logic).
-# Lengths in um. Magic runs with the kit's sky130A.magicrc (internal grid 0.005 um).
+# SKY130 kit table
 
 namespace eval kit {
     variable t

@@ -1,15 +1,4 @@
-# layout/rbb_pump.tcl: rbb_pump (cells/sky130/rbb_pump.spice), ports PHA PHB VNW VDD VSS.
-# Floorplan (x to the right, y up; um):
-#   left edge  VSS spine (m2) and VNW spine (m2); PHA, PHB and VDD come in on metal3
-#   bottom     phase drivers: NMOS row over a substrate tap stripe (VSS), PMOS row in the
-#              VDD well under its N-tap stripe and the VDD rail (m3); branch A left, B right;
-#              each inverter is a column, PMOS over NMOS, outputs and gates on metal2
-#   middle     refill NMOS XMNA, XMNB over the VDD rail, their tap stripe, FA and FB rails (m3)
-#   top        XRA, then XRB (rbb_rectifier, each in its own well and substrate ring)
-#   channel    four metal4 lines BB FB BA FA right of the devices; metal3 stubs reach them
-#   right      XCA and XCB, columns of m MIM units (m from the schematic); plates leave the bottom
-#              ends on metal4, nested (FA, BA, FB, BB going down) so that no two cross
-# Non-MIM metal3 stays left of the channel, kit rule mim_m3_s clear of the capacitors.
+# rbb_pump layout
 
 set ::cell::needs(rbb_pump) rbb_rectifier
 
@@ -32,33 +21,50 @@ proc cell::rbb_pump {} {
     set xss [expr {$xvnw - $wvnw / 2.0 - 0.5 - $wss / 2.0}]
     set x0 [expr {$xss - $wss / 2.0 - 0.5}]
 
-    # --- phase drivers
-    set ny 0.0        ;# NMOS row
-    set py 6.0        ;# PMOS row
-    set t(A) 2.45     ;# metal3 track of branch A: PHA in, BA out
-    set t(B) 3.55     ;# branch B
-    set yg 3.0        ;# metal2 track of DA, DB
-    set x1(A) 6.0     ;# column 0 of inverter 1
-    set x1(B) 11.5
+    # --- phase drivers, placed by the devices' extents: each inverter is a column, PMOS over
+    # NMOS, branch A left of branch B
     foreach br {A B} {
-        set x2($br) [expr {$x1($br) + 1.8}]
-        # sizes from the schematic: inverter 1 W=2/1 nf=1, inverter 2 W=3 nf=2 / W=1.5 nf=1
+        foreach d {D1P D1N D2P D2N} kind {pfet nfet pfet nfet} {
+            set ext($d$br) [cell::mos_extent X$d$br $kind rbb_pump]
+        }
+    }
+    proc ext_max {list i} { tcl::mathfunc::max {*}[lmap e $list {lindex $e $i}] }
+    set ntop [ext_max [list $ext(D1NA) $ext(D2NA) $ext(D1NB) $ext(D2NB)] 3]
+    set nbot [ext_max [list $ext(D1NA) $ext(D2NA) $ext(D1NB) $ext(D2NB)] 2]
+    set pbot [ext_max [list $ext(D1PA) $ext(D2PA) $ext(D1PB) $ext(D2PB)] 2]
+    set ptop [ext_max [list $ext(D1PA) $ext(D2PA) $ext(D1PB) $ext(D2PB)] 3]
+    set ny 0.0                           ;# NMOS row
+    set t(A) [expr {$ny + $ntop + 1.26}] ;# metal3 track of branch A: PHA in, BA out
+    set yg [expr {$t(A) + 0.55}]         ;# metal2 track of DA, DB
+    set t(B) [expr {$t(A) + 1.1}]        ;# branch B
+    set py [expr {$ny + $ntop + 3.31 + $pbot}]
+    set x1(A) 6.0                        ;# column 0 of inverter 1
+    foreach br {A B} {
+        set r1 [expr {max([lindex $ext(D1P$br) 1], [lindex $ext(D1N$br) 1])}]
+        set l2 [expr {max([lindex $ext(D2P$br) 0], [lindex $ext(D2N$br) 0])}]
+        set x2($br) [kit::snap [expr {$x1($br) + $r1 + 0.355 + $l2}]]
         set p1($br) [cell::mos XD1P$br pfet rbb_pump $x1($br) $py col0]
         set n1($br) [cell::mos XD1N$br nfet rbb_pump $x1($br) $ny col0]
         set p2($br) [cell::mos XD2P$br pfet rbb_pump $x2($br) $py col0]
         set n2($br) [cell::mos XD2N$br nfet rbb_pump $x2($br) $ny col0]
+        if {$br eq "A"} {
+            set r2 [expr {max([lindex $ext(D2PA) 1], [lindex $ext(D2NA) 1])}]
+            set l1 [expr {max([lindex $ext(D1PB) 0], [lindex $ext(D1NB) 0])}]
+            set x1(B) [kit::snap [expr {$x2(A) + $r2 + 1.735 + $l1}]]
+        }
     }
     # rails of the driver block: VSS tap stripe under the NMOS, VDD tap stripe over the PMOS
-    set yss [expr {$ny - 2.5}]
-    set ydd [expr {$py + 2.5}]
+    set yss [expr {$ny - $nbot - 1.31}]
+    set ydd [expr {$py + $ptop + 1.0}]
     set tw [kit::rule tap_w]
-    set xl [expr {$x1(A) - 1.2}]
-    set xr [expr {$x2(B) + 2.7}]
+    set xl [expr {$x1(A) - max([lindex $ext(D1PA) 0], [lindex $ext(D1NA) 0]) - 0.52}]
+    set xr [expr {$x2(B) + max([lindex $ext(D2PB) 1], [lindex $ext(D2NB) 1]) + 1.415}]
+    set wellbot [expr {$py - $pbot - 0.7}]
     set ti [expr {max(0.2, [kit::rule well_tap_in])}]
     set ssd [prim::tap_strip p [expr {$xl + $ti}] [expr {$yss - $tw / 2.0}] [expr {$xr - $ti}] [expr {$yss + $tw / 2.0}]]
     set ddt [prim::tap_strip n [expr {$xl + $ti}] [expr {$ydd - $tw / 2.0}] [expr {$xr - $ti}] [expr {$ydd + $tw / 2.0}]]
     set welltop [expr {[lindex [dict get $ddt diff] 3] + [kit::rule well_tap_in]}]
-    draw::rect [kit::get nwell] $xl [expr {$py - 2.2}] $xr $welltop
+    draw::rect [kit::get nwell] $xl $wellbot $xr $welltop
 
     foreach br {A B} {
         # inverter 1: gate line PHx, output Dx
@@ -116,14 +122,19 @@ proc cell::rbb_pump {} {
         draw::stack m1 m3 $x $ydd
     }
 
-    # --- refill NMOS: XMNA D=FA G=FB S=VDD, XMNB D=FB G=FA S=VDD
-    set ry 10.8
-    set mn(A) [cell::mos XMNA nfet rbb_pump 10.3 $ry col0]
-    set mn(B) [cell::mos XMNB nfet rbb_pump 13.8 $ry col0]
-    set yrt [expr {$ry + 2.4}]
-    set rtap [prim::tap_strip p 8.8 [expr {$yrt - $tw / 2.0}] 16.0 [expr {$yrt + $tw / 2.0}]]
-    set yr(FA) [expr {$ry + 3.4}]
-    set yr(FB) [expr {$ry + 4.4}]
+    # --- refill NMOS: XMNA D=FA G=FB S=VDD, XMNB D=FB G=FA S=VDD, over the VDD well, their
+    # tap stripe and the FA and FB rails above them
+    set ea [cell::mos_extent XMNA nfet rbb_pump]
+    set eb [cell::mos_extent XMNB nfet rbb_pump]
+    set ry [expr {$welltop + 0.415 + max([lindex $ea 2], [lindex $eb 2])}]
+    set xma 10.3
+    set xmb [kit::snap [expr {$xma + [lindex $ea 1] + 1.715 + [lindex $eb 0]}]]
+    set mn(A) [cell::mos XMNA nfet rbb_pump $xma $ry col0]
+    set mn(B) [cell::mos XMNB nfet rbb_pump $xmb $ry col0]
+    set yrt [expr {$ry + max([lindex $ea 3], [lindex $eb 3]) + 0.96}]
+    set rtap [prim::tap_strip p [expr {$xma - 1.5}] [expr {$yrt - $tw / 2.0}] [expr {$xmb + [lindex $eb 1] + 1.095}] [expr {$yrt + $tw / 2.0}]]
+    set yr(FA) [expr {$yrt + 1.0}]
+    set yr(FB) [expr {$yrt + 2.0}]
     foreach br {A B} own {FA FB} other {FB FA} {
         set d $mn($br)
         # bar a (columns 0 and 2) up to its own flying node's rail
@@ -137,16 +148,19 @@ proc cell::rbb_pump {} {
         draw::via via1 $xg $yv
         draw::wire $m2 $wr $xg $yv $xg $yr($other)
         draw::via via2 $xg $yr($other)
-        # bar b (column 1) down to the VDD rail
+        # bar b (column 1) down to the VDD rail's upper half, clear of the drivers' VDD risers
+        # that end on its centre line
         set xb [lindex [dict get $d cols] 1]
-        draw::wire $m2 $wr $xb [draw::cy [dict get $d b]] $xb $ydd
-        draw::via via2 $xb $ydd
+        draw::wire $m2 $wr $xb [draw::cy [dict get $d b]] $xb [expr {$ydd + 0.6}]
+        draw::via via2 $xb [expr {$ydd + 0.6}]
     }
 
     # --- the two rectifiers, each in its own well and ring
     set p [set ::cell::pins(rbb_rectifier)]
-    set rya 21.8
-    set ryb [expr {$rya + 12.4}]
+    lassign [dict get $p ring outer] -> rb
+    lassign [prim::bbox [list [dict get $p ring outer] [dict get $p FLY] [dict get $p GATE] [dict get $p VNW] [dict get $p NW]]] -> yl -> yh
+    set rya [kit::snap [expr {$yr(FB) + 0.925 - $rb}]]
+    set ryb [kit::snap [expr {$rya + ($yh - $yl) + 1.325}]]
     box values 0 0 0 0
     prim::place rbb_rectifier XRA $rx $rya
     prim::place rbb_rectifier XRB $rx $ryb
@@ -154,7 +168,7 @@ proc cell::rbb_pump {} {
         set rail($net) [dict get $p $net]
     }
     # the three wells (NWA, NWB, VDD) keep the kit's well-to-well spacing
-    set wells [list VDD [list $xl [expr {$py - 2.2}] $xr $welltop]]
+    set wells [list VDD [list $xl $wellbot $xr $welltop]]
     foreach name {NWA NWB} ry [list $rya $ryb] {
         lappend wells $name [prim::shift [dict get $p well] $rx $ry]
     }

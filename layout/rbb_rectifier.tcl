@@ -1,14 +1,8 @@
-# layout/rbb_rectifier.tcl: rbb_rectifier (cells/sky130/rbb_rectifier.spice), ports FLY GATE VNW NW VSS.
-# Floorplan, left to right in one N-well (net NW): XMW1, XMO, XMW2; the well's N-tap stripe
-# under the devices; a closed substrate tap ring (VSS) around the well. Metal3 rails cross the
-# cell: FLY and GATE above the ring, VNW and NW (over the N-tap) below the devices. Each
-# device's bar a (top) and gate strap rise on metal2 to the rails above, bar b drops to the
-# rails below (prims/mos.tcl). Three devices with three nets in a ring of D/S pairs can't all
-# split top/bottom, so XMW2's NW bar goes round its right side to the NW rail.
-# Called by layout/make_gds.tcl through cell::make; draws in the edit cell.
+# rbb_rectifier layout
 
-# rails: {net {y width}}, and the metal2 riser width
-set ::cell::rect_rail {FLY {3.6 0.8} GATE {5.0 0.8} VNW {-2.6 1.0} NW {-4.2 0.8}}
+# rails: {net {y width}}, set from the devices' extents when the cell is drawn, and the
+# metal2 riser width
+set ::cell::rect_rail {}
 set ::cell::rect_wr 0.32
 
 proc cell::rect_y {net} { lindex [dict get $::cell::rect_rail $net] 0 }
@@ -33,6 +27,19 @@ proc cell::rbb_rectifier {} {
     set m2 [kit::get m2]
     set m3 [kit::get m3]
     set wr $::cell::rect_wr
+
+    # rails above and below the tallest device: FLY and GATE over it, VNW and NW under it
+    set top 0.0
+    set bot 0.0
+    foreach d {XMW1 XMO XMW2} {
+        lassign [cell::mos_extent $d pfet rbb_rectifier] -> -> b t
+        set top [expr {max($top, $t)}]
+        set bot [expr {max($bot, $b)}]
+    }
+    set yf [kit::snap [expr {$top + 1.1}]]
+    set yv [kit::snap [expr {-$bot - 0.1}]]
+    set ::cell::rect_rail [list FLY [list $yf 0.8] GATE [list [expr {$yf + 1.4}] 0.8] \
+                               VNW [list $yv 1.0] NW [list [expr {$yv - 1.6}] 0.8]]
     array set rail $::cell::rect_rail
 
     # the three PMOS, all bodies in the one well, left to right with a fixed gap between

@@ -1,15 +1,4 @@
-# prims/mim_array.tcl: N units of the kit's MIM capacitor in one column, plates shared.
-# Reads only the kit table; the units come from the kit's Magic generator (prims/mos.tcl's
-# prim::gencell), which abuts them at its own spacing and straps each plate along the column:
-# the top plates on a strap over the units' centres (kit layer mimt), the bottom plates (kit
-# layer mimp) on a strap at their right edge (kit layer mimb).
-#
-# prim::mim_array NAME N W L X Y ?ANCHOR?  places the column with its centre at (X,Y) um (ANCHOR
-# bottom: its lowest shape at Y) and returns
-#   top, bot  the straps of the top and bottom plates along the column, on the kit's layers
-#             toplayer and botlayer (logical names: m4 on both for SKY130),
-#   plate     extent of the bottom plates (other metal on their layer keeps kit rule mim_m3_s),
-#   mim  extent of the capacitors, box  extent of the whole column.
+# MIM capacitor column
 
 # The generator's column of N units, plates strapped: {cell rects}, made once. A cell can read a
 # column's extent here before it places one.

@@ -1,16 +1,4 @@
-# prims/mos.tcl: one MOS transistor from the kit's Magic generator, with its fingers strapped.
-# Reads only the kit table (kits/*.tcl) and draws with draw:: (plain box/paint).
-#
-# prim::mos NAME KIND W L NF X Y ?ANCHOR?  places the generator's cell for KIND (nfet, pfet or pfet_lvt)
-# with total width W split over NF fingers (the generator takes the width of one finger), its
-# centre at (X,Y) um (ANCHOR col0: its column 0 at X; FLIP 1: the mirror image, column 0 the
-# rightmost and the strap right of it), and returns a dict of pin boxes
-# {x1 y1 x2 y2} in um, and cols (the columns' x):
-#   a     metal2 bar on the even diffusion columns (0, 2, ...), at their top end
-#   b     metal2 bar on the odd columns (1, 3, ...), at their bottom end
-#   g     metal1 gate strap beside column 0, outside (big enough for a via1)
-#   box   the device's extent, straps included; well: the generator's own N-well (pfet, pfet_lvt)
-# A and B are source or drain at will: the device is symmetric, and LVS permutes them.
+# MOS primitive
 
 namespace eval prim {
     variable gencache
@@ -99,6 +87,24 @@ proc prim::touching {c rects} {
 
 proc prim::shift {b x y} {
     list [expr {[lindex $b 0] + $x}] [expr {[lindex $b 1] + $y}] [expr {[lindex $b 2] + $x}] [expr {[lindex $b 3] + $y}]
+}
+
+# Extent of prim::mos KIND W L NF before it is placed: {left right bottom top} in um from its
+# column 0 (x) and its centre (y), the gate strap left of column 0 included.
+proc prim::mos_extent {kind W L nf} {
+    set wf [kit::snap [expr {double($W) / $nf}]]
+    set params [dict create w $wf l $L nf $nf m 1 guard 0]
+    if {[kit::has gen,mos]} { set params [dict merge $params [kit::get gen,mos]] }
+    lassign [gencell $kind $params] c r
+    set all {}
+    foreach {layer boxes} $r { lappend all {*}$boxes }
+    lassign [bbox $all] x1 y1 x2 y2
+    set c0 [lindex [lsort -real -index 0 [dict get $r [kit::get diffc,$kind]]] 0]
+    set col0 [expr {([lindex $c0 0] + [lindex $c0 2]) / 2.0}]
+    array set v1 [kit::via via1]
+    set vh [expr {$v1(size) / 2.0 + $v1(reach)}]
+    set strap [expr {3 * $vh + max(0.2, [kit::rule metal_s])}]
+    list [expr {max($col0 - $x1, $strap)}] [expr {$x2 - $col0}] [expr {-$y1}] $y2
 }
 
 proc prim::mos {name kind W L nf x y {anchor centre} {flip 0}} {

@@ -1,10 +1,4 @@
-# prims/tap_strip.tcl: a tap stripe (N-well tap or substrate tap) with its contacts, li and m1.
-# Reads only the kit table; draws with draw:: (plain box/paint).
-#
-# prim::tap_strip KIND X1 Y1 X2 Y2 ?WELL? ?END?  draws the tap diffusion over the box (um), KIND n
-# (N-well tap) or p (substrate tap), a row of contacts along its long axis, li over them, and
-# a metal1 stripe joined to the li by mcons. With WELL 1 (KIND n) it paints the N-well around
-# the tap too. Returns {m1 BOX li BOX diff BOX}.
+# Tap stripe
 
 proc prim::tap_strip {kind x1 y1 x2 y2 {well 0} {end {}}} {
     if {$kind ni {n p}} { error "prim::tap_strip: kind $kind is neither n nor p" }

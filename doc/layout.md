@@ -1,4 +1,4 @@
-# Layout notes: the SKY130 cells
+# Layout notes: the cells on SKY130 and SG13G2
 
 Built by `make build/gds/sky130/CELL.gds` (Magic Tcl, `layout/make_gds.tcl`); `.mag` views go to
 `build/mag`, never committed. The GDS is written before Magic's own DRC run, because after a
@@ -12,10 +12,10 @@ scripts' own. Each GDS of the sign-off cells is then checked by the layout invar
 
 | File | Call | Draws | Returns (boxes in um) |
 |---|---|---|---|
-| `kits/sky130.tcl` | `kit::get`, `kit::rule`, `kit::via`, `kit::snap` | nothing: device, generator and layer names, contacts, placement rules, and the front-end rules of the hand-drawn bit cell | |
+| `kits/sky130.tcl`, `kits/sg13g2.tcl` | `kit::get`, `kit::has`, `kit::rule`, `kit::via`, `kit::snap` | nothing: device, generator and layer names, contacts, placement rules, and the front-end rules of the hand-drawn bit cell | |
 | `prims/mos.tcl` | `prim::mos NAME nfet/pfet/pfet_lvt W L NF X Y ?col0? ?FLIP?` | the kit generator's cell (finger width W/NF, no guard ring), via1 and a metal2 bar on the even columns' top ends (a) and the odd columns' bottom ends (b), metal1 gate bars joined by a strap beside column 0; with FLIP 1 the mirror image (column 0 rightmost, strap right of it) | `a b g cols box well` |
 | `prims/pair_cc.tcl` | `prim::pair_cc NAME nfet/pfet W L NF X Y ?up/down?` | a common-centroid pair D A B B A D of generator units in its own cell NAME, inside a tap ring, with a crossing pair of metal3 tracks for each terminal (see below) | `da ga sa db gb sb body vss ring axis units box` |
-| `prims/mim_array.tcl` | `prim::mim_array NAME N W L X Y ?bottom?` | one generator column of N units, plates strapped on metal4 by the generator; checks the units' pitch against the kit (L + 1.6 um) | `top bot m3 mim box` |
+| `prims/mim_array.tcl` | `prim::mim_array NAME N W L X Y ?bottom?` | one generator column of N units, plates strapped by the generator (on SKY130 both on metal4; on SG13G2 the top plates on TopMetal1 over the units' centres and a Metal5 strap of its own along the bottom plates' right edge); checks the units' pitch against the kit (L + 1.6 um on SKY130, L + 1.8 um on SG13G2) | `top bot toplayer botlayer plate mim box` |
 | `prims/mim_array.tcl` | `prim::mim_column N W L` | nothing: the generator's column cell and its rectangles, so that a cell can size a column before placing it | `{cell rects}` |
 | `prims/divider.tcl` | `prim::divider NAME KIND L SLOTS X Y` | a row of res_xhigh_po units with end dummies in its own cell NAME, series links, substrate ring (below) | `box node,S,K vss ring,SIDE` |
 | `prims/tap_strip.tcl` | `prim::tap_strip n/p X1 Y1 X2 Y2 ?WELL? ?END?` | tap diffusion, a contact row, li, mcons and a metal1 stripe (N-well around it if asked) | `m1 li diff` |
@@ -24,6 +24,34 @@ scripts' own. Each GDS of the sign-off cells is then checked by the layout invar
 The cells call only these (`cell::mos` in `make_gds.tcl` hands `prim::mos` the schematic's sizes)
 and `draw::` (plain `box`/`paint`/`label` in um, also in `make_gds.tcl`).
 A and B of a transistor are drain or source at will: LVS permutes them.
+
+## Two kits
+
+The same primitives and cell scripts draw rbb_rectifier and rbb_pump on both kits. `make`
+builds `build/gds/sky130/CELL.gds` with Magic's sky130A technology and `build/gds/sg13g2/CELL.gds`
+with ihp-sg13g2, and `layout/make_gds.tcl` sources `kits/$KIT.tcl` and reads the sizes from
+`cells/$KIT/CELL.spice` (SG13G2's `w=16u ng=8` is read as W 16 um in 8 fingers). Both kit
+tables have the same keys; an entry that a kit lacks, or that no cell draws on it yet, is
+empty, and `kit::get` or `kit::rule` refuses it by name.
+
+| Key | SKY130 | SG13G2 | Used by |
+|---|---|---|---|
+| `li`, `mcon` | locali, viali | none: contacts land on Metal1 | `prim::tap_strip` paints li and mcons only where the kit has them; `prim::mos` takes the contact itself as column metal |
+| `stack` | li mcon m1 via1 m2 via2 m3 via3 m4 | m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6 | `draw::stack`, which also pads each metal between two contacts to the kit's least area (`m_area`) |
+| `mimp`, `mimb`, `mimt` | m3, m4, m4 | m5, m5, m6 | `prim::mim_array` (plate layer, bottom and top strap layers); `rbb_pump` brings each strap down to metal4 with a stack where it turns |
+| `gen,mos` | none | `viasrc 0 viadrn 0 viagate 0` | the generator's own vias are left out, because `prim::mos` draws its own via1 bars |
+| `well_s`, `well_tap_in` | 1.27 (nwell.2a), 0.18 | 1.8 (NW.b1), 0.24 (NW.e) | wells of different nets, N-tap inside its well |
+| `metal_s`, `m_area` | 0.14, 0.0676 | 0.24 (M2.e), 0.144 (M2.d) | gate strap clearance in `prim::mos` (at least 0.2 um), stack pads |
+| contacts `via1` to `via4` | 0.26 to 0.32 um boxes | 0.2 um boxes (0.19 um cut), 0.045 um reach for the 0.05 um endcap | `draw::via` |
+| `via5` (TopVia1) | none | 0.62 um box, TopMetal1 pad of 1.64 um (TM1.a) | the top-plate stack of `rbb_pump` |
+
+Placement that depends on a rule reads it from the table, for example the second capacitor
+column of `rbb_pump` keeps `mim_m3_s` between the bottom plates (and 0.5 um more from the
+capacitors where the plates reach less far past them), and the driver's tap stripes keep
+`well_tap_in` inside their well. With these, the SKY130 GDS of every cell is the same as
+before the second kit was added (`strmxor` against the build of commit f575fb4: no
+differences, 2026-12-25), and both SG13G2 cells pass the kit's KLayout DRC deck and LVS in
+`signoff run signoff/rbbgen_sg13g2.toml`.
 
 ## rbb_rectifier (18.82 x 11.2 um at commit c0981bf)
 
