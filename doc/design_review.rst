@@ -110,7 +110,7 @@ Findings
      - The modes table was corrected, the level shifter resets to clamp-on, and the pump is
        released only after the first decision.
      - Open. Pending as design:bench:powerup (fwd_mv with EN low and high),
-       design:cell:rbb_clamp and design:cell:por.
+       design:cell:rbb_clamp and design:cell:rbb_por.
    * - DR-11
      - At tt and ss_cold with the well at 1.5 VDD the array-supply pin current turned negative
        through the source junctions, so cut_ratio could fail or pass wrongly.
@@ -193,7 +193,7 @@ Findings
      - high
      - A power-on reset (rbb_por) holds the clamp on, the registers cleared and the header off
        until VDD is up.
-     - Open. Pending as design:review:6.3, design:cell:por and design:bench:powerup from both
+     - Open. Pending as design:review:6.3, design:cell:rbb_por and design:bench:powerup from both
        initial states of each storage node.
    * - 6.4
      - The split-capacitor fallback cannot carry the load after the first trip, because half of

@@ -199,7 +199,7 @@ proc cell::mos {name kind cellname x y {anchor centre} {flip 0}} {
 # cell::mos_extent NAME KIND CELL: prim::mos_extent with the sizes of instance NAME in CELL's schematic.
 proc cell::mos_extent {name kind cellname} {
     set d [dev $cellname $name]
-    prim::mos_extent $kind [dict get $d w] [dict get $d l] [dict get $d nf]
+    prim::mos_extent $name $kind [dict get $d w] [dict get $d l] [dict get $d nf]
 }
 
 # cell::make NAME loads (creates) the cell NAME and calls its drawing proc once, after the

@@ -89,9 +89,11 @@ proc prim::shift {b x y} {
     list [expr {[lindex $b 0] + $x}] [expr {[lindex $b 1] + $y}] [expr {[lindex $b 2] + $x}] [expr {[lindex $b 3] + $y}]
 }
 
-# Extent of prim::mos KIND W L NF before it is placed: {left right bottom top} in um from its
+# Extent of prim::mos NAME KIND W L NF before it is placed: {left right bottom top} in um from its
 # column 0 (x) and its centre (y), the gate strap left of column 0 included.
-proc prim::mos_extent {kind W L nf} {
+proc prim::mos_extent {name kind W L nf} {
+    if {$kind ni {nfet pfet pfet_lvt}} { error "prim::mos $name: kind $kind is not nfet, pfet or pfet_lvt" }
+    if {$nf < 1 || $nf != int($nf)} { error "prim::mos $name: nf $nf" }
     set wf [kit::snap [expr {double($W) / $nf}]]
     set params [dict create w $wf l $L nf $nf m 1 guard 0]
     if {[kit::has gen,mos]} { set params [dict merge $params [kit::get gen,mos]] }

@@ -92,6 +92,12 @@ stale() {
 }
 
 rc=0
+# run_make_sg CELL: the SG13G2 build of CELL
+run_make_sg() {
+    (cd "$T" && make "build/gds/sg13g2/$1.gds" < /dev/null) > "$T/out" 2>&1
+    rc=$?
+}
+
 run_make() {
     (cd "$T" && make "build/gds/sky130/$1.gds" < /dev/null) > "$T/out" 2>&1
     rc=$?
@@ -104,7 +110,7 @@ run_magic() {
 }
 
 # The build's words: make's output and every Magic log it left.
-said() { cat "$T/out" "$T"/build/gds/sky130/*.magic.log 2>/dev/null; }
+said() { cat "$T/out" "$T"/build/gds/*/*.magic.log 2>/dev/null; }
 
 verdict() {
     cases+=("$1")
@@ -127,9 +133,9 @@ must_fail() {
     fi
 }
 
-# must_build NAME CELL: exit 0 and a non-empty GDS stream file (HEADER record 00 06 00 02).
+# must_build NAME CELL ?KIT?: exit 0 and a non-empty GDS stream file (HEADER record 00 06 00 02).
 must_build() {
-    local name=$1 g=$T/build/gds/sky130/$2.gds head
+    local name=$1 g=$T/build/gds/${3:-sky130}/$2.gds head
     head=$(od -An -tx1 -N4 "$g" 2>/dev/null | tr -d ' \n')
     if [ -n "$why" ]; then
         echo "# $name: not set up:$why"; verdict "$name" no
@@ -278,6 +284,28 @@ tree sram_pg; setp $S XPG1 W 1; setp $S XPG2 W 1; run_make sram8x8; must_fail sr
 tree sram_nf; setp $S XPU1 nf 2; setp $S XPU2 nf 2; run_make sram8x8; must_fail sram_xpu_nf_2_fails 'sram8x8 XPU1: nf 2 m 1; the bit cell draws one finger'
 tree sram_l; setp $S XPU1 L 0.18; setp $S XPU2 L 0.18; run_make sram8x8; must_fail sram_xpu_l_differs_fails 'sram8x8: XPU1 L 0.18 differs from XPD1 L 0.15'
 tree sram_m; setp $S XMF m 2; run_make sram8x8; must_fail sram_xmf_m_2_fails 'sram8x8 XMF: m=2; draw it as fingers'
+
+# ---- SG13G2: the same scripts on the second kit's table, sizes in metres with ng fingers ----
+RG=cells/sg13g2/rbb_rectifier.spice
+PG=cells/sg13g2/rbb_pump.spice
+testcell_sg() {
+    printf '# test cell, written by tests/test_layout_build.sh\nproc cell::tcase {} { %s }\n' "$1" > "$T/layout/tcase.tcl"
+    printf '* tcase: stub schematic, written by tests/test_layout_build.sh\n.subckt tcase\n.ends\n' > "$T/cells/sg13g2/tcase.spice"
+}
+tree sg_rect; run_make_sg rbb_rectifier; must_build sg13g2_rectifier_builds rbb_rectifier sg13g2
+tree sg_pump; run_make_sg rbb_pump; must_build sg13g2_pump_builds rbb_pump sg13g2
+# a width in metres without the u suffix reads as the same um
+tree sg_wm; edit $RG 's/^(XMO .* )w=[^ ]+/\1w=1.6e-05/'; run_make_sg rbb_rectifier; must_build sg13g2_w_in_metres_builds rbb_rectifier sg13g2
+# ng is the finger count: 16.01 um does not split into 8 fingers on the grid
+tree sg_split; edit $RG 's/^(XMO .* )w=[^ ]+/\1w=16.01u/'; run_make_sg rbb_rectifier; must_fail sg13g2_w_16.01_ng8_fails 'does not split into 8 fingers'
+# the generator's minimum finger width 0.15 and length 0.13, one grid step below each
+tree sg_wmin; edit $RG 's/^(XMW1 .* )w=[^ ]+ (l=[^ ]+) ng=[^ ]+/\1w=0.15u \2 ng=1/'; run_make_sg rbb_rectifier; must_build sg13g2_w_0.15_builds rbb_rectifier sg13g2
+tree sg_wbad; edit $RG 's/^(XMW1 .* )w=[^ ]+ (l=[^ ]+) ng=[^ ]+/\1w=0.145u \2 ng=1/'; run_make_sg rbb_rectifier; must_fail sg13g2_w_0.145_fails 'changes w 0.145 to 0.15'
+tree sg_lbad; edit $RG 's/^(XMW1 .* )l=[^ ]+/\1l=0.125u/'; run_make_sg rbb_rectifier; must_fail sg13g2_l_0.125_fails 'changes l 0.125 to 0.13'
+tree sg_cap; edit $PG 's/^(XCA .* )w=16u/\1w=15u/'; run_make_sg rbb_pump; must_fail sg13g2_cap_w_15_fails "XCA is not the kit's 16 um unit"
+# an entry that this kit leaves empty is refused by name
+tree sg_lvt; testcell_sg 'prim::mos XL pfet_lvt 2 0.35 1 0 0'; run_make_sg tcase; must_fail sg13g2_pfet_lvt_refused_fails 'kit ihp-sg13g2: no entry gen,pfet_lvt'
+tree sg_res; testcell_sg 'prim::divider divtest res_0p35 {5 5} {{A 1} {A 2}} 0 0'; run_make_sg tcase; must_fail sg13g2_divider_refused_fails 'prim::divider divtest: unknown KIND res_0p35'
 
 echo "# ${#cases[@]} cases"
 exit $failed
