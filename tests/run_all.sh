@@ -10,6 +10,7 @@ tclsh_bin=$(command -v tclsh) || { echo "FAIL run_all: tclsh missing"; echo "0 p
 tests=(
   "tclsh tests/test_pump_sizing.tcl"
   "bash tests/test_hand_vs_sim.sh"
+  "bash tests/test_pump_windows.sh"
   "bash tests/test_layout_build.sh"
   "bash tests/test_faults_apply.sh"
   "bash tests/test_divider_hand.sh"

@@ -34,3 +34,44 @@ cost when measured; rows are added as blocks land (the top block's row is
 Wire resistance ("rc" extraction) was measured once and is not used: about five times the time
 of capacitance alone at ss_cold for a change under 1 % in the pump's figures (doc/pump.md,
 Extracted figures).
+
+## Pump bench with ngspice's own step
+
+The pump bench no longer runs 30 us open loop and 3 us held at a fixed 0.2 ns step. It runs
+2 us from VNW = VDD at a 2 ns maximum step, the first 0.2 us again at 20 ps, 1.5 us held at
+1.5 VDD - 50 mV, and six settling steps of 0.7 us, 7.9 us in all, with `trtol=1` (doc/pump.md,
+Bench). The table gives each figure before and after, extracted SKY130 pump, for each corner.
+
+| Figure | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| iout_ua | 17.719 / 17.660 | 8.266 / 8.258 | 25.009 / 24.936 | 17.286 / 17.259 | 15.223 / 15.183 |
+| packet_mv | 4.4466 / 4.4461 | 2.0877 / 2.0834 | 6.2786 / 6.2533 | 4.3514 / 4.3438 | 3.8141 / 3.8202 |
+| idd_ua | 38.292 / 38.197 | 19.483 / 19.442 | 53.218 / 53.011 | 37.414 / 37.320 | 33.522 / 33.372 |
+| eff_pct | 67.48 / 67.43 | 61.78 / 61.85 | 68.63 / 68.69 | 67.38 / 67.44 | 66.23 / 66.35 |
+| fwd_mv | 240.34 / 251.02 | 289.17 / 295.61 | 199.92 / 202.29 | 274.82 / 274.96 | 232.49 / 237.42 |
+| fwd_open_mv | 240.34 / 251.02 | 289.17 / 295.61 | 199.92 / 202.29 | 274.82 / 274.96 | 232.49 / 237.42 |
+| fwd_held_mv | 43.53 / 46.03 | 91.35 / 90.71 | 75.11 / 79.97 | 106.08 / 122.50 | 23.11 / 23.37 |
+| stress_mv | 1102.7 / 1098.5 | 1004.5 / 1049.3 | 1147.7 / 1139.5 | 1098.0 / 1098.0 | 1100.0 / 1098.9 |
+| vout_mv | 2223.6 / 2224.5 | 1741.7 / 2056.4 | 2334.4 / 2333.8 | 2221.6 / 2224.7 | 2218.8 / 2223.5 |
+| ripple_mv | 1.066 / 1.011 | 3.210 / 0.538 | 1.260 / 1.278 | 1.047 / 0.923 | 1.197 / 0.976 |
+| core-seconds of `signoff sim` | 47.8 / 7.5 | 49.3 / 9.9 | 53.2 / 7.2 | 62.1 / 7.3 | 52.1 / 7.2 |
+
+Each cell gives the figure before and after the change. The runs were
+`/usr/bin/time signoff sim signoff/rbbgen_sky130.toml pump --corner C --samples 0 --out DIR` with
+the extracted pump (`make build/gds/sky130/rbb_pump.gds` first), on 2026-12-25 between 05:49 and
+06:11 UTC. The cells and layout are those of commit f575fb4. The "before" runs used the bench of
+f575fb4 and the "after" runs used the changed bench in the same worktree. Core-seconds are user
+plus system time and include the extraction (about 2 s). Up to three runs shared the 8-core
+machine with other work.
+
+The five corners went from 265 to 39 core-seconds. A sign-off runs the bench 10 times (five
+corners and five pump_iout reruns for pump_cap_halved), so the pump's share falls from about
+530 to about 80 core-seconds, taking the fault's runs at the corners' average. The faulted
+copy was run once at ss_cold (7.2 core-seconds, 5.86 uA against the 6.9 uA row, so the fault
+is still caught). On SG13G2 (schematic, ss_cold) the bench took 5.6 core-seconds against 31.8
+before.
+
+Where a figure moved by more than 2 %, the old bench was not settled or did not resolve a
+spike, as doc/pump.md (Bench) explains. vout_mv, ripple_mv and stress_mv at ss_cold, and
+ripple_mv at tt, sf and fs, were read before the output had settled. fwd_open_mv and
+fwd_held_mv are peaks of under a nanosecond that a fixed 0.2 ns step reads low.

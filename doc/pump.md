@@ -25,6 +25,54 @@ commit 784f41e the bench read the holding source's current, net of the sink, whi
 both the current and the packet by 5 uA (1.25 mV); the hand analysis's first comparison showed
 the gap.
 
+## Bench
+
+`benches/pump.sp` leaves the time step to ngspice (at most 2 ns, with `trtol=1`) and reads
+every figure over whole clock periods, so it holds at any tper. It runs in four parts:
+
+| Part | Length | Figures |
+|---|---|---|
+| Start-up, open loop from VNW = VDD into 200 pF and 5 uA | 20 periods, and the first 2 periods again at a 20 ps step | fwd_open_mv, stress_mv |
+| VNW held at 1.5 VDD - 50 mV through 1 ohm | 15 periods, read over the last 5 | iout_ua, packet_mv, idd_ua, eff_pct, fwd_held_mv, stress_mv |
+| Settled output, six secant steps | 7 periods each, read over the last 2 | vout_mv, ripple_mv, and the end of the open loop for fwd_open_mv and stress_mv |
+
+At 100 ns that is 7.9 us in all. packet_mv takes the larger charge of two half-period windows
+that start on the phase edges of period 10 of the held run (A in the first half, B in the
+second). `tests/test_pump_windows.sh` runs the bench at tper = 200 ns and checks that each
+window holds half of iout x tper within 5 %, with the pump current at the window edges
+within 5 % of its peak. The old fixed windows (2 us to 2.05 us to 2.1 us) fail that check, because
+at 200 ns window B holds no transfer.
+
+The settled output is not waited for. At ss_cold the pump's current falls by only about
+4.5 uA per volt below 1.8 V, so the output time constant is tens of microseconds, and 30 us
+of open loop ended at 1.74 V, still rising at 13 mV/us. Instead you find it from the pump's
+own current. VNW is held at a trial level, and after 5 periods the current is read over 2.
+The first two levels are the held run's and a point two thirds of the way from it to 2 VDD,
+and each next level is the secant estimate of where the current equals iload. vout_mv is the
+estimate after the sixth step. The run is voided (an `Error:` line) if the last current is
+more than 1 % off iload. ripple_mv is the peak-to-peak, over the last two periods of that run,
+of the pump's charge about its mean, divided by 200 pF.
+
+A long open loop checks both methods. It is a copy of each corner's run deck, run open loop
+alone for 80 us (160 us at ss_cold) with a 1 ns maximum step and `trtol=1`, by
+`ngspice -b` on 2026-12-25 with the cells of commit f575fb4:
+
+| Corner | vout_mv, long run / bench | ripple_mv, long run / bench | stress_mv, long run / bench |
+|---|---|---|---|
+| tt | 2226.1 / 2224.5 | 0.960 / 1.011 | 1098.6 / 1098.5 |
+| ss_cold | 2056.8 / 2056.4 | 0.533 / 0.538 | 1049.2 / 1049.3 |
+| ff_hot | 2334.5 / 2333.8 | 1.246 / 1.278 | 1139.3 / 1139.5 |
+| fs | 2224.4 / 2223.5 | 0.949 / 0.976 | 1098.8 / 1098.9 |
+
+The largest forward bias is a spike of well under a nanosecond just after the first edges from
+rest. A 2 ns step reads it up to 8 % low and the old fixed 0.2 ns step up to 4.4 % low (tt).
+With a 20 ps step it lies within 0.3 mV of a 10 ps step: 251.0 mV at tt and 295.6 mV at
+ss_cold. The margin on pump_fwd at ss_cold is therefore 4.4 mV (1.5 %), not the 11 mV that the
+old bench showed. fwd_held_mv is also such a spike and still moves with the step (ff_hot:
+75.1 mV at 0.2 ns, 85.7 mV at 0.05 ns). It lies well below fwd_open_mv at every corner, so
+fwd_mv does not depend on it. The figures before and after, with their runs, are in
+doc/compute.md (Pump bench with ngspice's own step).
+
 ## Hand analysis and the three rectifier kinds
 
 `tclsh analysis/pump_sizing.tcl` evaluates Vout = (N+1) VDD - N Vfall - N I/(f C) with the
