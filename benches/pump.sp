@@ -130,31 +130,49 @@ print iout_ua packet_mv window_edge_pct idd_ua eff_pct
 * settled output, open loop
 * The output settles in tens of microseconds at ss_cold, so it is not waited for. Instead VNW is
 * held, 5 periods to settle and 2 to read, at the level where the pump's own current equals
-* iload, found by secant steps from the held run and a point two thirds of the way to 2 VDD.
-set v_floor = "$&vhold_v"
-set v_old = "$&vhold_v"
-set i_old = "$&iout_a"
+* iload. The pump's current falls as VNW rises, so that level is kept in a bracket: the held
+* run gives its lower end and 2 VDD, where no transfer is left, its upper end. Each step is a
+* secant step from the last two points, or the bracket's midpoint where the secant leaves it.
+* At most 8 steps, stopping within 0.2 % of iload.
+set v_lo = "$&vhold_v"
+set v_hi = "$&vtop"
+set v_prev = "$&vhold_v"
+set i_prev = "$&iout_a"
 let v_next = vhold_v+(vtop-vhold_v)*2/3
 set v_try = "$&v_next"
-repeat 6
+set steps = 0
+repeat 8
   alterparam vhold=$v_try
   reset
   tran $&tstepmax $t_search 0 $&tstepmax
+  set v_run = "$v_try"
   meas tran settle_c integ i(vm) from=$t_settle to=$t_search
   let i_try = settle_c/($t_search - $t_settle)
-  let v_next = $v_try + (iload-i_try)*($v_try - $v_old)/(i_try - $i_old)
-  let v_next = min(max(v_next, $v_floor), vtop)
-  set v_old = "$v_try"
-  set i_old = "$&i_try"
+  let count = $steps + 1
+  set steps = "$&count"
+  let settle_err_pct = 100*(i_try-iload)/iload
+  if abs(settle_err_pct) lt 0.2
+    break
+  end
+  if i_try gt iload
+    set v_lo = "$v_run"
+  else
+    set v_hi = "$v_run"
+  end
+  let v_next = $v_run + (iload-i_try)*($v_run - $v_prev)/(i_try - $i_prev)
+  if (v_next le $v_lo) or (v_next ge $v_hi)
+    let v_next = ($v_lo + $v_hi)/2
+  end
+  set v_prev = "$v_run"
+  set i_prev = "$&i_try"
   set v_try = "$&v_next"
 end
 
-* the last estimate is not simulated; it lies well under a millivolt from the last run
-let vout_mv = 1000*v_next
-let settle_err_pct = 100*(i_try-iload)/iload
+* the level of the last simulated step
+let vout_mv = 1000*$v_run
 * Void the run when the search has not converged, so that vout_mv is never a guess.
 if abs(settle_err_pct) gt 1
-  echo Error: no settled output: the last step leaves the pump $&settle_err_pct % off iload
+  echo Error: no settled output: after $steps steps the pump is $&settle_err_pct % off iload
 end
 
 * ripple: the settled pump's charge about its mean over 2 periods, on the load capacitor
