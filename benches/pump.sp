@@ -130,15 +130,19 @@ print iout_ua packet_mv window_edge_pct idd_ua eff_pct
 * settled output, open loop
 * The output settles in tens of microseconds at ss_cold, so it is not waited for. Instead VNW is
 * held, 5 periods to settle and 2 to read, at the level where the pump's own current equals
-* iload. The pump's current falls as VNW rises, so that level is kept in a bracket: the held
-* run gives its lower end and 2 VDD, where no transfer is left, its upper end. Each step is a
-* secant step from the last two points, or the bracket's midpoint where the secant leaves it.
-* At most 8 steps, stopping within 0.2 % of iload.
+* iload. The pump's current falls as VNW rises, so that level is kept in a bracket, from the
+* held run to a first step two thirds of the way to 2 VDD, and narrowed by false position with
+* the Illinois rule (when the same end moves twice in a row, the other end's current error is
+* halved), which converges
+* where plain secant steps crawl along a bent curve. At most 8 steps, stopping within 0.2 % of
+* iload or with the bracket under 0.5 mV.
 set v_lo = "$&vhold_v"
-set v_hi = "$&vtop"
-set v_prev = "$&vhold_v"
-set i_prev = "$&iout_a"
+let f = iout_a-iload
+set f_lo = "$&f"
 let v_next = vhold_v+(vtop-vhold_v)*2/3
+set v_hi = "$&vtop"
+set f_hi = 0
+set side = 0
 set v_try = "$&v_next"
 set steps = 0
 repeat 8
@@ -151,20 +155,29 @@ repeat 8
   let count = $steps + 1
   set steps = "$&count"
   let settle_err_pct = 100*(i_try-iload)/iload
-  if abs(settle_err_pct) lt 0.2
-    break
-  end
-  if i_try gt iload
+  let f = i_try-iload
+  if f gt 0
     set v_lo = "$v_run"
+    set f_lo = "$&f"
+    if $side = 1
+      let half = $f_hi/2
+      set f_hi = "$&half"
+    end
+    set side = 1
   else
     set v_hi = "$v_run"
+    set f_hi = "$&f"
+    if $side = 2
+      let half = $f_lo/2
+      set f_lo = "$&half"
+    end
+    set side = 2
   end
-  let v_next = $v_run + (iload-i_try)*($v_run - $v_prev)/(i_try - $i_prev)
-  if (v_next le $v_lo) or (v_next ge $v_hi)
-    let v_next = ($v_lo + $v_hi)/2
+  let width = $v_hi - $v_lo
+  if (abs(settle_err_pct) lt 0.2) or (width lt 0.5m)
+    break
   end
-  set v_prev = "$v_run"
-  set i_prev = "$&i_try"
+  let v_next = $v_lo + $f_lo*($v_hi - $v_lo)/($f_lo - $f_hi)
   set v_try = "$&v_next"
 end
 
