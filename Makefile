@@ -24,8 +24,8 @@ gds: $(SKY130_GDS) $(SG13G2_GDS)
 build/gds/sky130/rbb_pump.gds: layout/rbb_rectifier.tcl cells/sky130/rbb_rectifier.spice
 build/gds/sg13g2/rbb_pump.gds: layout/rbb_rectifier.tcl cells/sg13g2/rbb_rectifier.spice
 
-# Only the GDS of SKY130_CELLS is checked, because a test cell that the pattern rule builds has
-# no row in the check's table.
+# Only the GDS of SKY130_CELLS and SG13G2_CELLS is checked, because a test cell that the pattern
+# rules build has no row in the check's tables.
 build/gds/sky130/%.gds: layout/%.tcl cells/sky130/%.spice kits/sky130.tcl $(LAYOUT_SRC) layout/check_layout.py
 	@mkdir -p build/gds/sky130
 	@rm -f $@
@@ -33,16 +33,17 @@ build/gds/sky130/%.gds: layout/%.tcl cells/sky130/%.spice kits/sky130.tcl $(LAYO
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/sky130/$*.magic.log; exit 1)
 	$(if $(filter $*,$(SKY130_CELLS)),$(CHECK_LAYOUT)$@)
 
-build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYOUT_SRC)
+build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYOUT_SRC) layout/check_layout.py
 	@mkdir -p build/gds/sg13g2
 	@rm -f $@
 	KIT=sg13g2 CELL=$* $(MAGIC_SG13G2) layout/make_gds.tcl > build/gds/sg13g2/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/sg13g2/$*.magic.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/sg13g2/$*.magic.log; exit 1)
+	$(if $(filter $*,$(SG13G2_CELLS)),$(CHECK_LAYOUT)$@)
 
-# The layout invariant check on every SKY130 GDS as it lies in build/gds/sky130. It rebuilds nothing, so
-# that a damaged GDS is checked as it is; a missing one fails.
+# The layout invariant check on every GDS of both kits as it lies in build/gds. It rebuilds nothing,
+# so that a damaged GDS is checked as it is; a missing one fails.
 check-layout:
-	@status=0; for gds in $(SKY130_GDS); do $(CHECK_LAYOUT)$$gds || status=1; done; exit $$status
+	@status=0; for gds in $(SKY130_GDS) $(SG13G2_GDS); do $(CHECK_LAYOUT)$$gds || status=1; done; exit $$status
 
 # The device tables of the hand analysis (committed; remade only when a deck or the script changes).
 analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/rbbgen_sky130.limits.toml

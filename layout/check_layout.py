@@ -6,31 +6,52 @@ import time
 
 import klayout.db as db
 
-# Named cells that each GDS must hold, with their instance counts
-REQUIRED = {
-    "rbb_rectifier": {"rbb_rectifier": 1},
-    "rbb_pump": {"rbb_rectifier": 2},
-    "rbb_divider": {"divider_rbb_divider": 1},
-    "rbb_comparator": {"divider_rbb_comparator": 1, "pair_cc_preamp": 1, "pair_cc_latch": 1},
-    "sram8x8": {"sram8x8": 1},
-}
-
 RINGED = ("rbb_rectifier", "sram8x8")
 DUMMIED = ("pair_cc_", "divider_")
 
-# SKY130 GDS layers
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44),
-    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
-    "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
-    "via4": (71, 44), "m5": (72, 20),
+# SKY130: drawn tap layer and local interconnect
+SKY130 = {
+    "required": {
+        "rbb_rectifier": {"rbb_rectifier": 1},
+        "rbb_pump": {"rbb_rectifier": 2},
+        "rbb_divider": {"divider_rbb_divider": 1},
+        "rbb_comparator": {"divider_rbb_comparator": 1, "pair_cc_preamp": 1, "pair_cc_latch": 1},
+        "sram8x8": {"sram8x8": 1},
+    },
+    "layers": {
+        "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44),
+        "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
+        "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+        "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+        "via4": (71, 44), "m5": (72, 20),
+    },
+    "links": [("tap", "licon"), ("sd", "licon"), ("pc", "licon"), ("licon", "li"), ("li", "mcon"),
+              ("mcon", "m1"), ("m1", "via"), ("via", "m2"), ("m2", "via2"), ("via2", "m3"),
+              ("m3", "via3"), ("via3", "m4"), ("m4", "via4"), ("via4", "m5")],
+    "ntap": "tap 65/44 with nsdm 93/44",
 }
 
-# Conductors from a unit's terminals up to the ring, lower layer first
-LINKS = [("tap", "licon"), ("sd", "licon"), ("pc", "licon"), ("licon", "li"), ("li", "mcon"),
-         ("mcon", "m1"), ("m1", "via"), ("via", "m2"), ("m2", "via2"), ("via2", "m3"),
-         ("m3", "via3"), ("via3", "m4"), ("m4", "via4"), ("via4", "m5")]
+# SG13G2: taps derived from Activ, contacts straight to Metal1
+SG13G2 = {
+    "required": {
+        "rbb_rectifier": {"rbb_rectifier": 1},
+        "rbb_pump": {"rbb_rectifier": 2},
+    },
+    "layers": {
+        "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0),
+        "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0),
+        "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
+        "topmetal1": (126, 0), "polyres": (128, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
+    },
+    "links": [("tap", "cont"), ("sd", "cont"), ("pc", "cont"), ("cont", "m1"), ("m1", "via1"),
+              ("via1", "m2"), ("m2", "via2"), ("via2", "m3"), ("m3", "via3"), ("via3", "m4"),
+              ("m4", "via4"), ("via4", "m5"), ("m5", "topvia1"), ("topvia1", "topmetal1"),
+              ("topmetal1", "topvia2"), ("topvia2", "topmetal2")],
+    "ntap": "Activ 1/0 without pSD 14/0 that no GatPoly 5/0 crosses",
+}
+
+# Kits by the name of the folder that holds the GDS
+KITS = {"sky130": SKY130, "sg13g2": SG13G2}
 
 findings = []
 
@@ -49,15 +70,16 @@ def box_text(box):
 
 
 class Gds:
-    def __init__(self, path):
+    def __init__(self, path, kit):
+        self.kit = kit
         self.layout = db.Layout()
         self.layout.read(path)
         self.dbu = self.layout.dbu
         self.index = {}
-        for name, (layer, datatype) in LAYERS.items():
+        for name, (layer, datatype) in kit["layers"].items():
             self.index[name] = self.layout.find_layer(layer, datatype)
 
-    def region(self, cell, name, coherent=False):
+    def drawn(self, cell, name, coherent=False):
         # Read a layer of a cell and everything below it, never of its parents
         index = self.index[name]
         if index is None:
@@ -66,6 +88,45 @@ class Gds:
             region = db.Region(self.layout.begin_shapes(cell.cell_index(), index))
         region.min_coherence = coherent
         return region.merged()
+
+    def region(self, cell, name, coherent=False):
+        if name in self.index:
+            return self.drawn(cell, name, coherent)
+
+        # N-tap on a kit with a tap layer
+        if name == "ntap" and "tap" in self.index:
+            return (self.drawn(cell, "tap") & self.drawn(cell, "nsdm")).merged()
+
+        # taps and device diffusion cut from Activ
+        if name not in ("ntap", "tap", "diff"):
+            raise KeyError("no layer %s on this kit" % name)
+        ntap, tie = self.taps(cell, coherent)
+        if name == "ntap":
+            return ntap
+        tap = ntap + tie
+        tap.min_coherence = coherent
+        if name == "tap":
+            return tap.merged()
+        return (self.drawn(cell, "activ") - tap).merged()
+
+    def taps(self, cell, coherent):
+        # Cut Activ at the pSD edge before looking for gates, so that a tap butted onto a
+        # transistor still counts as a tap.
+        activ = self.drawn(cell, "activ")
+        psd = self.drawn(cell, "psd")
+        poly = self.drawn(cell, "poly")
+        nwell = self.drawn(cell, "nwell")
+        pieces = []
+        for region in (activ - psd, activ & psd):
+            region.min_coherence = coherent
+            pieces.append(region.merged().not_overlapping(poly))
+
+        # keep N-taps inside the well and ties outside it
+        ntap = pieces[0].inside(nwell)
+        tie = pieces[1].not_overlapping(nwell)
+        for region in (ntap, tie):
+            region.min_coherence = coherent
+        return ntap.merged(), tie.merged()
 
     def dbox(self, box):
         return box.to_dtype(self.dbu)
@@ -134,9 +195,10 @@ def ring_of(gds, cell):
 # Read the cell's conductors, with diffusion cut by its gates and poly cut at resistor bodies
 def conductors(gds, cell):
     layers = {}
-    for name in LAYERS:
-        if name not in ("nwell", "diff", "poly", "polyres", "nsdm"):
-            layers[name] = gds.region(cell, name)
+    for pair in gds.kit["links"]:
+        for name in pair:
+            if name not in layers and name not in ("sd", "pc"):
+                layers[name] = gds.region(cell, name)
     poly = gds.region(cell, "poly")
     layers["sd"] = (gds.region(cell, "diff") - poly).merged()
     layers["pc"] = (poly - gds.region(cell, "polyres")).merged()
@@ -144,12 +206,12 @@ def conductors(gds, cell):
 
 
 # Grow the net of the ring through every contact and metal of the cell
-def ring_net(layers, ring):
+def ring_net(layers, links, ring):
     net = {name: db.Region() for name in layers}
     net["tap"] = layers["tap"].interacting(ring)
     size = -1
     while True:
-        for lower, upper in LINKS:
+        for lower, upper in links:
             net[upper] = (net[upper] + layers[upper].interacting(net[lower])).merged()
             net[lower] = (net[lower] + layers[lower].interacting(net[upper])).merged()
         grown = sum(region.count() for region in net.values())
@@ -165,7 +227,7 @@ def dummies_of(gds, cell):
     if rings.is_empty():
         return False, "no closed tap ring to tie the dummies to"
     layers = conductors(gds, cell)
-    net = ring_net(layers, rings)
+    net = ring_net(layers, gds.kit["links"], rings)
 
     # collect the units: placed cells that draw diffusion or poly
     units = []
@@ -207,27 +269,34 @@ def dummies_of(gds, cell):
 # Decide whether every N-well region holds an N-tap
 def wells_of(gds, top):
     wells = gds.region(top, "nwell")
-    ntap = (gds.region(top, "tap") & gds.region(top, "nsdm")).merged()
+    ntap = gds.region(top, "ntap")
     for polygon in wells.each():
         well = db.Region(polygon)
         where = "%s N-well %s" % (top.name, box_text(gds.dbox(polygon.bbox())))
         if ntap.inside(well).is_empty():
-            report(False, "well", where, "holds no N-tap (tap 65/44 with nsdm 93/44)")
+            report(False, "well", where, "holds no N-tap (%s)" % gds.kit["ntap"])
         else:
             report(True, "well", where, "holds an N-tap")
 
 
 def check(path):
     name = os.path.basename(path)
-    stem = name[:-4] if name.endswith(".gds") else name
-    if stem not in REQUIRED or not name.endswith(".gds"):
-        report(False, "gds", name, "unknown GDS name (the check's table lists %s)" % ", ".join(n + ".gds" for n in REQUIRED))
+    folder = os.path.basename(os.path.dirname(os.path.abspath(path)))
+    if folder not in KITS:
+        report(False, "gds", name, "lies in folder %s, which names no kit (%s)" % (folder, " or ".join(KITS)))
         return
+    kit = KITS[folder]
+    stem = name[:-4] if name.endswith(".gds") else name
+    if stem not in kit["required"] or not name.endswith(".gds"):
+        report(False, "gds", name, "unknown GDS name (the check's %s table lists %s)"
+               % (folder, ", ".join(n + ".gds" for n in kit["required"])))
+        return
+    required = kit["required"][stem]
     if not os.path.isfile(path):
         report(False, "gds", name, "missing")
         return
     try:
-        gds = Gds(path)
+        gds = Gds(path, kit)
     except Exception as error:
         report(False, "gds", name, "unreadable: %s" % str(error).splitlines()[0])
         return
@@ -236,8 +305,8 @@ def check(path):
         return
 
     # count the named cells against the table
-    found = placements(gds, set(REQUIRED[stem]) | set(RINGED))
-    for cell_name, count in REQUIRED[stem].items():
+    found = placements(gds, set(required) | set(RINGED))
+    for cell_name, count in required.items():
         seen = sum(1 for cell, _, _ in found if cell.name == cell_name)
         if seen == count:
             report(True, "cell", cell_name, "placed %d time%s, as %s must hold" % (seen, "" if seen == 1 else "s", name))

@@ -20,6 +20,12 @@ VIA = (68, 44)
 M2 = (69, 20)
 RING_W = 0.53
 
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+PSD = (14, 0)
+NWELL_SG13G2 = (31, 0)
+GRID = 0.005
+
 
 def rect(layout, cell, layer, x1, y1, x2, y2):
     index = layout.layer(*layer)
@@ -33,8 +39,20 @@ def place(parent, child, x, y, name=None):
     return inst
 
 
+# Draw an N-tap or a substrate tie: SKY130's tap layer under its implant, or SG13G2's Activ
+def tap(layout, cell, kit, kind, x1, y1, x2, y2, implant=0.13):
+    if kit == "sky130":
+        rect(layout, cell, TAP, x1, y1, x2, y2)
+        if kind == "n":
+            rect(layout, cell, NSDM, x1 - 0.13, y1 - 0.13, x2 + 0.13, y2 + 0.13)
+    else:
+        rect(layout, cell, ACTIV, x1, y1, x2, y2)
+        if kind == "p":
+            rect(layout, cell, PSD, x1 - implant, y1 - implant, x2 + implant, y2 + implant)
+
+
 # Draw a tap ring outside the box like prim::guard_ring, optionally cut or with abutting sides
-def ring(layout, cell, x1, y1, x2, y2, gap=0.0, abut=False, metal=False):
+def ring(layout, cell, x1, y1, x2, y2, gap=0.0, abut=False, metal=False, kit="sky130", kind="p", implant=0.13):
     w = RING_W
     ox1, oy1, ox2, oy2 = x1 - w, y1 - w, x2 + w, y2 + w
     sides = [(ox1, oy1, ox2, y1)]
@@ -48,7 +66,7 @@ def ring(layout, cell, x1, y1, x2, y2, gap=0.0, abut=False, metal=False):
     else:
         sides += [(ox1, oy1, x1, oy2), (x2, oy1, ox2, oy2)]
     for side in sides:
-        rect(layout, cell, TAP, *side)
+        tap(layout, cell, kit, kind, *side, implant=implant)
         if metal:
             for layer in (LI, M1):
                 rect(layout, cell, layer, *side)
@@ -62,30 +80,43 @@ def ring(layout, cell, x1, y1, x2, y2, gap=0.0, abut=False, metal=False):
 
 
 # Rectifier: three PMOS in one N-well with an N-tap stripe, in a substrate ring
-def rectifier(layout, name="rbb_rectifier", ring_kind="closed", ntap="n", outside=False):
+def rectifier(layout, name="rbb_rectifier", ring_kind="closed", ntap="n", outside=False, kit="sky130",
+              ring_tap="p", ring_implant=0.13, ring_poly=None, ntap_past=None, butted=False):
+    poly, nwell = (POLY, NWELL) if kit == "sky130" else (GATPOLY, NWELL_SG13G2)
     pmos = layout.cell("pmos_unit") or layout.create_cell("pmos_unit")
     if pmos.is_empty():
-        rect(layout, pmos, DIFF, 0, 0, 2, 1)
-        rect(layout, pmos, POLY, 0.9, -0.3, 1.1, 1.3)
-        rect(layout, pmos, NWELL, -0.2, -0.2, 2.2, 1.2)
+        if kit == "sky130":
+            rect(layout, pmos, DIFF, 0, 0, 2, 1)
+        else:
+            rect(layout, pmos, ACTIV, 0, 0, 2, 1)
+            rect(layout, pmos, PSD, -0.1, -0.1, 2.1, 1.1)
+        rect(layout, pmos, poly, 0.9, -0.3, 1.1, 1.3)
+        rect(layout, pmos, nwell, -0.2, -0.2, 2.2, 1.2)
     cell = layout.create_cell(name)
     for x in (0, 3, 6):
         place(cell, pmos, x, 0)
     if outside:
         place(cell, pmos, 12, 0)
-    rect(layout, cell, NWELL, -0.5, -2, 8.5, 1.5)
+    rect(layout, cell, nwell, -0.5, -2, 8.5, 1.5)
     if ntap:
-        rect(layout, cell, TAP, 0, -1.6, 8, -1.07)
-        if ntap == "n":
-            rect(layout, cell, NSDM, -0.13, -1.73, 8.13, -0.94)
+        tap(layout, cell, kit, ntap, 0, -1.6, 8, -1.07)
+        if ntap_past is not None:
+            rect(layout, cell, ACTIV, 8, -1.6, 8.5 + ntap_past, -1.07)
+    if butted:
+        # butt an N-tap onto the left PMOS, one Activ shape cut by the edge of its pSD
+        rect(layout, cell, ACTIV, -0.4, 0, 0, 1)
+    style = {"kit": kit, "kind": ring_tap, "implant": ring_implant}
     if ring_kind == "closed":
-        ring(layout, cell, -1, -2.5, 9, 2)
+        ring(layout, cell, -1, -2.5, 9, 2, **style)
     elif ring_kind == "abut":
-        ring(layout, cell, -1, -2.5, 9, 2, abut=True)
+        ring(layout, cell, -1, -2.5, 9, 2, abut=True, **style)
     elif ring_kind == "open":
-        ring(layout, cell, -1, -2.5, 9, 2, gap=1.0)
+        ring(layout, cell, -1, -2.5, 9, 2, gap=1.0, **style)
     elif ring_kind == "gap":
-        ring(layout, cell, -1, -2.5, 9, 2, gap=0.005)
+        ring(layout, cell, -1, -2.5, 9, 2, gap=GRID, **style)
+    if ring_poly is not None:
+        # reach GatPoly from inside up to the ring, or onto it
+        rect(layout, cell, poly, -1 - ring_poly, -1, -0.8, 0)
     return cell
 
 
@@ -164,8 +195,8 @@ def pair(layout, name, roles):
     return cell
 
 
-def write(layout, case, gds):
-    folder = os.path.join(out, case)
+def write(layout, case, kit, gds):
+    folder = os.path.join(out, case, kit)
     os.makedirs(folder, exist_ok=True)
     layout.write(os.path.join(folder, gds))
     print("wrote %s/%s" % (folder, gds))
@@ -187,7 +218,7 @@ for case, kwargs in (("ring_closed", {}), ("ring_sides_abutting", {"ring_kind": 
                      ("rectifier_renamed", {"name": "rbb_rect"})):
     layout = new()
     rectifier(layout, **kwargs)
-    write(layout, case, "rbb_rectifier.gds")
+    write(layout, case, "sky130", "rbb_rectifier.gds")
 
 # the pump's two rectifiers
 for case, ringed, count in (("pump_ring_each", "closed", 2), ("pump_outer_ring_only", None, 2),
@@ -199,7 +230,7 @@ for case, ringed, count in (("pump_ring_each", "closed", 2), ("pump_outer_ring_o
         place(top, cell, 0, 8 * i, "XR%d" % (i + 1))
     if not ringed:
         ring(layout, top, -2, -4, 10, 12)
-    write(layout, case, "rbb_pump.gds")
+    write(layout, case, "sky130", "rbb_pump.gds")
 
 # dividers
 for case, slots, reverse, loose in (("divider_complete", SLOTS, False, None),
@@ -211,7 +242,7 @@ for case, slots, reverse, loose in (("divider_complete", SLOTS, False, None),
     layout = new()
     top = layout.create_cell("rbb_divider")
     place(top, divider(layout, "divider_rbb_divider", slots, reverse, loose), 0, 0)
-    write(layout, case, "rbb_divider.gds")
+    write(layout, case, "sky130", "rbb_divider.gds")
 
 # pairs, in the comparator with its divider
 for case, latch in (("pair_complete", "DABBAD"), ("pair_no_end_dummy", "DABBA")):
@@ -220,9 +251,37 @@ for case, latch in (("pair_complete", "DABBAD"), ("pair_no_end_dummy", "DABBA"))
     place(top, divider(layout, "divider_rbb_comparator", SLOTS), 0, 0)
     place(top, pair(layout, "pair_cc_preamp", "DABBAD"), 4, 12)
     place(top, pair(layout, "pair_cc_latch", latch), 4, 18)
-    write(layout, case, "rbb_comparator.gds")
+    write(layout, case, "sky130", "rbb_comparator.gds")
 
-# a GDS that the check's table does not name
+# GDS that the check's tables do not name, or in a folder that names no kit
 layout = new()
 rectifier(layout)
-write(layout, "gds_unknown_name", "rbb_other.gds")
+write(layout, "gds_unknown_name", "sky130", "rbb_other.gds")
+write(layout, "gds_outside_kit_folders", "nokit", "rbb_rectifier.gds")
+write(layout, "gds_unlisted_on_kit", "sg13g2", "rbb_divider.gds")
+
+# SG13G2 rectifier rings and wells, with taps cut from Activ
+for case, kwargs in (("ring_closed", {}), ("ring_gap_one_grid_step", {"ring_kind": "gap"}),
+                     ("ring_device_outside", {"outside": True}), ("ring_without_psd", {"ring_tap": "n"}),
+                     ("ring_psd_flush", {"ring_implant": 0.0}),
+                     ("ring_psd_one_grid_step_short", {"ring_implant": -GRID}),
+                     ("ring_poly_touching", {"ring_poly": 0.0}),
+                     ("ring_poly_one_grid_step_over", {"ring_poly": GRID}),
+                     ("well_with_tap", {}), ("well_psd_tie_only", {"ntap": "p"}),
+                     ("well_without_tap", {"ntap": None}), ("well_butted_tap", {"ntap": None, "butted": True}),
+                     ("well_tap_to_edge", {"ntap_past": 0.0}),
+                     ("well_tap_one_grid_step_past", {"ntap_past": GRID})):
+    layout = new()
+    rectifier(layout, kit="sg13g2", **kwargs)
+    write(layout, case, "sg13g2", "rbb_rectifier.gds")
+
+# SG13G2 pump's two rectifiers
+for case, ringed in (("pump_ring_each", "closed"), ("pump_outer_ring_only", None)):
+    layout = new()
+    cell = rectifier(layout, ring_kind=ringed, kit="sg13g2")
+    top = layout.create_cell("rbb_pump")
+    for i in range(2):
+        place(top, cell, 0, 8 * i, "XR%d" % (i + 1))
+    if not ringed:
+        ring(layout, top, -2, -4, 10, 12, kit="sg13g2")
+    write(layout, case, "sg13g2", "rbb_pump.gds")

@@ -10,8 +10,14 @@ divider_no_left_dummy_reversed_fails divider_no_right_dummy_fails divider_no_rig
 divider_dummy_end_loose_fails pair_complete_passes pair_no_end_dummy_fails well_with_tap_passes
 well_without_tap_fails well_ptap_only_fails gds_missing_fails gds_garbled_fails gds_truncated_fails
 gds_unknown_name_fails
-gds_not_given_fails real_gds_rbb_rectifier_passes real_gds_rbb_pump_passes real_gds_rbb_divider_passes
-real_gds_rbb_comparator_passes"
+gds_not_given_fails gds_outside_kit_folders_fails sg13g2_ring_closed_passes sg13g2_ring_gap_one_grid_step_fails
+sg13g2_ring_device_outside_fails sg13g2_ring_without_psd_fails sg13g2_ring_psd_flush_passes
+sg13g2_ring_psd_one_grid_step_short_fails sg13g2_ring_poly_touching_passes sg13g2_ring_poly_one_grid_step_over_fails
+sg13g2_pump_ring_each_rectifier_passes sg13g2_pump_outer_ring_only_fails sg13g2_well_with_tap_passes
+sg13g2_well_psd_tie_only_fails sg13g2_well_without_tap_fails sg13g2_well_butted_tap_passes
+sg13g2_well_tap_to_edge_passes sg13g2_well_tap_one_grid_step_past_fails sg13g2_gds_unlisted_fails
+sg13g2_gds_garbled_fails real_gds_rbb_rectifier_passes real_gds_rbb_pump_passes real_gds_rbb_divider_passes
+real_gds_rbb_comparator_passes real_gds_sg13g2_rbb_rectifier_passes real_gds_sg13g2_rbb_pump_passes"
 
 fail_all() {
     echo "# $1"
@@ -72,43 +78,71 @@ expect_fail() {
 }
 
 # rings round the rectifier, closed, cut and too small
-expect_pass ring_closed_passes "$work/ring_closed/rbb_rectifier.gds"
-expect_pass ring_sides_abutting_passes "$work/ring_sides_abutting/rbb_rectifier.gds"
-expect_fail ring_open_fails "$work/ring_open/rbb_rectifier.gds" 'FAIL ring rbb_rectifier: no closed tap ring'
-expect_fail ring_gap_one_grid_step_fails "$work/ring_gap_one_grid_step/rbb_rectifier.gds" 'FAIL ring rbb_rectifier: no closed tap ring'
-expect_fail ring_device_outside_fails "$work/ring_device_outside/rbb_rectifier.gds" 'FAIL ring rbb_rectifier: tap ring .* leaves device or well shapes outside it'
+expect_pass ring_closed_passes "$work/ring_closed/sky130/rbb_rectifier.gds"
+expect_pass ring_sides_abutting_passes "$work/ring_sides_abutting/sky130/rbb_rectifier.gds"
+expect_fail ring_open_fails "$work/ring_open/sky130/rbb_rectifier.gds" 'FAIL ring rbb_rectifier: no closed tap ring'
+expect_fail ring_gap_one_grid_step_fails "$work/ring_gap_one_grid_step/sky130/rbb_rectifier.gds" 'FAIL ring rbb_rectifier: no closed tap ring'
+expect_fail ring_device_outside_fails "$work/ring_device_outside/sky130/rbb_rectifier.gds" 'FAIL ring rbb_rectifier: tap ring .* leaves device or well shapes outside it'
 
 # rings of the pump's two rectifiers, each checked on its own
-expect_pass pump_ring_each_rectifier_passes "$work/pump_ring_each/rbb_pump.gds"
-expect_fail pump_outer_ring_only_fails "$work/pump_outer_ring_only/rbb_pump.gds" 'FAIL ring rbb_pump/XR[12] \(rbb_rectifier\): no closed tap ring' 2
-expect_fail pump_one_rectifier_fails "$work/pump_one_rectifier/rbb_pump.gds" 'FAIL cell rbb_rectifier: placed 1 time, but rbb_pump.gds must hold it 2'
-expect_fail rectifier_renamed_fails "$work/rectifier_renamed/rbb_rectifier.gds" 'FAIL cell rbb_rectifier: placed 0 times'
+expect_pass pump_ring_each_rectifier_passes "$work/pump_ring_each/sky130/rbb_pump.gds"
+expect_fail pump_outer_ring_only_fails "$work/pump_outer_ring_only/sky130/rbb_pump.gds" 'FAIL ring rbb_pump/XR[12] \(rbb_rectifier\): no closed tap ring' 2
+expect_fail pump_one_rectifier_fails "$work/pump_one_rectifier/sky130/rbb_pump.gds" 'FAIL cell rbb_rectifier: placed 1 time, but rbb_pump.gds must hold it 2'
+expect_fail rectifier_renamed_fails "$work/rectifier_renamed/sky130/rbb_rectifier.gds" 'FAIL cell rbb_rectifier: placed 0 times'
 
 # end dummies of dividers and pairs
-expect_pass divider_complete_passes "$work/divider_complete/rbb_divider.gds"
-expect_fail divider_no_left_dummy_fails "$work/divider_no_left_dummy/rbb_divider.gds" 'FAIL dummies .*first unit A1 has 2 of 2 terminals off the ring'
-expect_fail divider_no_left_dummy_reversed_fails "$work/divider_no_left_dummy_reversed/rbb_divider.gds" 'FAIL dummies .*first unit A1 has 2 of 2 terminals off the ring'
-expect_fail divider_no_right_dummy_fails "$work/divider_no_right_dummy/rbb_divider.gds" 'FAIL dummies .*last unit A3 has 2 of 2 terminals off the ring'
-expect_fail divider_no_right_dummy_reversed_fails "$work/divider_no_right_dummy_reversed/rbb_divider.gds" 'FAIL dummies .*last unit A3 has 2 of 2 terminals off the ring'
-expect_fail divider_dummy_end_loose_fails "$work/divider_dummy_end_loose/rbb_divider.gds" 'FAIL dummies .*first unit dummy1 has 1 of 2 terminals off the ring'
-expect_pass pair_complete_passes "$work/pair_complete/rbb_comparator.gds"
-expect_fail pair_no_end_dummy_fails "$work/pair_no_end_dummy/rbb_comparator.gds" 'FAIL dummies .*\(pair_cc_latch\): last unit XA5 has 3 of 3 terminals off the ring'
+expect_pass divider_complete_passes "$work/divider_complete/sky130/rbb_divider.gds"
+expect_fail divider_no_left_dummy_fails "$work/divider_no_left_dummy/sky130/rbb_divider.gds" 'FAIL dummies .*first unit A1 has 2 of 2 terminals off the ring'
+expect_fail divider_no_left_dummy_reversed_fails "$work/divider_no_left_dummy_reversed/sky130/rbb_divider.gds" 'FAIL dummies .*first unit A1 has 2 of 2 terminals off the ring'
+expect_fail divider_no_right_dummy_fails "$work/divider_no_right_dummy/sky130/rbb_divider.gds" 'FAIL dummies .*last unit A3 has 2 of 2 terminals off the ring'
+expect_fail divider_no_right_dummy_reversed_fails "$work/divider_no_right_dummy_reversed/sky130/rbb_divider.gds" 'FAIL dummies .*last unit A3 has 2 of 2 terminals off the ring'
+expect_fail divider_dummy_end_loose_fails "$work/divider_dummy_end_loose/sky130/rbb_divider.gds" 'FAIL dummies .*first unit dummy1 has 1 of 2 terminals off the ring'
+expect_pass pair_complete_passes "$work/pair_complete/sky130/rbb_comparator.gds"
+expect_fail pair_no_end_dummy_fails "$work/pair_no_end_dummy/sky130/rbb_comparator.gds" 'FAIL dummies .*\(pair_cc_latch\): last unit XA5 has 3 of 3 terminals off the ring'
 
 # N-well taps
-expect_pass well_with_tap_passes "$work/well_with_tap/rbb_rectifier.gds"
-expect_fail well_without_tap_fails "$work/well_without_tap/rbb_rectifier.gds" 'FAIL well rbb_rectifier N-well .* holds no N-tap'
-expect_fail well_ptap_only_fails "$work/well_ptap_only/rbb_rectifier.gds" 'FAIL well rbb_rectifier N-well .* holds no N-tap'
+expect_pass well_with_tap_passes "$work/well_with_tap/sky130/rbb_rectifier.gds"
+expect_fail well_without_tap_fails "$work/well_without_tap/sky130/rbb_rectifier.gds" 'FAIL well rbb_rectifier N-well .* holds no N-tap'
+expect_fail well_ptap_only_fails "$work/well_ptap_only/sky130/rbb_rectifier.gds" 'FAIL well rbb_rectifier N-well .* holds no N-tap'
 
 # GDS files that can't be checked
-mkdir -p "$work/missing" "$work/garbled" "$work/truncated"
-expect_fail gds_missing_fails "$work/missing/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: missing'
-printf 'not a GDS stream\n' > "$work/garbled/rbb_rectifier.gds"
-expect_fail gds_garbled_fails "$work/garbled/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: unreadable'
-head -c 400 "$work/ring_closed/rbb_rectifier.gds" > "$work/truncated/rbb_rectifier.gds"
-expect_fail gds_truncated_fails "$work/truncated/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: unreadable'
-expect_fail gds_unknown_name_fails "$work/gds_unknown_name/rbb_other.gds" 'FAIL gds rbb_other.gds: unknown GDS name'
+mkdir -p "$work/missing/sky130" "$work/garbled/sky130" "$work/truncated/sky130"
+expect_fail gds_missing_fails "$work/missing/sky130/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: missing'
+printf 'not a GDS stream\n' > "$work/garbled/sky130/rbb_rectifier.gds"
+expect_fail gds_garbled_fails "$work/garbled/sky130/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: unreadable'
+head -c 400 "$work/ring_closed/sky130/rbb_rectifier.gds" > "$work/truncated/sky130/rbb_rectifier.gds"
+expect_fail gds_truncated_fails "$work/truncated/sky130/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: unreadable'
+expect_fail gds_unknown_name_fails "$work/gds_unknown_name/sky130/rbb_other.gds" 'FAIL gds rbb_other.gds: unknown GDS name'
 check gds_not_given_fails
 if [ $rc -ne 0 ] && grep -q 'FAIL gds (none): no GDS given' "$out"; then verdict gds_not_given_fails ok; else verdict gds_not_given_fails no; fi
+expect_fail gds_outside_kit_folders_fails "$work/gds_outside_kit_folders/nokit/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: lies in folder nokit, which names no kit'
+
+# SG13G2 rings, with the tap cut from Activ by pSD and GatPoly
+rectifier=rbb_rectifier.gds
+expect_pass sg13g2_ring_closed_passes "$work/ring_closed/sg13g2/$rectifier"
+expect_fail sg13g2_ring_gap_one_grid_step_fails "$work/ring_gap_one_grid_step/sg13g2/$rectifier" 'FAIL ring rbb_rectifier: no closed tap ring'
+expect_fail sg13g2_ring_device_outside_fails "$work/ring_device_outside/sg13g2/$rectifier" 'FAIL ring rbb_rectifier: tap ring .* leaves device or well shapes outside it'
+expect_fail sg13g2_ring_without_psd_fails "$work/ring_without_psd/sg13g2/$rectifier" 'FAIL ring rbb_rectifier: no closed tap ring'
+expect_pass sg13g2_ring_psd_flush_passes "$work/ring_psd_flush/sg13g2/$rectifier"
+expect_fail sg13g2_ring_psd_one_grid_step_short_fails "$work/ring_psd_one_grid_step_short/sg13g2/$rectifier" 'FAIL ring rbb_rectifier: tap ring .* leaves device or well shapes outside it'
+expect_pass sg13g2_ring_poly_touching_passes "$work/ring_poly_touching/sg13g2/$rectifier"
+expect_fail sg13g2_ring_poly_one_grid_step_over_fails "$work/ring_poly_one_grid_step_over/sg13g2/$rectifier" 'FAIL ring rbb_rectifier: no closed tap ring'
+expect_pass sg13g2_pump_ring_each_rectifier_passes "$work/pump_ring_each/sg13g2/rbb_pump.gds"
+expect_fail sg13g2_pump_outer_ring_only_fails "$work/pump_outer_ring_only/sg13g2/rbb_pump.gds" 'FAIL ring rbb_pump/XR[12] \(rbb_rectifier\): no closed tap ring' 2
+
+# SG13G2 N-well taps
+expect_pass sg13g2_well_with_tap_passes "$work/well_with_tap/sg13g2/$rectifier"
+expect_fail sg13g2_well_psd_tie_only_fails "$work/well_psd_tie_only/sg13g2/$rectifier" 'FAIL well rbb_rectifier N-well .* holds no N-tap'
+expect_fail sg13g2_well_without_tap_fails "$work/well_without_tap/sg13g2/$rectifier" 'FAIL well rbb_rectifier N-well .* holds no N-tap'
+expect_pass sg13g2_well_butted_tap_passes "$work/well_butted_tap/sg13g2/$rectifier"
+expect_pass sg13g2_well_tap_to_edge_passes "$work/well_tap_to_edge/sg13g2/$rectifier"
+expect_fail sg13g2_well_tap_one_grid_step_past_fails "$work/well_tap_one_grid_step_past/sg13g2/$rectifier" 'FAIL well rbb_rectifier N-well .* holds no N-tap'
+
+# SG13G2 files that can't be checked
+expect_fail sg13g2_gds_unlisted_fails "$work/gds_unlisted_on_kit/sg13g2/rbb_divider.gds" 'FAIL gds rbb_divider.gds: unknown GDS name \(the check.s sg13g2 table'
+mkdir -p "$work/garbled/sg13g2"
+printf 'not a GDS stream\n' > "$work/garbled/sg13g2/$rectifier"
+expect_fail sg13g2_gds_garbled_fails "$work/garbled/sg13g2/$rectifier" 'FAIL gds rbb_rectifier.gds: unreadable'
 
 # the built GDS, through make check-layout
 echo "# make gds, then make check-layout"
@@ -120,6 +154,13 @@ for cell in rbb_rectifier rbb_pump rbb_divider rbb_comparator; do
         verdict real_gds_${cell}_passes ok
     else
         verdict real_gds_${cell}_passes no
+    fi
+done
+for cell in rbb_rectifier rbb_pump; do
+    if grep -q "^check_layout: build/gds/sg13g2/$cell.gds PASS, " "$out"; then
+        verdict real_gds_sg13g2_${cell}_passes ok
+    else
+        verdict real_gds_sg13g2_${cell}_passes no
     fi
 done
 [ $rc -eq 0 ] || { echo "# make gds or make check-layout exited $rc"; failed=1; }

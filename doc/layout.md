@@ -234,13 +234,17 @@ bit line about 5.4 fF and each word line about 5.7 fF.
 ## Layout invariant check
 
 The guard rings, end dummies and well taps that the primitives draw are checked on every built
-GDS by `layout/check_layout.py`, a KLayout script. For the cells in SKY130_CELLS, the rule
-`make build/gds/sky130/CELL.gds` runs it on the GDS that Magic has just written, and a failure fails the
-rule and removes the GDS. `make check-layout` runs it on every GDS of SKY130_CELLS as it lies in
-`build/gds`. That target rebuilds nothing, and it fails when a GDS is missing. To check one file,
-run:
+GDS by `layout/check_layout.py`, a KLayout script. For the cells in SKY130_CELLS and SG13G2_CELLS,
+the rules `make build/gds/sky130/CELL.gds` and `make build/gds/sg13g2/CELL.gds` run it on the GDS
+that Magic has just written, and a failure fails the rule and removes the GDS. `make check-layout`
+runs it on the GDS of both lists as it lies in `build/gds`. That target rebuilds nothing, and it
+fails when a GDS is missing. To check one file, run:
 
     klayout -b -r layout/check_layout.py -rd gds=build/gds/sky130/rbb_pump.gds
+
+The kit is taken from the name of the folder that holds the GDS, `sky130` or `sg13g2`, and it
+selects the layer table and the table of named cells below. A GDS in any other folder fails, and
+the message names the folder.
 
 The check prints one line for each finding (`ok` or `FAIL`, the invariant, the placement and what
 was found) and a last line with the verdict, PASS or FAIL. It exits non-zero on any failure. A
@@ -250,16 +254,15 @@ the script are failures too. Each run takes about 2.5 s, nearly all of it KLayou
 Cells are found by their names, never by the kit generators' hashed device cells. Each GDS must
 hold the named cells of its row exactly as many times as listed, counted over all placements, so
 a renamed or dropped cell fails. Any other cell named rbb_rectifier, sram8x8, `pair_cc_*` or
-`divider_*` in a GDS is checked as well. The sram8x8 row takes effect when sram8x8 is added to
-SKY130_CELLS.
+`divider_*` in a GDS is checked as well. A GDS without a row for its kit fails.
 
-| GDS | Named cells it must hold |
-|---|---|
-| rbb_rectifier.gds | rbb_rectifier |
-| rbb_pump.gds | rbb_rectifier, twice |
-| rbb_divider.gds | divider_rbb_divider |
-| rbb_comparator.gds | divider_rbb_comparator, pair_cc_preamp, pair_cc_latch |
-| sram8x8.gds | sram8x8 |
+| GDS | Named cells on SKY130 | Named cells on SG13G2 |
+|---|---|---|
+| rbb_rectifier.gds | rbb_rectifier | rbb_rectifier |
+| rbb_pump.gds | rbb_rectifier, twice | rbb_rectifier, twice |
+| rbb_divider.gds | divider_rbb_divider | no row |
+| rbb_comparator.gds | divider_rbb_comparator, pair_cc_preamp, pair_cc_latch | no row |
+| sram8x8.gds | sram8x8 | no row |
 
 A finding names its placement by the path of instance names that Magic writes into the GDS
 (`rbb_pump/XRA`), or by the cell name and origin where an instance has no name.
@@ -272,7 +275,8 @@ that touch only at a corner are kept apart. A ring is a merged polygon with a ho
 diffusion (65/20), poly (66/20), N-well (64/20) and other tap shape of the cell must lie inside
 that hole. Only the cell's own shapes are read, so a ring drawn in the parent around several
 rectifiers passes for none of them. A ring cut by one 0.005 um grid step has no hole and fails,
-and so does a cell that draws none of those layers.
+and so does a cell that draws none of those layers. On SG13G2 the ring is a substrate tie, and
+the devices are read from device diffusion, GatPoly and NWell (see Taps on SG13G2 below).
 
 ### End dummies
 
@@ -295,13 +299,36 @@ ring there) are not read.
 The N-well (64/20) of the whole GDS is merged, and each connected well must wholly contain at
 least one N-tap, that is tap (65/44) under nsdm (93/44).
 
+### Taps on SG13G2
+
+SG13G2 has no tap layer, so the check derives the tap from Activ (1/0). Activ is first cut at the
+edge of pSD (14/0), and a piece that no GatPoly (5/0) overlaps is a tap. Every other piece of
+Activ is read as device diffusion, in place of SKY130's diffusion layer.
+
+| Derived layer | Activ pieces |
+|---|---|
+| N-tap | without pSD, wholly inside NWell (31/0), overlapped by no GatPoly |
+| substrate tie | under pSD, not overlapping NWell, overlapped by no GatPoly |
+| device diffusion | every other piece, including all that a gate crosses |
+
+The guard ring must therefore be a closed substrate tie, and a well counts as tapped only by an
+N-tap, so a tie under pSD inside a well does not count. A GatPoly shape that only touches a tap
+leaves it a tap, and one overlapping it by a single grid step turns the whole piece into device
+diffusion. Because Activ is cut at the pSD edge first, a tap butted onto a transistor's diffusion
+is still a tap. For the end dummies, contacts (Cont 6/0) join Activ and GatPoly straight to
+Metal1, the metals are followed up to TopMetal2, and a resistor's poly is cut under PolyRes
+(128/0).
+
 ### Tests and fault
 
 `tests/test_layout_invariants.sh` runs the check on small layouts drawn by
-`tests/invariant_cases.py` and on the built GDS. The layouts cover closed, cut and abutting rings,
-a ring in the pump around two ringless rectifiers, dividers and pairs with and without their end
-dummies (either end, instances written in either order), wells with and without an N-tap, a
-renamed rectifier, and missing, unreadable and unknown files. The sign-off configuration's fault
+`tests/invariant_cases.py` and on the built GDS of both kits. The layouts cover closed, cut and
+abutting rings, a ring in the pump around two ringless rectifiers, dividers and pairs with and
+without their end dummies (either end, instances written in either order), wells with and without
+an N-tap, a renamed rectifier, and missing, unreadable and unknown files. On SG13G2 they add rings
+without pSD or with pSD one grid step short, GatPoly touching a ring or one grid step over it,
+butted N-taps, N-taps flush with the well edge or one grid step past it, and ties under pSD as a
+well's only tap. A GDS in the folder `nokit` must fail. The sign-off configuration's fault
 guard_ring_removed deletes the ring's tap and contacts from the rbb_rectifier cell of
 `build/gds/sky130/rbb_rectifier.gds` in a copy of the project, and `make check-layout` must then print
 `check_layout: FAIL ring rbb_rectifier: no closed tap ring round its devices and well`.
