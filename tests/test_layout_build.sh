@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# tests/test_layout_build.sh: the layout build's own input checks (SKY130).
+# tests/test_layout_build.sh: the layout build's own input checks (SKY130 and SG13G2).
 # Each case copies the tracked tree into a scratch folder, makes one edit (sed on a schematic
 # or the kit table, a missing file, or a one-line test cell that calls a primitive at its
 # limit), runs the build, and prints one line:

@@ -39,8 +39,11 @@ Extracted figures).
 
 The pump bench no longer runs 30 us open loop and 3 us held at a fixed 0.2 ns step. It runs
 2 us from VNW = VDD at a 2 ns maximum step, the first 0.2 us again at 20 ps, 1.5 us held at
-1.5 VDD - 50 mV, and six settling steps of 0.7 us, 7.9 us in all, with `trtol=1` (doc/pump.md,
-Bench). The table gives each figure before and after, extracted SKY130 pump, for each corner.
+1.5 VDD - 50 mV, and settling steps of 0.7 us, with `trtol=1` (doc/pump.md, Bench). The runs
+below had six secant steps, 7.9 us in all. Commit ceb56bf replaced them with at most eight steps
+of false position (at most 9.3 us), because the halved capacitor on SG13G2 did not settle in six;
+the clean pumps settle in three or four steps, and their figures in the sign-off runs below
+match the "after" column within 0.1 %. The table gives each figure before and after, extracted SKY130 pump, for each corner.
 
 | Figure | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|
@@ -75,3 +78,15 @@ Where a figure moved by more than 2 %, the old bench was not settled or did not 
 spike, as doc/pump.md (Bench) explains. vout_mv, ripple_mv and stress_mv at ss_cold, and
 ripple_mv at tt, sf and fs, were read before the output had settled. fwd_open_mv and
 fwd_held_mv are peaks of under a nanosecond that a fixed 0.2 ns step reads low.
+
+## Sign-off runs of both kits
+
+| Run | Wall time | Core-seconds | Share of its budget |
+|---|---|---|---|
+| `signoff run signoff/rbbgen_sky130.toml -j 4` | 2 min 29 s | 501 user + 17 system = 518 | 17 % of 3,000 |
+| `signoff run signoff/rbbgen_sg13g2.toml -j 4` (drc, lvs and pex of two cells, the pump at five corners, the capacitor fault) | 1 min 13 s | 185 user + 3 system = 188 | 6 % of 3,000 |
+
+Both were timed with `/usr/bin/time -v` on the tree of commit ceb56bf, 2026-12-25 about 06:40
+UTC, run side by side on the 8-core machine. The SKY130 run took 1,144 core-seconds before the
+pump bench changed (commit 7b99dc8, above).
+

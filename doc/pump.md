@@ -1,22 +1,28 @@
-# rbb_pump on SKY130: sizing, design and extracted figures
+# rbb_pump on SKY130 and SG13G2: sizing, design and extracted figures
 
 The charge pump of sourcewell (architecture, Charge pump): two branches driven by
 complementary phases, N = 1, cross-coupled NMOS refill switches, and one rbb_rectifier per
 branch (a gate-driven PMOS output switch whose well goes to the higher of its flying node and
 VNW through two well switches, in its own N-well with an N-tap and a closed substrate ring).
-Cells: `cells/sky130/rbb_pump.spice`, `cells/sky130/rbb_rectifier.spice`; layout: `layout/rbb_pump.tcl`,
-`layout/rbb_rectifier.tcl` from the primitives in `prims/` (doc/layout.md); bench:
+The same topology is drawn on both kits from the same scripts. The cells are
+`cells/sky130/rbb_pump.spice` and `cells/sg13g2/rbb_pump.spice` with their rectifiers, the
+layout is `layout/rbb_pump.tcl` and `layout/rbb_rectifier.tcl` from the primitives in `prims/`
+and the kit tables (doc/layout.md, Two kits), and both configurations run the one bench
 `benches/pump.sp`.
 
 ## Rows
 
-| Row | Figure | Limit | Why |
-|---|---|---|---|
-| pump_iout | iout_ua, the pump's own current into VNW held at 1.5 VDD - 50 mV | at least 6.9 uA | start-up at ss_cold: 0.52 V x 200 pF / 100 us + 5 uA load + the VNW divider |
-| pump_packet | packet_mv, one branch transfer's charge at the held VNW over 200 pF | at most 7.5 mV | half the 15 mV packet-train budget |
-| pump_fwd | fwd_mv, largest P+ to N-well forward bias on either rectifier, open loop from VNW = VDD and held | at most 300 mV | no P+ region may inject into the switched well |
-| pump_stress | stress_mv, largest voltage across a gate or drain-source of the refill, output and well switches | at most 1260 mV | the cells' build rule: no more than VDD plus its tolerance (1.2 V + 5 %) |
-| pump_eff | eff_pct, output power into the held VNW over VDD power | at least 40 % (stretch) | |
+| Row | Figure | SKY130 limit | SG13G2 limit | Why |
+|---|---|---|---|---|
+| pump_iout | iout_ua, the pump's own current into VNW held at 1.5 VDD - 50 mV | at least 6.9 uA | at least 6.6 uA | start-up at ss_cold: (0.5 VDD - 50 mV) x 200 pF / 100 us (1.04 uA at 1.14 V, 0.76 uA at 0.855 V) + 5 uA load + 0.8 uA for the VNW divider |
+| pump_packet | packet_mv, one branch transfer's charge at the held VNW over 200 pF | at most 7.5 mV | at most 7.5 mV | half the 15 mV packet-train budget |
+| pump_fwd | fwd_mv, largest P+ to N-well forward bias on either rectifier, open loop from VNW = VDD and held | at most 300 mV | at most 300 mV | no P+ region may inject into the switched well |
+| pump_stress | stress_mv, largest voltage across a gate or drain-source of the refill, output and well switches | at most 1260 mV | at most 945 mV | the cells' build rule: no more than VDD plus its tolerance (1.2 V or 0.9 V, + 5 %) |
+| pump_eff | eff_pct, output power into the held VNW over VDD power | at least 40 % (stretch) | at least 40 % (stretch) | |
+
+The SG13G2 rows are derived as SKY130's. The divider term is the plan's 0.8 uA budget on both
+kits, because the SG13G2 divider is not built yet (pending design:sg13g2:cell:rbb_divider); its
+6 and 4 units of rppd (DR-12) are meant to draw the same current.
 
 The bench reads iout_ua and packet_mv on the pump's own output current (a 0 V source in
 series with its VNW port), so the 5 uA sink does not count against it: the 6.9 uA row
@@ -34,9 +40,9 @@ every figure over whole clock periods, so it holds at any tper. It runs in four 
 |---|---|---|
 | Start-up, open loop from VNW = VDD into 200 pF and 5 uA | 20 periods, and the first 2 periods again at a 20 ps step | fwd_open_mv, stress_mv |
 | VNW held at 1.5 VDD - 50 mV through 1 ohm | 15 periods, read over the last 5 | iout_ua, packet_mv, idd_ua, eff_pct, fwd_held_mv, stress_mv |
-| Settled output, six secant steps | 7 periods each, read over the last 2 | vout_mv, ripple_mv, and the end of the open loop for fwd_open_mv and stress_mv |
+| Settled output, at most 8 steps of false position | 7 periods each, read over the last 2 | vout_mv, ripple_mv, and the end of the open loop for fwd_open_mv and stress_mv |
 
-At 100 ns that is 7.9 us in all. packet_mv takes the larger charge of two half-period windows
+At 100 ns that is at most 9.3 us in all. packet_mv takes the larger charge of two half-period windows
 that start on the phase edges of period 10 of the held run (A in the first half, B in the
 second). `tests/test_pump_windows.sh` runs the bench at tper = 200 ns and checks that each
 window holds half of iout x tper within 5 %, with the pump current at the window edges
@@ -47,11 +53,15 @@ The settled output is not waited for. At ss_cold the pump's current falls by onl
 4.5 uA per volt below 1.8 V, so the output time constant is tens of microseconds, and 30 us
 of open loop ended at 1.74 V, still rising at 13 mV/us. Instead you find it from the pump's
 own current. VNW is held at a trial level, and after 5 periods the current is read over 2.
-The first two levels are the held run's and a point two thirds of the way from it to 2 VDD,
-and each next level is the secant estimate of where the current equals iload. vout_mv is the
-estimate after the sixth step. The run is voided (an `Error:` line) if the last current is
-more than 1 % off iload. ripple_mv is the peak-to-peak, over the last two periods of that run,
-of the pump's charge about its mean, divided by 200 pF.
+The level is kept in a bracket, from the held run's level to a first trial two thirds of the
+way to 2 VDD, and narrowed by false position with the Illinois rule: when the same end of the
+bracket moves twice in a row, the other end's current error is halved. Plain secant steps
+crawled along the bent curve of a weak pump (the halved capacitor on SG13G2 at ss_cold was
+still 1.06 % off after 8 steps), and the Illinois rule reaches it in 7. The search stops within
+0.2 % of iload or with the bracket under 0.5 mV, after at most 8 steps (9.3 us in all at
+100 ns), and the run is voided (an `Error:` line) if the last current is more than 1 % off
+iload. vout_mv is the last level simulated. ripple_mv is the peak-to-peak, over the last two
+periods of that run, of the pump's charge about its mean, divided by 200 pF.
 
 A long open loop checks both methods. It is a copy of each corner's run deck, run open loop
 alone for 80 us (160 us at ss_cold) with a 1 ns maximum step and `trtol=1`, by
@@ -104,16 +114,41 @@ the few-ns edge. A bound with the switch's gate at its post-edge low gives 8.15 
 is reported beside the models, not used as the test's figure. At tt and ff_hot the second model
 (refill level) lies within 10 % of the simulation (doc/pump_sizing.md).
 
+On SG13G2 the same kinds give the table below (`tclsh analysis/pump_sizing.tcl sg13g2`, the
+device table analysis/sg13g2_devices.tcl from `analysis/fit_devices.tcl sg13g2`, cells of commit
+ceb56bf, 2026-12-25; 4 units of cap_cmim, 16 x 16 um, 1.39 pF at ss_cold with cap bcs):
+
+| Figure | Corner | NMOS diode (body effect) | diode-connected PMOS, switched well | gate-driven PMOS (chosen) |
+|---|---|---|---|---|
+| Vfall, V | tt / ss_cold / ff_hot | 0.559 / 0.644 / 0.469 | 0.432 / 0.553 / 0.311 | 0.032 / 0.176 / 0.003 |
+| iout, uA | tt / ss_cold / ff_hot | 0 / 0 / 1.19 | 1.52 / 0 / 6.67 | 14.17 / 8.02 / 17.38 |
+| packet at ff_hot, mV | ff_hot | 0.30 | 1.67 | 4.34 |
+| N that reaches 1.5 VDD - 50 mV at ss_cold | ss_cold | 2 | 2 | 1 |
+| open-circuit VNW at ff_hot with that N, mV | ff_hot | 1793 | 2174 | 1871 |
+| N that carries the 6.6 uA need at ss_cold | ss_cold | none up to 32 | 8 | 1 |
+
+At 0.9 V the thresholds take a larger share of VDD, so the NMOS diode carries nothing at N = 1
+and the diode-connected PMOS needs eight stages for the start-up current. The gate-driven
+switch's floor is VNW + IR at tt and ff_hot and only 0.18 V above it at ss_cold, so this kit's
+pump is not threshold-limited as SKY130's is (architecture, Charge pump). By hand the chosen
+kind needs 4 units per branch for 6.6 uA at ss_cold (8.02 uA with the refill to VDD, 6.82 uA
+with the refill level); 3 units give 5.92 or 5.01 uA. Against the schematic at ss_cold
+(8.65 uA, below) the first model reads 7 % low and the second 21 % low, because the wider
+refill of the sized cell conducts below its threshold through the 50 ns half period. The hand
+stress, with the edge as a step, is 1073 to 1427 mV, above the 945 mV row at every corner; the
+simulated stress is 713 to 749 mV, because the slow bottom-plate edge lets the switches conduct
+while it moves, as on SKY130. doc/pump_sizing.md (SG13G2) gives the device fit and its caveats.
+
 ## Sizing
 
-| Quantity | Value | From |
-|---|---|---|
-| N | 1 | architecture, Charge pump |
-| C per branch | 4 units of cap_mim_m3_1, 16 x 16 um: 2.09 pF typical, 1.83 pF cap low, 2.39 pF cap high | studies/pump_cap_sweep.sh |
-| Output switch XMO | pfet_01v8 W=16 nf=8 L=0.15 | |
-| Well switches XMW1, XMW2 | pfet_01v8 W=24 nf=6 L=0.15 | studies/pump_fwd_attempts.sh (H, J) and extracted W=16/24/32 below |
-| Refill switches | nfet_01v8 W=4 nf=2 L=0.15 | |
-| Second driver stage | pfet W=3 nf=2, nfet W=1.5 nf=1: bottom-plate edges of 7 to 10 ns | studies/pump_driver_sweep.sh |
+| Quantity | SKY130 | SG13G2 | From |
+|---|---|---|---|
+| N | 1 | 1 | architecture, Charge pump |
+| C per branch | 4 units of cap_mim_m3_1, 16 x 16 um: 2.09 pF typical, 1.83 pF cap low, 2.39 pF cap high | 4 units of cap_cmim, 16 x 16 um: 1.55 pF typical, 1.39 pF cap bcs, 1.70 pF cap wcs | studies/pump_cap_sweep.sh; studies/sg13g2_pump_sweep.sh (cap=3 to 6) |
+| Output switch XMO | pfet_01v8 W=16 nf=8 L=0.15 | sg13_lv_pmos w=16u ng=8 l=0.13u | SG13G2: mo=8/4 to 32/16 |
+| Well switches XMW1, XMW2 | pfet_01v8 W=24 nf=6 L=0.15 | sg13_lv_pmos w=24u ng=6 l=0.13u | studies/pump_fwd_attempts.sh (H, J) and extracted W=16/24/32 below; SG13G2: mw=12/4, 16/4 |
+| Refill switches | nfet_01v8 W=4 nf=2 L=0.15 | sg13_lv_nmos w=16u ng=8 l=0.13u | SG13G2: mn=6/3 to 24/12 |
+| Second driver stage | pfet W=3 nf=2, nfet W=1.5 nf=1: bottom-plate edges of 7 to 10 ns | the same widths at l=0.13u | studies/pump_driver_sweep.sh; SG13G2: d2p/d2n 2/1 to 6/3 |
 
 Capacitance sweep on the schematic (studies/results/pump_cap_sweep.txt, commit 784f41e, with
 the drivers and well switches of that commit): 3 units gave 8.99 uA at ss_cold and 4.86 mV at
@@ -128,6 +163,26 @@ at ss_cold (ratio 1.20), so the fault is caught: with branch A halved (2 units),
 tests/faults/pump_cap_halved.patch). On the schematic the ratio is 9.13 / 6.9 = 1.32, just
 under 4/3. The design was not sized for the catch: the well switches and drivers were chosen
 for pump_fwd and pump_stress, which lowered the current from 11.65 uA.
+
+On SG13G2 the sweeps ran on the schematic at all five corners, each case an edit of a copy
+(studies/sg13g2_pump_sweep.sh, results in studies/results/sg13g2_pump_sweep.txt with its
+commands, commit f575fb4 with the script, 2026-12-25). The current grows by about 1.9 uA per
+unit at ss_cold and the packet at ff_hot stays under 7.5 mV up to 6 units, so only the ss_cold
+current bounds C. The refill sets the ss_cold current on this kit: its sources sit on VDD with
+the body on VSS, so at 0.855 V the body effect leaves it little gate drive. Widening it from
+4 to 16 um raised the ss_cold current from 7.57 to 8.65 uA and lowered the worst forward bias
+from 209 to 180 mV; beyond 16 um the gain flattens (24 um: 8.78 uA). A wider output switch
+lowers the current (its gate and junctions load the flying nodes while the IR term is already
+small), and the well switches and the second driver matter little here, so they keep SKY130's
+widths. Every device keeps L 0.13 um and fingers of 2 um or more.
+
+The catch condition on SG13G2: 4/3 of 6.6 uA is 8.8 uA. After extraction the pump gives
+8.04 uA at ss_cold (ratio 1.22), so the fault is caught: with branch A halved, `signoff run`
+finds 5.38 uA at ss_cold against 6.6 (the [[fault]] pump_cap_halved_sg13g2,
+tests/faults/pump_cap_halved_sg13g2.patch). On the schematic the ratio is 8.65 / 6.6 = 1.31,
+also under 4/3, and the halved copy gives 5.87 uA. Halving one capacitor removes about 32 % of
+the ss_cold current here, more than the quarter that the 4/3 rule assumes, because the refill,
+not the capacitor, limits the weak corner. The pump was sized for its rows, not for the catch.
 
 ## Forward bias and stress attempts
 
@@ -163,25 +218,30 @@ about 1.5 times the output switch adds well capacitance that the switches must a
 J is no better than H at ss_cold. After extraction (signoff sim, ss_cold and sf, on copies
 with the drawn drivers of df370be): W=16 gave 292.2 / 286.5 mV, W=24 289.2 / 274.8 mV, W=32
 298.2 / 267.2 mV (the full run of df370be). W=24 has the lowest worst case and was taken
-(commit c6a0e50). Its margin on pump_fwd at ss_cold is 11 mV (3.7 %).
+(commit c6a0e50). Its margin on pump_fwd at ss_cold read 11 mV with the old fixed 0.2 ns step
+and reads 4.4 mV (1.5 %) with the 20 ps step of the present bench (Bench, above).
 
 ## Extracted figures
 
-`signoff run signoff/rbbgen_sky130.toml -j 6`, commit c6a0e50, 2026-12-25 (ended 00:04 UTC),
-parasitics "c" (wiring capacitance), five corners; SIGNOFF OPEN with drc, lvs, pex, the pump
-rows and the fault passing:
+`signoff run signoff/rbbgen_sky130.toml -j 4` and `signoff run signoff/rbbgen_sg13g2.toml -j 4`,
+commit ceb56bf, 2026-12-25 about 06:40 UTC, parasitics "c" (wiring capacitance), five corners
+each; both SIGNOFF OPEN with drc, lvs, pex, the pump rows and the capacitor faults passing
+(the open items are the rows of cells not built yet). Each cell gives SKY130 / SG13G2:
 
-| Corner | iout_ua | packet_mv | fwd_mv | stress_mv | eff_pct |
-|---|---|---|---|---|---|
-| tt | 17.72 | 4.45 | 240.3 | 1102.7 | 67.5 |
-| ss_cold | 8.27 | 2.09 | 289.2 | 1004.5 | 61.8 |
-| ff_hot | 25.01 | 6.28 | 199.9 | 1147.7 | 68.6 |
-| sf | 17.29 | 4.35 | 274.8 | 1098.1 | 67.4 |
-| fs | 15.22 | 3.81 | 232.5 | 1100.0 | 66.2 |
-| limit | at least 6.9 | at most 7.5 | at most 300 | at most 1260 | at least 40 (stretch) |
+| Corner | iout_ua | packet_mv | fwd_mv | stress_mv | eff_pct | vout_mv |
+|---|---|---|---|---|---|---|
+| tt | 17.66 / 12.90 | 4.45 / 3.23 | 251.0 / 152.6 | 1098.5 / 727.9 | 67.4 / 66.2 | 2225 / 1557 |
+| ss_cold | 8.26 / 8.04 | 2.08 / 2.02 | 295.6 / 185.5 | 1049.3 / 712.9 | 61.8 / 62.6 | 2056 / 1461 |
+| ff_hot | 24.94 / 16.26 | 6.25 / 4.08 | 202.3 / 133.5 | 1139.5 / 749.3 | 68.7 / 67.1 | 2334 / 1631 |
+| sf | 17.26 / 11.94 | 4.34 / 2.99 | 275.0 / 164.3 | 1098.0 / 728.8 | 67.5 / 65.4 | 2225 / 1555 |
+| fs | 15.18 / 13.57 | 3.82 / 3.40 | 237.4 / 160.1 | 1098.9 / 728.3 | 66.4 / 66.6 | 2224 / 1558 |
+| limit | at least 6.9 / 6.6 | at most 7.5 | at most 300 | at most 1260 / 945 | at least 40 (stretch) | |
 
-Layout figures of the same run: rbb_rectifier 210.8 um2 with 47.7 fF of wiring, rbb_pump
-5519.8 um2 with 395.7 fF of wiring.
+On SG13G2 the strength spreads 2.0 times from ss_cold to ff_hot (the architecture's probe
+expected about 1.4), and extraction cost 7 % of the ss_cold current (8.65 uA on the schematic).
+Layout figures of the same runs: rbb_rectifier 210.8 / 217.7 um2, rbb_pump 5519.8 / 5435.0
+um2 with 395.7 / 160.4 fF of wiring. The SKY130 figures before the bench changed, at commit
+c6a0e50, are in doc/compute.md (Pump bench with ngspice's own step).
 
 Wire resistance was checked once against capacitance only (parasitics "rc" on rbb_pump, a copy
 at commit 5e38312, before the driver and well-switch change, 2026-12-24): at ss_cold iout
@@ -197,5 +257,9 @@ resistance matter less, but it was not repeated on c6a0e50.
   the pump carries 5.47 uA at ss_cold (schematic, c6a0e50, tper=200n), below the 5.8 uA that
   the load and the divider take: the regulation loop must let both branches transfer each cycle
   (pending design:review:6.1).
-- The split-capacitor fallback is not built; the extracted window is open (8.27 uA at ss_cold,
-  6.28 mV at ff_hot), so it is not needed (pending design:review:6.4).
+- The split-capacitor fallback is not built; the extracted window is open on both kits (SKY130
+  8.26 uA at ss_cold and 6.25 mV at ff_hot; SG13G2 8.04 uA and 4.08 mV), so it is not needed
+  (pending design:review:6.4).
+- The open-loop start from the lowest VNW that the detector allows (DR-14) is not in the bench
+  yet (pending design:bench:pump_low_start). On SKY130 the forward-bias margin at ss_cold from
+  VNW = VDD is 4.4 mV.
