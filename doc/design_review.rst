@@ -93,7 +93,10 @@ Findings
        need), and where it is not met the fault becomes a listed miss rather than a smaller
        pump.
      - On SKY130 the fault pump_cap_halved is caught by pump_iout, 5.88 uA at ss_cold against
-       6.9 (run A). SG13G2: open, issue 8 in progress.
+       6.9 (run A). On SG13G2 the sized pump gives 8.04 uA at ss_cold after extraction, 1.22
+       times the 6.6 uA need and under 4/3, and the fault pump_cap_halved_sg13g2 is caught with
+       5.38 uA (run I). Halving one capacitor there removes about 32 % of the current, because
+       the refill limits the weak corner (doc/pump.md, Sizing).
    * - DR-9
      - Magic names device cells by kind and a hash, so the first rbb_pump had no rectifier
        cell and one outer ring would pass for all.
@@ -125,8 +128,10 @@ Findings
      - low
      - The VNW divider has 6 units with the tap at 3 (a = 3/6), so both dividers draw the same
        current on both kits.
-     - On SKY130 the divider bench gives ivnw_ua 0.80 and ivdd_ua 0.80 at tt (run E).
-       SG13G2: open, issue 8 in progress.
+     - On SKY130 the divider bench gives ivnw_ua 0.80 and ivdd_ua 0.80 at tt (run E). On
+       SG13G2 the divider is not built yet (pending design:sg13g2:cell:rbb_divider); the pump
+       rows there take the same 0.8 uA for the VNW divider, so pump_iout asks 6.6 uA (doc/pump.md,
+       Rows).
    * - DR-13
      - On the extracted pump with branch B skipped, the pump's own current was -2.2 uA at
        ff_hot and -7.8 uA at tt, and per-branch gating left VNW 7 to 10 mV below the lower
@@ -207,8 +212,8 @@ Findings
 Runs
 ----
 
-All runs are on SKY130. Runs G and H simulate the schematic, and the other simulation runs use
-extracted netlists.
+Runs A to H are on SKY130 and run I on SG13G2. Runs G and H simulate the schematic, and the
+other simulation runs use extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -251,4 +256,8 @@ extracted netlists.
    * - H
      - ``ngspice -b studies/review/case_6_2_clamp.sp``
      - f575fb4
+     - 2026-12-25
+   * - I
+     - ``signoff run signoff/rbbgen_sg13g2.toml -j 4`` (doc/pump.md, Extracted figures)
+     - ceb56bf
      - 2026-12-25
