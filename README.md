@@ -8,7 +8,7 @@ two kits under `$PDK_ROOT`:
 | Kit | VDD | Devices | State |
 |---|---|---|---|
 | SKY130 (sky130A) | 1.2 V | nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_xhigh_po, cap_mim_m3_1 | pump, rectifier, divider, comparator and the 8x8 array (sram8x8, with its reduced well load sram8x8_well) drawn and signed off after extraction; the rest on signoff/pending |
-| SG13G2 (ihp-sg13g2) | 0.9 V | sg13_lv_nmos, sg13_lv_pmos, cap_cmim | not started; on signoff/pending |
+| SG13G2 (ihp-sg13g2) | 0.9 V | sg13_lv_nmos, sg13_lv_pmos, cap_cmim | pump and rectifier drawn from the same primitives and cell scripts and signed off after extraction; the rest on signoff/pending |
 
 The plan is the architecture document of the project (kept beside the repository as shared/), the
 specification is `signoff/*.limits.toml` (locked copies, never edited), and what is not built or
@@ -18,26 +18,26 @@ not met yet is listed, one row each with its reason, in `signoff/pending`.
 
 Two commands, from the repository root:
 
-    make signoff    # builds every GDS and runs `signoff run` on each kit's configuration (SKY130 only for now)
-    make test       # the project's own tests, then the same sign-off run
+    make signoff    # builds every GDS of both kits and runs `signoff run` on each kit's configuration
+    make test       # the project's own tests, then the same two sign-off runs
 
 Both need the machine's tools: `magic`, `netgen`, `klayout`, `ngspice`, `tclsh`, and the tool
 `signoff`, which the project needs and does not contain. `signoff` judges the design (DRC, LVS,
 extraction and every specification row re-simulated on the extracted netlists over the corners).
 Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
-failed is on `signoff/pending`.
+failed is on `signoff/pending`. The make targets fail when either kit's run fails.
 
 ## Layout of the repository
 
 | Path | What |
 |---|---|
-| `cells/` | one SPICE subcircuit a cell, ports in a fixed order with VDD and VSS last |
-| `kits/sky130.tcl` | the per-kit table: device, layer and generator names, unit sizes, placement rules |
+| `cells/sky130/`, `cells/sg13g2/` | one SPICE subcircuit a cell per kit, ports in a fixed order with VDD and VSS last |
+| `kits/sky130.tcl`, `kits/sg13g2.tcl` | the per-kit tables, with the same keys: device, layer and generator names, contacts, unit sizes, placement rules |
 | `prims/` | Magic Tcl primitives (mos, pair_cc, divider, mim_array, guard_ring, tap_strip); they read only the kit table |
-| `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/sky130/CELL.gds`, and `check_layout.py` (KLayout) checks its guard rings, end dummies and well taps |
+| `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/KIT/CELL.gds`, and `check_layout.py` (KLayout) checks its guard rings, end dummies and well taps |
 | `benches/` | ngspice decks; each prints its figures as `name = number` under the specification's names (`leakage_post.py` sums the leakage bench's device tables) |
-| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads (`make analysis/sky130_devices.tcl` refits them); `reduce_well.py`, which writes `cells/sky130/sram8x8_well.spice` from the extracted array (`make cells/sky130/sram8x8_well.spice`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads per kit (`make analysis/sky130_devices.tcl` or `analysis/sg13g2_devices.tcl` refits them); `reduce_well.py`, which writes `cells/sky130/sram8x8_well.spice` from the extracted array (`make cells/sky130/sram8x8_well.spice`) |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the project's own tests and the planted faults |
 | `doc/` | the pump (`pump.md`, `pump_sizing.md`), the divider and comparator (`comparator.md`), the array (`array.md`), the layout notes, the compute budget (`compute.md`), the design reviews' findings and what covers each (`design_review.rst`) |
 | `studies/` | sweeps and attempts that edit copies of the cells (never the product), with their results |
