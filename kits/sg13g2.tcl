@@ -95,36 +95,6 @@ array set kit::rule {
     res_track_s   {}
 }
 
-proc kit::get {key} {
-    variable t
-    if {![info exists t($key)] || $t($key) eq ""} { error "kit $::kit::t(name): no entry $key" }
-    return $t($key)
-}
-
-proc kit::has {key} {
-    variable t
-    expr {[info exists t($key)] && $t($key) ne ""}
-}
-
-proc kit::rule {key} {
-    variable rule
-    if {![info exists rule($key)] || $rule($key) eq ""} { error "kit $::kit::t(name): no rule $key" }
-    return $rule($key)
-}
-
-proc kit::via {name} {
-    variable via
-    if {![info exists via($name)]} { error "kit $::kit::t(name): no contact $name" }
-    return $via($name)
-}
-
-# Snap a length in um to the manufacturing grid (round half away from zero).
-proc kit::snap {x} {
-    set g [get grid]
-    set n [expr {$x >= 0 ? int($x / $g + 0.5) : -int(-$x / $g + 0.5)}]
-    return [format %.3f [expr {$n * $g}]]
-}
-
 # Common-centroid pairs: not drawn on this kit yet
 array set kit::rule {
     pair_gap          {}

@@ -12,7 +12,7 @@ scripts' own. Each GDS of the sign-off cells is then checked by the layout invar
 
 | File | Call | Draws | Returns (boxes in um) |
 |---|---|---|---|
-| `kits/sky130.tcl`, `kits/sg13g2.tcl` | `kit::get`, `kit::has`, `kit::rule`, `kit::via`, `kit::snap` | nothing: device, generator and layer names, contacts, placement rules, and the front-end rules of the hand-drawn bit cell | |
+| `kits/sky130.tcl`, `kits/sg13g2.tcl` | `kit::get`, `kit::has`, `kit::rule`, `kit::via`, `kit::snap` (defined once in `make_gds.tcl`) | nothing: device, generator and layer names, contacts, placement rules, and the front-end rules of the hand-drawn bit cell | |
 | `prims/mos.tcl` | `prim::mos NAME nfet/pfet/pfet_lvt W L NF X Y ?col0? ?FLIP?` | the kit generator's cell (finger width W/NF, no guard ring), via1 and a metal2 bar on the even columns' top ends (a) and the odd columns' bottom ends (b), metal1 gate bars joined by a strap beside column 0; with FLIP 1 the mirror image (column 0 rightmost, strap right of it) | `a b g cols box well` |
 | `prims/pair_cc.tcl` | `prim::pair_cc NAME nfet/pfet W L NF X Y ?up/down?` | a common-centroid pair D A B B A D of generator units in its own cell NAME, inside a tap ring, with a crossing pair of metal3 tracks for each terminal (see below) | `da ga sa db gb sb body vss ring axis units box` |
 | `prims/mim_array.tcl` | `prim::mim_array NAME N W L X Y ?bottom?` | one generator column of N units, plates strapped by the generator (on SKY130 both on metal4; on SG13G2 the top plates on TopMetal1 over the units' centres and a Metal5 strap of its own along the bottom plates' right edge); checks the units' pitch against the kit (L + 1.6 um on SKY130, L + 1.8 um on SG13G2) | `top bot toplayer botlayer plate mim box` |
