@@ -172,9 +172,10 @@ Findings
      - high
      - All of CI must fit 6,600 core-seconds, each kit's ``signoff run`` 3,000 and the tests
        600, and the top block's target is 1 s of one core per simulated us.
-     - doc/compute.md gives the measured cost of every deck built so far, and the whole CI
-       took 1,382 core-seconds before the SG13G2 configuration (run F). The top block is
-       pending as design:budget:top_block.
+     - doc/compute.md gives the measured cost of every deck built so far. The whole CI took
+       1,382 core-seconds before the SG13G2 configuration (run F) and 994 with both kits, after
+       the pump bench left its step to ngspice (run J). The top block is pending as
+       design:budget:top_block.
    * - 6.1
      - One branch transfer per decision is too weak at ss_cold. The schematic pump gives
        9.13 uA with both branches every 100 ns but 5.47 uA with one transfer per 100 ns,
@@ -212,7 +213,7 @@ Findings
 Runs
 ----
 
-Runs A to H are on SKY130 and run I on SG13G2. Runs G and H simulate the schematic, and the
+Runs A to H are on SKY130, run I on SG13G2 and run J on both. Runs G and H simulate the schematic, and the
 other simulation runs use extracted netlists.
 
 .. list-table::
@@ -260,4 +261,8 @@ other simulation runs use extracted netlists.
    * - I
      - ``signoff run signoff/rbbgen_sg13g2.toml -j 4`` (doc/pump.md, Extracted figures)
      - ceb56bf
+     - 2026-12-25
+   * - J
+     - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty (doc/compute.md)
+     - bb74044
      - 2026-12-25

@@ -90,3 +90,12 @@ Both were timed with `/usr/bin/time -v` on the tree of commit ceb56bf, 2026-12-2
 UTC, run side by side on the 8-core machine. The SKY130 run took 1,144 core-seconds before the
 pump bench changed (commit 7b99dc8, above).
 
+| Whole CI with both kits, `.ci/run` on a fresh clone, HOME empty | Wall time | Core-seconds | Share of 6,600 |
+|---|---|---|---|
+| tests (343 cases, 2 listed misses), both kits' GDS and both `signoff run` | 7 min 54 s | 942 user + 52 system = 994 | 15 % |
+
+Timed with `/usr/bin/time -v bash .ci/run` in a clone of commit bb74044 beside the project,
+2026-12-25 about 07:10 UTC, while one other job shared the 8-core machine. The project's tests
+alone took 318 s user + 32 s system = 350 core-seconds of their 600 (`/usr/bin/time -v bash
+tests/run_all.sh` on commit bb74044's tree, 2026-12-25 about 06:55 UTC).
+
