@@ -12,6 +12,7 @@ SG13G2_CELLS := rbb_rectifier rbb_pump
 SG13G2_GDS   := $(SG13G2_CELLS:%=build/gds/sg13g2/%.gds)
 LAYOUT_SRC   := $(wildcard prims/*.tcl) layout/make_gds.tcl
 CHECK_LAYOUT := klayout -b -r layout/check_layout.py -rd gds=
+ADD_EXTBLOCK := klayout -b -r layout/add_extblock.py -rd gds=
 
 .PHONY: all gds check-layout signoff signoff-sky130 signoff-sg13g2 test clean
 .DELETE_ON_ERROR:
@@ -33,11 +34,13 @@ build/gds/sky130/%.gds: layout/%.tcl cells/sky130/%.spice kits/sky130.tcl $(LAYO
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/sky130/$*.magic.log; exit 1)
 	$(if $(filter $*,$(SKY130_CELLS)),$(CHECK_LAYOUT)$@)
 
-build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYOUT_SRC) layout/check_layout.py
+# Magic writes rppd without its EXTBlock (111/0), so every SG13G2 GDS gets it added before the check.
+build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYOUT_SRC) layout/check_layout.py layout/add_extblock.py
 	@mkdir -p build/gds/sg13g2
 	@rm -f $@
 	KIT=sg13g2 CELL=$* $(MAGIC_SG13G2) layout/make_gds.tcl > build/gds/sg13g2/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/sg13g2/$*.magic.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/sg13g2/$*.magic.log; exit 1)
+	$(ADD_EXTBLOCK)$@
 	$(if $(filter $*,$(SG13G2_CELLS)),$(CHECK_LAYOUT)$@)
 
 # The layout invariant check on every GDS of both kits as it lies in build/gds. It rebuilds nothing,

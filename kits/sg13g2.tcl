@@ -10,18 +10,21 @@ namespace eval kit {
         dev,pfet    sg13_lv_pmos
         dev,mim     cap_cmim
         dev,pfet_lvt  {}
-        dev,res_0p35  {}
-        dev,res_0p69  {}
-        dev,res_1p41  {}
+        dev,res_narrow  rppd
+        dev,res_medium  rppd
+        dev,res_wide    rppd
 
         gen,lib     sg13g2
         gen,nfet    sg13_lv_nmos
         gen,pfet    sg13_lv_pmos
         gen,mim     cap_cmim
         gen,pfet_lvt  {}
-        gen,res_0p35  {}
-        gen,res_0p69  {}
-        gen,res_1p41  {}
+        gen,res_narrow  rppd
+        gen,res_medium  rppd
+        gen,res_wide    rppd
+        param,res_narrow  {w 0.5 bar 0 vias 0}
+        param,res_medium  {w 1 bar 0 vias 0}
+        param,res_wide    {w 2 bar 0 vias 0}
         gen,mos     {viasrc 0 viadrn 0 viagate 0}
 
         nwell       nwell
@@ -85,15 +88,19 @@ namespace eval kit {
     # mim_m3_s: other metal on the bottom plate's layer (Metal5) kept 0.6 um away.
 }
 
-# Resistor arrays: not drawn on this kit yet
+# Resistor arrays: kinds res_narrow, res_medium and res_wide are rppd of W 0.5 (the generator's
+# least), 1 and 2 um, drawn with 'bar 0' (CntB.h1) and without the generator's own via1
 array set kit::t {
-    res         {}
-    resc        {}
+    res         ppolyres
+    resc        polycont
 }
 array set kit::rule {
-    res_ring_s    {}
-    res_track_s   {}
+    res_ring_s    0.6
+    res_track_s   0.24
 }
+# res_ring_s: from the contacts and bodies to the ring, the 0.07 um of poly head past a contact,
+# the 0.18 um of EXTBlock round the poly (Rppd.d), 0.31 from there to the ring's pSD (EXTB.c) and
+# the 0.03 um by which that pSD passes the tie, 0.59 in all; res_track_s: metal_s.
 
 proc kit::get {key} {
     variable t
@@ -125,18 +132,25 @@ proc kit::snap {x} {
     return [format %.3f [expr {$n * $g}]]
 }
 
-# Common-centroid pairs: not drawn on this kit yet
+# Common-centroid pairs
 array set kit::rule {
-    pair_gap          {}
-    pair_track_w      {}
-    pair_track_pitch  {}
-    pair_track_gap    {}
-    pair_ring_gap     {}
+    pair_gap          0.42
+    pair_track_w      0.4
+    pair_track_pitch  0.8
+    pair_track_gap    0.4
+    pair_ring_gap     0.4
     metal_s           0.24
     m3_s              0.24
     m_area            0.144
     m1_area           0.09
 }
+# pair_gap: diffusion to diffusion between units; Act.b asks 0.21, and the metal2 risers of
+# neighbouring units keep metal_s from 0.23 on; pair_track_w: metal3 tracks that hold the 0.29 um
+# via2 and via3 pads (M3.a asks 0.2); pair_track_pitch: 0.4 um between tracks, past M3.e for
+# these lines over 0.39 um wide; pair_track_gap: as on SKY130, because the row has no metal3 and
+# no rule sets it; pair_ring_gap: units to the tie ring's inner edge, where Act.b asks 0.21, and
+# so do pSD.d (0.18 past the 0.03 um of pSD round a substrate tie) and pSD.d1 (0.03 past the
+# 0.18 um of pSD round a PMOS, pSD.c).
 # metal_s: M2.e (lines wider than 0.39 um over a run past 1 um), which covers M1.b, M1.e and
 # M2.b; m3_s: M3.e; m_area: Mn.d (Metal2 to Metal5) and m1_area: M1.d, in um2.
 

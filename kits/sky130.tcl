@@ -10,18 +10,21 @@ namespace eval kit {
         dev,pfet    sky130_fd_pr__pfet_01v8
         dev,mim     sky130_fd_pr__cap_mim_m3_1
         dev,pfet_lvt  sky130_fd_pr__pfet_01v8_lvt
-        dev,res_0p35  sky130_fd_pr__res_xhigh_po_0p35
-        dev,res_0p69  sky130_fd_pr__res_xhigh_po_0p69
-        dev,res_1p41  sky130_fd_pr__res_xhigh_po_1p41
+        dev,res_narrow  sky130_fd_pr__res_xhigh_po_0p35
+        dev,res_medium  sky130_fd_pr__res_xhigh_po_0p69
+        dev,res_wide    sky130_fd_pr__res_xhigh_po_1p41
 
         gen,lib     sky130
         gen,nfet    sky130_fd_pr__nfet_01v8
         gen,pfet    sky130_fd_pr__pfet_01v8
         gen,mim     sky130_fd_pr__cap_mim_m3_1
         gen,pfet_lvt  sky130_fd_pr__pfet_01v8_lvt
-        gen,res_0p35  sky130_fd_pr__res_xhigh_po_0p35
-        gen,res_0p69  sky130_fd_pr__res_xhigh_po_0p69
-        gen,res_1p41  sky130_fd_pr__res_xhigh_po_1p41
+        gen,res_narrow  sky130_fd_pr__res_xhigh_po_0p35
+        gen,res_medium  sky130_fd_pr__res_xhigh_po_0p69
+        gen,res_wide    sky130_fd_pr__res_xhigh_po_1p41
+        param,res_narrow  {}
+        param,res_medium  {}
+        param,res_wide    {}
         gen,mos     {}
 
         nwell       nwell
@@ -89,7 +92,8 @@ namespace eval kit {
 
 # Resistor arrays (prims/divider.tcl): the generator's layers for the xhigh_po body and its
 # contacts, the ring's clearance from the resistors' poly, and the metal1 clearance of the link
-# tracks from the unit ends and from each other.
+# tracks from the unit ends and from each other. Kinds res_narrow, res_medium and res_wide are the
+# generator's widths 0.35, 0.69 and 1.41 um.
 array set kit::t {
     res         xpolyres
     resc        xpolycontact

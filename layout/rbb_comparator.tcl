@@ -84,7 +84,7 @@ proc cell::rbb_comparator {} {
     }
     set slots {dummy {LN 5} {LP 1} {LN 4} {LP 2} {T 2} {LN 3} {T 1} {LP 3} {T 3} {LN 2} {LP 4} {LN 1} {LP 5} dummy}
     set ya 3.0
-    set d [prim::divider divider_rbb_comparator res_0p35 $len $slots 0 $ya]
+    set d [prim::divider divider_rbb_comparator res_narrow $len $slots 0 $ya]
     set aw [expr {[lindex [dict get $d box] 2] - [lindex [dict get $d box] 0]}]
     set dx [kit::snap [expr {-$aw / 2.0}]]
     cell::cmp_move divider_rbb_comparator $dx

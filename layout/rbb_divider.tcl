@@ -1,11 +1,20 @@
 # rbb_divider layout
 
-# Find the kit's resistor kind of a model
-proc cell::divider_kind {model} {
+# Find the kit's resistor kind of a unit: its model, and its W where the kind sets one
+proc cell::divider_kind {dev} {
+    set model [dict get $dev model]
+    set kinds {}
     foreach key [lsort [array names ::kit::t dev,res_*]] {
-        if {$::kit::t($key) eq $model} { return [string range $key 4 end] }
+        if {$::kit::t($key) ne $model} continue
+        set kind [string range $key 4 end]
+        if {[kit::has param,$kind] && [dict exists [kit::get param,$kind] w]} {
+            if {![dict exists $dev w] || [dict get $dev w] != [dict get [kit::get param,$kind] w]} continue
+        }
+        lappend kinds $kind
     }
-    error "rbb_divider: the kit table names no resistor kind for $model"
+    if {[llength $kinds] == 0} { error "rbb_divider: the kit table names no resistor kind for $model" }
+    if {[llength $kinds] > 1} { error "rbb_divider: the kit table names several resistor kinds for $model ([join $kinds {, }])" }
+    return [lindex $kinds 0]
 }
 
 # A via stack from LO up to metal4 at (x,y), its lone metal3 pad widened to the area rule (met3.6).
@@ -40,7 +49,7 @@ proc cell::rbb_divider {} {
         }
         lappend lengths [dict get $d l]
     }
-    set kind [divider_kind $model]
+    set kind [divider_kind [cell::dev rbb_divider XRN1]]
 
     # --- capacitors: sizes and counts from the schematic; each pair shares its top-plate strap
     foreach cap {XCNT XCNB XCDB XCDT} {

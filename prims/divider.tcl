@@ -47,7 +47,9 @@ proc prim::divider {name kind l slots x y} {
     }
 
     # the generator's row pitch, from a row of two; it refuses an L that it would change
-    if {[catch {gencell $kind [dict create l [lindex $lengths 0] nx 2 m 1 guard 0]} res]} { error "$call: $res" }
+    set options {}
+    if {[kit::has param,$kind]} { set options [kit::get param,$kind] }
+    if {[catch {gencell $kind [dict merge [dict create l [lindex $lengths 0] nx 2 m 1 guard 0] $options]} res]} { error "$call: $res" }
     set xs [lsort -real -unique [lmap c [dict get [lindex $res 1] [kit::get resc]] {expr {([lindex $c 0] + [lindex $c 2]) / 2.0}}]]
     if {[llength $xs] != 2} { error "$call: the generator's row of two has [llength $xs] columns" }
     set pitch [expr {[lindex $xs 1] - [lindex $xs 0]}]
@@ -57,7 +59,7 @@ proc prim::divider {name kind l slots x y} {
     set rects [dict create]
     set i 0
     foreach slot $slots li $lengths {
-        if {[catch {gencell $kind [dict create l $li nx 1 m 1 guard 0]} res]} { error "$call: slot [expr {$i + 1}]: $res" }
+        if {[catch {gencell $kind [dict merge [dict create l $li nx 1 m 1 guard 0] $options]} res]} { error "$call: slot [expr {$i + 1}]: $res" }
         lassign $res gen r
         set c0 [lindex [dict get $r [kit::get resc]] 0]
         set dx [kit::snap [expr {$i * $pitch - ([lindex $c0 0] + [lindex $c0 2]) / 2.0}]]
@@ -112,7 +114,8 @@ proc prim::divider_draw {call cells rects slots units} {
     # unit ends: the generator's contacts, in slot order, and the metal1 over each
     set conts [dict get $rects [kit::get resc]]
     if {[llength $conts] != 2 * $nslot} { error "$call: the generator drew [llength $conts] contacts for $nslot units" }
-    set metal [concat [dict get $rects $m1] [dict get $rects [kit::get mcon]]]
+    set metal [dict get $rects $m1]
+    if {[kit::has mcon]} { lappend metal {*}[dict get $rects [kit::get mcon]] } else { lappend metal {*}$conts }
     set xs {}
     foreach c $conts { lappend xs [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}] }
     set xs [lsort -real -unique $xs]

@@ -10,7 +10,9 @@ proc prim::pair_cc {name kind W L nf x y {side up}} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} { error "$me: a cell $name exists already" }
     set wf [kit::snap [expr {double($W) / $nf}]]
     if {abs($wf * $nf - $W) > 1e-6} { error "$me: W $W does not split into $nf fingers on the grid" }
-    if {[catch {gencell $kind [dict create w $wf l $L nf $nf m 1 guard 0]} unit]} { error "$me: $unit" }
+    set params [dict create w $wf l $L nf $nf m 1 guard 0]
+    if {[kit::has gen,mos]} { set params [dict merge $params [kit::get gen,mos]] }
+    if {[catch {gencell $kind $params} unit]} { error "$me: $unit" }
     lassign $unit c r
 
     # read the unit's extent, columns and gate pads
@@ -21,7 +23,13 @@ proc prim::pair_cc {name kind W L nf x y {side up}} {
         lappend all {*}$boxes
     }
     lassign [bbox $all] ux1 uy1 ux2 uy2
-    set metal [concat [dict get $r [kit::get m1]] [dict get $r [kit::get mcon]]]
+    # on a kit without local interconnect the contacts are part of metal1
+    set metal [dict get $r [kit::get m1]]
+    if {[kit::has mcon]} {
+        lappend metal {*}[dict get $r [kit::get mcon]]
+    } else {
+        lappend metal {*}[dict get $r [kit::get diffc,$kind]] {*}[dict get $r [kit::get polyc]]
+    }
     set cols {}
     foreach b [dict get $r [kit::get diffc,$kind]] { lappend cols [touching $b $metal] }
     set cols [lsort -real -index 0 $cols]
@@ -43,6 +51,14 @@ proc prim::pair_cc {name kind W L nf x y {side up}} {
     set dy [expr {[lindex $c0 3] - [lindex $c0 1] - 4 * $vh}]
     if {max($dx, $dy) < [kit::rule metal_s] - 1e-6} {
         error "$me: the via1 pads of a finger's two columns would be [format %.3f [expr {max($dx, $dy)}]] um apart (W/nf $wf, L $L); widen or lengthen the finger"
+    }
+
+    # refuse fingers too short for a column's metal1 with its via1 pad to meet the area rule
+    set cw [expr {[lindex $c0 2] - [lindex $c0 0]}]
+    set ch [expr {[lindex $c0 3] - [lindex $c0 1]}]
+    set area [expr {$cw * $ch + 2 * $vh * 2 * $vh - min($cw, 2 * $vh) * min($ch, 2 * $vh)}]
+    if {$area < [kit::rule m1_area] - 1e-9} {
+        error "$me: a column's metal1 with its via1 pad would cover [format %.4f $area] um2 (W/nf $wf); widen the finger"
     }
 
     set m1 [kit::get m1]

@@ -16,8 +16,10 @@
 # common-centroid pair (prim::pair_cc) takes nfet or pfet only; a low-Vt PMOS (prim::mos
 # pfet_lvt) has the generator's minimum L of 0.35 um. sram8x8 draws its bit cell from the
 # schematic's sizes: both halves alike, one finger, one L for each inverter's two gates, and the
-# access device no wider than the pull-down.
-# 90 cases, about 85 Magic runs of 1 to 3 s each, one after another: about 80 s of one core.
+# access device no wider than the pull-down. On SG13G2 a pair's finger is at least 0.455 um wide
+# at L 0.5 (its column metal1 with the via1 pad must meet M1.d, 0.09 um2), L starts at 0.13 um,
+# and an rppd unit at 0.5 um; every SG13G2 GDS goes through the EXTBlock step of the Makefile.
+# 113 cases, about 110 Magic runs of 1 to 3 s each, one after another: about 120 s of one core.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 
@@ -240,24 +242,24 @@ tree ring3; testcell 'prim::guard_ring n 0 0 5 5'; run_make tcase; must_build ri
 # a small array of two strings builds, each refusal names the call, and L starts at the generator's
 # minimum (0.5 um)
 V=cells/sky130/rbb_divider.spice
-tree div1; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {B 1} {A 2} dummy} 0 0'; run_make tcase; must_build divider_small_builds tcase
-tree div2; testcell 'prim::divider divtest res_0p35 5 {{A 1} {A 2} dummy} 0 0'; run_make tcase; must_fail divider_first_not_dummy_fails 'prim::divider divtest: the first slot is not a dummy'
-tree div3; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {A 2}} 0 0'; run_make tcase; must_fail divider_last_not_dummy_fails 'prim::divider divtest: the last slot is not a dummy'
-tree div4; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {A 2} {A 1} dummy} 0 0'; run_make tcase; must_fail divider_unit_twice_fails 'prim::divider divtest: unit 1 of string A appears twice'
-tree div5; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} {A 3} dummy} 0 0'; run_make tcase; must_fail divider_unit_missing_fails 'prim::divider divtest: string A misses unit 2 of 1 to 3'
-tree div6; testcell 'prim::divider divtest res_0p35 5 {dummy {A 1} A2 dummy} 0 0'; run_make tcase; must_fail divider_bad_slot_fails "prim::divider divtest: slot 3 'A2' is neither dummy nor"
+tree div1; testcell 'prim::divider divtest res_narrow 5 {dummy {A 1} {B 1} {A 2} dummy} 0 0'; run_make tcase; must_build divider_small_builds tcase
+tree div2; testcell 'prim::divider divtest res_narrow 5 {{A 1} {A 2} dummy} 0 0'; run_make tcase; must_fail divider_first_not_dummy_fails 'prim::divider divtest: the first slot is not a dummy'
+tree div3; testcell 'prim::divider divtest res_narrow 5 {dummy {A 1} {A 2}} 0 0'; run_make tcase; must_fail divider_last_not_dummy_fails 'prim::divider divtest: the last slot is not a dummy'
+tree div4; testcell 'prim::divider divtest res_narrow 5 {dummy {A 1} {A 2} {A 1} dummy} 0 0'; run_make tcase; must_fail divider_unit_twice_fails 'prim::divider divtest: unit 1 of string A appears twice'
+tree div5; testcell 'prim::divider divtest res_narrow 5 {dummy {A 1} {A 3} dummy} 0 0'; run_make tcase; must_fail divider_unit_missing_fails 'prim::divider divtest: string A misses unit 2 of 1 to 3'
+tree div6; testcell 'prim::divider divtest res_narrow 5 {dummy {A 1} A2 dummy} 0 0'; run_make tcase; must_fail divider_bad_slot_fails "prim::divider divtest: slot 3 'A2' is neither dummy nor"
 tree div7; testcell 'prim::divider divtest res_0p50 5 {dummy {A 1} dummy} 0 0'; run_make tcase; must_fail divider_kind_unknown_fails 'prim::divider divtest: unknown KIND res_0p50'
 tree div8; testcell 'prim::divider divtest nfet 5 {dummy {A 1} dummy} 0 0'; run_make tcase; must_fail divider_kind_nfet_fails 'prim::divider divtest: unknown KIND nfet'
-tree div9; testcell 'prim::divider divtest res_0p69 0.5 {dummy {A 1} dummy} 0 0'; run_make tcase; must_build divider_l_0.5_builds tcase
-tree div10; testcell 'prim::divider divtest res_0p69 0.495 {dummy {A 1} dummy} 0 0'; run_make tcase; must_fail divider_l_0.495_fails 'prim::divider divtest: .*changes l 0.495 to 0.50'
+tree div9; testcell 'prim::divider divtest res_medium 0.5 {dummy {A 1} dummy} 0 0'; run_make tcase; must_build divider_l_0.5_builds tcase
+tree div10; testcell 'prim::divider divtest res_medium 0.495 {dummy {A 1} dummy} 0 0'; run_make tcase; must_fail divider_l_0.495_fails 'prim::divider divtest: .*changes l 0.495 to 0.50'
 # rbb_divider: the clean cell, and schematic edits that its placement can't draw
 tree divc; run_make rbb_divider; must_build clean_divider_builds rbb_divider
 tree divm; setp $V XCDB m 1; run_make rbb_divider; must_fail divider_xcdb_m_1_fails 'XCDB: N 1 '
 tree divw; setp $V XCNB W 5; run_make rbb_divider; must_fail divider_xcnb_w_5_fails 'XCNT W=6 and XCNB W=5; a stacked pair needs one width'
 tree divl; setp $V XRN3 L 180; run_make rbb_divider; must_build divider_xrn3_l_180_builds rbb_divider
 tree divk; edit $V 's/^(XRN3 .*)res_xhigh_po_1p41 /\1res_xhigh_po_0p69 /'; run_make rbb_divider; must_fail divider_xrn3_other_kind_fails 'XRN3 is sky130_fd_pr__res_xhigh_po_0p69 .* the array draws one kind'
-tree div11; testcell 'prim::divider divtest res_0p35 {5 5 6 5} {dummy {A 1} {A 2} dummy} 0 0'; run_make tcase; must_build divider_lengths_a_slot_builds tcase
-tree div12; testcell 'prim::divider divtest res_0p35 {5 5 6} {dummy {A 1} {A 2} dummy} 0 0'; run_make tcase; must_fail divider_lengths_count_fails 'prim::divider divtest: 3 lengths for 4 slots'
+tree div11; testcell 'prim::divider divtest res_narrow {5 5 6 5} {dummy {A 1} {A 2} dummy} 0 0'; run_make tcase; must_build divider_lengths_a_slot_builds tcase
+tree div12; testcell 'prim::divider divtest res_narrow {5 5 6} {dummy {A 1} {A 2} dummy} 0 0'; run_make tcase; must_fail divider_lengths_count_fails 'prim::divider divtest: 3 lengths for 4 slots'
 
 # ---- prim::pair_cc, and prim::mos's low-Vt PMOS ----
 # a pair at the generator's minimum W (0.42, at L 0.5) and minimum L (0.15, at W 1) builds, one grid step
@@ -305,7 +307,25 @@ tree sg_lbad; edit $RG 's/^(XMW1 .* )l=[^ ]+/\1l=0.125u/'; run_make_sg rbb_recti
 tree sg_cap; edit $PG 's/^(XCA .* )w=16u/\1w=15u/'; run_make_sg rbb_pump; must_fail sg13g2_cap_w_15_fails "XCA is not the kit's 16 um unit"
 # an entry that this kit leaves empty is refused by name
 tree sg_lvt; testcell_sg 'prim::mos XL pfet_lvt 2 0.35 1 0 0'; run_make_sg tcase; must_fail sg13g2_pfet_lvt_refused_fails 'kit ihp-sg13g2: no entry gen,pfet_lvt'
+# a SKY130 width is no resistor kind on either kit
 tree sg_res; testcell_sg 'prim::divider divtest res_0p35 {5 5} {{A 1} {A 2}} 0 0'; run_make_sg tcase; must_fail sg13g2_divider_refused_fails 'prim::divider divtest: unknown KIND res_0p35'
+# prim::pair_cc: W 0.455 is the least finger whose column metal1 and via1 pad meet M1.d (0.09 um2)
+# at L 0.5, and L 0.13 the generator's least
+tree sg_pair_n; testcell_sg 'prim::pair_cc pair_cc_t nfet 2 0.5 1 0 0'; run_make_sg tcase; must_build sg13g2_pair_nfet_builds tcase sg13g2
+tree sg_pair_p; testcell_sg 'prim::pair_cc pair_cc_t pfet 4 0.5 2 0 0 down'; run_make_sg tcase; must_build sg13g2_pair_pfet_nf2_down_builds tcase sg13g2
+tree sg_pair_w1; testcell_sg 'prim::pair_cc pair_cc_t nfet 0.455 0.5 1 0 0'; run_make_sg tcase; must_build sg13g2_pair_w_0.455_builds tcase sg13g2
+tree sg_pair_w2; testcell_sg 'prim::pair_cc pair_cc_t nfet 0.45 0.5 1 0 0'; run_make_sg tcase; must_fail sg13g2_pair_w_0.45_fails "pair_cc_t: a column's metal1 with its via1 pad would cover 0.0893 um2"
+tree sg_pair_l1; testcell_sg 'prim::pair_cc pair_cc_t nfet 4 0.13 4 0 0'; run_make_sg tcase; must_build sg13g2_pair_l_0.13_nf4_builds tcase sg13g2
+tree sg_pair_l2; testcell_sg 'prim::pair_cc pair_cc_t nfet 4 0.125 4 0 0'; run_make_sg tcase; must_fail sg13g2_pair_l_0.125_fails 'prim::pair_cc pair_cc_t: .*changes l 0.125 to 0.13'
+# prim::divider on rppd: every kind builds and gets its EXTBlock; L starts at the generator's 0.5 um
+tree sg_div; testcell_sg 'prim::divider divtest res_narrow 5 {dummy {A 1} {B 1} {A 2} dummy} 0 0'; run_make_sg tcase
+extblock=$(said | grep -c 'EXTBlock over 5 rppd bodies')
+must_build sg13g2_divider_narrow_builds tcase sg13g2
+cases+=(sg13g2_divider_gets_extblock)
+if [ "$extblock" -eq 1 ]; then echo "PASS sg13g2_divider_gets_extblock"; else echo "FAIL sg13g2_divider_gets_extblock"; failed=1; fi
+tree sg_div_mw; testcell_sg 'prim::divider divtest res_medium 5 {dummy {A 1} dummy} 0 0; prim::divider divwide res_wide {5 5 6 5 5} {dummy {A 2} {A 1} {A 3} dummy} 0 15'; run_make_sg tcase; must_build sg13g2_divider_medium_wide_builds tcase sg13g2
+tree sg_div_l1; testcell_sg 'prim::divider divtest res_narrow 0.5 {dummy {A 1} dummy} 0 0'; run_make_sg tcase; must_build sg13g2_divider_l_0.5_builds tcase sg13g2
+tree sg_div_l2; testcell_sg 'prim::divider divtest res_narrow 0.495 {dummy {A 1} dummy} 0 0'; run_make_sg tcase; must_fail sg13g2_divider_l_0.495_fails 'prim::divider divtest: .*changes l 0.495 to 0.50'
 
 echo "# ${#cases[@]} cases"
 exit $failed

@@ -17,7 +17,7 @@ scripts' own. Each GDS of the sign-off cells is then checked by the layout invar
 | `prims/pair_cc.tcl` | `prim::pair_cc NAME nfet/pfet W L NF X Y ?up/down?` | a common-centroid pair D A B B A D of generator units in its own cell NAME, inside a tap ring, with a crossing pair of metal3 tracks for each terminal (see below) | `da ga sa db gb sb body vss ring axis units box` |
 | `prims/mim_array.tcl` | `prim::mim_array NAME N W L X Y ?bottom?` | one generator column of N units, plates strapped by the generator (on SKY130 both on metal4; on SG13G2 the top plates on TopMetal1 over the units' centres and a Metal5 strap of its own along the bottom plates' right edge); checks the units' pitch against the kit (L + 1.6 um on SKY130, L + 1.8 um on SG13G2) | `top bot toplayer botlayer plate mim box` |
 | `prims/mim_array.tcl` | `prim::mim_column N W L` | nothing: the generator's column cell and its rectangles, so that a cell can size a column before placing it | `{cell rects}` |
-| `prims/divider.tcl` | `prim::divider NAME KIND L SLOTS X Y` | a row of res_xhigh_po units with end dummies in its own cell NAME, series links, substrate ring (below) | `box node,S,K vss ring,SIDE` |
+| `prims/divider.tcl` | `prim::divider NAME KIND L SLOTS X Y` | a row of the kit's resistor units (res_xhigh_po or rppd) with end dummies in its own cell NAME, series links, substrate ring (below) | `box node,S,K vss ring,SIDE` |
 | `prims/tap_strip.tcl` | `prim::tap_strip n/p X1 Y1 X2 Y2 ?WELL? ?END?` | tap diffusion, a contact row, li, mcons and a metal1 stripe (N-well around it if asked) | `m1 li diff` |
 | `prims/guard_ring.tcl` | `prim::guard_ring n/p X1 Y1 X2 Y2` | a closed ring of four tap stripes outside the box, li and metal1 all round | `outer inner m1 bottom top left right` |
 
@@ -44,6 +44,11 @@ empty, and `kit::get` or `kit::rule` refuses it by name.
 | `metal_s`, `m_area` | 0.14, 0.0676 | 0.24 (M2.e), 0.144 (M2.d) | gate strap clearance in `prim::mos` (at least 0.2 um), stack pads |
 | contacts `via1` to `via4` | 0.26 to 0.32 um boxes | 0.2 um boxes (0.19 um cut), 0.045 um reach for the 0.05 um endcap | `draw::via` |
 | `via5` (TopVia1) | none | 0.62 um box, TopMetal1 pad of 1.64 um (TM1.a) | the top-plate stack of `rbb_pump` |
+| `pair_gap`, `pair_track_w`, `pair_track_pitch`, `pair_track_gap`, `pair_ring_gap` | 0.42, 0.4, 0.8, 0.4, 0.4 | the same, which clear Act.b, M3.a, M3.e and pSD.d | `prim::pair_cc` (unit spacing, metal3 tracks, ring clearance) |
+| `dev,res_*`, `gen,res_*` (`res_narrow`, `res_medium`, `res_wide`) | res_xhigh_po_0p35, 0p69, 1p41 | rppd | `prim::divider`, and `rbb_divider` finds its kind from the schematic's model (and W where the kind sets one) |
+| `param,res_*` | none | `w` 0.5, 1 or 2 um, with `bar 0` (CntB.h1) and `vias 0` | the generator's parameters of each kind; the divider draws its own via1 on the unit ends |
+| `res`, `resc` | xpolyres, xpolycontact | ppolyres, polycont | body and contacts of the units |
+| `res_ring_s`, `res_track_s` | 0.6, 0.28 | 0.6 (Rppd.d and EXTB.c), 0.24 | the divider's ring and link tracks |
 
 Placement that depends on a rule reads it from the table, for example the second capacitor
 column of `rbb_pump` keeps `mim_m3_s` between the bottom plates (and 0.5 um more from the
@@ -51,7 +56,19 @@ capacitors where the plates reach less far past them), and the driver's tap stri
 `well_tap_in` inside their well. With these, the SKY130 GDS of every cell is the same as
 before the second kit was added (`strmxor` against the build of commit f575fb4: no
 differences, 2026-12-25), and both SG13G2 cells pass the kit's KLayout DRC deck and LVS in
-`signoff run signoff/rbbgen_sg13g2.toml`.
+`signoff run signoff/rbbgen_sg13g2.toml`. The pair and the divider build on SG13G2 too, and
+with the kit-neutral resistor kinds the SKY130 GDS of rbb_comparator and rbb_divider is
+unchanged (`strmxor` against the build of commit bb74044: no differences, 2026-12-25).
+
+Magic writes rppd without its EXTBlock layer (111/0), which the kit's rules ask for 0.18 um
+round the resistor's poly (Rppd.d). The rule `make build/gds/sg13g2/CELL.gds` therefore runs
+`layout/add_extblock.py` on every SG13G2 GDS that Magic writes, before the layout invariant
+check. The script finds each rppd body (PolyRes under pSD and SalBlock, without the nSD of
+rhigh) and adds EXTBlock into the top cell over the whole poly of that resistor, grown by
+0.18 um. Gaps narrower than 0.31 um (EXTB.b) between two such areas are filled. A GDS without
+rppd, or with its EXTBlock already in place, is left as it is. A missing, empty or unreadable
+GDS, or one with more than one top cell, fails the rule. `tests/test_add_extblock.sh` runs the
+script on small layouts drawn by `tests/extblock_cases.py`.
 
 ## rbb_rectifier (18.82 x 11.2 um at commit c0981bf)
 
@@ -83,7 +100,7 @@ Top-cell labels: ports PHA PHB VNW VDD VSS (port order 1 to 5), and FA FB BA BB 
 ## prim::divider
 
 `prim::divider NAME KIND L SLOTS X Y` draws one row of unit resistors from the kit's
-res_xhigh_po generator (KIND res_0p35, res_0p69 or res_1p41) in a Magic cell named NAME, and
+resistor generator (KIND res_narrow, res_medium or res_wide, see Two kits) in a Magic cell named NAME, and
 places it as instance NAME with the lower-left corner of its extent at (X, Y). L is one length
 for every unit, or a list of one length a slot. Each unit is the generator's cell of its own, at
 the generator's row pitch, and its instance is named by its string and number (N5), a dummy by
@@ -108,8 +125,8 @@ Under a node box the riser crosses the ring's metal1, so you should join a node 
 up with via2 there. The call is refused, with a message that names it, for a KIND that is not a
 res_* entry of the kit table, an L that the generator would change (below 0.5 um), a slot of
 neither form, a missing or repeated unit, an end slot that is not a dummy, a list of lengths that
-does not match the slots, and a cell NAME that exists already. Note that at L = 0.5 um the generator draws a 0.34 um body, which Magic's DRC
-flags (P+ poly.1a); from L = 1 um the array is clean.
+does not match the slots, and a cell NAME that exists already. Note that on SKY130 at L = 0.5 um the generator draws a 0.34 um body, which Magic's DRC
+flags (P+ poly.1a); from L = 1 um the array is clean. On SG13G2 the least L is also 0.5 um.
 
 ## rbb_divider (53.51 x 185.04 um)
 
@@ -154,8 +171,10 @@ crosses the other once, and A leaves the left edge at the height where B leaves 
 so that your cell can route A and B as mirror images. The returned boxes are those track ends.
 
 The pair refuses a kind other than nfet or pfet, a size that the generator would change, a
-finger whose two via1 pads would come closer than 0.14 um (W 0.42 at L 0.15, for example), and
-several fingers at a length where the generator contacts each gate at one end only.
+finger whose two via1 pads would come closer than the kit's `metal_s` (W 0.42 at L 0.15 on
+SKY130, for example), a finger whose column metal1 with its via1 pad would cover less than the
+metal1 area rule (W 0.45 at L 0.5 on SG13G2), and several fingers at a length where the
+generator contacts each gate at one end only.
 
 ## rbb_comparator (24.36 x 98.69 um)
 
@@ -167,7 +186,7 @@ buffers and the NOR latch.
 | Region, bottom to top | What |
 |---|---|
 | under the array | VDD (metal3) into LN1 and LP1; TAIL (metal3) out of T1, up on two metal4 lines at x = +-3 um over the array to the preamplifier's source tracks |
-| array | `divider_rbb_comparator` (prim::divider, res_0p35), slots dummy, LN5 LP1 LN4 LP2 T2 LN3 T1 LP3 T3 LN2 LP4 LN1 LP5, dummy: LN's and LP's unit K at mirror slots, DN and DP at the outer slots, T's far end tied to the array's ring |
+| array | `divider_rbb_comparator` (prim::divider, res_narrow), slots dummy, LN5 LP1 LN4 LP2 T2 LN3 T1 LP3 T3 LN2 LP4 LN1 LP5, dummy: LN's and LP's unit K at mirror slots, DN and DP at the outer slots, T's far end tied to the array's ring |
 | preamplifier | `pair_cc_preamp`, drains and gates facing the array; DN and DP come up from the array's outer slots, under the pair and up both sides on metal4 to its drain tracks and on to the latch pair's gate tracks |
 | latch | `pair_cc_latch` (A = XM4, so that DN drives the left), XM6 and XM5 beside it on its drain tracks; XM0 over it on the source tracks; SP and SN rise on metal4 between the pair's units to the precharge devices |
 | PMOS row | XM8, XM10, XM12 left and XM7, XM9, XM11 right in one well between a VSS and a VDD stripe; the low-Vt pair is outermost, about 1 um of diffusion from the other PMOS; RP and RN each join their drains on a track and cross to the other side's gate line at equal length; CLK on one track across the precharge gates |
