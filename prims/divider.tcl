@@ -114,8 +114,7 @@ proc prim::divider_draw {call cells rects slots units} {
     # unit ends: the generator's contacts, in slot order, and the metal1 over each
     set conts [dict get $rects [kit::get resc]]
     if {[llength $conts] != 2 * $nslot} { error "$call: the generator drew [llength $conts] contacts for $nslot units" }
-    set metal [dict get $rects $m1]
-    if {[kit::has mcon]} { lappend metal {*}[dict get $rects [kit::get mcon]] } else { lappend metal {*}$conts }
+    set metal [metal1 $rects [list [kit::get resc]]]
     set xs {}
     foreach c $conts { lappend xs [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}] }
     set xs [lsort -real -unique $xs]

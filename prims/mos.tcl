@@ -89,15 +89,33 @@ proc prim::shift {b x y} {
     list [expr {[lindex $b 0] + $x}] [expr {[lindex $b 1] + $y}] [expr {[lindex $b 2] + $x}] [expr {[lindex $b 3] + $y}]
 }
 
+# The generator's cell for a MOS of finger width WF, with the kit's own options (for example
+# no vias of its own on the fingers)
+proc prim::mos_cell {kind wf L nf} {
+    set params [dict create w $wf l $L nf $nf m 1 guard 0]
+    if {[kit::has gen,mos]} { set params [dict merge $params [kit::get gen,mos]] }
+    gencell $kind $params
+}
+
+# Metal1 of a generator cell's rectangles R. On a kit without local interconnect the contacts
+# of the layers in CONTACTS land on metal1 and are part of it.
+proc prim::metal1 {r contacts} {
+    set metal [dict get $r [kit::get m1]]
+    if {[kit::has mcon]} {
+        lappend metal {*}[dict get $r [kit::get mcon]]
+    } else {
+        foreach layer $contacts { lappend metal {*}[dict get $r $layer] }
+    }
+    return $metal
+}
+
 # Extent of prim::mos NAME KIND W L NF before it is placed: {left right bottom top} in um from its
 # column 0 (x) and its centre (y), the gate strap left of column 0 included.
 proc prim::mos_extent {name kind W L nf} {
     if {$kind ni {nfet pfet pfet_lvt}} { error "prim::mos $name: kind $kind is not nfet, pfet or pfet_lvt" }
     if {$nf < 1 || $nf != int($nf)} { error "prim::mos $name: nf $nf" }
     set wf [kit::snap [expr {double($W) / $nf}]]
-    set params [dict create w $wf l $L nf $nf m 1 guard 0]
-    if {[kit::has gen,mos]} { set params [dict merge $params [kit::get gen,mos]] }
-    lassign [gencell $kind $params] c r
+    lassign [mos_cell $kind $wf $L $nf] c r
     set all {}
     foreach {layer boxes} $r { lappend all {*}$boxes }
     lassign [bbox $all] x1 y1 x2 y2
@@ -121,10 +139,7 @@ proc prim::mos {name kind W L nf x y {anchor centre} {flip 0}} {
     set wf [kit::snap [expr {double($W) / $nf}]]
     if {abs($wf * $nf - $W) > 1e-6} { error "prim::mos $name: W $W does not split into $nf fingers on the grid" }
     # guard 0: the cells draw their own taps and rings
-    # the kit's own generator options (for example no vias of its own on the fingers)
-    set params [dict create w $wf l $L nf $nf m 1 guard 0]
-    if {[kit::has gen,mos]} { set params [dict merge $params [kit::get gen,mos]] }
-    lassign [gencell $kind $params] c r
+    lassign [mos_cell $kind $wf $L $nf] c r
     if {$anchor eq "col0"} {
         # X is where column 0 goes: devices of one inverter line up column by column
         set c0 [lindex [lsort -real -index 0 [dict get $r [kit::get diffc,$kind]]] [expr {$flip ? "end" : 0}]]
@@ -135,13 +150,7 @@ proc prim::mos {name kind W L nf x y {anchor centre} {flip 0}} {
     place $c $name $x $y
 
     # diffusion columns and gate pads: the metal1 (with its mcons) on each contact
-    # on a kit without local interconnect the contact is itself part of metal1
-    set metal [dict get $r [kit::get m1]]
-    if {[kit::has mcon]} {
-        lappend metal {*}[dict get $r [kit::get mcon]]
-    } else {
-        lappend metal {*}[dict get $r [kit::get diffc,$kind]]
-    }
+    set metal [metal1 $r [list [kit::get diffc,$kind]]]
     set cols {}
     foreach b [dict get $r [kit::get diffc,$kind]] { lappend cols [touching $b $metal] }
     set top {}

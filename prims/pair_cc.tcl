@@ -10,9 +10,7 @@ proc prim::pair_cc {name kind W L nf x y {side up}} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} { error "$me: a cell $name exists already" }
     set wf [kit::snap [expr {double($W) / $nf}]]
     if {abs($wf * $nf - $W) > 1e-6} { error "$me: W $W does not split into $nf fingers on the grid" }
-    set params [dict create w $wf l $L nf $nf m 1 guard 0]
-    if {[kit::has gen,mos]} { set params [dict merge $params [kit::get gen,mos]] }
-    if {[catch {gencell $kind $params} unit]} { error "$me: $unit" }
+    if {[catch {mos_cell $kind $wf $L $nf} unit]} { error "$me: $unit" }
     lassign $unit c r
 
     # read the unit's extent, columns and gate pads
@@ -23,13 +21,7 @@ proc prim::pair_cc {name kind W L nf x y {side up}} {
         lappend all {*}$boxes
     }
     lassign [bbox $all] ux1 uy1 ux2 uy2
-    # on a kit without local interconnect the contacts are part of metal1
-    set metal [dict get $r [kit::get m1]]
-    if {[kit::has mcon]} {
-        lappend metal {*}[dict get $r [kit::get mcon]]
-    } else {
-        lappend metal {*}[dict get $r [kit::get diffc,$kind]] {*}[dict get $r [kit::get polyc]]
-    }
+    set metal [metal1 $r [list [kit::get diffc,$kind] [kit::get polyc]]]
     set cols {}
     foreach b [dict get $r [kit::get diffc,$kind]] { lappend cols [touching $b $metal] }
     set cols [lsort -real -index 0 $cols]
