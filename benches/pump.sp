@@ -130,12 +130,11 @@ print iout_ua packet_mv window_edge_pct idd_ua eff_pct
 * settled output, open loop
 * The output settles in tens of microseconds at ss_cold, so it is not waited for. Instead VNW is
 * held, 5 periods to settle and 2 to read, at the level where the pump's own current equals
-* iload. The pump's current falls as VNW rises, so that level is kept in a bracket, from the
-* held run to a first step two thirds of the way to 2 VDD, and narrowed by false position with
-* the Illinois rule (when the same end moves twice in a row, the other end's current error is
-* halved), which converges
-* where plain secant steps crawl along a bent curve. At most 8 steps, stopping within 0.2 % of
-* iload or with the bracket under 0.5 mV.
+* iload. That level is kept in a bracket, from the held run to a first step two thirds of the
+* way to 2 VDD, and narrowed by false position with the Illinois rule: when the same end moves
+* twice in a row, the other end's current error is halved. Plain secant steps crawl along the
+* bent curve of a weak pump. At most 8 steps, stopping within 0.2 % of iload or with the
+* bracket under 0.5 mV.
 set v_lo = "$&vhold_v"
 let f = iout_a-iload
 set f_lo = "$&f"

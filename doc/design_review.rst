@@ -173,7 +173,7 @@ Findings
      - All of CI must fit 6,600 core-seconds, each kit's ``signoff run`` 3,000 and the tests
        600, and the top block's target is 1 s of one core per simulated us.
      - doc/compute.md gives the measured cost of every deck built so far. The whole CI took
-       1,382 core-seconds before the SG13G2 configuration (run F) and 994 with both kits, after
+       1,382 core-seconds before the SG13G2 configuration (run F) and 1,148 with both kits, after
        the pump bench left its step to ngspice (run J). The top block is pending as
        design:budget:top_block.
    * - 6.1
@@ -213,8 +213,8 @@ Findings
 Runs
 ----
 
-Runs A to H are on SKY130, run I on SG13G2 and run J on both. Runs G and H simulate the schematic, and the
-other simulation runs use extracted netlists.
+Runs A to H are on SKY130, run I on SG13G2 and run J on both. Runs G and H simulate the
+schematic, and the other simulation runs use extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -264,5 +264,5 @@ other simulation runs use extracted netlists.
      - 2026-12-25
    * - J
      - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty (doc/compute.md)
-     - bb74044
+     - de4cba4
      - 2026-12-25

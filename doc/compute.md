@@ -86,16 +86,17 @@ fwd_held_mv are peaks of under a nanosecond that a fixed 0.2 ns step reads low.
 | `signoff run signoff/rbbgen_sky130.toml -j 4` | 2 min 29 s | 501 user + 17 system = 518 | 17 % of 3,000 |
 | `signoff run signoff/rbbgen_sg13g2.toml -j 4` (drc, lvs and pex of two cells, the pump at five corners, the capacitor fault) | 1 min 13 s | 185 user + 3 system = 188 | 6 % of 3,000 |
 
-Both were timed with `/usr/bin/time -v` on the tree of commit ceb56bf, 2026-12-25 about 06:40
-UTC, run side by side on the 8-core machine. The SKY130 run took 1,144 core-seconds before the
+Both were timed with `/usr/bin/time -v` on the tree of commit ceb56bf, 2026-12-25, run side by
+side on the 8-core machine. The SKY130 run took 1,144 core-seconds before the
 pump bench changed (commit 7b99dc8, above).
 
 | Whole CI with both kits, `.ci/run` on a fresh clone, HOME empty | Wall time | Core-seconds | Share of 6,600 |
 |---|---|---|---|
 | tests (343 cases, 2 listed misses), both kits' GDS and both `signoff run` | 7 min 54 s | 942 user + 52 system = 994 | 15 % |
+| the same with pair_cc, divider and the EXTBlock fix-up on SG13G2 (368 cases, 2 listed misses) | 9 min 5 s | 1,085 user + 63 system = 1,148 | 17 % |
 
-Timed with `/usr/bin/time -v bash .ci/run` in a clone of commit bb74044 beside the project,
-2026-12-25 about 07:10 UTC, while one other job shared the 8-core machine. The project's tests
-alone took 318 s user + 32 s system = 350 core-seconds of their 600 (`/usr/bin/time -v bash
-tests/run_all.sh` on commit bb74044's tree, 2026-12-25 about 06:55 UTC).
+Timed with `/usr/bin/time -v bash .ci/run` in clones of commits bb74044 (2026-12-25, while one other
+job shared the 8-core machine) and de4cba4 (2026-12-25, ended 07:14 UTC, no other load) beside
+the project. The project's tests alone took 318 s user + 32 s system = 350 core-seconds of their
+600 (`/usr/bin/time -v bash tests/run_all.sh` on commit bb74044's tree, 2026-12-25).
 

@@ -224,7 +224,7 @@ and reads 4.4 mV (1.5 %) with the 20 ps step of the present bench (Bench, above)
 ## Extracted figures
 
 `signoff run signoff/rbbgen_sky130.toml -j 4` and `signoff run signoff/rbbgen_sg13g2.toml -j 4`,
-commit ceb56bf, 2026-12-25 about 06:40 UTC, parasitics "c" (wiring capacitance), five corners
+commit ceb56bf, 2026-12-25, parasitics "c" (wiring capacitance), five corners
 each; both SIGNOFF OPEN with drc, lvs, pex, the pump rows and the capacitor faults passing
 (the open items are the rows of cells not built yet). Each cell gives SKY130 / SG13G2:
 
