@@ -111,7 +111,10 @@ array set kit::rule {
     pair_ring_gap     0.4
     metal_s           0.24
     m3_s              0.24
-    m_area            0.144
+    m2_area           0.144
+    m3_area           0.144
+    m4_area           0.144
+    m5_area           0.144
     m1_area           0.09
 }
 # pair_gap: diffusion to diffusion between units; Act.b asks 0.21, and the metal2 risers of
@@ -122,7 +125,8 @@ array set kit::rule {
 # so do pSD.d (0.18 past the 0.03 um of pSD round a substrate tie) and pSD.d1 (0.03 past the
 # 0.18 um of pSD round a PMOS, pSD.c).
 # metal_s: M2.e (lines wider than 0.39 um over a run past 1 um), which covers M1.b, M1.e and
-# M2.b; m3_s: M3.e; m_area: Mn.d (Metal2 to Metal5) and m1_area: M1.d, in um2.
+# M2.b; m3_s: M3.e; m1_area to m5_area: the least area of each metal
+# (M1.d, Mn.d), in um2.
 
 # Hand-drawn devices: the bit cell is not drawn on this kit yet
 array set kit::t {

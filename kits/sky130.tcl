@@ -114,14 +114,17 @@ array set kit::rule {
     pair_ring_gap     0.4
     metal_s           0.14
     m3_s              0.3
-    m_area            0.0676
+    m2_area           0.0676
+    m3_area           0.24
+    m4_area           0.24
+    m5_area           4.0
     m1_area           0.083
 }
 # pair_gap: diffusion to diffusion between units, so that the via1 pads and metal2 risers of
 # neighbouring columns keep metal_s with a via2 pad beside them (0.2 would do); pair_track_*:
 # metal3 tracks (m3.1, m3.2 ask 0.3) and their clearance from the row; pair_ring_gap: units and
 # tracks to the tap ring's inner edge (diff/tap.3 asks 0.27); metal_s: m1.2 and m2.2; m3_s: m3.2;
-# m_area: m2.6 and m1_area: m1.6, in um2.
+# m1_area to m5_area: the least area of each metal (m1.6, m2.6, m3.6, m4.4a, met5.4), in um2.
 
 # Hand-drawn devices (layout/sram8x8.tcl): diffusion and poly layers, and the front-end rules
 # that set the bit cell's pitch.

@@ -84,19 +84,35 @@ proc draw::via {name x y} {
 }
 
 # A stack of contacts at (x,y) from layer lo up to layer hi, in the kit's order of layers and
-# contacts (li m1 m2 ... as the kit table names them).
-proc draw::stack {lo hi x y} {
+# contacts (li m1 m2 ... as the kit table names them). Each metal between two contacts gets a
+# pad of its least area: square, or with ALONG x as high as its contacts' pads and as long as
+# the area needs, where a square would crowd the lines above and below.
+proc draw::stack {lo hi x y {along square}} {
     set order [kit::get stack]
     set a [lsearch $order $lo]
     set b [lsearch $order $hi]
     if {$a < 0 || $b < 0 || $a >= $b} { error "draw::stack: $lo to $hi" }
+    if {$along ni {square x}} { error "draw::stack: along $along is neither square nor x" }
     for {set i [expr {$a + 1}]} {$i < $b} {incr i 2} { via [lindex $order $i] $x $y }
-    # the metals between two contacts get a pad of the kit's smallest area
-    set h [expr {sqrt([kit::rule m_area]) / 2.0}]
+    set g [kit::get grid]
     for {set i [expr {$a + 2}]} {$i < $b} {incr i 2} {
         set layer [lindex $order $i]
         if {$layer in {li}} continue
-        rect [kit::get $layer] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        set area [kit::rule ${layer}_area]
+        if {$along eq "square"} {
+            set hx [expr {sqrt($area) / 2.0}]
+            set hy $hx
+        } else {
+            set hy 0.0
+            foreach c [list [lindex $order [expr {$i - 1}]] [lindex $order [expr {$i + 1}]]] {
+                array set v [kit::via $c]
+                set hy [expr {max($hy, $v(size) / 2.0 + $v(reach))}]
+            }
+            set hx [expr {max($hy, $area / (4.0 * $hy))}]
+        }
+        set hx [expr {ceil($hx / $g - 1e-9) * $g}]
+        set hy [expr {ceil($hy / $g - 1e-9) * $g}]
+        rect [kit::get $layer] [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     }
 }
 

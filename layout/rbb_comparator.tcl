@@ -12,15 +12,6 @@ proc cell::cmp_h {layer y x1 x2} {
     draw::rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
 }
 
-# Via stack from layer lo to hi at (x,y). A stack through metal3 gets a pad of the m3.6 area.
-proc cell::cmp_stack {lo hi x y} {
-    draw::stack $lo $hi $x $y
-    set order {li m1 m2 m3 m4}
-    if {[lsearch $order $lo] < 3 && [lsearch $order $hi] > 3} {
-        draw::rect [kit::get m3] [expr {$x - 0.35}] [expr {$y - 0.19}] [expr {$x + 0.35}] [expr {$y + 0.19}]
-    }
-}
-
 # Move the placed instance NAME right by dx um.
 proc cell::cmp_move {name dx} {
     select cell $name
@@ -217,7 +208,7 @@ proc cell::rbb_comparator {} {
         if {abs($x - $s * $xsn) > 0.001} { error "$me: the precharge's drain is off the line at [expr {$s * $xsn}]" }
         draw::via via3 $x $y
         set sline($s) [cell::cmp_v $m4 $x $y [draw::cy $b]]
-        cell::cmp_stack m2 m4 $x [draw::cy $b]
+        draw::stack m2 m4 $x [draw::cy $b] x
 
         # join RP's drains on one track
         set xs {}
@@ -339,7 +330,7 @@ proc cell::rbb_comparator {} {
         draw::via via3 $x $yh
         set y [expr {$yjog + 0.5}]
         cell::cmp_v $m4 $x $yh $y
-        cell::cmp_stack m2 m4 $x $y
+        draw::stack m2 m4 $x $y x
     }
     # cross-couple the NOR outputs
     foreach s {-1 1} {
@@ -361,10 +352,10 @@ proc cell::rbb_comparator {} {
                           [lindex [dict get $pre ring] 2] [expr {[lindex [dict get $pre box] 1] + 6.0}] \
                           [lindex [dict get $lat ring] 2] [expr {$ylat + 1.0}]] {
         cell::cmp_h $m1 $y -$xsp [lindex $ring 2]
-        cell::cmp_stack m1 m4 -$xsp $y
+        draw::stack m1 m4 -$xsp $y x
     }
-    foreach y [list [expr {$yt0 + $tw / 2.0}] $ys2c] { cell::cmp_stack m1 m4 -$xsp $y }
-    foreach y [list $ynt1c $ynt2c] { cell::cmp_stack m1 m4 $xsp $y }
+    foreach y [list [expr {$yt0 + $tw / 2.0}] $ys2c] { draw::stack m1 m4 -$xsp $y x }
+    foreach y [list $ynt1c $ynt2c] { draw::stack m1 m4 $xsp $y x }
 
     # --- bring the ports out and label them
     foreach s {-1 1} t {ga gb} name {INP INN} index {1 2} {

@@ -17,12 +17,6 @@ proc cell::divider_kind {dev} {
     return [lindex $kinds 0]
 }
 
-# A via stack from LO up to metal4 at (x,y), its lone metal3 pad widened to the area rule (met3.6).
-proc cell::divider_stack {lo x y} {
-    draw::stack $lo m4 $x $y
-    draw::rect [kit::get m3] [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
 proc cell::rbb_divider {} {
     set m1 [kit::get m1]
     set m2 [kit::get m2]
@@ -107,7 +101,7 @@ proc cell::rbb_divider {} {
     set xv [draw::cx $node(VNW)]
     set line(VNW) [draw::wire $m4 $w4 $xb $ylow $xv $ylow]
     draw::wire $m2 $wr $xv [lindex $node(VNW) 3] $xv $ylow
-    divider_stack m2 $xv $ylow
+    draw::stack m2 m4 $xv $ylow
 
     # TAPN: straight up from N's node 5 to the higher line, over to the top-plate strap
     set t [dict get $col(XCNT) top]
@@ -115,7 +109,7 @@ proc cell::rbb_divider {} {
     draw::wire $m4 [expr {[lindex $t 2] - [lindex $t 0]}] $xt [lindex $t 3] $xt $yhigh
     set xn [draw::cx $node(TAPN)]
     draw::wire $m2 $wr $xn [lindex $node(TAPN) 3] $xn $yhigh
-    divider_stack m2 $xn $yhigh
+    draw::stack m2 m4 $xn $yhigh
     set line(TAPN) [draw::wire $m4 $w4 $xn $yhigh $xt $yhigh]
 
     # TAPD: up from D's node 5 to the lower line, over to the top-plate strap on the right
@@ -124,7 +118,7 @@ proc cell::rbb_divider {} {
     draw::wire $m4 [expr {[lindex $t 2] - [lindex $t 0]}] $xt [lindex $t 3] $xt $ylow
     set xd [draw::cx $node(TAPD)]
     draw::wire $m2 $wr $xd [lindex $node(TAPD) 3] $xd $ylow
-    divider_stack m2 $xd $ylow
+    draw::stack m2 m4 $xd $ylow
     set line(TAPD) [draw::wire $m4 $w4 $xd $ylow $xt $ylow]
 
     # --- VDD: XCDT's bottom plates leave the pair on its right, down past XCDB and under the
@@ -138,7 +132,7 @@ proc cell::rbb_divider {} {
     set xv [draw::cx $node(VDD)]
     set line(VDD) [draw::wire $m4 $w4 $xv $ydd $xe $ydd]
     draw::wire $m2 $wr $xv [lindex $node(VDD) 1] $xv $ydd
-    divider_stack m2 $xv $ydd
+    draw::stack m2 m4 $xv $ydd
 
     # XCDB's bottom plates: down past the pair's end and over to the ring's right side
     set b [dict get $col(XCDB) bot]
@@ -147,7 +141,7 @@ proc cell::rbb_divider {} {
     set rr [dict get $ar ring,right]
     draw::wire $m4 [expr {[lindex $b 2] - [lindex $b 0]}] $xb [lindex $b 1] $xb $ys
     draw::wire $m4 $w4 $xb $ys [draw::cx $rr] $ys
-    divider_stack m1 [draw::cx $rr] $ys
+    draw::stack m1 m4 [draw::cx $rr] $ys
 
     # --- VSS: both strings' node 0 onto the ring, XCNB's bottom plates onto its left side
     set vss [dict get $ar vss]
@@ -158,7 +152,7 @@ proc cell::rbb_divider {} {
     set rl [dict get $ar ring,left]
     set ys [draw::cy $b]
     draw::wire $m4 $w4 [draw::cx $b] $ys [draw::cx $rl] $ys
-    divider_stack m1 [draw::cx $rl] $ys
+    draw::stack m1 m4 [draw::cx $rl] $ys
 
     # --- ports, in the schematic's order, on metal drawn in this cell
     set x [expr {[lindex $line(VNW) 2] - 0.5}]

@@ -37,11 +37,11 @@ empty, and `kit::get` or `kit::rule` refuses it by name.
 | Key | SKY130 | SG13G2 | Used by |
 |---|---|---|---|
 | `li`, `mcon` | locali, viali | none: contacts land on Metal1 | `prim::tap_strip` paints li and mcons only where the kit has them; `prim::mos` takes the contact itself as column metal |
-| `stack` | li mcon m1 via1 m2 via2 m3 via3 m4 | m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6 | `draw::stack`, which also pads each metal between two contacts to the kit's least area (`m_area`) |
+| `stack` | li mcon m1 via1 m2 via2 m3 via3 m4 | m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6 | `draw::stack`, which also pads each metal between two contacts to that metal's least area (`m1_area` to `m5_area`): a square, or a bar as high as the contacts' pads where a square would crowd the tracks beside it (the comparator's stacks) |
 | `mimp`, `mimb`, `mimt` | m3, m4, m4 | m5, m5, m6 | `prim::mim_array` (plate layer, bottom and top strap layers); `rbb_pump` brings each strap down to metal4 with a stack where it turns |
 | `gen,mos` | none | `viasrc 0 viadrn 0 viagate 0` | the generator's own vias are left out, because `prim::mos` draws its own via1 bars |
 | `well_s`, `well_tap_in` | 1.27 (nwell.2a), 0.18 | 1.8 (NW.b1), 0.24 (NW.e) | wells of different nets, N-tap inside its well |
-| `metal_s`, `m_area` | 0.14, 0.0676 | 0.24 (M2.e), 0.144 (M2.d) | gate strap clearance in `prim::mos` (at least 0.2 um), stack pads |
+| `metal_s`, `m2_area`, `m3_area` | 0.14, 0.0676, 0.24 | 0.24 (M2.e), 0.144, 0.144 (Mn.d) | gate strap clearance in `prim::mos` (at least 0.2 um), stack pads |
 | contacts `via1` to `via4` | 0.26 to 0.32 um boxes | 0.2 um boxes (0.19 um cut), 0.045 um reach for the 0.05 um endcap | `draw::via` |
 | `via5` (TopVia1) | none | 0.62 um box, TopMetal1 pad of 1.64 um (TM1.a) | the top-plate stack of `rbb_pump` |
 | `pair_gap`, `pair_track_w`, `pair_track_pitch`, `pair_track_gap`, `pair_ring_gap` | 0.42, 0.4, 0.8, 0.4, 0.4 | the same, which clear Act.b, M3.a, M3.e and pSD.d | `prim::pair_cc` (unit spacing, metal3 tracks, ring clearance) |
