@@ -53,12 +53,15 @@ empty, and `kit::get` or `kit::rule` refuses it by name.
 Placement that depends on a rule reads it from the table, for example the second capacitor
 column of `rbb_pump` keeps `mim_m3_s` between the bottom plates (and 0.5 um more from the
 capacitors where the plates reach less far past them), and the driver's tap stripes keep
-`well_tap_in` inside their well. With these, the SKY130 GDS of every cell is the same as
-before the second kit was added (`strmxor` against the build of commit f575fb4: no
-differences, 2026-12-25), and both SG13G2 cells pass the kit's KLayout DRC deck and LVS in
-`signoff run signoff/rbbgen_sg13g2.toml`. The pair and the divider build on SG13G2 too, and
-with the kit-neutral resistor kinds the SKY130 GDS of rbb_comparator and rbb_divider is
-unchanged (`strmxor` against the build of commit bb74044: no differences, 2026-12-25).
+`well_tap_in` inside their well. With these, the SKY130 GDS of rbb_rectifier and sram8x8 is
+the same as before the second kit was added (`strmxor` against the build of commit f575fb4: no
+differences, 2026-12-25). Three SKY130 cells changed on purpose: rbb_pump, whose refill risers
+land 0.6 um up the VDD rail to clear the drivers' risers (commit e941c48), and rbb_comparator
+and rbb_divider, whose via stacks now take their metal3 pads from `draw::stack` (a 0.635 x
+0.38 um bar and a 0.49 um square, for the 0.24 um2 of m3.6). All three pass DRC and LVS in
+`signoff run signoff/rbbgen_sky130.toml`, and both SG13G2 cells pass the kit's KLayout DRC deck
+and LVS in `signoff run signoff/rbbgen_sg13g2.toml`. The pair and the divider build on SG13G2
+too, in test cells that pass the kit's DRC deck.
 
 Magic writes rppd without its EXTBlock layer (111/0), which the kit's rules ask for 0.18 um
 round the resistor's poly (Rppd.d). The rule `make build/gds/sg13g2/CELL.gds` therefore runs
