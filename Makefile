@@ -55,6 +55,14 @@ analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/r
 analysis/sg13g2_devices.tcl: benches/dcfit_sg13g2.sp analysis/fit_devices.tcl signoff/rbbgen_sg13g2.limits.toml
 	tclsh analysis/fit_devices.tcl sg13g2 -j 2
 
+# The measured drive edges of the hand analysis's third model (committed; remade when the pump,
+# its bench or the script changes). tests/test_hand_vs_sim.sh fails while ss_cold has moved.
+analysis/sky130_edges.tcl: cells/sky130/rbb_pump.spice cells/sky130/rbb_rectifier.spice benches/pump.sp analysis/measure_edges.sh
+	bash analysis/measure_edges.sh sky130
+
+analysis/sg13g2_edges.tcl: cells/sg13g2/rbb_pump.spice cells/sg13g2/rbb_rectifier.spice benches/pump.sp analysis/measure_edges.sh
+	bash analysis/measure_edges.sh sg13g2
+
 # The array's reduced well load (committed; remade with this target after the layout changes,
 # and tests/test_reduce_well.sh fails while it differs from the layout)
 cells/sky130/sram8x8_well.spice: build/gds/sky130/sram8x8.gds analysis/reduce_well.py

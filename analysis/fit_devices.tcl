@@ -53,7 +53,7 @@ set figures {
     n_vtgm_vsb0 n_s_mvdec n_vt0 n_gamma n_phi2 n_phi2_at_bound n_fit_rms_mv
     p_vt_vsb0 p_vt_vsb300 p_vt_vsb600 p_vt_vsb900 p_vt_vsb1200 p_vt_vsb1500 p_vt_vsb1800
     p_vtgm_vsb0 p_s_mvdec p_vt0 p_gamma p_phi2 p_phi2_at_bound p_fit_rms_mv
-    n_ron_sq p_ron_sq n_kp_uav2 p_kp_uav2 n_cgg_ff p_cgg_ff n_cdb_ff p_cdb_ff
+    n_dibl p_dibl n_ron_sq p_ron_sq n_kp_uav2 p_kp_uav2 n_cgg_ff p_cgg_ff n_cdb_ff p_cdb_ff
 }
 
 proc die {msg} {
@@ -306,7 +306,8 @@ puts $fh "# models \$PDK_ROOT/[dict get $kitdef models], corners from signoff/rb
 puts $fh "# Read by analysis/pump_sizing.tcl. Units: V, C (temp), Ohm per square, uA/V^2, fF, um;"
 puts $fh "# *_vt0, *_gamma, *_phi2 fit Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF)) to the constant-current"
 puts $fh "# threshold (100 nA W/L, |Vds| 0.1 V); p_* thresholds are |Vtp|; *_phi2 is an effective 2psiF of the fit;"
-puts $fh "# *_vtgm_vsb0 is the gm-max threshold, for reference only."
+puts $fh "# *_vtgm_vsb0 is the gm-max threshold, for reference only; *_dibl is the threshold's drop per volt of |Vds|"
+puts $fh "# from 0.1 to 0.4 V at Vsb = 0; *_cgg_ff is the total gate capacitance, overlap included (1 MHz small signal)."
 puts $fh "# mim_*: [dict get $kitdef mim] area (fF/um^2) and perimeter (fF/um) capacitance and the edge bias added to W and L."
 puts $fh ""
 puts $fh "set ${kit}_devices \[dict create\]"

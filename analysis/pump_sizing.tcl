@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # pump_sizing.tcl: hand analysis of the charge pump (architecture, Charge pump).
 #
-#   tclsh analysis/pump_sizing.tcl KIT [DEVICES.tcl]     KIT sky130 or sg13g2; prints name = number lines and tables
+#   tclsh analysis/pump_sizing.tcl KIT [DEVICES.tcl [EDGES.tcl]]   KIT sky130 or sg13g2; prints name = number lines and tables
 #   set ::pump_sizing_lib 1; source analysis/pump_sizing.tcl     procs only (tests)
 #
 # Evaluates, for three rectifier kinds and the corners tt, ss_cold and ff_hot,
@@ -24,21 +24,26 @@
 # solved as a fixed point by iteration with a count limit (pmos_gate_refill). Where |Vtp| exceeds
 # Vtn(Vsb = V_low) its only fixed point is the premise's, V_low = VDD: each step from below
 # raises V_low by |Vtp| - Vtn. Beside it a bound,
-# pmos_gate_edge: the output switch's gate still at its own post-edge low, V_stop - a VDD, while
+# pmos_gate_bound: the output switch's gate still at its own post-edge low, V_stop - a VDD, while
 # the transfer runs (the refill has not begun), so V_stop = max(VNW + I R, V_stop - a VDD + |Vtp|).
 # The switch's gate lies between those two levels during a transfer, so the two bracket the
 # refill model for the same thresholds. Stress: the largest |FA - FB|, just after an edge,
 # (V_low + a VDD) - (V_stop - a VDD), against the build rule's VDD plus tolerance (row pump_stress).
+# The third model, the drive edge (pmos_gate_edge, drive_edge), drops the step: both bottom plates
+# ramp over their measured edges (analysis/KIT_edges.tcl, analysis/measure_edges.sh) while all four
+# switches conduct by an EKV law through the fit's threshold point, swing, kp and DIBL,
+#     Ct dF/dt = C dB/dt - I_out(F, F') + I_fill(F, F'),
+# stepped over whole periods until they repeat. Its stress is the largest |FA - FB| it meets.
 # The device figures come from analysis/KIT_devices.tcl (analysis/fit_devices.tcl), the
-# stage capacitor from the cell cells/KIT/rbb_pump.spice, the rectifier's switch widths from
+# stage capacitor and the refill switches from the cell cells/KIT/rbb_pump.spice, the rectifier's switch widths from
 # cells/KIT/rbb_rectifier.spice, the start-up row and the stress limit from the rows pump_iout
 # and pump_stress of signoff/rbbgen_KIT.toml; nothing here reads the kit directly.
 
 namespace eval pump {
     variable root    [file normalize [file join [file dirname [info script]] ..]]
     variable kinds   {nmos_diode pmos_diode pmos_gate}
-    # the gate-driven switch's models: the premise (refill to VDD), the refill level, its bound
-    variable gate_models {pmos_gate pmos_gate_refill pmos_gate_edge}
+    # the gate-driven switch's models: the premise (refill to VDD), the refill level, its bound, the drive edge
+    variable gate_models {pmos_gate pmos_gate_refill pmos_gate_bound pmos_gate_edge}
     variable corners {tt ss_cold ff_hot}
     # device figures each corner must hold, all numbers
     variable keys {vdd temp n_vt0 n_gamma n_phi2 p_vt0 p_gamma p_phi2 n_ron_sq p_ron_sq
@@ -61,8 +66,8 @@ namespace eval pump {
     # Kits: the names their cells give the MIM unit and the output switch, and the unit of a
     # length written without a suffix (SKY130 cells run with scale 1e-6, SG13G2 in metres)
     variable kits {
-        sky130 {mim sky130_fd_pr__cap_mim_m3_1 pfet sky130_fd_pr__pfet_01v8 bare_um 1}
-        sg13g2 {mim cap_cmim pfet sg13_lv_pmos bare_um 1e6}
+        sky130 {mim sky130_fd_pr__cap_mim_m3_1 pfet sky130_fd_pr__pfet_01v8 nfet sky130_fd_pr__nfet_01v8 bare_um 1}
+        sg13g2 {mim cap_cmim pfet sg13_lv_pmos nfet sg13_lv_nmos bare_um 1e6}
     }
     variable kit ""
     # halving one of two branch capacitors removes a quarter of the strength
@@ -72,6 +77,12 @@ namespace eval pump {
     # the refill fixed point: steps allowed, and the change (V) below which it has converged
     variable refill_maxit 1000
     variable refill_tol_v 1e-9
+    # the drive-edge model: its time step, the periods allowed, and the change (V) of a period's
+    # start below which it has settled; the edges that its table must give
+    variable edge_dt_s 0.05e-9
+    variable edge_maxper 300
+    variable edge_tol_v 1e-5
+    variable edge_names {rise_a fall_a rise_b fall_b}
 }
 
 # ---- input checks ----
@@ -233,6 +244,25 @@ proc pump::design_cap {cellfile kit} {
     return [lindex $got 0]
 }
 
+# The refill switches of the pump cell: {W L} (um) of XMNA, which XMNB must match.
+proc pump::fill_switch {cellfile kit} {
+    set nfet [dict get [kit_entry $kit] nfet]
+    set text [read_cell $cellfile]
+    set got {}
+    foreach inst {XMNA XMNB} {
+        set d [cell_device $text $inst 4 $nfet $kit $cellfile]
+        lappend got [list [dict get $d w_um] [dict get $d l_um]]
+    }
+    if {[lindex $got 0] ne [lindex $got 1]} { error "$cellfile: XMNA and XMNB differ ([lindex $got 0] / [lindex $got 1])" }
+    return [lindex $got 0]
+}
+
+# The output switch's length (um), XMO of the rectifier.
+proc pump::rectifier_l {cellfile kit} {
+    set pfet [dict get [kit_entry $kit] pfet]
+    dict get [cell_device [read_cell $cellfile] XMO 4 $pfet $kit $cellfile] l_um
+}
+
 # The rectifier's switch widths (um): {W of XMO, W of XMW1 = XMW2}. The well switches' source
 # and gate load the flying node; the output switch must be the fit's pfet (its R and caps).
 proc pump::rectifier_w {cellfile kit} {
@@ -261,11 +291,13 @@ proc pump::mim_c {cd w l m} {
 
 # Top-plate parasitic of one flying node, from the fit's on-state figures: the refill nfet's
 # drain and the other refill nfet's gate, the output pfet's source and the other output pfet's
-# gate, and the well switches' source and gate, scaled from the fit's pfet by width (w_well um,
-# read from the cell). Wiring is not in the schematic.
-proc pump::cpar {cd w_well} {
+# gate, and the well switches' source and gate, scaled from the fit's devices by width (w_well
+# and w_fill um, read from the cells; the refill nfet at the fit's width when w_fill is not given).
+# Wiring is not in the schematic.
+proc pump::cpar {cd w_well {w_fill ""}} {
     set k [expr {double([num $w_well "well switch W" pos]) / [fig $cd p_w_um pos]}]
-    return [expr {([fig $cd n_cdb_ff nonneg] + [fig $cd n_cgg_ff nonneg]
+    set kn [expr {$w_fill eq "" ? 1.0 : double([num $w_fill "refill switch W" pos]) / [fig $cd n_w_um pos]}]
+    return [expr {($kn * ([fig $cd n_cdb_ff nonneg] + [fig $cd n_cgg_ff nonneg])
                    + (1 + $k) * ([fig $cd p_cdb_ff nonneg] + [fig $cd p_cgg_ff nonneg])) * 1e-15}]
 }
 
@@ -382,11 +414,20 @@ proc pump::transfer {kind cd p vnw} {
             set vfall [expr {$fl - $vnw}]
             set lv [dict create v_low $low v_stop $fl term_low vdd steps 0]
         }
-        pmos_gate_refill - pmos_gate_edge {
-            set lv [refill_levels $cd $p $vnw [expr {$kind eq "pmos_gate_refill" ? "rest" : "edge"}]]
+        pmos_gate_refill - pmos_gate_bound {
+            set lv [refill_levels $cd $p $vnw [expr {$kind eq "pmos_gate_refill" ? "rest" : "low"}]]
             set i [expr {$bfc * ($a * $vdd + [dict get $lv v_low] - [dict get $lv v_stop])}]
             set vfall [expr {[dict get $lv v_stop] - $vnw}]
             set term [dict get $lv term_stop]
+        }
+        pmos_gate_edge {
+            if {![dict exists $p edges]} { error "pump parameter edges missing" }
+            set lv [drive_edge $cd $p $vnw [dict get $p edges]]
+            set i [dict get $lv iout]
+            set vfall [expr {[dict get $lv v_stop] - $vnw}]
+            set term edge
+            dict set lv term_low edge
+            dict set lv steps [dict get $lv periods]
         }
         default { error "unknown rectifier kind $kind" }
     }
@@ -394,14 +435,17 @@ proc pump::transfer {kind cd p vnw} {
     set t [dict create iout [pick_max 0 $i] vfall $vfall term $term a $a]
     if {[info exists lv]} {
         set t [dict merge $t $lv]
-        dict set t stress [stress [dict get $lv v_low] [dict get $lv v_stop] $a $vdd]
+        # the drive-edge model measures its own stress; the others take the edge as a step
+        if {$kind ne "pmos_gate_edge"} {
+            dict set t stress [stress [dict get $lv v_low] [dict get $lv v_stop] $a $vdd]
+        }
     }
     return $t
 }
 
 # The second model's levels of the gate-driven pump at N = 1: V_low, the refilled node's level,
 # and V_stop, where a transfer ends. gate rest: the output switch's gate rests at V_low while
-# its transfer runs; gate edge: it is still at its post-edge low, V_stop - a VDD (the bound).
+# its transfer runs; gate low: it is still at its post-edge low, V_stop - a VDD (the bound).
 # Iterates from the premise (V_low = VDD) until neither level moves by more than refill_tol_v,
 # at most maxit steps; errors out when it does not converge. Returns a dict of v_low, v_stop,
 # term_low (vdd/vtn), term_stop (ir/vtp) and steps.
@@ -409,7 +453,7 @@ proc pump::refill_levels {cd p vnw {gate rest} {maxit ""}} {
     variable refill_maxit; variable refill_tol_v
     if {$maxit eq ""} { set maxit $refill_maxit }
     num $maxit "step limit" count
-    if {$gate ni {rest edge}} { error "refill_levels: gate '$gate' is neither rest nor edge" }
+    if {$gate ni {rest low}} { error "refill_levels: gate '$gate' is neither rest nor low" }
     check_p $p
     num $vnw VNW pos
     dict with p {}
@@ -423,7 +467,7 @@ proc pump::refill_levels {cd p vnw {gate rest} {maxit ""}} {
     set ct   [expr {$c_f + $cpar_f}]
     set a    [expr {$c_f / $ct}]
     set bfc  [expr {$branches * $f_hz * $ct}]
-    if {$gate eq "edge" && $a * $vdd <= $vtp} {
+    if {$gate eq "low" && $a * $vdd <= $vtp} {
         return -code error -errorcode {PUMP SWITCH_CLOSED} \
             "gate at its post-edge low: a VDD = [expr {$a * $vdd}] V never opens the output switch (|Vtp| = $vtp V)"
     }
@@ -446,6 +490,172 @@ proc pump::refill_levels {cd p vnw {gate rest} {maxit ""}} {
         }
     }
     error "the refill levels did not converge in $maxit steps (last V_low $x V, V_stop $s V)"
+}
+
+# ---- the drive edge ----
+
+# An edge table of analysis/measure_edges.sh, read in a safe interpreter like the device table:
+# every corner holds rise_a_ns, fall_a_ns, rise_b_ns and fall_b_ns, each a positive number.
+# Returns corner -> {rise_a s fall_a s rise_b s fall_b s}, in seconds.
+proc pump::load_edges {path kit} {
+    variable edge_names
+    kit_entry $kit
+    if {![file readable $path]} { error "edge table $path is missing" }
+    set f [open $path r]; set text [read $f]; close $f
+    set i [interp create -safe]
+    set rc [catch {interp eval $i $text} err]
+    if {!$rc} { set rc [catch {interp eval $i [list set ${kit}_edges]} edges] }
+    interp delete $i
+    if {$rc} { error "edge table $path does not read: [expr {[info exists edges] ? $edges : $err}]" }
+    if {[catch {dict size $edges}] || [dict size $edges] == 0} { error "edge table $path holds no corner" }
+    set out [dict create]
+    dict for {c ce} $edges {
+        if {[catch {dict size $ce}]} { error "edge table $path: corner $c is not a dict" }
+        foreach k $edge_names {
+            if {![dict exists $ce ${k}_ns]} { error "edge table $path: corner $c lacks ${k}_ns" }
+            dict set out $c $k [expr {[num [dict get $ce ${k}_ns] "$c ${k}_ns" pos] * 1e-9}]
+        }
+    }
+    return $out
+}
+
+# The time a plate takes from 0 to 100 % when its 10 % to 90 % edge is t (s), taken as a straight
+# ramp; it must end within the half period.
+proc pump::ramp_time {t half what} {
+    num $t $what pos; num $half "half period" pos
+    set full [expr {$t / 0.8}]
+    if {$full > $half} { error "$what = [format %.4g [expr {$t * 1e9}]] ns: its ramp ([format %.4g [expr {$full * 1e9}]] ns) does not end within the half period" }
+    return $full
+}
+
+# The switch law: EKV's form between weak and strong inversion,
+#     I = Is (F(x) - F(x - n Vds)),  F(u) = ln^2(1 + exp(u / (2 n Ut))),  Is = 2 n kp (W/L) Ut^2,
+# with x = Vgs - Vt + x0 and Vt = Vt(Vsb) - dibl (|Vds| - 0.1 V). n comes from the fitted swing,
+# kp from the fitted triode law, and x0 puts the law through the fit's own threshold point,
+# 100 nA W/L at |Vds| = 0.1 V. Returns {Is n*Ut dibl x0 n}.
+proc pump::switch_law {cd dev w l} {
+    num $w "$dev W" pos; num $l "$dev L" pos
+    set ut [expr {8.617333e-5 * ([fig $cd temp] + 273.15)}]
+    if {$ut <= 0} { error "temp [fig $cd temp] C is below absolute zero" }
+    set n [expr {[fig $cd ${dev}_s_mvdec pos] / (1000.0 * $ut * log(10))}]
+    set is [expr {2 * $n * [fig $cd ${dev}_kp_uav2 pos] * 1e-6 * $w / $l * $ut * $ut}]
+    set nut [expr {$n * $ut}]
+    set target [expr {1e-7 * $w / $l}]
+    set lo -1.0
+    set hi 1.0
+    if {[ekv $is $nut $lo [expr {$n * 0.1}]] >= $target || [ekv $is $nut $hi [expr {$n * 0.1}]] <= $target} {
+        error "$dev: the law does not pass 100 nA W/L within 1 V of the threshold"
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[ekv $is $nut $mid [expr {$n * 0.1}]] > $target} { set hi $mid } else { set lo $mid }
+    }
+    list $is $nut [fig $cd ${dev}_dibl] [expr {($lo + $hi) / 2}] $n
+}
+
+# Is (F(x) - F(x - nvds)) with nut = n Ut; F's log is taken as its exponential far below zero,
+# where 1 + exp(u) rounds to 1.
+proc pump::ekv {is nut x nvds} {
+    set u [expr {$x / (2 * $nut)}]
+    set v [expr {($x - $nvds) / (2 * $nut)}]
+    set fu [expr {$u > 40 ? $u : ($u < -20 ? exp($u) : log(1 + exp($u)))}]
+    set fv [expr {$v > 40 ? $v : ($v < -20 ? exp($v) : log(1 + exp($v)))}]
+    expr {$is * ($fu * $fu - $fv * $fv)}
+}
+
+# The output switch of a flying node fly, gate on the other node, into VNW: current out of fly
+# (negative when VNW is the higher side). Its well is switched to the higher side, so Vsb = 0.
+proc pump::out_i {law vtp fly gate vnw} {
+    lassign $law is nut dibl x0 n
+    if {$fly >= $vnw} { set hi $fly; set lo $vnw; set sign 1 } else { set hi $vnw; set lo $fly; set sign -1 }
+    set vds [expr {$hi - $lo}]
+    set x [expr {$hi - $gate - $vtp + $dibl * ($vds - 0.1) + $x0}]
+    expr {$sign * [ekv $is $nut $x [expr {$n * $vds}]]}
+}
+
+# The refill switch of a flying node fly from VDD, gate on the other node, body at VSS: current
+# into fly (negative when fly is above VDD).
+proc pump::fill_i {law cd vdd fly gate} {
+    lassign $law is nut dibl x0 n
+    if {$fly <= $vdd} { set hi $vdd; set lo $fly; set sign 1 } else { set hi $fly; set lo $vdd; set sign -1 }
+    set vds [expr {$hi - $lo}]
+    set vt [vt_body [dict get $cd n_vt0] [dict get $cd n_gamma] [dict get $cd n_phi2] $lo]
+    set x [expr {$gate - $lo - $vt + $dibl * ($vds - 0.1) + $x0}]
+    expr {$sign * [ekv $is $nut $x [expr {$n * $vds}]]}
+}
+
+# The drive-edge model of the gate-driven pump at N = 1 over whole periods. Each bottom plate
+# moves by VDD as a straight ramp over its own measured edge (edges: rise_a, fall_a, rise_b,
+# fall_b in s, 10 % to 90 %), and the four switches conduct by switch_law while it moves:
+#     Ct dF/dt = C dB/dt - I_out(F, F', VNW) + I_fill(F, F')        (F' the other flying node)
+# stepped by edge_dt_s from the premise's levels, period after period, until a period's start
+# moves by no more than edge_tol_v, at most maxper periods. p as for transfer, with c_b_f (branch
+# B's capacitor, c_f when absent), out_w_um, fill_w_um and l_um. Returns iout (A, both branches),
+# v_low and v_stop of branch A (before its lift and before its fall), stress (largest |FA - FB|
+# over the last period) and periods.
+proc pump::drive_edge {cd p vnw edges {maxper ""}} {
+    variable edge_dt_s; variable edge_maxper; variable edge_tol_v; variable edge_names
+    if {$maxper eq ""} { set maxper $edge_maxper }
+    num $maxper "period limit" count
+    check_p $p
+    num $vnw VNW pos
+    foreach k {out_w_um fill_w_um l_um} {
+        if {![dict exists $p $k]} { error "pump parameter $k missing" }
+        num [dict get $p $k] $k pos
+    }
+    if {[dict get $p n] != 1 || [dict get $p branches] != 2} { error "the drive-edge model is for N = 1 and two branches" }
+    foreach k $edge_names {
+        if {![dict exists $edges $k]} { error "edge $k missing" }
+    }
+    set vdd  [fig $cd vdd pos]
+    set vtp  [fig $cd p_vt0 pos]
+    set ca   [dict get $p c_f]
+    set cb   [expr {[dict exists $p c_b_f] ? [num [dict get $p c_b_f] c_b_f pos] : $ca}]
+    set cpar [dict get $p cpar_f]
+    set cta  [expr {$ca + $cpar}]
+    set ctb  [expr {$cb + $cpar}]
+    set f    [dict get $p f_hz]
+    set half [expr {0.5 / $f}]
+    set lp   [switch_law $cd p [dict get $p out_w_um] [dict get $p l_um]]
+    set ln   [switch_law $cd n [dict get $p fill_w_um] [dict get $p l_um]]
+    # A lifts in the first half period while B falls, and the other way in the second
+    set ramps {}
+    foreach {up down} {rise_a fall_b rise_b fall_a} {
+        lappend ramps [ramp_time [dict get $edges $up] $half $up] [ramp_time [dict get $edges $down] $half $down]
+    }
+    set steps [expr {max(1, int(round($half / $edge_dt_s)))}]
+    set dt [expr {$half / $steps}]
+
+    set fa $vdd
+    set fb [expr {$vdd + $vtp}]
+    for {set per 1} {$per <= $maxper} {incr per} {
+        set fa0 $fa
+        set fb0 $fb
+        set q 0.0
+        set gmax [expr {abs($fa - $fb)}]
+        foreach h {0 1} {tup tdown} $ramps {
+            for {set s 0} {$s < $steps} {incr s} {
+                set t0 [expr {$s * $dt}]
+                set t1 [expr {$t0 + $dt}]
+                set rise [expr {$vdd * (min($t1 / $tup, 1.0) - min($t0 / $tup, 1.0))}]
+                set fall [expr {$vdd * (min($t1 / $tdown, 1.0) - min($t0 / $tdown, 1.0))}]
+                if {$h == 0} { set dba $rise; set dbb [expr {-$fall}] } else { set dbb $rise; set dba [expr {-$fall}] }
+                set ioa [out_i $lp $vtp $fa $fb $vnw]
+                set iob [out_i $lp $vtp $fb $fa $vnw]
+                set ifa [fill_i $ln $cd $vdd $fa $fb]
+                set ifb [fill_i $ln $cd $vdd $fb $fa]
+                set fa [expr {$fa + ($ca * $dba + ($ifa - $ioa) * $dt) / $cta}]
+                set fb [expr {$fb + ($cb * $dbb + ($ifb - $iob) * $dt) / $ctb}]
+                set q [expr {$q + ($ioa + $iob) * $dt}]
+                set gmax [expr {max($gmax, abs($fa - $fb))}]
+            }
+            if {$h == 0} { set v_stop $fa }
+        }
+        if {abs($fa - $fa0) + abs($fb - $fb0) <= $edge_tol_v} {
+            return [dict create iout [expr {$q * $f}] v_low $fa v_stop $v_stop stress $gmax periods $per]
+        }
+    }
+    error "the drive-edge model did not settle in $maxper periods (branch A starts at $fa0 V, then $fa V)"
 }
 
 proc pump::iout {kind cd p vnw} { dict get [transfer $kind $cd $p $vnw] iout }
@@ -516,17 +726,25 @@ proc pump::vnw_held {vdd} {
 
 # ---- the analysis ----
 
-proc pump::analyse {devs unit rect} {
+# unit: {W L m} of the stage capacitor; rect: {W of the output switch, W of the well switches, L};
+# fill: {W L} of the refill switches; edges: corner -> the measured edges (load_edges).
+proc pump::analyse {devs unit rect fill edges} {
     variable kinds; variable corners; variable design; variable gate_models
     lassign $unit w l m
-    lassign $rect w_out w_well
-    set r [dict create units $m unit_w $w unit_l $l w_well $w_well]
+    lassign $rect w_out w_well l_out
+    lassign $fill w_fill l_fill
+    set r [dict create units $m unit_w $w unit_l $l w_well $w_well w_fill $w_fill]
     set all [concat $kinds [lrange $gate_models 1 end]]
     foreach c $corners {
         set cd [corner $devs $c]
         if {$w_out != [fig $cd p_w_um pos]} { error "the cell's output switch is W=$w_out, the fit's pfet W=[fig $cd p_w_um]" }
-        set p [dict create c_f [mim_c $cd $w $l $m] cpar_f [cpar $cd $w_well] \
-                   f_hz [dict get $design f_hz] branches [dict get $design branches] n [dict get $design n]]
+        if {$l_out != [fig $cd p_l_um pos] || $l_fill != [fig $cd n_l_um pos]} {
+            error "the cell's switches are L=$l_out (output) and L=$l_fill (refill), the fit's L=[fig $cd p_l_um] and L=[fig $cd n_l_um]"
+        }
+        if {![dict exists $edges $c]} { error "no corner $c in the edge table (has [dict keys $edges])" }
+        set p [dict create c_f [mim_c $cd $w $l $m] cpar_f [cpar $cd $w_well $w_fill] \
+                   f_hz [dict get $design f_hz] branches [dict get $design branches] n [dict get $design n] \
+                   out_w_um $w_out fill_w_um $w_fill l_um $l_out edges [dict get $edges $c]]
         dict set r p $c $p
         set vh [vnw_held [fig $cd vdd pos]]
         dict set r vnw $c $vh
@@ -538,7 +756,8 @@ proc pump::analyse {devs unit rect} {
             if {[dict exists $t stress]} { dict set r $k $c stress_met [stress_met [dict get $t stress]] }
             # one branch transfer's charge on the load capacitor
             dict set r $k $c packet [expr {[dict get $t iout] / ([dict get $p branches] * [dict get $p f_hz]) / [dict get $design cload_f]}]
-            dict set r $k $c vout [vout $k $cd $p [dict get $design iload_a]]
+            # not for the drive-edge model: each of its points is a run of several periods
+            dict set r $k $c vout [expr {$k eq "pmos_gate_edge" ? "" : [vout $k $cd $p [dict get $design iload_a]]}]
         }
     }
     set ss [corner $devs ss_cold]
@@ -578,10 +797,15 @@ proc pump::analyse {devs unit rect} {
     set p [dict get $r p ss_cold]
     set ph $p
     dict set ph c_f [expr {[dict get $p c_f] / 2}]
-    foreach k $gate_models {
+    foreach k [lrange $gate_models 0 end-1] {
         dict set r $k halved_iout [expr {([iout $k $ss $p [dict get $r vnw ss_cold]] + [iout $k $ss $ph [dict get $r vnw ss_cold]]) / 2}]
     }
     dict set r halved_iout [dict get $r pmos_gate halved_iout]
+    # the drive-edge model runs both branches, so it takes the fault as planted: branch A's
+    # capacitor halved, branch B's whole
+    dict set ph c_b_f [dict get $p c_f]
+    dict set r pmos_gate_edge halved_iout [iout pmos_gate_edge $ss $ph [dict get $r vnw ss_cold]]
+    dict set r pmos_gate_edge halved_caught [expr {[dict get $r pmos_gate_edge halved_iout] < $nd ? 1 : 0}]
 
     # units per branch that carry the need at ss_cold
     foreach k $all {
@@ -605,17 +829,18 @@ proc pump::say {name v scale fmt why} {
     if {$v eq ""} { puts "# $name: none ($why)" } else { puts "$name = [fmt $v $scale $fmt]" }
 }
 
-proc pump::report {r devfile} {
+proc pump::report {r devfile edgefile} {
     variable kinds; variable corners; variable design; variable catch_limit
     variable gate_models; variable stress_limit_v; variable kit
     set b pmos_gate
-    puts "# pump_sizing: hand analysis of rbb_pump on [string toupper $kit] from [file tail $devfile]"
+    puts "# pump_sizing: hand analysis of rbb_pump on [string toupper $kit] from [file tail $devfile] and [file tail $edgefile]"
     puts "# n_needed_* and n_reach_* = 0: no N up to [dict get $design n_max]"
     puts "n_stages = [dict get $design n]"
     puts "branches = [dict get $design branches]"
     puts "f_branch_mhz = [expr {[dict get $design f_hz] / 1e6}]"
     puts "mim_units_per_branch = [dict get $r units]"
     puts "well_switch_w_um = [dict get $r w_well]"
+    puts "refill_switch_w_um = [dict get $r w_fill]"
     foreach c $corners {
         set p [dict get $r p $c]
         puts "c_branch_pf_$c = [format %.4f [expr {[dict get $p c_f] * 1e12}]]"
@@ -641,13 +866,22 @@ proc pump::report {r devfile} {
     puts "catch_ratio = [format %.4f [dict get $r $b ratio]]"
     puts "fault_caught_by_hand = [dict get $r $b caught]"
     puts "# pmos_gate: first model, the premise (refill to VDD, pmos_gate); second model, the refill"
-    puts "# level (pmos_gate_refill); its bound with the switch's gate at its post-edge low (pmos_gate_edge)"
+    puts "# level (pmos_gate_refill); its bound with the switch's gate at its post-edge low (pmos_gate_bound);"
+    puts "# third model, the drive edge (pmos_gate_edge): both plates ramped over their measured edges"
     puts "stress_limit_mv = [format %.0f [expr {$stress_limit_v * 1e3}]]"
     foreach k $gate_models {
         foreach c $corners {
             puts "v_low_mv_${k}_$c = [fmt [dict get $r $k $c v_low] 1e3 %.1f]"
             puts "v_stop_mv_${k}_$c = [fmt [dict get $r $k $c v_stop] 1e3 %.1f]"
-            if {$k ne $b} {
+            if {$k eq "pmos_gate_edge"} {
+                puts "iout_ua_${k}_$c = [fmt [dict get $r $k $c iout] 1e6 %.3f]"
+                puts "packet_mv_${k}_$c = [fmt [dict get $r $k $c packet] 1e3 %.3f]"
+                puts "# vout_mv_${k}_$c: not computed (each point of this model is a run of several periods)"
+                puts "edge_periods_${k}_$c = [dict get $r $k $c steps]"
+                foreach e {rise_a fall_a rise_b fall_b} {
+                    puts "edge_${e}_ns_$c = [format %.3f [expr {[dict get $r p $c edges $e] * 1e9}]]"
+                }
+            } elseif {$k ne $b} {
                 puts "iout_ua_${k}_$c = [fmt [dict get $r $k $c iout] 1e6 %.3f]"
                 puts "packet_mv_${k}_$c = [fmt [dict get $r $k $c packet] 1e3 %.3f]"
                 say vout_mv_${k}_$c [dict get $r $k $c vout] 1e3 %.1f "cannot carry the 5 uA load"
@@ -662,6 +896,7 @@ proc pump::report {r devfile} {
         puts "catch_ratio_$k = [format %.4f [dict get $r $k ratio]]"
         puts "fault_caught_by_hand_$k = [dict get $r $k caught]"
     }
+    puts "fault_caught_by_edge_model_halved = [dict get $r pmos_gate_edge halved_caught]"
     puts "packet_mv_ff_hot_refill = [fmt [dict get $r pmos_gate_refill ff_hot packet] 1e3 %.3f]"
     puts "catch_ratio_refill = [format %.4f [dict get $r pmos_gate_refill ratio]]"
     puts "fault_caught_by_hand_refill = [dict get $r pmos_gate_refill caught]"
@@ -726,22 +961,23 @@ proc pump::report {r devfile} {
     set vals {}; foreach k $kinds { lappend vals [fmt [dict get $r $k voc_ff_reach] 1e3 %.0f] }
     row "Open-circuit VNW with that N, mV" ff_hot $vals
 
-    # the gate-driven switch's two models and the bound, N = 1
+    # the gate-driven switch's three models and the bound, N = 1
     puts ""
-    puts "| Figure | Corner | pmos_gate, first model: refill to VDD (premise) | pmos_gate, second model: refill level | bound: switch's gate at its post-edge low |"
-    puts "|---|---|---|---|---|"
+    puts "| Figure | Corner | pmos_gate, first model: refill to VDD (premise) | pmos_gate, second model: refill level | bound: switch's gate at its post-edge low | third model: drive edge |"
+    puts "|---|---|---|---|---|---|"
     foreach {label key scale fmt endkey} [subst -nobackslashes -novariables {
         "V_low, refilled node, V (ends by)" v_low 1 %.3f term_low
         "V_stop, transfer's end, V (ends by)" v_stop 1 %.3f term
         "iout at VNW = 1.5 VDD - 50 mV, uA" iout 1e6 %.2f ""
         "Packet, one branch transfer on 200 pF, mV" packet 1e3 %.2f ""
         "vout open loop at 5 uA, mV (none: cannot carry 5 uA)" vout 1e3 %.0f ""
-        "Stress, \\|FA - FB\\| just after an edge, mV" stress 1e3 %.0f ""
+        "Stress, largest \\|FA - FB\\|, mV (step edge, or the edge model's own)" stress 1e3 %.0f ""
         "Stress within [format %.3g $stress_limit_v] V (1 met, 0 not)" stress_met 1 %d ""
     }] {
         foreach c $corners {
             set vals {}
             foreach k $gate_models {
+                if {$k eq "pmos_gate_edge" && $key eq "vout"} { lappend vals "not computed"; continue }
                 set v [fmt [dict get $r $k $c $key] $scale $fmt]
                 if {$endkey ne ""} { append v " ([dict get $r $k $c $endkey])" }
                 lappend vals $v
@@ -752,19 +988,25 @@ proc pump::report {r devfile} {
     set vals {}; foreach k $gate_models { lappend vals [format %.3f [dict get $r $k ratio]] }
     row "iout / need (fault caught below 4/3)" ss_cold $vals
     set vals {}; foreach k $gate_models { lappend vals [dict get $r $k caught] }
-    row "Halved capacitor caught by start-up" ss_cold $vals
+    row "Halved capacitor caught by start-up (the 4/3 rule)" ss_cold $vals
+    set vals {}; foreach k $gate_models { lappend vals [fmt [dict get $r $k halved_iout] 1e6 %.2f] }
+    row "iout with one branch capacitor halved, uA" ss_cold $vals
 }
 
 proc pump::main {argv} {
     variable root
-    if {[llength $argv] < 1 || [llength $argv] > 2} { error "usage: tclsh analysis/pump_sizing.tcl sky130|sg13g2 \[DEVICES.tcl\]" }
+    if {[llength $argv] < 1 || [llength $argv] > 3} { error "usage: tclsh analysis/pump_sizing.tcl sky130|sg13g2 \[DEVICES.tcl \[EDGES.tcl\]\]" }
     set kit [lindex $argv 0]
     use_kit $kit
-    set devfile [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root analysis ${kit}_devices.tcl]}]
+    set devfile [expr {[llength $argv] >= 2 ? [lindex $argv 1] : [file join $root analysis ${kit}_devices.tcl]}]
+    set edgefile [expr {[llength $argv] == 3 ? [lindex $argv 2] : [file join $root analysis ${kit}_edges.tcl]}]
     set devs [load_devices $devfile $kit]
     set unit [design_cap [file join $root cells $kit rbb_pump.spice] $kit]
     set rect [rectifier_w [file join $root cells $kit rbb_rectifier.spice] $kit]
-    report [analyse $devs $unit $rect] $devfile
+    lappend rect [rectifier_l [file join $root cells $kit rbb_rectifier.spice] $kit]
+    set fill [fill_switch [file join $root cells $kit rbb_pump.spice] $kit]
+    set edges [load_edges $edgefile $kit]
+    report [analyse $devs $unit $rect $fill $edges] $devfile $edgefile
 }
 
 if {![info exists ::pump_sizing_lib] && [info exists ::argv0]

@@ -176,6 +176,25 @@ echo "p_phi2_at_bound = $&atb"
 echo "p_fit_rms_mv = $&rmsmv"
 set pvtz = "$vtz"
 
+* ---- drain-induced barrier lowering: the same threshold at |Vds| = 0.4 V, Vsb = 0 ----
+* The pump's switches run at |Vds| from near 0 to about 0.3 V, so the edge model moves Vt by
+* dibl x (|Vds| - 0.1 V) from the fit's 0.1 V.
+alter vbn dc = 0
+alter vbp dc = 0
+alter vdn dc = 0.4
+dc vgn 0 1.8 0.005
+let id = -i(vdn)
+meas dc vtd find v(gn) when id=icn
+let n_dibl = ($nvtz - vtd)/0.3
+echo "n_dibl = $&n_dibl"
+alter vdp dc = -0.4
+dc vgp -1.8 0 0.005
+let id = i(vdp)
+let ag = -v(gp)
+meas dc vtd find ag when id=icp
+let p_dibl = ($pvtz - vtd)/0.3
+echo "p_dibl = $&p_dibl"
+
 * ---- on state at |Vgs| = VDD, |Vds| = 50 mV, Vsb = 0: on-resistance, mobility term, gate load ----
 alter vbp dc = 0
 alter vgn dc = $&vddc
@@ -195,15 +214,21 @@ let n_kp = 1e6*abs(idn)/((4/0.15)*((vddc - $nvtz)*0.05 - 0.05*0.05/2))
 echo "n_kp_uav2 = $&n_kp"
 let p_kp = 1e6*abs(idp)/((16/0.15)*((vddc - $pvtz)*0.05 - 0.05*0.05/2))
 echo "p_kp_uav2 = $&p_kp"
-* gate capacitance and drain junction of each device in the on state, for the flying node's
-* parasitic estimate (the schematic gives no drain areas, so capbd is the model's default)
-let n_cgg = 1e15*@m.xmn.msky130_fd_pr__nfet_01v8[cgg]
-let p_cgg = 1e15*@m.xmp.msky130_fd_pr__pfet_01v8[cgg]
+* drain junction of each device in the on state, for the flying node's parasitic estimate (the
+* schematic gives no drain areas, so capbd is the model's default)
 let n_cdb = 1e15*@m.xmn.msky130_fd_pr__nfet_01v8[capbd]
 let p_cdb = 1e15*@m.xmp.msky130_fd_pr__pfet_01v8[capbd]
-echo "n_cgg_ff = $&n_cgg"
-echo "p_cgg_ff = $&p_cgg"
 echo "n_cdb_ff = $&n_cdb"
 echo "p_cdb_ff = $&p_cdb"
+* total gate capacitance in the on state, overlap included: the gate's small-signal current at 1 MHz
+alter vgn acmag = 1
+ac lin 1 1e6 1e6
+let n_cgg = 1e15*abs(imag(i(vgn)))/(2*pi*1e6)
+echo "n_cgg_ff = $&n_cgg"
+alter vgn acmag = 0
+alter vgp acmag = 1
+ac lin 1 1e6 1e6
+let p_cgg = 1e15*abs(imag(i(vgp)))/(2*pi*1e6)
+echo "p_cgg_ff = $&p_cgg"
 .endc
 .end

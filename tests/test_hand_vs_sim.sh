@@ -1,125 +1,180 @@
 #!/usr/bin/env bash
-# tests/test_hand_vs_sim.sh: the pump's hand analysis against its schematic simulation at ss_cold.
-# Runs the pump bench (signoff sim, schematic, VNW held at 1.5 VDD - 50 mV), reads iout_ua, and
-# compares with it, |hand - sim| / sim <= 15 %:
-#   hand_vs_sim_ss_cold              first model of pmos_gate (the premise: refill to VDD)
-#   hand_vs_sim_refill_ss_cold       second model (the refill level), iout
-#   hand_vs_sim_refill_vlow_ss_cold  second model's V_low against the simulated refill level, read
-#                                    from a copy of the run's deck: the held run alone, with the
-#                                    flying nodes sampled 0.1 ns before the edge that lifts them
-# The same comparison must refuse a doubled and a sign-swapped hand figure (the self-checks).
-# A missing tool, file or figure, or an unparsed one, is a FAIL, never a pass.
+# Pump hand analysis against the schematic
+#
+# Runs the pump bench (signoff sim, schematic, ss_cold, VNW held at 1.5 VDD - 50 mV) on each kit
+# and compares the hand analysis with it, |hand - sim| / sim <= 15 %. A copy of the run's deck
+# (the held run alone, 20 ps step) gives the node levels and the drive edges. A missing tool,
+# file or figure, or an unparsed one, is a FAIL, never a pass. SKY130 cases keep their names,
+# SG13G2 cases end in _sg13g2.
 set -u
 cd "$(dirname "$0")/.."
 tol_pct=15
-cases="hand_vs_sim_ss_cold hand_vs_sim_rejects_x2 hand_vs_sim_rejects_sign hand_vs_sim_refill_ss_cold hand_vs_sim_refill_vlow_ss_cold"
-
-fail_all() {
-    echo "# $1" >&2
-    for c in $cases; do echo "FAIL $c"; done
-    exit 1
-}
+edge_tol_pct=3
+case_names="hand_vs_sim_ss_cold hand_vs_sim_rejects_x2 hand_vs_sim_rejects_sign hand_vs_sim_refill_ss_cold
+hand_vs_sim_refill_vlow_ss_cold hand_vs_sim_edge_ss_cold hand_vs_sim_edge_vlow_ss_cold hand_vs_sim_edge_vstop_ss_cold
+edges_table_current_ss_cold hand_catch_agrees_ss_cold"
+failed=0
 
 # A plain finite decimal.
 is_num() { [[ "$1" =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; }
 
-# within HAND SIM: 0 when |HAND - SIM| / SIM <= tol_pct %; 1 otherwise, and for a SIM that is
-# not positive or either figure not a number.
+# within HAND SIM [TOL]: 0 when |HAND - SIM| / SIM <= TOL % (tol_pct unless given); 1 otherwise,
+# and for a SIM that is not positive or either figure not a number.
 within() {
     is_num "$1" && is_num "$2" || return 1
-    awk -v h="$1" -v s="$2" -v t="$tol_pct" 'BEGIN {
+    awk -v h="$1" -v s="$2" -v t="${3:-$tol_pct}" 'BEGIN {
         if (s <= 0) exit 1
         d = (h - s) / s; if (d < 0) d = -d
         exit (100 * d <= t) ? 0 : 1 }'
 }
-pct() { awk -v h="$1" -v s="$2" 'BEGIN { printf "%+.1f", 100 * (h - s) / s }'; }
-
-command -v signoff >/dev/null || fail_all "signoff is not on PATH"
-command -v tclsh >/dev/null || fail_all "tclsh is not on PATH"
-
-# ---- simulation: one run, schematic, ss_cold (about 20 s), in a folder of its own ----
-out=build/tests/hand_vs_sim.signoff
-simlog=build/tests/hand_vs_sim.sim.txt
-mkdir -p build/tests
-signoff sim signoff/rbbgen_sky130.toml pump --schematic --corner ss_cold --out "$out" > "$simlog" 2>&1
-simrc=$?
-# signoff sim exits 1 when a row of the bench misses; the figure is still printed then.
-# Its figure line: "pump ss_cold: ..., iout_ua=11.645, ...".
-grep -q 'SIGNOFF ERROR' "$simlog" && fail_all "signoff sim: $(grep 'SIGNOFF ERROR' "$simlog")"
-line=$(grep -E '^pump ss_cold:' "$simlog")
-[ "$(grep -cE '^pump ss_cold:' "$simlog")" -eq 1 ] || fail_all "signoff sim (exit $simrc) printed no single 'pump ss_cold:' line; see $simlog"
-sim=$(echo "$line" | grep -oE '(^|[ ,:])iout_ua ?= ?[^, ]+' | sed -E 's/.*iout_ua ?= ?//')
-[ "$(echo "$sim" | grep -c .)" -eq 1 ] && is_num "$sim" || fail_all "signoff sim: iout_ua missing or unparsed ('$sim'); see $simlog"
-
-# ---- hand analysis: pmos_gate at ss_cold, both models ----
-handout=$(tclsh analysis/pump_sizing.tcl sky130 2>&1) || fail_all "analysis/pump_sizing.tcl failed: $(echo "$handout" | tail -1)"
-hand_fig() {
-    local v
-    v=$(echo "$handout" | sed -n "s/^$1 = //p")
-    [ "$(echo "$v" | grep -c .)" -eq 1 ] && is_num "$v" || { echo "# pump_sizing: $1 missing or unparsed ('$v')" >&2; return 1; }
-    echo "$v"
-}
-hand=$(hand_fig iout_ua_pmos_gate_ss_cold) || fail_all "no first-model figure"
-hand2=$(hand_fig iout_ua_pmos_gate_refill_ss_cold) || hand2=missing
-vlow2=$(hand_fig v_low_mv_pmos_gate_refill_ss_cold) || vlow2=missing
-
-# ---- the simulated refill level: a copy of the run's deck, held run only ----
-# v_low_sim: mean of FA 0.1 ns before PHA rises (3 us) and FB 0.1 ns before PHB rises (2.95 us),
-# both at the end of their refill; the copy's own iout must match the run's within 0.5 %.
-vlow_sim=missing
-rundir=$out/spec/pump/ss_cold
-copy=build/tests/hand_vs_sim.refill
-copy_read() {
-    local f
-    for f in "$rundir/run.sp" "$rundir/cells.spice" "$out/spice/.spiceinit"; do
-        [ -r "$f" ] || { echo "# refill level: $f missing" >&2; return 1; }
-    done
-    command -v ngspice >/dev/null || { echo "# refill level: ngspice is not on PATH" >&2; return 1; }
-    rm -rf "$copy"; mkdir -p "$copy"
-    cp "$rundir/cells.spice" "$copy/"; cp "$out/spice/.spiceinit" "$copy/.spiceinit"
-    grep -qx '.param rhold=1e12' "$rundir/run.sp" && [ "$(grep -cx '.control' "$rundir/run.sp")" -eq 1 ] \
-        || { echo "# refill level: the run deck has no single .control block or no '.param rhold=1e12'" >&2; return 1; }
-    awk '/^\.control$/ { skip = 1
-            print "* copy of the run deck by tests/test_hand_vs_sim.sh: the held run with the refill measures"
-            print ".control"
-            print "set noaskquit"
-            print "tran 0.2n 3u"
-            print "meas tran iout_a avg i(vm) from=2u to=3u"
-            print "meas tran va_low find v(xp.fa) at=2.9999u"
-            print "meas tran vb_low find v(xp.fb) at=2.9499u"
-            print "meas tran va_stop find v(xp.fa) at=2.9499u"
-            print "meas tran vb_stop find v(xp.fb) at=2.9999u"
-            print "let w = time ge 2u"
-            print "let gap_max = vecmax(abs(v(xp.fa)-v(xp.fb))*w)"
-            print "print gap_max"
-            print ".endc"
-            next }
-         /^\.endc$/ { skip = 0; next }
-         !skip { print }' "$rundir/run.sp" | sed 's/^\.param rhold=1e12$/.param rhold=1/' > "$copy/held.sp"
-    (cd "$copy" && ngspice -b held.sp > held.log 2>&1) || { echo "# refill level: ngspice failed; see $copy/held.log" >&2; return 1; }
-    local n v
-    for n in iout_a va_low vb_low va_stop vb_stop gap_max; do
-        v=$(awk -v n="$n" '$1 == n && $2 == "=" { print $3 }' "$copy/held.log")
-        [ "$(echo "$v" | grep -c .)" -eq 1 ] && is_num "$v" || { echo "# refill level: $n missing or unparsed ('$v'); see $copy/held.log" >&2; return 1; }
-        eval "c_$n=$v"
-    done
-    awk -v a="$c_iout_a" -v s="$sim" 'BEGIN { d = (1e6 * a - s) / s; if (d < 0) d = -d; exit (d <= 0.005) ? 0 : 1 }' \
-        || { echo "# refill level: the copy's iout $c_iout_a A is not the run's $sim uA" >&2; return 1; }
-    vlow_sim=$(awk -v a="$c_va_low" -v b="$c_vb_low" 'BEGIN { printf "%.1f", 500 * (a + b) }')
-    echo "# simulated levels at ss_cold (copy of the run deck): FA/FB refill end $c_va_low/$c_vb_low V, transfer end $c_va_stop/$c_vb_stop V, max |FA - FB| from 2 us $c_gap_max V"
-}
-copy_read || vlow_sim=missing
-
-echo "# ss_cold iout_ua: sim $sim (signoff sim exit $simrc); first model $hand ($(pct "$hand" "$sim") %), second model $hand2 ($(is_num "$hand2" && pct "$hand2" "$sim") %); limit +-$tol_pct %"
-echo "# ss_cold v_low_mv: second model $vlow2, sim $vlow_sim ($(is_num "$vlow2" && is_num "$vlow_sim" && pct "$vlow2" "$vlow_sim") %); limit +-$tol_pct %"
-
-failed=0
+pct() { is_num "$1" && is_num "$2" && awk -v h="$1" -v s="$2" 'BEGIN { printf "%+.1f", 100 * (h - s) / s }'; }
 verdict() { if [ "$2" = ok ]; then echo "PASS $1"; else echo "FAIL $1"; failed=1; fi; }
-within "$hand" "$sim" && verdict hand_vs_sim_ss_cold ok || verdict hand_vs_sim_ss_cold no
-x2=$(awk -v h="$hand" 'BEGIN { printf "%.6g", 2 * h }')
-within "$x2" "$sim" && verdict hand_vs_sim_rejects_x2 no || verdict hand_vs_sim_rejects_x2 ok
-neg=$(awk -v h="$hand" 'BEGIN { printf "%.6g", -h }')
-within "$neg" "$sim" && verdict hand_vs_sim_rejects_sign no || verdict hand_vs_sim_rejects_sign ok
-within "$hand2" "$sim" && verdict hand_vs_sim_refill_ss_cold ok || verdict hand_vs_sim_refill_ss_cold no
-within "$vlow2" "$vlow_sim" && verdict hand_vs_sim_refill_vlow_ss_cold ok || verdict hand_vs_sim_refill_vlow_ss_cold no
+
+# Run one kit's cases; a kit whose run or copy cannot be read fails all its cases.
+run_kit() {
+    local kit=$1 sfx=$2 out simlog simrc line sim handout rundir copy vdd v10 v90 n v
+    local hand hand2 vlow2 hand3 vlow3 vstop3 ratio3 need
+    local -A c
+    names() { for n in $case_names; do echo "$n$sfx"; done; }
+    fail_kit() { echo "# $kit: $1" >&2; for n in $(names); do verdict "$n" no; done; }
+
+    # simulate the schematic at ss_cold in a folder of its own
+    out=build/tests/hand_vs_sim_$kit.signoff
+    simlog=build/tests/hand_vs_sim_$kit.sim.txt
+    echo "# $kit: signoff sim pump --schematic --corner ss_cold"
+    signoff sim signoff/rbbgen_$kit.toml pump --schematic --corner ss_cold --samples 0 --out "$out" > "$simlog" 2>&1
+    simrc=$?
+    # signoff sim exits 1 when a row misses; the figure line is still printed then
+    grep -q 'SIGNOFF ERROR' "$simlog" && { fail_kit "signoff sim: $(grep 'SIGNOFF ERROR' "$simlog")"; return; }
+    [ "$(grep -cE '^pump ss_cold:' "$simlog")" -eq 1 ] || { fail_kit "signoff sim (exit $simrc) printed no single 'pump ss_cold:' line; see $simlog"; return; }
+    line=$(grep -E '^pump ss_cold:' "$simlog")
+    sim=$(echo "$line" | grep -oE '(^|[ ,:])iout_ua ?= ?[^, ]+' | sed -E 's/.*iout_ua ?= ?//')
+    [ "$(echo "$sim" | grep -c .)" -eq 1 ] && is_num "$sim" || { fail_kit "iout_ua missing or unparsed ('$sim'); see $simlog"; return; }
+
+    # read the hand analysis
+    handout=$(tclsh analysis/pump_sizing.tcl $kit 2>&1) || { fail_kit "analysis/pump_sizing.tcl failed: $(echo "$handout" | tail -1)"; return; }
+    hand_fig() {
+        local v
+        v=$(echo "$handout" | sed -n "s/^$1 = //p")
+        [ "$(echo "$v" | grep -c .)" -eq 1 ] && is_num "$v" || { echo "# pump_sizing: $1 missing or unparsed ('$v')" >&2; echo missing; return; }
+        echo "$v"
+    }
+    hand=$(hand_fig iout_ua_pmos_gate_ss_cold)
+    hand2=$(hand_fig iout_ua_pmos_gate_refill_ss_cold)
+    vlow2=$(hand_fig v_low_mv_pmos_gate_refill_ss_cold)
+    hand3=$(hand_fig iout_ua_pmos_gate_edge_ss_cold)
+    vlow3=$(hand_fig v_low_mv_pmos_gate_edge_ss_cold)
+    vstop3=$(hand_fig v_stop_mv_pmos_gate_edge_ss_cold)
+    ratio3=$(hand_fig catch_ratio_pmos_gate_edge)
+    need=$(hand_fig need_ua)
+
+    # copy the run deck: the held run alone, with the levels and the edges
+    for n in iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b; do c[$n]=missing; done
+    rundir=$out/spec/pump/ss_cold
+    copy=build/tests/hand_vs_sim_$kit.held
+    copy_read() {
+        local f
+        for f in "$rundir/run.sp" "$rundir/cells.spice" "$out/spice/.spiceinit"; do
+            [ -r "$f" ] || { echo "# copy: $f missing" >&2; return 1; }
+        done
+        command -v ngspice >/dev/null || { echo "# copy: ngspice is not on PATH" >&2; return 1; }
+        grep -qx '.param rhold=1e12' "$rundir/run.sp" && [ "$(grep -cx '.control' "$rundir/run.sp")" -eq 1 ] \
+            || { echo "# copy: the run deck has no single .control block or no '.param rhold=1e12'" >&2; return 1; }
+        vdd=$(awk -F= '/^\.param vdd=/ { print $2 }' "$rundir/run.sp" | sort -u)
+        [ "$(echo "$vdd" | grep -c .)" -eq 1 ] && is_num "$vdd" || { echo "# copy: no single '.param vdd='" >&2; return 1; }
+        v10=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.1 * v }')
+        v90=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.9 * v }')
+        rm -rf "$copy"; mkdir -p "$copy"
+        cp "$rundir/cells.spice" "$copy/"; cp "$out/spice/.spiceinit" "$copy/.spiceinit"
+        awk -v lo="$v10" -v hi="$v90" '/^\.control$/ { skip = 1
+                print "* copy of the run deck by tests/test_hand_vs_sim.sh: the held run with the level and edge measures"
+                print ".control"
+                print "set noaskquit"
+                print "tran 0.02n 3u 2.8u 0.02n"
+                print "meas tran iout_a avg i(vm) from=2.8u to=3u"
+                print "meas tran va_low find v(xp.fa) at=2.9999u"
+                print "meas tran vb_low find v(xp.fb) at=2.9499u"
+                print "meas tran va_stop find v(xp.fa) at=2.9499u"
+                print "meas tran vb_stop find v(xp.fb) at=2.9999u"
+                print "meas tran rise_a trig v(xp.ba) val=" lo " rise=1 td=2.9u targ v(xp.ba) val=" hi " rise=1 td=2.9u"
+                print "meas tran fall_b trig v(xp.bb) val=" hi " fall=1 td=2.9u targ v(xp.bb) val=" lo " fall=1 td=2.9u"
+                print "meas tran rise_b trig v(xp.bb) val=" lo " rise=1 td=2.95u targ v(xp.bb) val=" hi " rise=1 td=2.95u"
+                print "meas tran fall_a trig v(xp.ba) val=" hi " fall=1 td=2.95u targ v(xp.ba) val=" lo " fall=1 td=2.95u"
+                print ".endc"
+                next }
+             /^\.endc$/ { skip = 0; next }
+             !skip { print }' "$rundir/run.sp" | sed 's/^\.param rhold=1e12$/.param rhold=1/' > "$copy/held.sp"
+        echo "# $kit: held copy, 20 ps step"
+        (cd "$copy" && ngspice -b held.sp > held.log 2>&1) || { echo "# copy: ngspice failed; see $copy/held.log" >&2; return 1; }
+        for n in iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b; do
+            v=$(awk -v n="$n" '$1 == n && $2 == "=" { print $3 }' "$copy/held.log")
+            [ "$(echo "$v" | grep -c .)" -eq 1 ] && is_num "$v" || { echo "# copy: $n missing or unparsed ('$v'); see $copy/held.log" >&2; return 1; }
+            c[$n]=$v
+        done
+        # the copy must be the run: its iout within 1 % of the bench's (a 20 ps step against the
+        # bench's own, 0.65 % apart on SG13G2)
+        within "$(awk -v a="${c[iout_a]}" 'BEGIN { printf "%.6g", 1e6 * a }')" "$sim" 1 \
+            || { echo "# copy: its iout ${c[iout_a]} A is not the run's $sim uA" >&2; return 1; }
+        echo "# $kit simulated levels at ss_cold: FA/FB refill end ${c[va_low]}/${c[vb_low]} V, transfer end ${c[va_stop]}/${c[vb_stop]} V"
+    }
+    copy_read || for n in iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b; do c[$n]=missing; done
+    local vlow_sim=missing vstop_sim=missing
+    if is_num "${c[va_low]}" && is_num "${c[vb_low]}"; then
+        vlow_sim=$(awk -v a="${c[va_low]}" -v b="${c[vb_low]}" 'BEGIN { printf "%.1f", 500 * (a + b) }')
+        vstop_sim=$(awk -v a="${c[va_stop]}" -v b="${c[vb_stop]}" 'BEGIN { printf "%.1f", 500 * (a + b) }')
+    fi
+
+    echo "# $kit ss_cold iout_ua: sim $sim (exit $simrc); first model $hand ($(pct "$hand" "$sim") %), second $hand2 ($(pct "$hand2" "$sim") %), drive edge $hand3 ($(pct "$hand3" "$sim") %); limit +-$tol_pct %"
+    echo "# $kit ss_cold v_low_mv: sim $vlow_sim, second model $vlow2, drive edge $vlow3; v_stop_mv: sim $vstop_sim, drive edge $vstop3"
+
+    within "$hand" "$sim" && verdict hand_vs_sim_ss_cold$sfx ok || verdict hand_vs_sim_ss_cold$sfx no
+    # the comparison itself must refuse a doubled and a sign-swapped figure
+    if is_num "$hand3"; then
+        within "$(awk -v h="$hand3" 'BEGIN { printf "%.6g", 2 * h }')" "$sim" && verdict hand_vs_sim_rejects_x2$sfx no || verdict hand_vs_sim_rejects_x2$sfx ok
+        within "$(awk -v h="$hand3" 'BEGIN { printf "%.6g", -h }')" "$sim" && verdict hand_vs_sim_rejects_sign$sfx no || verdict hand_vs_sim_rejects_sign$sfx ok
+    else
+        verdict hand_vs_sim_rejects_x2$sfx no; verdict hand_vs_sim_rejects_sign$sfx no
+    fi
+    within "$hand2" "$sim" && verdict hand_vs_sim_refill_ss_cold$sfx ok || verdict hand_vs_sim_refill_ss_cold$sfx no
+    within "$vlow2" "$vlow_sim" && verdict hand_vs_sim_refill_vlow_ss_cold$sfx ok || verdict hand_vs_sim_refill_vlow_ss_cold$sfx no
+    within "$hand3" "$sim" && verdict hand_vs_sim_edge_ss_cold$sfx ok || verdict hand_vs_sim_edge_ss_cold$sfx no
+    within "$vlow3" "$vlow_sim" && verdict hand_vs_sim_edge_vlow_ss_cold$sfx ok || verdict hand_vs_sim_edge_vlow_ss_cold$sfx no
+    within "$vstop3" "$vstop_sim" && verdict hand_vs_sim_edge_vstop_ss_cold$sfx ok || verdict hand_vs_sim_edge_vstop_ss_cold$sfx no
+
+    # the committed edge table must still be the bench's edges (analysis/measure_edges.sh)
+    local tbl ok=ok
+    tbl=$(tclsh <<EOF 2>&1
+set i [interp create -safe]
+set f [open analysis/${kit}_edges.tcl r]; set t [read \$f]; close \$f
+interp eval \$i \$t
+set e [dict get [interp eval \$i {set ${kit}_edges}] ss_cold]
+foreach n {rise_a fall_a rise_b fall_b} { puts "\$n [dict get \$e \${n}_ns]" }
+EOF
+) || ok=no
+    for n in rise_a fall_a rise_b fall_b; do
+        v=$(echo "$tbl" | awk -v n="$n" '$1 == n { print $2 }')
+        is_num "${c[$n]}" || { ok=no; continue; }
+        within "$v" "$(awk -v s="${c[$n]}" 'BEGIN { printf "%.6g", 1e9 * s }')" $edge_tol_pct || { ok=no; echo "# $kit $n: table $v ns, bench ${c[$n]} s" >&2; }
+    done
+    verdict edges_table_current_ss_cold$sfx $ok
+
+    # the halved-capacitor fault: the drive-edge model's verdict by the 4/3 rule against the
+    # schematic's (sim iout / need below 4/3)
+    if is_num "$ratio3" && is_num "$need"; then
+        local hv sv
+        hv=$(awk -v r="$ratio3" 'BEGIN { print (r < 4/3) ? 1 : 0 }')
+        sv=$(awk -v s="$sim" -v n="$need" 'BEGIN { print (s / n < 4/3) ? 1 : 0 }')
+        echo "# $kit halved capacitor by the 4/3 rule: drive edge ratio $ratio3 (caught $hv), schematic $(awk -v s="$sim" -v n="$need" 'BEGIN { printf "%.4f", s / n }') (caught $sv)"
+        [ "$hv" = "$sv" ] && verdict hand_catch_agrees_ss_cold$sfx ok || verdict hand_catch_agrees_ss_cold$sfx no
+    else
+        verdict hand_catch_agrees_ss_cold$sfx no
+    fi
+}
+
+mkdir -p build/tests
+for tool in signoff tclsh ngspice; do
+    command -v $tool >/dev/null || { echo "# $tool is not on PATH" >&2; for n in $case_names; do echo "FAIL $n"; echo "FAIL ${n}_sg13g2"; done; exit 1; }
+done
+run_kit sky130 ""
+run_kit sg13g2 _sg13g2
 exit $failed

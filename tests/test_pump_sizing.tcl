@@ -100,8 +100,8 @@ refused units_text_need { pump::units_needed pmos_diode $cd $p 1.2 1u 16 16 64 }
 # the bound's switch stays shut while a VDD <= |Vtp| 0.9 V (0.2 pF parasitic: a = 0.885 at 3
 # units, 0.911 at 4), which counts as no current, not as an error
 set cde [dict replace $cd p_vt0 0.9 n_vt0 0.6 n_gamma 0]
-check units_skip_closed_bound {[pump::units_needed pmos_gate_edge $cde [dict replace $p cpar_f 0.2e-12] 1.45 1e-12 16 16 64] == 4}
-refused units_other_error_stands { pump::units_needed pmos_gate_edge [dict remove $cde n_gamma] [dict replace $p cpar_f 0.2e-12] 1.45 1e-12 16 16 64 }
+check units_skip_closed_bound {[pump::units_needed pmos_gate_bound $cde [dict replace $p cpar_f 0.2e-12] 1.45 1e-12 16 16 64] == 4}
+refused units_other_error_stands { pump::units_needed pmos_gate_bound [dict remove $cde n_gamma] [dict replace $p cpar_f 0.2e-12] 1.45 1e-12 16 16 64 }
 
 # ---- inputs that must be refused ----
 refused negative_c { pump::iout pmos_gate $cd [dict replace $p c_f -1e-12] 1.2 }
@@ -156,9 +156,9 @@ check refill_vdd_regime_known {[near [dict get $t iout] 0.6e-6] && [near [dict g
                                && [near [dict get $t v_stop] 1.7] && [dict get $t term_low] eq "vdd" && [dict get $t term] eq "vtp"}
 check refill_vdd_regime_is_premise {[near [dict get $t iout] [pump::iout pmos_gate $cdp $p 1.45]]}
 # the bound (gate at its post-edge low) on the same corner: the floor 0.3 + 0.7 V stays below VNW
-if {[catch {pump::transfer pmos_gate_edge $cdp $p 1.45} t]} { puts "# $t"; set t {iout -1 v_low -1} }
+if {[catch {pump::transfer pmos_gate_bound $cdp $p 1.45} t]} { puts "# $t"; set t {iout -1 v_low -1} }
 check edge_bound_known {[near [dict get $t iout] 0.8e-6] && [near [dict get $t v_low] 0.85]}
-refused edge_refuses_closed_switch { pump::transfer pmos_gate_edge [dict replace $cdp p_vt0 1.0] $p 1.45 }
+refused edge_refuses_closed_switch { pump::transfer pmos_gate_bound [dict replace $cdp p_vt0 1.0] $p 1.45 }
 # with body effect and R: the answer satisfies both equations of the fixed point
 set cdb [dict replace $cd n_vt0 0.5 n_gamma 0.2 n_phi2 0.6 p_vt0 0.4 p_ron_sq 30000]
 if {[catch {pump::refill_levels $cdb $p 1.45} lv]} { puts "# $lv"; set lv {v_low -9 v_stop -9} }
@@ -303,6 +303,108 @@ unit = "uA"}}
 refused config_row_twice { pump::config_row $ct/twice.toml pump_iout min uA }
 refused config_row_absent { pump::config_row $ct/ok.toml pump_stress max mV }
 refused config_missing_file { pump::config_row $ct/absent.toml pump_iout min uA }
+
+# ---- the drive-edge model (third model) ----
+puts "# drive edge"
+set et [file join $root build tests drive_edge]
+file mkdir $et
+set edge_ok "set sky130_edges \[dict create\]\ndict set sky130_edges ss_cold {rise_a_ns 10 fall_a_ns 0.25 rise_b_ns 10 fall_b_ns 0.25}\n"
+write $et/ok.tcl $edge_ok
+if {[catch {pump::load_edges $et/ok.tcl sky130} ed]} { puts "# $ed"; set ed {} }
+check edge_table_reads_in_seconds {[near [dict get $ed ss_cold rise_a] 10e-9] && [near [dict get $ed ss_cold fall_b] 0.25e-9]}
+refused edge_table_missing { pump::load_edges $et/nosuch.tcl sky130 }
+write $et/garbled.tcl [string map {"rise_b_ns 10 " "rise_b_ns 10x "} $edge_ok]
+refused edge_table_garbled_time { pump::load_edges $et/garbled.tcl sky130 }
+write $et/zero.tcl [string map {"fall_a_ns 0.25" "fall_a_ns 0"} $edge_ok]
+refused edge_table_zero_time { pump::load_edges $et/zero.tcl sky130 }
+write $et/negative.tcl [string map {"fall_a_ns 0.25" "fall_a_ns -0.25"} $edge_ok]
+refused edge_table_negative_time { pump::load_edges $et/negative.tcl sky130 }
+write $et/lacks.tcl [string map {" fall_b_ns 0.25" ""} $edge_ok]
+refused edge_table_lacks_an_edge { pump::load_edges $et/lacks.tcl sky130 }
+write $et/empty.tcl "set sky130_edges \[dict create\]\n"
+refused edge_table_no_corner { pump::load_edges $et/empty.tcl sky130 }
+write $et/broken.tcl "dict set sky130_edges ss_cold \{\n"
+refused edge_table_broken { pump::load_edges $et/broken.tcl sky130 }
+refused edge_table_other_kit { pump::load_edges $et/ok.tcl sg13g2 }
+
+# the ramp takes t / 0.8 and must end within the half period (50 ns): 40 ns is the last edge
+case ramp_just_within_half [expr {![catch {pump::ramp_time [expr {40e-9 * (1 - $eps)}] 50e-9 rise_a}]}]
+refused ramp_just_past_half { pump::ramp_time [expr {40e-9 * (1 + $eps)}] 50e-9 rise_a }
+refused ramp_zero { pump::ramp_time 0 50e-9 rise_a }
+refused ramp_text { pump::ramp_time 1ns 50e-9 rise_a }
+
+# the real SKY130 table's ss_cold with its own edges, and the pump's sizes
+set edevs [pump::load_devices [file join $root analysis sky130_devices.tcl] sky130]
+set ecd [pump::corner $edevs ss_cold]
+set eedges [dict get [pump::load_edges [file join $root analysis sky130_edges.tcl] sky130] ss_cold]
+set ep [dict create c_f [pump::mim_c $ecd 16 16 4] cpar_f [pump::cpar $ecd 24 4] f_hz 10e6 branches 2 n 1 \
+            out_w_um 16 fill_w_um 4 l_um 0.15]
+set evnw [pump::vnw_held [dict get $ecd vdd]]
+
+# the law passes the fit's threshold point: 100 nA W/L at Vgs = Vt and |Vds| = 0.1 V, and well
+# below it falls by a decade for each fitted swing
+foreach dev {p n} w {16 4} {
+    lassign [pump::switch_law $ecd $dev $w 0.15] is nut dibl x0 n
+    set at [pump::ekv $is $nut $x0 [expr {$n * 0.1}]]
+    set s [expr {[dict get $ecd ${dev}_s_mvdec] / 1000.0}]
+    set below3 [pump::ekv $is $nut [expr {$x0 - 3 * $s}] [expr {$n * 0.1}]]
+    set below4 [pump::ekv $is $nut [expr {$x0 - 4 * $s}] [expr {$n * 0.1}]]
+    check law_threshold_point_$dev {[near $at [expr {1e-7 * $w / 0.15}] 1e-6]}
+    check law_swing_$dev {abs(log10($below3 / $below4) - 1) < 0.02}
+}
+refused law_missing_dibl { pump::switch_law [dict remove $ecd p_dibl] p 16 0.15 }
+refused law_garbled_kp { pump::switch_law [dict replace $ecd n_kp_uav2 x] n 4 0.15 }
+
+if {[catch {pump::drive_edge $ecd $ep $evnw $eedges} er]} { puts "# $er"; set er {iout 0 v_low 0 v_stop 0 stress 0 periods 0} }
+# the charge balance of a branch over a period, by hand from the model's own levels:
+# iout = 2 f (C + Cpar) (a VDD + V_low - V_stop)
+set ect [expr {[dict get $ep c_f] + [dict get $ep cpar_f]}]
+set ebal [expr {2 * 10e6 * ([dict get $ep c_f] * [dict get $ecd vdd] + $ect * ([dict get $er v_low] - [dict get $er v_stop]))}]
+check edge_charge_balance {[dict get $er iout] > 0 && abs([dict get $er iout] - $ebal) <= 0.01 * $ebal}
+check edge_levels_ordered {[dict get $er v_low] < [dict get $ecd vdd] + 0.01 && [dict get $er v_stop] > $evnw}
+refused edge_period_limit { pump::drive_edge $ecd $ep $evnw $eedges 1 }
+refused edge_missing_time { pump::drive_edge $ecd $ep $evnw [dict remove $eedges fall_b] }
+refused edge_garbled_time { pump::drive_edge $ecd $ep $evnw [dict replace $eedges rise_a 10n] }
+refused edge_time_past_half { pump::drive_edge $ecd $ep $evnw [dict replace $eedges rise_b 41e-9] }
+refused edge_two_stages { pump::drive_edge $ecd [dict replace $ep n 2] $evnw $eedges }
+refused edge_missing_width { pump::drive_edge $ecd [dict remove $ep fill_w_um] $evnw $eedges }
+
+# the stress is the largest |FA - FB| over the period: one fast lift in either branch sets it,
+# the same in both orders, and above the gap with both lifts slow
+set fast [dict replace $eedges rise_a 1e-9]
+set fastb [dict replace $eedges rise_b 1e-9]
+if {[catch {pump::drive_edge $ecd $ep $evnw $fast} ra]} { puts "# $ra"; set ra {stress 0 iout 0} }
+if {[catch {pump::drive_edge $ecd $ep $evnw $fastb} rb]} { puts "# $rb"; set rb {stress 0 iout 1} }
+check edge_stress_fast_a_or_b_same {[near [dict get $ra stress] [dict get $rb stress] 1e-3]}
+check edge_current_fast_a_or_b_same {[near [dict get $ra iout] [dict get $rb iout] 1e-3]}
+check edge_stress_fast_above_slow {[dict get $ra stress] > [dict get $er stress] + 0.01}
+# the rise moves the lifting plate: a slow lift with a fast fall is not the same pump as a fast
+# lift with a slow fall (a swapped edge shows)
+set swapped [dict create rise_a [dict get $eedges fall_a] fall_a [dict get $eedges rise_a] rise_b [dict get $eedges fall_b] fall_b [dict get $eedges rise_b]]
+if {[catch {pump::drive_edge $ecd $ep $evnw $swapped} rs]} { puts "# $rs"; set rs $er }
+puts "# V_low: measured edges [dict get $er v_low] V, edges swapped [dict get $rs v_low] V"
+check edge_swapped_edges_differ {abs([dict get $rs v_low] - [dict get $er v_low]) > 0.02}
+
+# one branch capacitor halved: less current than the whole pump, the same in either branch
+set eh [pump::drive_edge $ecd [dict replace $ep c_f [expr {[dict get $ep c_f] / 2}] c_b_f [dict get $ep c_f]] $evnw $eedges]
+set ehb [pump::drive_edge $ecd [dict replace $ep c_b_f [expr {[dict get $ep c_f] / 2}]] $evnw $eedges]
+check edge_halved_below_whole {[dict get $eh iout] < 0.9 * [dict get $er iout]}
+check edge_halved_a_or_b_same {[near [dict get $eh iout] [dict get $ehb iout] 2e-3]}
+
+# the script as run: the third model's figures, each corner once, and its halved-capacitor verdict
+set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sky130} out]
+set ok [expr {!$rc && [regexp -line {^fault_caught_by_edge_model_halved = [01]$} $out]
+              && [regexp -line {^catch_ratio_pmos_gate_edge = [0-9.]+$} $out]}]
+foreach c {tt ss_cold ff_hot} {
+    foreach f {v_low_mv v_stop_mv iout_ua stress_mv edge_rise_a_ns edge_fall_b_ns} {
+        set name [expr {[string match edge_* $f] ? "${f}_$c" : "${f}_pmos_gate_edge_$c"}]
+        if {[llength [regexp -all -inline -line "^$name = \[0-9.\]+\$" $out]] != 1} { set ok 0; puts "# $name" }
+    }
+}
+case script_prints_edge_model $ok
+write $et/no_ff.tcl [string map {"ss_cold" "ff_hot"} $edge_ok]
+case script_exits_nonzero_on_edge_table_without_corner [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sky130 [file join $root analysis sky130_devices.tcl] $et/no_ff.tcl 2>@1}]
+case script_exits_nonzero_on_garbled_edge_table [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sky130 [file join $root analysis sky130_devices.tcl] $et/garbled.tcl 2>@1}]
 
 # ---- SG13G2 cells: ng= and lengths in metres with a u suffix ----
 puts "# SG13G2"
