@@ -41,8 +41,14 @@ Findings
      - The hand analysis uses the floor max(VNW + IR, VDD + \|Vtp\|), the branch capacitor is
        sized from the ss_cold simulation, and no gate is driven past VDD.
      - Rows pump_iout (8.27 uA at ss_cold) and pump_stress (at most 1147.7 mV) pass at every
-       corner (run A). The hand analysis against the schematic is the listed miss
-       hand_vs_sim_ss_cold.
+       corner (run A). The hand analysis now models the drive edge, and its third model reads
+       8.21 uA at SKY130 ss_cold against the schematic's 9.13 uA (-10.1 %) and 9.46 uA at
+       SG13G2 ss_cold against 8.60 uA (+10.1 %), within 15 % (run K, cases
+       hand_vs_sim_edge_ss_cold and hand_vs_sim_edge_ss_cold_sg13g2). The floor
+       max(VNW + IR, VDD + \|Vtp\|) of the first two models, which take the edge as a step,
+       reads 2.88 uA on SKY130 and stays the listed miss hand_vs_sim_ss_cold. The same model
+       shows that the 7 to 10 ns SKY130 edges keep the largest \|FA - FB\| within 1.26 V and
+       1 ns edges would not (1315 to 1569 mV, doc/pump_sizing.md, The drive edge).
    * - DR-3
      - At ff_hot with no load and 2.5 pF per branch, VNW peaked about 24 mV above the trip,
        which gave 12 + 24 + 10 = 46 mV against the 40 mV of vnw_high.
@@ -96,7 +102,12 @@ Findings
        6.9 (run A). On SG13G2 the sized pump gives 8.04 uA at ss_cold after extraction, 1.22
        times the 6.6 uA need and under 4/3, and the fault pump_cap_halved_sg13g2 is caught with
        5.38 uA (run I). Halving one capacitor there removes about 32 % of the current, because
-       the refill limits the weak corner (doc/pump.md, Sizing).
+       the refill limits the weak corner (doc/pump.md, Sizing). Recomputed with the drive-edge
+       model (run K), the SKY130 ratio is 1.19, caught. The SG13G2 ratio is 1.43, past 4/3,
+       while the model's own run of the fault gives 6.54 uA, under the need, and the schematic
+       (1.30) and the extracted pump (1.22) stay under 4/3. The [[fault]] entry stays, and the
+       rule's disagreement with the schematic is the listed miss
+       hand_catch_agrees_ss_cold_sg13g2.
    * - DR-9
      - Magic names device cells by kind and a hash, so the first rbb_pump had no rectifier
        cell and one outer ring would pass for all.
@@ -213,7 +224,7 @@ Findings
 Runs
 ----
 
-Runs A to H are on SKY130, run I on SG13G2 and run J on both. Runs G and H simulate the
+Runs A to H are on SKY130, run I on SG13G2 and runs J and K on both. Runs G and H simulate the
 schematic, and the other simulation runs use extracted netlists.
 
 .. list-table::
@@ -265,4 +276,10 @@ schematic, and the other simulation runs use extracted netlists.
    * - J
      - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty (doc/compute.md)
      - de4cba4
+     - 2026-12-25
+   * - K
+     - ``tclsh analysis/pump_sizing.tcl sky130`` and ``sg13g2`` against ``signoff sim
+       signoff/rbbgen_KIT.toml pump --schematic --corner C`` at tt, ss_cold and ff_hot
+       (doc/pump_sizing.md, Runs)
+     - 235c8d4
      - 2026-12-25
