@@ -13,8 +13,9 @@ SG13G2_GDS   := $(SG13G2_CELLS:%=build/gds/sg13g2/%.gds)
 LAYOUT_SRC   := $(wildcard prims/*.tcl) layout/make_gds.tcl
 CHECK_LAYOUT := klayout -b -r layout/check_layout.py -rd gds=
 ADD_EXTBLOCK := klayout -b -r layout/add_extblock.py -rd gds=
+CHECK_SG13G2 := klayout -b -r layout/check_sg13g2_rules.py -rd gds=
 
-.PHONY: all gds check-layout signoff signoff-sky130 signoff-sg13g2 test clean
+.PHONY: all gds check-layout check-sg13g2-rules signoff signoff-sky130 signoff-sg13g2 test clean
 .DELETE_ON_ERROR:
 all: gds
 
@@ -34,19 +35,24 @@ build/gds/sky130/%.gds: layout/%.tcl cells/sky130/%.spice kits/sky130.tcl $(LAYO
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/sky130/$*.magic.log; exit 1)
 	$(if $(filter $*,$(SKY130_CELLS)),$(CHECK_LAYOUT)$@)
 
-# Magic writes rppd without its EXTBlock (111/0), so every SG13G2 GDS gets it added before the check.
-build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYOUT_SRC) layout/check_layout.py layout/add_extblock.py
+# Magic writes rppd without its EXTBlock (111/0), so every SG13G2 GDS gets it added before the checks.
+build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYOUT_SRC) layout/check_layout.py layout/add_extblock.py layout/check_sg13g2_rules.py
 	@mkdir -p build/gds/sg13g2
 	@rm -f $@
 	KIT=sg13g2 CELL=$* $(MAGIC_SG13G2) layout/make_gds.tcl > build/gds/sg13g2/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/sg13g2/$*.magic.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/gds/sg13g2/$*.magic.log; exit 1)
 	$(ADD_EXTBLOCK)$@
 	$(if $(filter $*,$(SG13G2_CELLS)),$(CHECK_LAYOUT)$@)
+	$(if $(filter $*,$(SG13G2_CELLS)),$(CHECK_SG13G2)$@)
 
 # The layout invariant check on every GDS of both kits as it lies in build/gds. It rebuilds nothing,
 # so that a damaged GDS is checked as it is; a missing one fails.
 check-layout:
 	@status=0; for gds in $(SKY130_GDS) $(SG13G2_GDS); do $(CHECK_LAYOUT)$$gds || status=1; done; exit $$status
+
+# LU.b and the wide-metal spacing rules on every SG13G2 GDS as it lies in build/gds, rebuilding nothing
+check-sg13g2-rules:
+	@status=0; for gds in $(SG13G2_GDS); do $(CHECK_SG13G2)$$gds || status=1; done; exit $$status
 
 # The device tables of the hand analysis (committed; remade only when a deck or the script changes).
 analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/rbbgen_sky130.limits.toml

@@ -21,6 +21,7 @@ tests=(
   "bash tests/test_array_benches.sh"
   "bash tests/test_layout_invariants.sh"
   "bash tests/test_add_extblock.sh"
+  "bash tests/test_sg13g2_rules.sh"
 )
 misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
 

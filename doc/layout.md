@@ -355,6 +355,112 @@ guard_ring_removed deletes the ring's tap and contacts from the rbb_rectifier ce
 `build/gds/sky130/rbb_rectifier.gds` in a copy of the project, and `make check-layout` must then print
 `check_layout: FAIL ring rbb_rectifier: no closed tap ring round its devices and well`.
 
+## SG13G2 rule script
+
+`layout/check_sg13g2_rules.py` measures two groups of SG13G2 layout rules on its own, without
+the kit's DRC deck: the latch-up rule LU.b and the spacing of wide metal lines. It reads the whole
+GDS, flattened from its one top cell. The rule `make build/gds/sg13g2/CELL.gds` runs it after the
+layout invariant check on the cells of SG13G2_CELLS, and a violation fails the rule and removes
+the GDS. `make check-sg13g2-rules` runs it on the GDS of SG13G2_CELLS as they lie in `build/gds`
+and rebuilds nothing. To check one file, run:
+
+    klayout -b -r layout/check_sg13g2_rules.py -rd gds=build/gds/sg13g2/rbb_pump.gds
+
+| Rule | Layer | Line wider than | Parallel run above | Least space |
+|---|---|---|---|---|
+| M1.e | Metal1 (8/0) | 0.3 um | 1 um | 0.22 um |
+| M1.f | Metal1 | 10 um | 10 um | 0.6 um |
+| M2.e to M5.e | Metal2 (10/0), Metal3 (30/0), Metal4 (50/0), Metal5 (67/0) | 0.39 um | 1 um | 0.24 um |
+| M2.f to M5.f | Metal2 to Metal5 | 10 um | 10 um | 0.6 um |
+| TM2.bR | TopMetal2 (134/0), wide part outside IND (27/0) | 5 um | 50 um | 5 um |
+
+The wide part of a metal is what is left after it is shrunk by half the width threshold and grown
+back, as in the kit's deck, so a line exactly at the threshold is not wide. Each metal is checked
+against its wide part with KLayout's separation check in projection metrics, and a pair counts
+when its facing edges overlap by more than the run threshold. Note that the check runs with
+shielding off, because with KLayout's default shielding two wide lines that face each other are
+not reported at all (KLayout 0.30.8). The figure of a rule is the least space among the
+qualifying pairs closer than twice the rule's space. When there are none, the figure is written
+as a comment.
+
+### LU.b
+
+Every point of N+ Activ outside a well must lie within 20 um of a substrate tie. The layers are
+derived as in the kit's latch-up deck.
+
+| Derived layer | Shapes |
+|---|---|
+| PWell | the layout's extent without NWell (31/0), PWell block (46/21) and the 1 nm rim of DigiSub (60/0) |
+| N+ Activ | Activ (1/0) without pSD (14/0) or nSD block (7/21), inside PWell |
+| substrate tie | Activ under pSD, inside PWell |
+
+An N-tap in NWell is therefore not N+, and pSD Activ in NWell or under PWell block is no tie. The
+kit's deck flags an N+ shape only when no part of it comes within 20 um of a tie (the tie grown
+40 times by 0.5 um as an octagon). The script asks more, because it measures the Euclidean
+distance of every point. Within the horizontal or vertical band of a tie box the distance is the
+gap to the box, and outside every band it is the distance to a tie corner. The N+ left outside the
+bands grown by the limit is checked against the nearby tie corners at every point where that
+distance can peak: its vertices, the crossings of its edges with the bisector of two corners, and
+the centres of circles through three corners. The arithmetic is in integers, so the verdict is
+exact for Manhattan shapes. `lu_b_max_um` is the largest distance from N+ to its nearest tie,
+found by halving and rounded up to the database unit (1 nm).
+
+N+ with no tie in the layout is a violation, one for each N+ area. A GDS without N+ outside NWell
+passes LU.b, and its figure is written as a comment. N+ or a tie that is not Manhattan fails, as
+does a piece of N+ with more than 100 tie corners in play, which would take too long.
+
+### Output
+
+| Line | Meaning |
+|---|---|
+| `lu_b_max_um = 3.070` | a figure in um: `lu_b_max_um`, `m1_e_min_space_um` to `m5_f_min_space_um`, `tm2_br_min_space_um` |
+| `# m1_e_min_space_um: none, ...` | no N+, or no qualifying pair within twice the rule's space |
+| `check_sg13g2_rules: FAIL M1.e: ...` | one violation: the space, run and box of the pair, or the N+ point, its distance and the N+ beyond the ties' reach |
+| `check_sg13g2_rules: FILE PASS, ...` | the verdict, PASS or FAIL |
+
+The script exits non-zero on any violation. A missing, empty or unreadable GDS, one with no cell,
+with more than one top cell, with no shapes or with nothing on Activ and the metals, a database
+unit that does not resolve the rule values (2 nm, for 0.195 um), and a crash of the script fail
+with a message.
+
+### Tests
+
+`tests/test_sg13g2_rules.sh` draws 102 small layouts with `tests/sg13g2_rule_cases.py` and
+checks them in one KLayout process through `tests/sg13g2_rule_run.py`, each against its verdict,
+the rule and count of its violation lines, and one figure computed from the drawn coordinates.
+For M1.e, M1.f, M2.e, M5.e, M3.f and TM2.bR the space, the width and the run each lie one grid step
+(5 nm) below, at and above the limit. On Metal1 and Metal2 the narrow line sits left, right, below
+and above the wide one, and two wide lines face each other. The least of two unequal gaps is
+found with the nearer gap on either side. For LU.b, N+ lies 19.995, 20 and 20.005 um from a tie
+straight across, on a diagonal (12 and 16 um off the corner) and midway between two ties, and
+N+ 20 um across reaches 1 nm or 5 nm past the tie's corner, less than a nanometre too far. Two ties
+at unequal distances and two N+ areas at unequal distances are each drawn in both orders. Further
+cases put N+ inside a closed tie ring, leave out the tie, and place N+ in a well, or pSD Activ in
+a well or under PWell block as the only near tie. The files that must fail are the ones listed
+above.
+
+The case compare_case_passes draws a Metal2 neighbour 0.335 um from a wide line, a Metal3 pair
+0.41 um apart and an N+ corner 7.345 and 11.28 um off a tie corner (13.4606 um). Its figures must
+lie within 5 nm of those drawn. Two deliberate test bugs in `tests/fixtures/sg13g2_rules` (Metal2
+and Metal3 swapped, figures printed in nm) are applied to a copy of the script under `build/`,
+and the comparison must then fail. A few cases run the script in a KLayout process of its own, and
+`make check-sg13g2-rules` must fail on a layout with a violation and pass on the built GDS.
+
+### Figures of the built cells
+
+Run: `make check-sg13g2-rules` on commit 40537d6 with the script added (not yet committed),
+2026-12-25:
+
+| GDS | lu_b_max_um | Wide-metal spacing | Verdict |
+|---|---|---|---|
+| rbb_rectifier | none, its only devices are PMOS in the well | none, no qualifying pair within twice any rule's space | PASS |
+| rbb_pump | 3.070, farthest N+ near (18.960, 9.455) | m5_f_min_space_um = 0.600, none for the other rules | PASS |
+
+The pump's Metal5 pairs are the bottom plates of the MIM units (17.2 um square), 0.6 um apart
+within each column and between the two columns, so they meet M5.f with no margin. Each run
+costs about 1.9 core-seconds, nearly all of it KLayout's start-up, and the test script 26 to 31
+core-seconds in three runs with the GDS built (`/usr/bin/time`, same tree).
+
 ## Figures
 
 Run: `signoff run signoff/rbbgen_sky130.toml -j 6` (signoff 1.6c) on commit a7441b5, 2026-12-25:
