@@ -36,7 +36,7 @@ failed is on `signoff/pending`. The make targets fail when either kit's run fail
 | `prims/` | Magic Tcl primitives (mos, pair_cc, divider, mim_array, guard_ring, tap_strip); they read only the kit table |
 | `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/KIT/CELL.gds`, `check_layout.py` (KLayout) checks its guard rings, end dummies and well taps, and `check_sg13g2_rules.py` measures LU.b and the wide-metal spacing rules on SG13G2 |
 | `benches/` | ngspice decks; each prints its figures as `name = number` under the specification's names (`leakage_post.py` sums the leakage bench's device tables) |
-| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`) and the fitted device numbers it reads per kit (`make analysis/sky130_devices.tcl` or `analysis/sg13g2_devices.tcl` refits them); `reduce_well.py`, which writes `cells/sky130/sram8x8_well.spice` from the extracted array (`make cells/sky130/sram8x8_well.spice`) |
+| `analysis/` | the pump's hand analysis (`pump_sizing.tcl`), the fitted device numbers and the measured drive edges it reads per kit (`make analysis/sky130_devices.tcl` or `analysis/sky130_edges.tcl`, and the same for sg13g2, remake them); `reduce_well.py`, which writes `cells/sky130/sram8x8_well.spice` from the extracted array (`make cells/sky130/sram8x8_well.spice`) |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the project's own tests and the planted faults |
 | `doc/` | the pump (`pump.md`, `pump_sizing.md`), the divider and comparator (`comparator.md`), the array (`array.md`), the layout notes, the compute budget (`compute.md`), the design reviews' findings and what covers each (`design_review.rst`) |
