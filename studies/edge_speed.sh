@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
 # Drive edge against current and stress
-#
-#   bash studies/edge_speed.sh
-#
-# Runs the hand analysis's drive-edge model on both kits with every measured edge scaled (x0.1,
-# x0.5, x1, x2) and with all four edges at 1 ns, and prints the ss_cold, tt and ff_hot current
-# and the largest |FA - FB| of each. The measured edges are analysis/KIT_edges.tcl.
 set -u
 cd "$(dirname "$0")/.."
 work=build/studies/edge_speed

@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
 # Pump hand analysis against the schematic
-#
-# Runs the pump bench (signoff sim, schematic, ss_cold, VNW held at 1.5 VDD - 50 mV) on each kit
-# and compares the hand analysis with it, |hand - sim| / sim <= 15 %. A copy of the run's deck
-# (the held run alone, 20 ps step) gives the node levels and the drive edges. A missing tool,
-# file or figure, or an unparsed one, is a FAIL, never a pass. SKY130 cases keep their names,
-# SG13G2 cases end in _sg13g2.
 set -u
 cd "$(dirname "$0")/.."
 tol_pct=15
@@ -32,7 +26,7 @@ verdict() { if [ "$2" = ok ]; then echo "PASS $1"; else echo "FAIL $1"; failed=1
 
 # Run one kit's cases; a kit whose run or copy cannot be read fails all its cases.
 run_kit() {
-    local kit=$1 sfx=$2 out simlog simrc line sim handout rundir copy vdd v10 v90 n v
+    local kit=$1 sfx=$2 out simlog simrc line sim handout copy n v
     local hand hand2 vlow2 hand3 vlow3 vstop3 ratio3 need
     local -A c
     names() { for n in $case_names; do echo "$n$sfx"; done; }
@@ -70,45 +64,14 @@ run_kit() {
 
     # copy the run deck: the held run alone, with the levels and the edges
     for n in iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b; do c[$n]=missing; done
-    rundir=$out/spec/pump/ss_cold
     copy=build/tests/hand_vs_sim_$kit.held
     copy_read() {
-        local f
-        for f in "$rundir/run.sp" "$rundir/cells.spice" "$out/spice/.spiceinit"; do
-            [ -r "$f" ] || { echo "# copy: $f missing" >&2; return 1; }
-        done
-        command -v ngspice >/dev/null || { echo "# copy: ngspice is not on PATH" >&2; return 1; }
-        grep -qx '.param rhold=1e12' "$rundir/run.sp" && [ "$(grep -cx '.control' "$rundir/run.sp")" -eq 1 ] \
-            || { echo "# copy: the run deck has no single .control block or no '.param rhold=1e12'" >&2; return 1; }
-        vdd=$(awk -F= '/^\.param vdd=/ { print $2 }' "$rundir/run.sp" | sort -u)
-        [ "$(echo "$vdd" | grep -c .)" -eq 1 ] && is_num "$vdd" || { echo "# copy: no single '.param vdd='" >&2; return 1; }
-        v10=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.1 * v }')
-        v90=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.9 * v }')
-        rm -rf "$copy"; mkdir -p "$copy"
-        cp "$rundir/cells.spice" "$copy/"; cp "$out/spice/.spiceinit" "$copy/.spiceinit"
-        awk -v lo="$v10" -v hi="$v90" '/^\.control$/ { skip = 1
-                print "* copy of the run deck by tests/test_hand_vs_sim.sh: the held run with the level and edge measures"
-                print ".control"
-                print "set noaskquit"
-                print "tran 0.02n 3u 2.8u 0.02n"
-                print "meas tran iout_a avg i(vm) from=2.8u to=3u"
-                print "meas tran va_low find v(xp.fa) at=2.9999u"
-                print "meas tran vb_low find v(xp.fb) at=2.9499u"
-                print "meas tran va_stop find v(xp.fa) at=2.9499u"
-                print "meas tran vb_stop find v(xp.fb) at=2.9999u"
-                print "meas tran rise_a trig v(xp.ba) val=" lo " rise=1 td=2.9u targ v(xp.ba) val=" hi " rise=1 td=2.9u"
-                print "meas tran fall_b trig v(xp.bb) val=" hi " fall=1 td=2.9u targ v(xp.bb) val=" lo " fall=1 td=2.9u"
-                print "meas tran rise_b trig v(xp.bb) val=" lo " rise=1 td=2.95u targ v(xp.bb) val=" hi " rise=1 td=2.95u"
-                print "meas tran fall_a trig v(xp.ba) val=" hi " fall=1 td=2.95u targ v(xp.ba) val=" lo " fall=1 td=2.95u"
-                print ".endc"
-                next }
-             /^\.endc$/ { skip = 0; next }
-             !skip { print }' "$rundir/run.sp" | sed 's/^\.param rhold=1e12$/.param rhold=1/' > "$copy/held.sp"
+        local figs
         echo "# $kit: held copy, 20 ps step"
-        (cd "$copy" && ngspice -b held.sp > held.log 2>&1) || { echo "# copy: ngspice failed; see $copy/held.log" >&2; return 1; }
+        figs=$(bash analysis/measure_edges.sh --held "$out" ss_cold "$copy") || return 1
         for n in iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b; do
-            v=$(awk -v n="$n" '$1 == n && $2 == "=" { print $3 }' "$copy/held.log")
-            [ "$(echo "$v" | grep -c .)" -eq 1 ] && is_num "$v" || { echo "# copy: $n missing or unparsed ('$v'); see $copy/held.log" >&2; return 1; }
+            v=$(echo "$figs" | awk -v n="$n" '$1 == n && $2 == "=" { print $3 }')
+            [ "$(echo "$v" | grep -c .)" -eq 1 ] && is_num "$v" || { echo "# copy: $n missing or unparsed ('$v')" >&2; return 1; }
             c[$n]=$v
         done
         # the copy must be the run: its iout within 1 % of the bench's (a 20 ps step against the
