@@ -106,13 +106,14 @@ with the N they need the fast corner's open-circuit output passes the 1.8 V devi
 by far (the architecture's reason for the gate-driven switch). The seed paper's Table 1 is
 context only and is not compared.
 
-The hand figure for the chosen kind at ss_cold is a listed miss (tests/misses,
-hand_vs_sim_ss_cold): 3.06 uA by hand against 9.13 uA on the schematic (c6a0e50). The model
-takes the refill to VDD and the switch's floor at VDD + |Vtp| with the edge as a step; the
-simulation shows the refill stopping below VDD and about half of each transfer happening during
-the few-ns edge. A bound with the switch's gate at its post-edge low gives 8.15 uA (-11 %); it
-is reported beside the models, not used as the test's figure. At tt and ff_hot the second model
-(refill level) lies within 10 % of the simulation (doc/pump_sizing.md).
+The first two models of the chosen kind take each edge as a step and read 3.06 uA at ss_cold
+against 9.13 uA on the schematic (c6a0e50); they stay listed misses (tests/misses,
+hand_vs_sim_ss_cold). The hand analysis now has a third model that ramps both bottom plates over
+their measured edges while the switches conduct: it reads 8.21 uA at SKY130 ss_cold against
+9.13 uA (-10.1 %) and 9.46 uA at SG13G2 ss_cold against 8.60 uA (+10.1 %), and it is within 15 %
+at tt and ff_hot on both kits (doc/pump_sizing.md, run of commit 235c8d4, whose fit also counts
+DIBL and the total gate capacitance, so its step-model figures differ slightly from the tables
+here).
 
 On SG13G2 the same kinds give the table below (`tclsh analysis/pump_sizing.tcl sg13g2`, the
 device table analysis/sg13g2_devices.tcl from `analysis/fit_devices.tcl sg13g2`, cells of commit
@@ -137,7 +138,7 @@ with the refill level); 3 units give 5.92 or 5.01 uA. Against the schematic at s
 refill of the sized cell conducts below its threshold through the 50 ns half period. The hand
 stress, with the edge as a step, is 1073 to 1427 mV, above the 945 mV row at every corner; the
 simulated stress is 713 to 749 mV, because the slow bottom-plate edge lets the switches conduct
-while it moves, as on SKY130. doc/pump_sizing.md (SG13G2) gives the device fit and its caveats.
+while it moves, as on SKY130. The drive-edge model gives 721 to 782 mV (doc/pump_sizing.md). doc/pump_sizing.md (SG13G2) gives the device fit and its caveats.
 
 ## Sizing
 
