@@ -17,7 +17,8 @@ sg13g2_pump_ring_each_rectifier_passes sg13g2_pump_outer_ring_only_fails sg13g2_
 sg13g2_well_psd_tie_only_fails sg13g2_well_without_tap_fails sg13g2_well_butted_tap_passes
 sg13g2_well_tap_to_edge_passes sg13g2_well_tap_one_grid_step_past_fails sg13g2_gds_unlisted_fails
 sg13g2_gds_garbled_fails real_gds_rbb_rectifier_passes real_gds_rbb_pump_passes real_gds_rbb_divider_passes
-real_gds_rbb_comparator_passes real_gds_sg13g2_rbb_rectifier_passes real_gds_sg13g2_rbb_pump_passes"
+real_gds_rbb_comparator_passes real_gds_sg13g2_rbb_rectifier_passes real_gds_sg13g2_rbb_pump_passes
+batch_matches_own_run_ring_closed_passes batch_matches_own_run_ring_open_fails"
 
 fail_all() {
     echo "# $1"
@@ -50,29 +51,47 @@ verdict() {
     fi
 }
 
-# run the check on one GDS (-rd gds=PATH)
+# Cases are listed first and checked together in one KLayout process (tests/invariant_run.py),
+# because each KLayout start costs about 2.5 core-seconds; the verdicts are read afterwards.
+listing=$work/cases.list
+: > "$listing"
+pending=()
+
+# list a case: NAME [GDS]
 check() {
+    echo "$1 ${2:-}" >> "$listing"
+}
+
+# read a case's output and exit status once the batch has run
+result() {
     out=$work/check.$1.out
-    shift
-    klayout -b -r layout/check_layout.py "$@" > "$out" 2>&1
-    rc=$?
+    rc=$(cat "$work/check.$1.rc" 2>/dev/null) || rc=missing
+    [ -r "$out" ] || { echo "# $1: no output from the batch" > "$work/check.$1.none"; out=$work/check.$1.none; rc=missing; }
 }
 
 # expect_pass NAME GDS: exit 0 and a PASS verdict
 expect_pass() {
-    check "$1" -rd gds="$2"
-    if [ $rc -eq 0 ] && tail -1 "$out" | grep -q " PASS, "; then verdict "$1" ok; else verdict "$1" no; fi
+    check "$1" "$2"
+    pending+=("judge_pass $1")
+}
+judge_pass() {
+    result "$1"
+    if [ "$rc" = 0 ] && tail -1 "$out" | grep -q " PASS, "; then verdict "$1" ok; else verdict "$1" no; fi
 }
 
 # expect_fail NAME GDS PATTERN [COUNT]: non-zero exit, a FAIL verdict and COUNT lines matching PATTERN
 expect_fail() {
+    check "$1" "$2"
+    pending+=("judge_fail $1 $(printf '%q' "$3") ${4:-1}")
+}
+judge_fail() {
     local n
-    check "$1" -rd gds="$2"
-    n=$(grep -cE -- "$3" "$out")
-    if [ $rc -ne 0 ] && tail -1 "$out" | grep -q " FAIL, " && [ "$n" -ge "${4:-1}" ]; then
+    result "$1"
+    n=$(grep -cE -- "$2" "$out")
+    if [ "$rc" != missing ] && [ "$rc" -ne 0 ] && tail -1 "$out" | grep -q " FAIL, " && [ "$n" -ge "$3" ]; then
         verdict "$1" ok
     else
-        echo "# $1: exit $rc, $n lines match '$3'"
+        echo "# $1: exit $rc, $n lines match '$2'"
         verdict "$1" no
     fi
 }
@@ -114,7 +133,11 @@ head -c 400 "$work/ring_closed/sky130/rbb_rectifier.gds" > "$work/truncated/sky1
 expect_fail gds_truncated_fails "$work/truncated/sky130/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: unreadable'
 expect_fail gds_unknown_name_fails "$work/gds_unknown_name/sky130/rbb_other.gds" 'FAIL gds rbb_other.gds: unknown GDS name'
 check gds_not_given_fails
-if [ $rc -ne 0 ] && grep -q 'FAIL gds (none): no GDS given' "$out"; then verdict gds_not_given_fails ok; else verdict gds_not_given_fails no; fi
+judge_not_given() {
+    result gds_not_given_fails
+    if [ "$rc" != missing ] && [ "$rc" -ne 0 ] && grep -q 'FAIL gds (none): no GDS given' "$out"; then verdict gds_not_given_fails ok; else verdict gds_not_given_fails no; fi
+}
+pending+=("judge_not_given")
 expect_fail gds_outside_kit_folders_fails "$work/gds_outside_kit_folders/nokit/rbb_rectifier.gds" 'FAIL gds rbb_rectifier.gds: lies in folder nokit, which names no kit'
 
 # SG13G2 rings, with the tap cut from Activ by pSD and GatPoly
@@ -143,6 +166,29 @@ expect_fail sg13g2_gds_unlisted_fails "$work/gds_unlisted_on_kit/sg13g2/rbb_divi
 mkdir -p "$work/garbled/sg13g2"
 printf 'not a GDS stream\n' > "$work/garbled/sg13g2/$rectifier"
 expect_fail sg13g2_gds_garbled_fails "$work/garbled/sg13g2/$rectifier" 'FAIL gds rbb_rectifier.gds: unreadable'
+
+# check every listed case in one process, then judge them in order
+echo "# checking $(wc -l < "$listing") cases in one KLayout process"
+klayout -b -r tests/invariant_run.py -rd cases="$listing" -rd out="$work" > "$work/batch.log" 2>&1 \
+    || echo "# the batch exited non-zero; see $work/batch.log"
+for judge in "${pending[@]}"; do eval "$judge"; done
+
+# the batch must say what klayout -b -r says: one passing and one failing case on their own
+for pair in "ring_closed_passes $work/ring_closed/sky130/rbb_rectifier.gds" \
+            "ring_open_fails $work/ring_open/sky130/rbb_rectifier.gds"; do
+    set -- $pair
+    own=$work/own.$1.out
+    klayout -b -r layout/check_layout.py -rd gds="$2" > "$own" 2>&1
+    own_rc=$?
+    result "$1"
+    if [ "$own_rc" = "$rc" ] && [ "$(grep -v '(.* s)$' "$own" | sort)" = "$(grep -v '(.* s)$' "$out" | sort)" ] \
+        && [ "$(tail -1 "$own" | sed 's/(.* s)$//')" = "$(tail -1 "$out" | sed 's/(.* s)$//')" ]; then
+        verdict batch_matches_own_run_$1 ok
+    else
+        echo "# $1: own run exit $own_rc, batch exit $rc"
+        verdict batch_matches_own_run_$1 no
+    fi
+done
 
 # the built GDS, through make check-layout
 echo "# make gds, then make check-layout"

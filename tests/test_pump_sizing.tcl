@@ -212,6 +212,8 @@ refused device_table_missing { pump::load_devices $tmp/nosuch.tcl sky130 }
 # ---- the script as run: exits 0 and prints its verdict on the real table, non-zero on bad input ----
 set tclsh [info nameofexecutable]
 set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sky130} out]
+set sky_rc $rc
+set sky_out $out
 case script_runs [expr {!$rc && [regexp -line {^fault_caught_by_hand = [01]$} $out]
                         && [regexp -line {^catch_ratio = [0-9.]+$} $out]
                         && [regexp -line {^\| Figure \| Corner \|} $out]}]
@@ -392,7 +394,8 @@ check edge_halved_below_whole {[dict get $eh iout] < 0.9 * [dict get $er iout]}
 check edge_halved_a_or_b_same {[near [dict get $eh iout] [dict get $ehb iout] 2e-3]}
 
 # the script as run: the third model's figures, each corner once, and its halved-capacitor verdict
-set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sky130} out]
+set rc $sky_rc
+set out $sky_out
 set ok [expr {!$rc && [regexp -line {^fault_caught_by_edge_model_halved = [01]$} $out]
               && [regexp -line {^catch_ratio_pmos_gate_edge = [0-9.]+$} $out]}]
 foreach c {tt ss_cold ff_hot} {

@@ -350,7 +350,10 @@ without their end dummies (either end, instances written in either order), wells
 an N-tap, a renamed rectifier, and missing, unreadable and unknown files. On SG13G2 they add rings
 without pSD or with pSD one grid step short, GatPoly touching a ring or one grid step over it,
 butted N-taps, N-taps flush with the well edge or one grid step past it, and ties under pSD as a
-well's only tap. A GDS in the folder `nokit` must fail. The sign-off configuration's fault
+well's only tap. A GDS in the folder `nokit` must fail. The small layouts are checked together
+in one KLayout process by `tests/invariant_run.py`, which runs the check in fresh globals for each,
+as `klayout -b -r` would, because each KLayout start costs about 2.5 core-seconds. Two of them are
+also run on their own, and the batch's output must match theirs. The sign-off configuration's fault
 guard_ring_removed deletes the ring's tap and contacts from the rbb_rectifier cell of
 `build/gds/sky130/rbb_rectifier.gds` in a copy of the project, and `make check-layout` must then print
 `check_layout: FAIL ring rbb_rectifier: no closed tap ring round its devices and well`.
