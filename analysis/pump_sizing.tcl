@@ -424,6 +424,7 @@ proc pump::transfer {kind cd p vnw} {
             if {![dict exists $p edges]} { error "pump parameter edges missing" }
             set lv [drive_edge $cd $p $vnw [dict get $p edges]]
             set i [dict get $lv iout]
+            set lv [dict remove $lv iout]
             set vfall [expr {[dict get $lv v_stop] - $vnw}]
             set term edge
             dict set lv term_low edge

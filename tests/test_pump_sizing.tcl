@@ -387,6 +387,14 @@ if {[catch {pump::drive_edge $ecd $ep $evnw $swapped} rs]} { puts "# $rs"; set r
 puts "# V_low: measured edges [dict get $er v_low] V, edges swapped [dict get $rs v_low] V"
 check edge_swapped_edges_differ {abs([dict get $rs v_low] - [dict get $er v_low]) > 0.02}
 
+# a VNW above what the pump reaches draws current back through the output switches in the
+# model's own run, and the pump then carries nothing, as the other kinds do
+set ept [dict replace $ep edges $eedges]
+set evhigh [expr {2 * [dict get $ecd vdd] + 0.3}]
+if {[catch {pump::drive_edge $ecd $ep $evhigh $eedges} rr]} { puts "# $rr"; set rr {iout 0} }
+check edge_reverse_run_negative {[dict get $rr iout] < 0}
+check edge_no_reverse_current {[pump::iout pmos_gate_edge $ecd $ept $evhigh] == 0}
+
 # one branch capacitor halved: less current than the whole pump, the same in either branch
 set eh [pump::drive_edge $ecd [dict replace $ep c_f [expr {[dict get $ep c_f] / 2}] c_b_f [dict get $ep c_f]] $evnw $eedges]
 set ehb [pump::drive_edge $ecd [dict replace $ep c_b_f [expr {[dict get $ep c_f] / 2}]] $evnw $eedges]
