@@ -157,21 +157,29 @@ proc pump::use_kit {kit {config ""}} {
     set [namespace current]::kit $kit
 }
 
-# Reads a device table in a safe interpreter (the file is data, not code that may act), and
-# checks that every corner holds every figure as a number. The table sets KIT_devices.
-proc pump::load_devices {path kit} {
-    variable keys
+# A generated table (analysis/KIT_NAME.tcl) read in a safe interpreter, so that the file is data,
+# not code that may act: the dict KIT_NAME, corner -> dict, with at least one corner.
+proc pump::read_table {path kit name what} {
     kit_entry $kit
-    if {![file readable $path]} { error "device table $path is missing" }
+    if {![file readable $path]} { error "$what $path is missing" }
     set f [open $path r]; set text [read $f]; close $f
     set i [interp create -safe]
     set rc [catch {interp eval $i $text} err]
-    if {!$rc} { set rc [catch {interp eval $i [list set ${kit}_devices]} devs] }
+    if {!$rc} { set rc [catch {interp eval $i [list set ${kit}_$name]} table] }
     interp delete $i
-    if {$rc} { error "device table $path does not read: [expr {[info exists devs] ? $devs : $err}]" }
-    if {[catch {dict size $devs}] || [dict size $devs] == 0} { error "device table $path holds no corner" }
+    if {$rc} { error "$what $path does not read: [expr {[info exists table] ? $table : $err}]" }
+    if {[catch {dict size $table}] || [dict size $table] == 0} { error "$what $path holds no corner" }
+    dict for {c cd} $table {
+        if {[catch {dict size $cd}]} { error "$what $path: corner $c is not a dict" }
+    }
+    return $table
+}
+
+# Reads a device table and checks that every corner holds every figure as a number.
+proc pump::load_devices {path kit} {
+    variable keys
+    set devs [read_table $path $kit devices "device table"]
     dict for {c cd} $devs {
-        if {[catch {dict size $cd}]} { error "device table $path: corner $c is not a dict" }
         foreach k $keys {
             if {![dict exists $cd $k]} { error "device table $path: corner $c lacks $k" }
             num [dict get $cd $k] "$c $k"
@@ -495,23 +503,14 @@ proc pump::refill_levels {cd p vnw {gate rest} {maxit ""}} {
 
 # ---- the drive edge ----
 
-# An edge table of analysis/measure_edges.sh, read in a safe interpreter like the device table:
-# every corner holds rise_a_ns, fall_a_ns, rise_b_ns and fall_b_ns, each a positive number.
+# An edge table of analysis/measure_edges.sh: every corner holds rise_a_ns, fall_a_ns, rise_b_ns
+# and fall_b_ns, each a positive number.
 # Returns corner -> {rise_a s fall_a s rise_b s fall_b s}, in seconds.
 proc pump::load_edges {path kit} {
     variable edge_names
-    kit_entry $kit
-    if {![file readable $path]} { error "edge table $path is missing" }
-    set f [open $path r]; set text [read $f]; close $f
-    set i [interp create -safe]
-    set rc [catch {interp eval $i $text} err]
-    if {!$rc} { set rc [catch {interp eval $i [list set ${kit}_edges]} edges] }
-    interp delete $i
-    if {$rc} { error "edge table $path does not read: [expr {[info exists edges] ? $edges : $err}]" }
-    if {[catch {dict size $edges}] || [dict size $edges] == 0} { error "edge table $path holds no corner" }
+    set edges [read_table $path $kit edges "edge table"]
     set out [dict create]
     dict for {c ce} $edges {
-        if {[catch {dict size $ce}]} { error "edge table $path: corner $c is not a dict" }
         foreach k $edge_names {
             if {![dict exists $ce ${k}_ns]} { error "edge table $path: corner $c lacks ${k}_ns" }
             dict set out $c $k [expr {[num [dict get $ce ${k}_ns] "$c ${k}_ns" pos] * 1e-9}]
