@@ -185,8 +185,9 @@ Findings
        600, and the top block's target is 1 s of one core per simulated us.
      - doc/compute.md gives the measured cost of every deck built so far. The whole CI took
        1,382 core-seconds before the SG13G2 configuration (run F) and 1,148 with both kits, after
-       the pump bench left its step to ngspice (run J). The top block is pending as
-       design:budget:top_block.
+       the pump bench left its step to ngspice (run J). With the drive-edge hand analysis and
+       the SG13G2 rule script it took 1,414, and the project's tests alone 527 of their 600
+       (run L). The top block is pending as design:budget:top_block.
    * - 6.1
      - One branch transfer per decision is too weak at ss_cold. The schematic pump gives
        9.13 uA with both branches every 100 ns but 5.47 uA with one transfer per 100 ns,
@@ -224,7 +225,7 @@ Findings
 Runs
 ----
 
-Runs A to H are on SKY130, run I on SG13G2 and runs J and K on both. Runs G and H simulate the
+Runs A to H are on SKY130, run I on SG13G2 and runs J to L on both. Runs G and H simulate the
 schematic, and the other simulation runs use extracted netlists.
 
 .. list-table::
@@ -282,4 +283,9 @@ schematic, and the other simulation runs use extracted netlists.
        signoff/rbbgen_KIT.toml pump --schematic --corner C`` at tt, ss_cold and ff_hot
        (doc/pump_sizing.md, Runs)
      - 235c8d4
+     - 2026-12-25
+   * - L
+     - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty, then
+       ``/usr/bin/time bash tests/run_all.sh`` in it (doc/compute.md)
+     - db5dc06
      - 2026-12-25

@@ -95,9 +95,22 @@ pump bench changed (commit 7b99dc8, above).
 |---|---|---|---|
 | tests (343 cases, 2 listed misses), both kits' GDS and both `signoff run` | 7 min 54 s | 942 user + 52 system = 994 | 15 % |
 | the same with pair_cc, divider and the EXTBlock fix-up on SG13G2 (368 cases, 2 listed misses) | 9 min 5 s | 1,085 user + 63 system = 1,148 | 17 % |
+| the same with the drive-edge hand analysis on both kits, the SG13G2 rule script and the invariant tests in one KLayout process (537 cases, 4 listed misses) | 11 min 48 s | 1,342 user + 73 system = 1,414 | 21 % |
 
 Timed with `/usr/bin/time -v bash .ci/run` in clones of commits bb74044 (2026-12-25, while one other
-job shared the 8-core machine) and de4cba4 (2026-12-25, ended 07:14 UTC, no other load) beside
+job shared the 8-core machine), de4cba4 (2026-12-25, ended 07:14 UTC, no other load) and db5dc06
+(2026-12-25, ended 09:34 UTC, with a few single-core Tcl tests of a few seconds alongside) beside
 the project. The project's tests alone took 318 s user + 32 s system = 350 core-seconds of their
 600 (`/usr/bin/time -v bash tests/run_all.sh` on commit bb74044's tree, 2026-12-25).
+
+The project's tests of db5dc06 alone took 483 s user + 44 s system = 527 core-seconds of their 600
+(`/usr/bin/time bash tests/run_all.sh` in the same clone after its CI run, 8 min 33 s wall). The
+largest are tests/test_layout_build.sh (183 core-seconds), tests/test_offset_ramp.sh (74),
+tests/test_hand_vs_sim.sh (61: the pump bench and a held copy at a 20 ps step on each kit, the
+SG13G2 copy alone 24), tests/test_layout_invariants.sh (52, and 135 before its small layouts
+were checked in one KLayout process) and tests/test_add_extblock.sh (51). tests/test_pump_sizing.tcl
+takes 13.5 core-seconds, most of it the drive-edge model's runs of 0.1 to 0.4 s each, and
+tests/test_sg13g2_rules.sh 26 to 31 (per-script `/usr/bin/time` in a clone of e062a92 and on the tree of db5dc06,
+2026-12-25). The tests now leave 73 core-seconds of their budget, so the next test that runs a
+simulation or a KLayout start per case must batch, or an older one must shrink first.
 
