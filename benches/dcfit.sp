@@ -6,10 +6,11 @@ dcfit: threshold, body effect and on-resistance of nfet_01v8 and pfet_01v8 at th
 *   Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF))
 * and the switch's on-resistance per square at |Vgs| = VDD.
 *
-* Run by ngspice directly, one thread (`ngspice -b benches/dcfit.sp` runs tt as written; run it
-* with a .spiceinit that sets ngbehavior=hsa, as signoff's runs do, or W and nf read differently);
-* analysis/fit_devices.tcl writes a copy per corner with the three corner lines below
-* replaced (model section, .temp, vdd) from signoff/rbbgen_sky130.limits.toml. Not through
+* Run only through `tclsh analysis/fit_devices.tcl sky130`, which writes a copy per corner with
+* the three corner lines below replaced (model section, .temp, vdd) from
+* signoff/rbbgen_sky130.limits.toml, and a .spiceinit with one thread and ngbehavior=hsa, as
+* signoff's runs have (W and nf read differently without it). The .lib line below is a
+* placeholder for that reason. It does not go through
 * `signoff sim`: the fit holds no cell of the design, and the configuration has no bench for it.
 *
 * Devices: nfet W=4 nf=2 (the pump's refill switch), pfet W=16 nf=8 (its output switch), both
@@ -24,7 +25,7 @@ dcfit: threshold, body effect and on-resistance of nfet_01v8 and pfet_01v8 at th
 * more than the long-channel form, and the pfet's best 2psiF falls from about 60 mV (ff, 85 C) to
 * the grid's 1 mV end (ss, -40 C), where its Vt flattens above Vsb = 1.2 V (a grid that stopped at
 * 50 mV pinned it there). *_phi2_at_bound = 1 says the best point is an end of the grid.
-.lib "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
 .temp 27
 .param vdd=1.2
 .csparam vddc={vdd}
