@@ -590,7 +590,7 @@ proc pump::fill_i {law cd vdd fly gate} {
 #     Ct dF/dt = C dB/dt - I_out(F, F', VNW) + I_fill(F, F')        (F' the other flying node)
 # stepped by edge_dt_s from the premise's levels, period after period, until a period's start
 # moves by no more than edge_tol_v, at most maxper periods. p as for transfer, with c_b_f (branch
-# B's capacitor, c_f when absent), out_w_um, fill_w_um and l_um. Returns iout (A, both branches),
+# B's capacitor, c_f when absent), out_w_um, out_l_um, fill_w_um and fill_l_um. Returns iout (A, both branches),
 # v_low and v_stop of branch A (before its lift and before its fall), stress (largest |FA - FB|
 # over the last period) and periods.
 proc pump::drive_edge {cd p vnw edges {maxper ""}} {
@@ -599,7 +599,7 @@ proc pump::drive_edge {cd p vnw edges {maxper ""}} {
     num $maxper "period limit" count
     check_p $p
     num $vnw VNW pos
-    foreach k {out_w_um fill_w_um l_um} {
+    foreach k {out_w_um out_l_um fill_w_um fill_l_um} {
         if {![dict exists $p $k]} { error "pump parameter $k missing" }
         num [dict get $p $k] $k pos
     }
@@ -616,8 +616,8 @@ proc pump::drive_edge {cd p vnw edges {maxper ""}} {
     set ctb  [expr {$cb + $cpar}]
     set f    [dict get $p f_hz]
     set half [expr {0.5 / $f}]
-    set lp   [switch_law $cd p [dict get $p out_w_um] [dict get $p l_um]]
-    set ln   [switch_law $cd n [dict get $p fill_w_um] [dict get $p l_um]]
+    set lp   [switch_law $cd p [dict get $p out_w_um] [dict get $p out_l_um]]
+    set ln   [switch_law $cd n [dict get $p fill_w_um] [dict get $p fill_l_um]]
     # A lifts in the first half period while B falls, and the other way in the second
     set ramps {}
     foreach {up down} {rise_a fall_b rise_b fall_a} {
@@ -744,7 +744,7 @@ proc pump::analyse {devs unit rect fill edges} {
         if {![dict exists $edges $c]} { error "no corner $c in the edge table (has [dict keys $edges])" }
         set p [dict create c_f [mim_c $cd $w $l $m] cpar_f [cpar $cd $w_well $w_fill] \
                    f_hz [dict get $design f_hz] branches [dict get $design branches] n [dict get $design n] \
-                   out_w_um $w_out fill_w_um $w_fill l_um $l_out edges [dict get $edges $c]]
+                   out_w_um $w_out out_l_um $l_out fill_w_um $w_fill fill_l_um $l_fill edges [dict get $edges $c]]
         dict set r p $c $p
         set vh [vnw_held [fig $cd vdd pos]]
         dict set r vnw $c $vh
@@ -831,7 +831,7 @@ proc pump::say {name v scale fmt why} {
 
 proc pump::report {r devfile edgefile} {
     variable kinds; variable corners; variable design; variable catch_limit
-    variable gate_models; variable stress_limit_v; variable kit
+    variable gate_models; variable stress_limit_v; variable kit; variable edge_names
     set b pmos_gate
     puts "# pump_sizing: hand analysis of rbb_pump on [string toupper $kit] from [file tail $devfile] and [file tail $edgefile]"
     puts "# n_needed_* and n_reach_* = 0: no N up to [dict get $design n_max]"
@@ -878,7 +878,7 @@ proc pump::report {r devfile edgefile} {
                 puts "packet_mv_${k}_$c = [fmt [dict get $r $k $c packet] 1e3 %.3f]"
                 puts "# vout_mv_${k}_$c: not computed (each point of this model is a run of several periods)"
                 puts "edge_periods_${k}_$c = [dict get $r $k $c steps]"
-                foreach e {rise_a fall_a rise_b fall_b} {
+                foreach e $edge_names {
                     puts "edge_${e}_ns_$c = [format %.3f [expr {[dict get $r p $c edges $e] * 1e9}]]"
                 }
             } elseif {$k ne $b} {

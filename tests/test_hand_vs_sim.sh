@@ -104,18 +104,11 @@ run_kit() {
     within "$vlow3" "$vlow_sim" && verdict hand_vs_sim_edge_vlow_ss_cold$sfx ok || verdict hand_vs_sim_edge_vlow_ss_cold$sfx no
     within "$vstop3" "$vstop_sim" && verdict hand_vs_sim_edge_vstop_ss_cold$sfx ok || verdict hand_vs_sim_edge_vstop_ss_cold$sfx no
 
-    # the committed edge table must still be the bench's edges (analysis/measure_edges.sh)
-    local tbl ok=ok
-    tbl=$(tclsh <<EOF 2>&1
-set i [interp create -safe]
-set f [open analysis/${kit}_edges.tcl r]; set t [read \$f]; close \$f
-interp eval \$i \$t
-set e [dict get [interp eval \$i {set ${kit}_edges}] ss_cold]
-foreach n {rise_a fall_a rise_b fall_b} { puts "\$n [dict get \$e \${n}_ns]" }
-EOF
-) || ok=no
+    # the committed edge table, as the hand analysis read it, must still be the bench's edges
+    # (analysis/measure_edges.sh)
+    local ok=ok
     for n in rise_a fall_a rise_b fall_b; do
-        v=$(echo "$tbl" | awk -v n="$n" '$1 == n { print $2 }')
+        v=$(hand_fig edge_${n}_ns_ss_cold)
         is_num "${c[$n]}" || { ok=no; continue; }
         within "$v" "$(awk -v s="${c[$n]}" 'BEGIN { printf "%.6g", 1e9 * s }')" $edge_tol_pct || { ok=no; echo "# $kit $n: table $v ns, bench ${c[$n]} s" >&2; }
     done

@@ -340,7 +340,7 @@ set edevs [pump::load_devices [file join $root analysis sky130_devices.tcl] sky1
 set ecd [pump::corner $edevs ss_cold]
 set eedges [dict get [pump::load_edges [file join $root analysis sky130_edges.tcl] sky130] ss_cold]
 set ep [dict create c_f [pump::mim_c $ecd 16 16 4] cpar_f [pump::cpar $ecd 24 4] f_hz 10e6 branches 2 n 1 \
-            out_w_um 16 fill_w_um 4 l_um 0.15]
+            out_w_um 16 out_l_um 0.15 fill_w_um 4 fill_l_um 0.15]
 set evnw [pump::vnw_held [dict get $ecd vdd]]
 
 # the law passes the fit's threshold point: 100 nA W/L at Vgs = Vt and |Vds| = 0.1 V, and well
