@@ -12,13 +12,18 @@ figures="iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b"
 # the sub-ns falls, and print its figures as name = value (A, V, s). PHA rises at 2.9 us (A
 # lifted, B falls) and PHB at 2.95 us; a level is read 0.1 ns before the next edge.
 held_copy() {
-  local out=$1 c=$2 copy=$3 rundir=$1/spec/pump/$2 f vdd v10 v90 n v
+  local out=$1 c=$2 copy=$3 rundir f vdd v10 v90 n v
+  # the run folder is named by the corner, and by its point where one was given
+  rundir=$(find "$out/spec/pump" -mindepth 1 -maxdepth 1 -type d \( -name "$c" -o -name "${c}_*" \) 2>/dev/null)
+  [ "$(echo "$rundir" | grep -c .)" -eq 1 ] || die "$c: no single run folder of $c under $out/spec/pump"
   for tool in ngspice awk; do command -v $tool >/dev/null || die "$tool is not on PATH"; done
   for f in "$rundir/run.sp" "$rundir/cells.spice" "$out/spice/.spiceinit"; do
     [ -r "$f" ] || die "$c: $f missing"
   done
   grep -qx '.param rhold=1e12' "$rundir/run.sp" && [ "$(grep -cx '.control' "$rundir/run.sp")" -eq 1 ] \
-    || die "$c: the run deck has no single .control block or no '.param rhold=1e12'"
+    && grep -qx '.param vstart={vdd}' "$rundir/run.sp" \
+    && grep -qx '.param ic_fa={vdd} ic_fb={vdd} ic_nwa={vdd} ic_nwb={vdd}' "$rundir/run.sp" \
+    || die "$c: the run deck has no single .control block, or lacks the start parameters of the bench"
   vdd=$(awk -F= '/^\.param vdd=/ { print $2 }' "$rundir/run.sp" | sort -u)
   [ "$(echo "$vdd" | grep -c .)" -eq 1 ] && is_num "$vdd" || die "$c: no single '.param vdd=' in the run deck"
   v10=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.1 * v }')
@@ -43,7 +48,9 @@ held_copy() {
         print ".endc"
         next }
       /^\.endc$/ { skip = 0; next }
-      !skip { print }' "$rundir/run.sp" | sed 's/^\.param rhold=1e12$/.param rhold=1/' > "$copy/held.sp"
+      !skip { print }' "$rundir/run.sp" | sed 's/^\.param rhold=1e12$/.param rhold=1/
+        s/^\.param vstart={vdd}$/.param vstart={vhold}/
+        s/^\.param ic_fa={vdd} ic_fb={vdd} ic_nwa={vdd} ic_nwb={vdd}$/.param ic_fa={vdd} ic_fb={vdd} ic_nwa={vhold} ic_nwb={vhold}/' > "$copy/held.sp"
   (cd "$copy" && ngspice -b held.sp > held.log 2>&1) || die "$c: ngspice failed; see $copy/held.log"
 
   for n in $figures; do
@@ -72,7 +79,8 @@ rm -rf "$work"; mkdir -p "$work"
 table=""
 for c in $corners; do
   echo "measure_edges: $kit $c"
-  signoff sim signoff/rbbgen_$kit.toml pump --schematic --corner $c --samples 0 --out "$work/$c" > "$work/$c.sim.txt" 2>&1
+  point=$(python3 benches/corner_point.py signoff/rbbgen_$kit.toml $c) || die "$c: no point"
+  signoff sim signoff/rbbgen_$kit.toml pump --schematic --corner $c --samples 0 $point --out "$work/$c" > "$work/$c.sim.txt" 2>&1
   grep -q 'SIGNOFF ERROR' "$work/$c.sim.txt" && die "$c: $(grep 'SIGNOFF ERROR' "$work/$c.sim.txt")"
   figs=$(held_copy "$work/$c" $c "$work/$c.held") || exit 1
   entry=""

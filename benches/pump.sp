@@ -1,4 +1,4 @@
-rbb_pump alone: start-up from VNW = VDD into 200 pF and the sink, VNW held at 1.5 VDD - 50 mV, and the settled output
+rbb_pump alone: three starts into 200 pF and the sink, VNW held at 1.5 VDD - 50 mV, and the settled output
 * Ideal clocks, load capacitor, sink and holding source belong to the bench only.
 * All figures are read over whole clock periods, so the bench holds at any tper.
 * iout_ua, packet_mv, idd_ua and eff_pct are read on the current out of the pump's VNW port
@@ -9,17 +9,24 @@ rbb_pump alone: start-up from VNW = VDD into 200 pF and the sink, VNW held at 1.
 .param cload=200p
 .param vhold={1.5*vdd-0.05}
 .param rhold=1e12
+.param vstart={vdd}
 * Let ngspice choose the step, at most 2 ns, near the drive edges. The clocks' 200 ps edges are
 * breakpoints. trtol is tightened from 7 to 1 because the peaks of stress_mv and fwd_mv last
-* about a nanosecond, and the default tolerance reads them up to 3 % off.
+* about a nanosecond, and the default tolerance reads them up to 3 % off. The first lift of each
+* start runs two periods at 200 ps, and its first 55 ns again at 20 ps: the forward bias after a
+* start peaks either in a spike about 1 ns after one of the first two edges, or in a plateau of
+* tens of nanoseconds that 200 ps reads within 0.1 mV.
 .option trtol=1
 .param tstepmax=2n
+.param tstepmid=200p
 .param tstepfine=20p
 .csparam iload={iload}
 .csparam tper={tper}
 .csparam cload={cload}
 .csparam vtop={2*vdd}
+.csparam vnom={vdd}
 .csparam tstepmax={tstepmax}
+.csparam tstepmid={tstepmid}
 .csparam tstepfine={tstepfine}
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -30,18 +37,32 @@ XP pha phb vnwp vdd vss rbb_pump
 VM vnwp vnw 0
 CL vnw 0 {cload}
 IL vnw 0 {iload}
-* the holding source: 1 TOhm away in the start-up run, 1 Ohm in the others
+* the holding source: 1 TOhm away in the start runs, 1 Ohm in the others
 RH vnw vh {rhold}
 VH vh 0 {vhold}
-.ic v(vnw)={vdd}
+* Every run starts from a stated VNW and a stated state of the storage nodes: the operating
+* point with VNW held at the start through 1 Ohm, or VDD on all four after EN falls.
+.param ic_fa={vdd} ic_fb={vdd} ic_nwa={vdd} ic_nwb={vdd}
+.ic v(vnw)={vstart} v(xp.fa)={ic_fa} v(xp.fb)={ic_fb} v(xp.nwa)={ic_nwa} v(xp.nwb)={ic_nwb}
+* Guess the driver nodes too. Without guesses the operating point of the extracted SG13G2 pump
+* at ss, -40 C, 0.945 V failed gmin and source stepping and started VNW at -0.24 V.
+.nodeset v(xp.fa)={vdd} v(xp.fb)={vdd} v(xp.nwa)={vdd} v(xp.nwb)={vdd}
+.nodeset v(xp.ba)=0 v(xp.bb)={vdd} v(xp.da)={vdd} v(xp.db)=0
 .control
 set noaskquit
+
+* forward bias and stress over a window w (1 inside, 0 outside)
+define fwdpk(fa, fb, nwa, nwb, vn, w) max(max(vecmax((fa-nwa)*w-(1-w)), vecmax((vn-nwa)*w-(1-w))), max(vecmax((fb-nwb)*w-(1-w)), vecmax((vn-nwb)*w-(1-w))))
+define stresspk(fa, fb, nwa, nwb, vn, vd, w) vecmax(w*max(max(abs(fa-fb), max(abs(fa-vd), abs(fb-vd))), max(max(max(abs(fa-vn), abs(fb-vn)), max(abs(nwa-vn), abs(nwb-vn))), max(abs(nwa-fa), abs(nwb-fb)))))
 
 * run lengths and windows, in periods
 let t = 20*tper
 set t_start = "$&t"
 let t = 2*tper
 set t_first = "$&t"
+* both edges of the first period and the spikes after them
+let t = 0.55*tper
+set t_edge = "$&t"
 let t = 15*tper
 set t_held = "$&t"
 let t = 10*tper
@@ -55,42 +76,120 @@ set t_settle = "$&t"
 let t = 7*tper
 set t_search = "$&t"
 
-* start-up, open loop from VNW = VDD, 20 periods
-tran $&tstepmax $t_start 0 $&tstepmax
-let fwd_1 = v(xp.fa)-v(xp.nwa)
-let fwd_2 = v(vnw)-v(xp.nwa)
-let fwd_3 = v(xp.fb)-v(xp.nwb)
-let fwd_4 = v(vnw)-v(xp.nwb)
-let fwd_start = max(max(vecmax(fwd_1), vecmax(fwd_2)), max(vecmax(fwd_3), vecmax(fwd_4)))
-let st_1 = max(abs(v(xp.fa)-v(xp.fb)), max(abs(v(xp.fa)-v(vdd)), abs(v(xp.fb)-v(vdd))))
-let st_2 = max(max(abs(v(xp.fa)-v(vnw)), abs(v(xp.fb)-v(vnw))), max(abs(v(xp.nwa)-v(vnw)), abs(v(xp.nwb)-v(vnw))))
-let st_3 = max(abs(v(xp.nwa)-v(xp.fa)), abs(v(xp.nwb)-v(xp.fb)))
-let st_start = vecmax(max(st_1, max(st_2, st_3)))
-set fwd_start_v = "$&fwd_start"
-set st_start_v = "$&st_start"
+* VNW at t = 0 against the start each run states; the largest error is kept, with its sign
+set start_err = 0
 
-* Repeat the first two periods with a 20 ps step. The forward bias peaks in a spike of well
-* under a nanosecond after the first edges from rest, which the 2 ns run reads up to 8 % low.
+* idle start: the operating point with VNW held at VDD
+set level = "$&vnom"
+alterparam rhold=1
+alterparam vhold=$level
+alterparam vstart=$level
 reset
-tran $&tstepfine $t_first 0 $&tstepfine
-let fwd_1 = v(xp.fa)-v(xp.nwa)
-let fwd_2 = v(vnw)-v(xp.nwa)
-let fwd_3 = v(xp.fb)-v(xp.nwb)
-let fwd_4 = v(vnw)-v(xp.nwb)
-let fwd_first = max(max(vecmax(fwd_1), vecmax(fwd_2)), max(vecmax(fwd_3), vecmax(fwd_4)))
-let st_1 = max(abs(v(xp.fa)-v(xp.fb)), max(abs(v(xp.fa)-v(vdd)), abs(v(xp.fb)-v(vdd))))
-let st_2 = max(max(abs(v(xp.fa)-v(vnw)), abs(v(xp.fb)-v(vnw))), max(abs(v(xp.nwa)-v(vnw)), abs(v(xp.nwb)-v(vnw))))
-let st_3 = max(abs(v(xp.nwa)-v(xp.fa)), abs(v(xp.nwb)-v(xp.fb)))
-let st_first = vecmax(max(st_1, max(st_2, st_3)))
-let fwd_start = max($fwd_start_v, fwd_first)
-let st_start = max($st_start_v, st_first)
-set fwd_start_v = "$&fwd_start"
-set st_start_v = "$&st_start"
+op
+foreach node fa fb nwa nwb
+  let s = v(xp.$node)
+  alterparam ic_$node=$&s
+end
+
+* open loop from the idle start, 20 periods
+alterparam rhold=1e12
+reset
+tran $&tstepmax $t_start 0 $&tstepmax
+let whole = time ge 0
+let fwd_a = fwdpk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), whole)
+let st_a = stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), v(vdd), whole)
+set fwd_idle_v = "$&fwd_a"
+set st_idle_v = "$&st_a"
+let err = v(vnw)[0]-$level
+if abs(err) gt abs($start_err)
+  set start_err = "$&err"
+end
+
+* first lift from the idle start
+reset
+tran $&tstepmid $t_first 0 $&tstepmid
+let whole = time ge 0
+let fwd_a = max($fwd_idle_v, fwdpk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), whole))
+let st_a = max($st_idle_v, stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), v(vdd), whole))
+set fwd_idle_v = "$&fwd_a"
+set st_idle_v = "$&st_a"
+reset
+tran $&tstepfine $t_edge 0 $&tstepfine
+let whole = time ge 0
+let fwd_a = max($fwd_idle_v, fwdpk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), whole))
+let st_a = max($st_idle_v, stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), v(vdd), whole))
+set fwd_idle_v = "$&fwd_a"
+set st_idle_v = "$&st_a"
+
+* first lift from the state that EN falling leaves: flying nodes and wells at VDD
+foreach node fa fb nwa nwb
+  alterparam ic_$node=$level
+end
+reset
+tran $&tstepmid $t_first 0 $&tstepmid
+let whole = time ge 0
+let fwd_a = fwdpk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), whole)
+let st_a = stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), v(vdd), whole)
+set fwd_fall_v = "$&fwd_a"
+set st_fall_v = "$&st_a"
+let err = v(vnw)[0]-$level
+if abs(err) gt abs($start_err)
+  set start_err = "$&err"
+end
+reset
+tran $&tstepfine $t_edge 0 $&tstepfine
+let whole = time ge 0
+let fwd_a = max($fwd_fall_v, fwdpk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), whole))
+let st_a = max($st_fall_v, stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), v(vdd), whole))
+set fwd_fall_v = "$&fwd_a"
+set st_fall_v = "$&st_a"
+
+* first lift from VNW = VDD - 50 mV, the lowest start that the detector releases
+let v = vnom-0.05
+set level = "$&v"
+alterparam rhold=1
+alterparam vhold=$level
+alterparam vstart=$level
+reset
+op
+foreach node fa fb nwa nwb
+  let s = v(xp.$node)
+  alterparam ic_$node=$&s
+end
+alterparam rhold=1e12
+reset
+tran $&tstepmid $t_first 0 $&tstepmid
+let whole = time ge 0
+let fwd_a = fwdpk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), whole)
+let st_a = stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), v(vdd), whole)
+set fwd_low_v = "$&fwd_a"
+set st_low_v = "$&st_a"
+let err = v(vnw)[0]-$level
+if abs(err) gt abs($start_err)
+  set start_err = "$&err"
+end
+reset
+tran $&tstepfine $t_edge 0 $&tstepfine
+let whole = time ge 0
+let fwd_a = max($fwd_low_v, fwdpk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), whole))
+let st_a = max($st_low_v, stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), v(vdd), whole))
+set fwd_low_v = "$&fwd_a"
+set st_low_v = "$&st_a"
 
 * held at 1.5 VDD - 50 mV through 1 Ohm, read over periods 10 to 15
 * The first 10 periods start from a DC point with VNW forced to the holding level, which the
 * pump never passes through, so fwd_held and stress leave them out too.
+let v = 1.5*vnom-0.05
+set level = "$&v"
 alterparam rhold=1
+alterparam vhold=$level
+alterparam vstart=$level
+reset
+op
+foreach node fa fb nwa nwb
+  let s = v(xp.$node)
+  alterparam ic_$node=$&s
+end
 reset
 tran $&tstepmax $t_held 0 $&tstepmax
 meas tran iout_c integ i(vm) from=$t_from to=$t_held
@@ -106,17 +205,13 @@ meas tran window_edge_2 find i(vm) at=$t_half
 meas tran window_edge_3 find i(vm) at=$t_to
 let iout_a = iout_c/($t_held - $t_from)
 let idd_a = idd_c/($t_held - $t_from)
-let fwd_1 = v(xp.fa)-v(xp.nwa)
-let fwd_2 = v(vnw)-v(xp.nwa)
-let fwd_3 = v(xp.fb)-v(xp.nwb)
-let fwd_4 = v(vnw)-v(xp.nwb)
-* -1 V before period 10 keeps the start out of the maximum
 let late = time ge $t_from
-let fwdh = max(max(vecmax(fwd_1*late-1*(1-late)), vecmax(fwd_2*late-1*(1-late))), max(vecmax(fwd_3*late-1*(1-late)), vecmax(fwd_4*late-1*(1-late))))
-let st_1 = max(abs(v(xp.fa)-v(xp.fb)), max(abs(v(xp.fa)-v(vdd)), abs(v(xp.fb)-v(vdd))))
-let st_2 = max(max(abs(v(xp.fa)-v(vnw)), abs(v(xp.fb)-v(vnw))), max(abs(v(xp.nwa)-v(vnw)), abs(v(xp.nwb)-v(vnw))))
-let st_3 = max(abs(v(xp.nwa)-v(xp.fa)), abs(v(xp.nwb)-v(xp.fb)))
-let sth = vecmax(max(st_1, max(st_2, st_3))*late)
+let fwdh = fwdpk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), late)
+let sth = stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), v(vdd), late)
+let err = v(vnw)[0]-$level
+if abs(err) gt abs($start_err)
+  set start_err = "$&err"
+end
 * the pump's current flows into VM's plus terminal, so i(vm) is positive
 let iout_ua = 1e6*iout_a
 let packet_mv = 1000*max(ia_c, ib_c)/cload
@@ -146,6 +241,13 @@ set v_try = "$&v_next"
 set steps = 0
 repeat 8
   alterparam vhold=$v_try
+  alterparam vstart=$v_try
+  reset
+  op
+  foreach node fa fb nwa nwb
+    let s = v(xp.$node)
+    alterparam ic_$node=$&s
+  end
   reset
   tran $&tstepmax $t_search 0 $&tstepmax
   set v_run = "$v_try"
@@ -154,6 +256,10 @@ repeat 8
   let count = $steps + 1
   set steps = "$&count"
   let settle_err_pct = 100*(i_try-iload)/iload
+  let err = v(vnw)[0]-$v_run
+  if abs(err) gt abs($start_err)
+    set start_err = "$&err"
+  end
   let f = i_try-iload
   if f gt 0
     set v_lo = "$v_run"
@@ -180,33 +286,34 @@ repeat 8
   set v_try = "$&v_next"
 end
 
-* the level of the last simulated step
+* The level of the last simulated step. A search that has not converged still prints it, and
+* settle_err_pct, judged by its own row, fails the run instead of voiding it.
 let vout_mv = 1000*$v_run
-* Void the run when the search has not converged, so that vout_mv is never a guess.
-if abs(settle_err_pct) gt 1
-  echo Error: no settled output: after $steps steps the pump is $&settle_err_pct % off iload
-end
 
 * ripple: the settled pump's charge about its mean over 2 periods, on the load capacitor
 let window = time ge $t_settle
 let ripple = (integ(i(vm))-i_try*time)/cload
 let ripple_mv = 1000*(vecmax(ripple*window-1e3*(1-window))-vecmin(ripple*window+1e3*(1-window)))
-let fwd_1 = v(xp.fa)-v(xp.nwa)
-let fwd_2 = v(vnw)-v(xp.nwa)
-let fwd_3 = v(xp.fb)-v(xp.nwb)
-let fwd_4 = v(vnw)-v(xp.nwb)
-let fwds = max(max(vecmax(fwd_1*window-1*(1-window)), vecmax(fwd_2*window-1*(1-window))), max(vecmax(fwd_3*window-1*(1-window)), vecmax(fwd_4*window-1*(1-window))))
-let st_1 = max(abs(v(xp.fa)-v(xp.fb)), max(abs(v(xp.fa)-v(vdd)), abs(v(xp.fb)-v(vdd))))
-let st_2 = max(max(abs(v(xp.fa)-v(vnw)), abs(v(xp.fb)-v(vnw))), max(abs(v(xp.nwa)-v(vnw)), abs(v(xp.nwb)-v(vnw))))
-let st_3 = max(abs(v(xp.nwa)-v(xp.fa)), abs(v(xp.nwb)-v(xp.fb)))
-let sts = vecmax(max(st_1, max(st_2, st_3))*window)
+let fwds = fwdpk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), window)
+let sts = stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(vnw), v(vdd), window)
 print vout_mv ripple_mv settle_err_pct
 
-* the settled run counts as the end of the open-loop run
-let fwd_open_mv = 1000*max($fwd_start_v, fwds)
+* idle start: the settled run counts as the end of its open loop
+let fwd_open_mv = 1000*max($fwd_idle_v, fwds)
 let fwd_held_mv = 1000*$fwdh_v
 let fwd_mv = max(fwd_open_mv, fwd_held_mv)
-let stress_mv = 1000*max(max($st_start_v, $sth_v), sts)
+let stress_mv = 1000*max(max($st_idle_v, $sth_v), sts)
 print fwd_mv fwd_open_mv fwd_held_mv stress_mv
+
+* the other two starts, and the worst of the three
+let fwd_fall_mv = 1000*$fwd_fall_v
+let stress_fall_mv = 1000*$st_fall_v
+let fwd_low_mv = 1000*$fwd_low_v
+let stress_low_mv = 1000*$st_low_v
+let fwd_worst_mv = max(fwd_mv, max(fwd_fall_mv, fwd_low_mv))
+let stress_worst_mv = max(stress_mv, max(stress_fall_mv, stress_low_mv))
+* rounded to 1 uV, so that a clean start prints 0 and not a residue such as 4e-13
+let vnw_start_mv = floor(1e6*$start_err+0.5)/1000
+print fwd_fall_mv stress_fall_mv fwd_low_mv stress_low_mv fwd_worst_mv stress_worst_mv vnw_start_mv
 .endc
 .end

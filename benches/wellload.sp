@@ -33,5 +33,17 @@ let t_full_ns = 1e9*(t1 - 10n)
 let t_reduced_ns = 1e9*(t2 - 10n)
 let err_pct = 100*(t_reduced_ns/t_full_ns - 1)
 print t_full_ns t_reduced_ns err_pct
+
+* both wells at the release against VDD, the larger error with its sign, rounded to 1 uV
+meas tran vnw1_start find v(vnw1) at=10n
+meas tran vnw2_start find v(vnw2) at=10n
+let start_1 = vnw1_start-v(vdd)[0]
+let start_2 = vnw2_start-v(vdd)[0]
+let start_err = start_1
+if abs(start_2) gt abs(start_1)
+  let start_err = start_2
+end
+let vnw_start_mv = floor(1e6*start_err+0.5)/1000
+print vnw_start_mv
 .endc
 .end

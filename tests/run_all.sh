@@ -11,6 +11,8 @@ tests=(
   "tclsh tests/test_pump_sizing.tcl"
   "bash tests/test_hand_vs_sim.sh"
   "bash tests/test_pump_windows.sh"
+  "bash tests/test_pump_start.sh"
+  "bash tests/test_pump_xmw2_half.sh"
   "bash tests/test_layout_build.sh"
   "bash tests/test_faults_apply.sh"
   "bash tests/test_divider_hand.sh"

@@ -26,7 +26,7 @@ verdict() { if [ "$2" = ok ]; then echo "PASS $1"; else echo "FAIL $1"; failed=1
 
 # Run one kit's cases; a kit whose run or copy cannot be read fails all its cases.
 run_kit() {
-    local kit=$1 sfx=$2 out simlog simrc line sim handout copy n v
+    local kit=$1 sfx=$2 out simlog simrc line sim handout copy n v point
     local hand hand2 vlow2 hand3 vlow3 vstop3 ratio3 need
     local -A c
     names() { for n in $case_names; do echo "$n$sfx"; done; }
@@ -36,12 +36,14 @@ run_kit() {
     out=build/tests/hand_vs_sim_$kit.signoff
     simlog=build/tests/hand_vs_sim_$kit.sim.txt
     echo "# $kit: signoff sim pump --schematic --corner ss_cold"
-    signoff sim signoff/rbbgen_$kit.toml pump --schematic --corner ss_cold --samples 0 --out "$out" > "$simlog" 2>&1
+    # pin the corner's own point, so that the range rows add no sweep
+    point=$(python3 benches/corner_point.py signoff/rbbgen_$kit.toml ss_cold) || { fail_kit "no point for ss_cold"; return; }
+    signoff sim signoff/rbbgen_$kit.toml pump --schematic --corner ss_cold --samples 0 $point --out "$out" > "$simlog" 2>&1
     simrc=$?
     # signoff sim exits 1 when a row misses; the figure line is still printed then
     grep -q 'SIGNOFF ERROR' "$simlog" && { fail_kit "signoff sim: $(grep 'SIGNOFF ERROR' "$simlog")"; return; }
-    [ "$(grep -cE '^pump ss_cold:' "$simlog")" -eq 1 ] || { fail_kit "signoff sim (exit $simrc) printed no single 'pump ss_cold:' line; see $simlog"; return; }
-    line=$(grep -E '^pump ss_cold:' "$simlog")
+    [ "$(grep -cE '^pump ss_cold[ :]' "$simlog")" -eq 1 ] || { fail_kit "signoff sim (exit $simrc) printed no single 'pump ss_cold' line; see $simlog"; return; }
+    line=$(grep -E '^pump ss_cold[ :]' "$simlog")
     sim=$(echo "$line" | grep -oE '(^|[ ,:])iout_ua ?= ?[^, ]+' | sed -E 's/.*iout_ua ?= ?//')
     [ "$(echo "$sim" | grep -c .)" -eq 1 ] && is_num "$sim" || { fail_kit "iout_ua missing or unparsed ('$sim'); see $simlog"; return; }
 

@@ -71,9 +71,11 @@ mkdir -p "$work"
 
 # Run the bench at one period on the schematic; prints the figure line or fails
 run_bench() {
-    local config=$1 name=$2 log="$work/$2.txt" rc line
+    local config=$1 name=$2 log="$work/$2.txt" rc line point
     rm -rf "$work/$name"
-    signoff sim "$config" pump --schematic --corner $corner --samples 0 --at tper=${tper_ns}n --out "$work/$name" > "$log" 2>&1
+    # the corner's own point, so that the range rows add no sweep
+    point=$(python3 benches/corner_point.py "$config" $corner) || return 1
+    signoff sim "$config" pump --schematic --corner $corner --samples 0 --at tper=${tper_ns}n $point --out "$work/$name" > "$log" 2>&1
     rc=$?
     grep -q 'SIGNOFF ERROR' "$log" && { echo "# $name: $(grep 'SIGNOFF ERROR' "$log")" >&2; return 1; }
     line=$(grep -E "^pump $corner" "$log")

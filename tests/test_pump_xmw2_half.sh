@@ -1,0 +1,92 @@
+#!/usr/bin/env bash
+# Pump bench with a halved SG13G2 well switch
+set -u
+cd "$(dirname "$0")/.."
+
+root=$(pwd)
+patch_file=tests/cases/rectifier_xmw2_half_sg13g2.patch
+config=signoff/rbbgen_sg13g2.toml
+corners="tt ss_cold ff_hot sf fs"
+figures="iout_ua packet_mv fwd_mv stress_mv eff_pct fwd_worst_mv stress_worst_mv vnw_start_mv settle_err_pct vout_mv"
+cases="xmw2_half_patch_applies"
+for c in $corners; do cases="$cases xmw2_half_figures_$c"; done
+cases="$cases xmw2_half_caught"
+
+failed=0
+verdict() { if [ "$2" = ok ]; then echo "PASS $1"; else echo "FAIL $1"; failed=1; fi; }
+fail_all() {
+    echo "# $1"
+    for c in $cases; do echo "FAIL $c"; done
+    exit 1
+}
+is_num() { [[ "$1" =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; }
+
+for tool in signoff patch make magic klayout python3; do
+    command -v $tool > /dev/null || fail_all "$tool is not on PATH"
+done
+mkdir -p build/tests
+work=$(mktemp -d "$root/build/tests/pump_xmw2_half.XXXXXX") || fail_all "mktemp failed under build/tests"
+trap 'rm -rf "$work"' EXIT
+
+# copy the tracked tree and plant the halved switch
+echo "# copying the project and applying $patch_file"
+tree=$work/tree
+mkdir -p "$tree"
+git ls-files | tar -cf - -T - | (cd "$tree" && tar -xf -) || fail_all "the project could not be copied"
+if (cd "$tree" && patch -p1 --fuzz=0 < "$root/$patch_file" > "$work/patch.log" 2>&1) \
+    && ! grep -qiE 'fuzz|offset' "$work/patch.log" \
+    && grep -q '^XMW2 NW FLY VNW NW sg13_lv_pmos w=12u ' "$tree/cells/sg13g2/rbb_rectifier.spice"; then
+    verdict xmw2_half_patch_applies ok
+else
+    verdict xmw2_half_patch_applies no
+    sed 's/^/#   /' "$work/patch.log"
+    for c in $corners; do verdict xmw2_half_figures_$c no; done
+    verdict xmw2_half_caught no
+    exit 1
+fi
+
+# build the faulted pump; its layout reads the device sizes from the schematic
+echo "# building the SG13G2 pump of the copy"
+(cd "$tree" && make build/gds/sg13g2/rbb_pump.gds > "$work/build.log" 2>&1) \
+    || { tail -5 "$work/build.log"; fail_all "the faulted pump did not build"; }
+
+# run every corner at its own point, so that the range rows add no sweep
+missed=""
+for c in $corners; do
+    echo "# pump bench on the extracted copy at $c"
+    point=$(python3 benches/corner_point.py $config $c) || { verdict xmw2_half_figures_$c no; continue; }
+    log=$work/$c.txt
+    (cd "$tree" && signoff sim $config pump --corner $c --samples 0 $point -j 1 --out "$work/$c" > "$log" 2>&1)
+    line=$(grep -E "^pump $c[ :]" "$log")
+    ok=ok
+    if grep -q 'SIGNOFF ERROR' "$log" || [ "$(echo "$line" | grep -c .)" -ne 1 ]; then
+        echo "# $c: no single figure line; see the log below"
+        tail -3 "$log" | sed 's/^/#   /'
+        ok=no
+    else
+        shown=""
+        for f in $figures; do
+            v=$(echo "$line" | grep -oE "(^|[ ,:])$f=[^, ]+" | sed -E "s/.*$f=//")
+            if [ "$(echo "$v" | grep -c .)" -eq 1 ] && is_num "$v"; then
+                shown="$shown $f=$v"
+            else
+                echo "# $c: $f missing or not a number ('$v')"
+                ok=no
+            fi
+        done
+        echo "# $c:$shown"
+    fi
+    verdict xmw2_half_figures_$c $ok
+    missed="$missed$(sed -n "s/^row \([a-z_0-9]*\), missed: \(.*\)$/# missed at $c: \1 \2/p" "$log")
+"
+done
+
+# report the rows that the fault breaks; none means the fault passes unseen
+echo "# rows that the halved XMW2 fails:"
+printf '%s' "$missed" | grep . || echo "#   none"
+if printf '%s' "$missed" | grep -q .; then
+    verdict xmw2_half_caught ok
+else
+    verdict xmw2_half_caught no
+fi
+exit $failed

@@ -16,9 +16,19 @@ and the kit tables (doc/layout.md, Two kits), and both configurations run the on
 |---|---|---|---|---|
 | pump_iout | iout_ua, the pump's own current into VNW held at 1.5 VDD - 50 mV | at least 6.9 uA | at least 6.6 uA | start-up at ss_cold: (0.5 VDD - 50 mV) x 200 pF / 100 us (1.04 uA at 1.14 V, 0.76 uA at 0.855 V) + 5 uA load + 0.8 uA for the VNW divider |
 | pump_packet | packet_mv, one branch transfer's charge at the held VNW over 200 pF | at most 7.5 mV | at most 7.5 mV | half the 15 mV packet-train budget |
-| pump_fwd | fwd_mv, largest P+ to N-well forward bias on either rectifier, open loop from VNW = VDD and held | at most 300 mV | at most 300 mV | no P+ region may inject into the switched well |
+| pump_fwd | fwd_mv, largest P+ to N-well forward bias on either rectifier, open loop from the idle start and held | at most 300 mV | at most 300 mV | no P+ region may inject into the switched well |
 | pump_stress | stress_mv, largest voltage across a gate or drain-source of the refill, output and well switches | at most 1260 mV | at most 945 mV | the cells' build rule: no more than VDD plus its tolerance (1.2 V or 0.9 V, + 5 %) |
 | pump_eff | eff_pct, output power into the held VNW over VDD power | at least 40 % (stretch) | at least 40 % (stretch) | |
+| pump_start | vnw_start_mv, VNW at t = 0 against the start that each run states, largest error with its sign | -10 to 10 mV | -10 to 10 mV | an operating point that does not converge can start a run anywhere (DR-21) |
+| pump_settle | settle_err_pct, the pump's current at the last level of the settled-output search against iload | -1 to 1 % | -1 to 1 % | a search that does not converge fails a row instead of voiding the run |
+
+The rows above hold at the locked corners. pump_fwd holds at the five locked corners only, as it
+did before SKY130 gained its sixth corner (sf_cold: sf, -40 C, 1.14 V, res and cap low, DR-25),
+and every other row holds there too. The range rows repeat pump_fwd, pump_stress, pump_iout,
+pump_packet, pump_start and pump_settle at every corner with `at = {temp = [-40, 85], vdd = [VDD
+- 5 %, VDD + 5 %]}` under the names pump_fwd_range and so on. pump_fwd_range and pump_stress_range
+read fwd_worst_mv and stress_worst_mv, the worst of the three starts below, while pump_fwd and
+pump_stress keep reading the idle start. Only range rows may stand on `signoff/pending` (DR-27).
 
 The SG13G2 rows are derived as SKY130's. The divider term is the plan's 0.8 uA budget on both
 kits, because the SG13G2 divider is not built yet (pending design:sg13g2:cell:rbb_divider); its
@@ -34,15 +44,55 @@ the gap.
 ## Bench
 
 `benches/pump.sp` leaves the time step to ngspice (at most 2 ns, with `trtol=1`) and reads
-every figure over whole clock periods, so it holds at any tper. It runs in four parts:
+every figure over whole clock periods, so it holds at any tper. Every run starts from a stated
+VNW and a stated state of the flying nodes and wells. Before each run, an operating point with
+VNW held at the run's level through 1 ohm gives the four storage nodes, and `.ic` sets them with
+VNW for the run. `.nodeset` guesses every storage and driver node, because without guesses the
+extracted SG13G2 pump at ss, -40 C and 0.945 V failed gmin and source stepping and started VNW at
+-0.24 V (DR-21). The bench runs in six parts:
 
-| Part | Length | Figures |
-|---|---|---|
-| Start-up, open loop from VNW = VDD into 200 pF and 5 uA | 20 periods, and the first 2 periods again at a 20 ps step | fwd_open_mv, stress_mv |
-| VNW held at 1.5 VDD - 50 mV through 1 ohm | 15 periods, read over the last 5 | iout_ua, packet_mv, idd_ua, eff_pct, fwd_held_mv, stress_mv |
-| Settled output, at most 8 steps of false position | 7 periods each, read over the last 2 | vout_mv, ripple_mv, and the end of the open loop for fwd_open_mv and stress_mv |
+| Part | Start | Length | Figures |
+|---|---|---|---|
+| Idle start, open loop into 200 pF and 5 uA | the operating point at VNW = VDD | 20 periods at 2 ns, the first 2 periods at 200 ps, the first 55 ns at 20 ps | fwd_open_mv, stress_mv |
+| EN-falling start | VNW, both flying nodes and both wells at VDD | the first 2 periods at 200 ps, the first 55 ns at 20 ps | fwd_fall_mv, stress_fall_mv |
+| Low start | the operating point at VNW = VDD - 50 mV, the lowest that the detector releases (DR-14) | as the EN-falling start | fwd_low_mv, stress_low_mv |
+| VNW held at 1.5 VDD - 50 mV through 1 ohm | the operating point there | 15 periods, read over the last 5 | iout_ua, packet_mv, idd_ua, eff_pct, fwd_held_mv, stress_mv |
+| Settled output, at most 8 steps of false position | the operating point at each trial level | 7 periods each, read over the last 2 | vout_mv, ripple_mv, settle_err_pct, and the end of the idle start's open loop |
+| All runs | | | vnw_start_mv, fwd_worst_mv and stress_worst_mv |
 
-At 100 ns that is at most 9.3 us in all. packet_mv takes the larger charge of two half-period windows
+The EN-falling state is set, not simulated: it is the review's state (DR-23), the flying nodes
+and wells left at VDD by a clamp that pulls VNW down to VDD. At the idle point the wells sit 24
+to 84 mV below VNW when cold and the flying nodes lower still (0.966 V of 1.14 V at ss_cold), so
+the two starts differ. fwd_worst_mv is the largest of fwd_mv, fwd_fall_mv and fwd_low_mv, and
+stress_worst_mv the largest of stress_mv, stress_fall_mv and stress_low_mv. vnw_start_mv is the
+largest error of VNW at t = 0 against the run's stated level, over every run, with its sign and
+rounded to 1 uV.
+
+The forward bias after a start peaks in one of two ways. It is either a spike about 1 ns after
+a phase edge of the first period (at ss_cold from the idle point, 1.3 ns after the first edge:
+295.7 mV at a 20 ps step, 295.1 mV at 50 ps, 293.3 mV at 200 ps; at tt, 0.85 ns after the second
+edge: 251.1 mV at 20 ps), or a plateau over tens of nanoseconds that a 200 ps step reads within
+0.1 mV of 20 ps (the EN-falling start at ss_cold, and every start at sf, -40 C, 1.26 V: 386.19
+against 386.11 mV from the EN-falling start). So each start runs its first two periods at 200 ps
+and its first 55 % of a period again at 20 ps, through both edges of the first period and the
+spikes after them. At tt, ss_cold and sf, -40 C, 1.26 V this reads every start within 0.15 mV of
+two periods at 20 ps. Later periods lie lower: a run of 20 periods at 20 ps at sf, -40 C, 1.26 V gave
+per-period peaks of 361, 363, 266 and 85 mV from the idle start, 386, 321, 215 and 49 mV from the
+EN-falling start and 366, 361, 227 and 37 mV from the low start, and 30 to 38 mV from the fifth
+period on. These comparisons are copies of the run decks of `signoff sim
+signoff/rbbgen_sky130.toml pump --corner ss_cold` and `--corner sf --at temp=-40 --at vdd=1.26`
+with the step or the length changed, run by `ngspice -b` on 2026-12-25 with the cells of commit
+296fba8. The three starts cost about a third more than the one start before (10.5 against 7.9
+core-seconds at ss_cold on SKY130).
+
+A search that does not converge prints settle_err_pct and the last level tried as vout_mv, and
+the row pump_settle fails it. No figure is left unprinted, so a fault fails a row and never
+voids the run. `tests/test_pump_xmw2_half.sh` halves the SG13G2 well switch XMW2 in a copy, the
+case that voided the bench at sf in a fault draw, and checks that every corner prints every
+figure. `tests/test_pump_start.sh` plants known start errors in a copy of the bench and checks
+that vnw_start_mv reads each with its sign.
+
+At 100 ns the held run and the search take at most 7.1 us, and the starts 2.6 us more. packet_mv takes the larger charge of two half-period windows
 that start on the phase edges of period 10 of the held run (A in the first half, B in the
 second). `tests/test_pump_windows.sh` runs the bench at tper = 200 ns and checks that each
 window holds half of iout x tper within 5 %, with the pump current at the window edges
@@ -58,9 +108,10 @@ way to 2 VDD, and narrowed by false position with the Illinois rule: when the sa
 bracket moves twice in a row, the other end's current error is halved. Plain secant steps
 crawled along the bent curve of a weak pump (the halved capacitor on SG13G2 at ss_cold was
 still 1.06 % off after 8 steps), and the Illinois rule reaches it in 7. The search stops within
-0.2 % of iload or with the bracket under 0.5 mV, after at most 8 steps (9.3 us in all at
-100 ns), and the run is voided (an `Error:` line) if the last current is more than 1 % off
-iload. vout_mv is the last level simulated. ripple_mv is the peak-to-peak, over the last two
+0.2 % of iload or with the bracket under 0.5 mV, after at most 8 steps, and the row
+pump_settle fails a run whose last current is more than 1 % off iload (up to commit 296fba8 the
+bench voided such a run with an `Error:` line). vout_mv is the last level
+simulated. ripple_mv is the peak-to-peak, over the last two
 periods of that run, of the pump's charge about its mean, divided by 200 pF.
 
 A long open loop checks both methods. It is a copy of each corner's run deck, run open loop
