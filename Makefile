@@ -1,4 +1,5 @@
-# sourcewell: one Makefile for every GDS, the sign-off runs and the tests.
+# sourcewell build
+
 # PDK_ROOT must hold sky130A and ihp-sg13g2; magic, netgen, klayout and ngspice come from the machine.
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -11,9 +12,9 @@ SKY130_GDS   := $(SKY130_CELLS:%=build/gds/sky130/%.gds)
 SG13G2_CELLS := rbb_rectifier rbb_pump
 SG13G2_GDS   := $(SG13G2_CELLS:%=build/gds/sg13g2/%.gds)
 LAYOUT_SRC   := $(wildcard prims/*.tcl) layout/make_gds.tcl
-CHECK_LAYOUT := klayout -b -r layout/check_layout.py -rd gds=
+CHECK_LAYOUT := klayout -b -r checks/check_layout.py -rd gds=
 ADD_EXTBLOCK := klayout -b -r layout/add_extblock.py -rd gds=
-CHECK_SG13G2 := klayout -b -r layout/check_sg13g2_rules.py -rd gds=
+CHECK_SG13G2 := klayout -b -r checks/check_sg13g2_rules.py -rd gds=
 
 .PHONY: all gds check-layout check-sg13g2-rules signoff signoff-sky130 signoff-sg13g2 test clean
 .DELETE_ON_ERROR:
@@ -28,7 +29,7 @@ build/gds/sg13g2/rbb_pump.gds: layout/rbb_rectifier.tcl cells/sg13g2/rbb_rectifi
 
 # Only the GDS of SKY130_CELLS and SG13G2_CELLS is checked, because a test cell that the pattern
 # rules build has no row in the check's tables.
-build/gds/sky130/%.gds: layout/%.tcl cells/sky130/%.spice kits/sky130.tcl $(LAYOUT_SRC) layout/check_layout.py
+build/gds/sky130/%.gds: layout/%.tcl cells/sky130/%.spice kits/sky130.tcl $(LAYOUT_SRC) checks/check_layout.py
 	@mkdir -p build/gds/sky130
 	@rm -f $@
 	KIT=sky130 CELL=$* $(MAGIC) layout/make_gds.tcl > build/gds/sky130/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/sky130/$*.magic.log; exit 1)
@@ -36,7 +37,7 @@ build/gds/sky130/%.gds: layout/%.tcl cells/sky130/%.spice kits/sky130.tcl $(LAYO
 	$(if $(filter $*,$(SKY130_CELLS)),$(CHECK_LAYOUT)$@)
 
 # Magic writes rppd without its EXTBlock (111/0), so every SG13G2 GDS gets it added before the checks.
-build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYOUT_SRC) layout/check_layout.py layout/add_extblock.py layout/check_sg13g2_rules.py
+build/gds/sg13g2/%.gds: layout/%.tcl cells/sg13g2/%.spice kits/sg13g2.tcl $(LAYOUT_SRC) checks/check_layout.py layout/add_extblock.py checks/check_sg13g2_rules.py
 	@mkdir -p build/gds/sg13g2
 	@rm -f $@
 	KIT=sg13g2 CELL=$* $(MAGIC_SG13G2) layout/make_gds.tcl > build/gds/sg13g2/$*.magic.log 2>&1 < /dev/null || (tail -20 build/gds/sg13g2/$*.magic.log; exit 1)

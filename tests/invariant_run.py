@@ -1,11 +1,11 @@
-# Run the layout invariant check on many GDS in one KLayout process
+# Batch run of the layout invariant check
 
 import contextlib
 import io
 import os
 import sys
 
-script = globals().get("script") or "layout/check_layout.py"
+script = globals().get("script") or "checks/check_layout.py"
 cases = globals().get("cases")
 out = globals().get("out")
 if not cases or not out:

@@ -1,10 +1,10 @@
-# Run the SG13G2 rule script on many GDS in one KLayout process
+# Batch run of the SG13G2 rule script
 
 import importlib.util
 import os
 import sys
 
-script = globals().get("script") or "layout/check_sg13g2_rules.py"
+script = globals().get("script") or "checks/check_sg13g2_rules.py"
 cases = globals().get("cases")
 out = globals().get("out")
 if not cases or not out:

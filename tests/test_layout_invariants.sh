@@ -178,7 +178,7 @@ for pair in "ring_closed_passes $work/ring_closed/sky130/rbb_rectifier.gds" \
             "ring_open_fails $work/ring_open/sky130/rbb_rectifier.gds"; do
     set -- $pair
     own=$work/own.$1.out
-    klayout -b -r layout/check_layout.py -rd gds="$2" > "$own" 2>&1
+    klayout -b -r checks/check_layout.py -rd gds="$2" > "$own" 2>&1
     own_rc=$?
     result "$1"
     if [ "$own_rc" = "$rc" ] && [ "$(grep -v '(.* s)$' "$own" | sort)" = "$(grep -v '(.* s)$' "$out" | sort)" ] \

@@ -66,7 +66,7 @@ run_cases() {
 }
 awk -v dir="$work/cases" 'NF {print $1, dir "/" $1 ".gds"}' "$table" > "$work/list"
 echo "# running the rule script on $(wc -l < "$work/list") cases"
-run_cases layout/check_sg13g2_rules.py "$work/list" "$work/run" || echo "# the case run exited non-zero"
+run_cases checks/check_sg13g2_rules.py "$work/list" "$work/run" || echo "# the case run exited non-zero"
 
 # judge NAME VERDICT RULE COUNT FIGURE VALUE SAYS: exit status, violation lines, figure, message
 judge() {
@@ -125,8 +125,8 @@ echo "compare_case_passes $work/cases/compare_case_passes.gds" > "$work/compare.
 for bug in swapped_metal_layers figures_in_nm; do
     patchfile=$root/tests/fixtures/sg13g2_rules/$bug.patch
     copy=$work/$bug
-    mkdir -p "$copy/layout"
-    cp layout/check_sg13g2_rules.py "$copy/layout/"
+    mkdir -p "$copy/checks"
+    cp checks/check_sg13g2_rules.py "$copy/checks/"
     out=$work/$bug.patch.out
     if ! head -3 "$patchfile" | grep -q 'deliberate test bug' \
         || ! (cd "$copy" && patch -p1 --fuzz=0 < "$patchfile") > "$out" 2>&1 \
@@ -135,7 +135,7 @@ for bug in swapped_metal_layers figures_in_nm; do
         verdict "compare_catches_$bug" no
         continue
     fi
-    run_cases "$copy/layout/check_sg13g2_rules.py" "$work/compare.list" "$copy/run"
+    run_cases "$copy/checks/check_sg13g2_rules.py" "$work/compare.list" "$copy/run"
     out=$copy/run/compare_case_passes.out
     echo "# the comparison case with $bug.patch"
     if [ -f "$out" ] && ! compare "$out"; then verdict "compare_catches_$bug" ok; else verdict "compare_catches_$bug" no; fi
@@ -146,7 +146,7 @@ process() {
     local name=$1
     shift
     out=$work/process.$name.out
-    klayout -b -r layout/check_sg13g2_rules.py "$@" > "$out" 2>&1
+    klayout -b -r checks/check_sg13g2_rules.py "$@" > "$out" 2>&1
     rc=$?
 }
 process gds_not_given_fails

@@ -370,7 +370,7 @@ def run(path, out):
     report = Report(out)
     start = time.process_time()
     if not path:
-        report.line("check_sg13g2_rules: (none) FAIL: no GDS given; run klayout -b -r layout/check_sg13g2_rules.py -rd gds=FILE")
+        report.line("check_sg13g2_rules: (none) FAIL: no GDS given; run klayout -b -r checks/check_sg13g2_rules.py -rd gds=FILE")
         return 1
     try:
         check(path, report)

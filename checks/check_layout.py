@@ -341,7 +341,7 @@ def main():
     path = globals().get("gds")
     start = time.process_time()
     if not path:
-        report(False, "gds", "(none)", "no GDS given; run klayout -b -r layout/check_layout.py -rd gds=FILE")
+        report(False, "gds", "(none)", "no GDS given; run klayout -b -r checks/check_layout.py -rd gds=FILE")
         path = "(none)"
     else:
         try:

@@ -34,7 +34,8 @@ failed is on `signoff/pending`. The make targets fail when either kit's run fail
 | `cells/sky130/`, `cells/sg13g2/` | one SPICE subcircuit a cell per kit, ports in a fixed order with VDD and VSS last |
 | `kits/sky130.tcl`, `kits/sg13g2.tcl` | the per-kit tables, with the same keys: device, layer and generator names, contacts, unit sizes, placement rules |
 | `prims/` | Magic Tcl primitives (mos, pair_cc, divider, mim_array, guard_ring, tap_strip); they read only the kit table |
-| `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/KIT/CELL.gds`, `check_layout.py` (KLayout) checks its guard rings, end dummies and well taps, and `check_sg13g2_rules.py` measures LU.b and the wide-metal spacing rules on SG13G2 |
+| `layout/` | Magic Tcl cell layouts, calling only the primitives; `make_gds.tcl` writes `build/gds/KIT/CELL.gds`, and `add_extblock.py` (KLayout) adds the EXTBlock that Magic leaves out of an SG13G2 GDS |
+| `checks/` | the project's own layout checks (KLayout): `check_layout.py` checks guard rings, end dummies and well taps, and `check_sg13g2_rules.py` measures LU.b and the wide-metal spacing rules on SG13G2 |
 | `benches/` | ngspice decks; each prints its figures as `name = number` under the specification's names (`leakage_post.py` sums the leakage bench's device tables) |
 | `analysis/` | the pump's hand analysis (`pump_sizing.tcl`), the fitted device numbers and the measured drive edges it reads per kit (`make analysis/sky130_devices.tcl` or `analysis/sky130_edges.tcl`, and the same for sg13g2, remake them); `reduce_well.py`, which writes `cells/sky130/sram8x8_well.spice` from the extracted array (`make cells/sky130/sram8x8_well.spice`) |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |

@@ -26,7 +26,7 @@ cost when measured; rows are added as blocks land (the top block's row is
 | Extracted sram8x8, pattern bench (32 cycles of 10 ns, 0.32 us) | 15.2 s at tt, 15.0 s at ss_cold: about 47 s of one core per simulated us while the bit lines switch; 5 runs a sign-off, about 76 core-seconds | `ngspice -b run.sp` in copies of the run folders of `signoff run signoff/rbbgen_sky130.toml -j 6`, with its `.spiceinit`, commit 7b99dc8, 2026-12-25, no other load |
 | Extracted sram8x8, leakage bench (two holds of 5 s in 200 steps each) | 4.0 s at tt, 4.5 s at ss_cold; 5 runs a sign-off, about 21 core-seconds | as above |
 | Extracted sram8x8 and sram8x8_well, wellload bench (0.4 us) | 2.1 s at tt, one run a sign-off; the whole array alone takes 2.4 s for those 0.4 us (about 6 s per simulated us while the well charges, 0.8 s once it is still), sram8x8_well alone 0.26 s for 10 us | as above; the split from copies of the wellload deck with one load each, commit 9142302 |
-| Layout invariant check | 2.5 to 3 s wall a GDS, nearly all KLayout's start-up (the check itself 0.01 to 0.6 s); `make check-layout` on the five GDS 12.8 s wall, 11.5 s user | `time klayout -b -r layout/check_layout.py -rd gds=...` on each of the four older GDS, and `time make check-layout`, commits 559298d and 7b99dc8, 2026-12-25 |
+| Layout invariant check | 2.5 to 3 s wall a GDS, nearly all KLayout's start-up (the check itself 0.01 to 0.6 s); `make check-layout` on the five GDS 12.8 s wall, 11.5 s user | `time klayout -b -r layout/check_layout.py -rd gds=...` (the script now lies in `checks/`) on each of the four older GDS, and `time make check-layout`, commits 559298d and 7b99dc8, 2026-12-25 |
 | SG13G2 rule script | 1.85 and 1.90 core-seconds on rbb_rectifier and rbb_pump, nearly all KLayout's start-up (the script itself 0.01 s); `make check-sg13g2-rules` on both 5.0; tests/test_sg13g2_rules.sh 26 to 31 core-seconds (22.5 to 27.0 user, 3.4 to 4.2 system) in three runs with the GDS built | `/usr/bin/time -f %U+%S` on each, commit 40537d6 with the script added, 2026-12-25 |
 | `make test` (project tests, 255 cases and 2 listed misses, then `signoff run`) | 10 min 25 s wall on 8 cores; 1,387 s user + 57 s system = 1,444 core-seconds | `/usr/bin/time -v make test`, commit 559298d (its well_load_match row still failed as a schematic row; fixed in 7b99dc8), 2026-12-25, no other load |
 | `signoff run signoff/rbbgen_sky130.toml -j 6` with the array | 5 min 11 s wall; 1,117 s user + 28 s system = 1,144 core-seconds, of the 3,000 for the kit (spec 149 s wall, faults 161 s wall) | `/usr/bin/time -v`, commit 7b99dc8, 2026-12-25, no other load |

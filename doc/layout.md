@@ -256,13 +256,13 @@ bit line about 5.4 fF and each word line about 5.7 fF.
 ## Layout invariant check
 
 The guard rings, end dummies and well taps that the primitives draw are checked on every built
-GDS by `layout/check_layout.py`, a KLayout script. For the cells in SKY130_CELLS and SG13G2_CELLS,
+GDS by `checks/check_layout.py`, a KLayout script. For the cells in SKY130_CELLS and SG13G2_CELLS,
 the rules `make build/gds/sky130/CELL.gds` and `make build/gds/sg13g2/CELL.gds` run it on the GDS
 that Magic has just written, and a failure fails the rule and removes the GDS. `make check-layout`
 runs it on the GDS of both lists as it lies in `build/gds`. That target rebuilds nothing, and it
 fails when a GDS is missing. To check one file, run:
 
-    klayout -b -r layout/check_layout.py -rd gds=build/gds/sky130/rbb_pump.gds
+    klayout -b -r checks/check_layout.py -rd gds=build/gds/sky130/rbb_pump.gds
 
 The kit is taken from the name of the folder that holds the GDS, `sky130` or `sg13g2`, and it
 selects the layer table and the table of named cells below. A GDS in any other folder fails, and
@@ -360,14 +360,14 @@ guard_ring_removed deletes the ring's tap and contacts from the rbb_rectifier ce
 
 ## SG13G2 rule script
 
-`layout/check_sg13g2_rules.py` measures two groups of SG13G2 layout rules on its own, without
+`checks/check_sg13g2_rules.py` measures two groups of SG13G2 layout rules on its own, without
 the kit's DRC deck: the latch-up rule LU.b and the spacing of wide metal lines. It reads the whole
 GDS, flattened from its one top cell. The rule `make build/gds/sg13g2/CELL.gds` runs it after the
 layout invariant check on the cells of SG13G2_CELLS, and a violation fails the rule and removes
 the GDS. `make check-sg13g2-rules` runs it on the GDS of SG13G2_CELLS as they lie in `build/gds`
 and rebuilds nothing. To check one file, run:
 
-    klayout -b -r layout/check_sg13g2_rules.py -rd gds=build/gds/sg13g2/rbb_pump.gds
+    klayout -b -r checks/check_sg13g2_rules.py -rd gds=build/gds/sg13g2/rbb_pump.gds
 
 | Rule | Layer | Line wider than | Parallel run above | Least space |
 |---|---|---|---|---|
