@@ -2,20 +2,21 @@
 # Cases of the leakage bench's post-processor
 set -u
 cd "$(dirname "$0")/.."
-fix=tests/fixtures/leakage
-work=build/tests/leakage_post
-rm -rf "$work"; mkdir -p "$work"
+inputs=tests/cases/leakage
+mkdir -p build/tests
+work=$(mktemp -d build/tests/leakage_post.XXXXXX) || { echo "FAIL leakage_post_work_folder"; exit 1; }
+trap 'rm -rf "$work"' EXIT
 
 # post DIR [VDD]: the post-processor's output for the two tables in DIR
 post() {
     SIGNOFF_DIR="$1" SIGNOFF_VDD="${2:-1.2}" python3 benches/leakage_post.py 2>&1
 }
 
-# variant NAME SED_VDD SED_HI: a copy of the fixture tables edited by the two sed scripts
+# variant NAME SED_VDD SED_HI: a copy of the input tables edited by the two sed scripts
 variant() {
     mkdir -p "$work/$1"
-    sed -E "$2" $fix/show_vdd.txt > "$work/$1/show_vdd.txt"
-    sed -E "$3" $fix/show_hi.txt > "$work/$1/show_hi.txt"
+    sed -E "$2" $inputs/show_vdd.txt > "$work/$1/show_vdd.txt"
+    sed -E "$3" $inputs/show_hi.txt > "$work/$1/show_hi.txt"
 }
 
 check() {
@@ -25,8 +26,8 @@ check() {
 # the sums, added up from the two tables' lines: off PFETs x1 (gate on its source) and x4
 # (gate on its drain) carry 3 + 1 pA, then 0.15 + 0.05 pA; the junctions of all four PFETs
 # add to 11 fA
-echo "# fixture tables"
-out=$(post $fix)
+echo "# input tables"
+out=$(post $inputs)
 echo "$out" | sed 's/^/# /'
 ok=0
 echo "$out" | grep -qx 'ich_vdd_pa = 4' && echo "$out" | grep -qx 'ich_hi_pa = 0.2' &&
@@ -36,8 +37,8 @@ check post_known_sums $ok "$out"
 
 echo "# the tables given the other way round: the ratio inverts"
 mkdir -p $work/swapped
-cp $fix/show_vdd.txt $work/swapped/show_hi.txt
-cp $fix/show_hi.txt $work/swapped/show_vdd.txt
+cp $inputs/show_vdd.txt $work/swapped/show_hi.txt
+cp $inputs/show_hi.txt $work/swapped/show_vdd.txt
 out=$(post $work/swapped)
 ok=0; echo "$out" | grep -qx 'cut_ratio = 0.05' && ok=1
 check post_tables_swapped_inverts $ok "$out"
@@ -65,7 +66,7 @@ refuse() {
 
 variant garbled 's/^(         id +)3e-12/\1abc/' ''
 refuse post_garbled_value_fails $work/garbled
-mkdir -p $work/missing; cp $fix/show_vdd.txt $work/missing/
+mkdir -p $work/missing; cp $inputs/show_vdd.txt $work/missing/
 refuse post_missing_table_fails $work/missing
 variant norow '/^        ibd /{x;s/^/x/;/^x$/{x;d};x}' ''
 refuse post_missing_row_fails $work/norow
@@ -77,4 +78,4 @@ variant empty '/./d' ''
 refuse post_empty_table_fails $work/empty
 variant unrun 's/[-0-9.]+e-1[0-9]/---------/g' ''
 refuse post_unanalysed_table_fails $work/unrun
-refuse post_vdd_not_number_fails $fix abc
+refuse post_vdd_not_number_fails $inputs abc

@@ -123,7 +123,7 @@ if compare "$out"; then verdict compare_measured_vs_drawn ok; else verdict compa
 # each deliberate bug on a copy of the script under build/, where the comparison must fail
 echo "compare_case_passes $work/cases/compare_case_passes.gds" > "$work/compare.list"
 for bug in swapped_metal_layers figures_in_nm; do
-    patchfile=$root/tests/fixtures/sg13g2_rules/$bug.patch
+    patchfile=$root/tests/cases/sg13g2_rules/$bug.patch
     copy=$work/$bug
     mkdir -p "$copy/checks"
     cp checks/check_sg13g2_rules.py "$copy/checks/"

@@ -444,7 +444,7 @@ above.
 
 The case compare_case_passes draws a Metal2 neighbour 0.335 um from a wide line, a Metal3 pair
 0.41 um apart and an N+ corner 7.345 and 11.28 um off a tie corner (13.4606 um). Its figures must
-lie within 5 nm of those drawn. Two deliberate test bugs in `tests/fixtures/sg13g2_rules` (Metal2
+lie within 5 nm of those drawn. Two deliberate test bugs in `tests/cases/sg13g2_rules` (Metal2
 and Metal3 swapped, figures printed in nm) are applied to a copy of the script under `build/`,
 and the comparison must then fail. A few cases run the script in a KLayout process of its own, and
 `make check-sg13g2-rules` must fail on a layout with a violation and pass on the built GDS.

@@ -1,0 +1,26 @@
+# Tests
+
+`bash tests/run_all.sh` runs every test script below and prints one line a case, `PASS name` or
+`FAIL name`, then the counts. A case named in `tests/misses` is a listed miss: it is still run
+and printed, and it does not fail the run.
+
+Inputs that the project writes itself lie in `tests/cases/`, one folder a test. Inputs taken
+from elsewhere would go in `tests/fixtures/`, which holds none at present. The planted faults
+that `signoff run` applies lie in `tests/faults/`.
+
+| Script | What it covers | Inputs |
+|---|---|---|
+| `test_pump_sizing.tcl` | the pump's hand analysis (`analysis/pump_sizing.tcl`): each limit, both orders of a worst, garbled tables | written by the script |
+| `test_hand_vs_sim.sh` | the hand analysis against the schematic pump at ss_cold, both kits | `signoff sim` runs and copies of their decks |
+| `test_pump_windows.sh` | the pump bench's packet windows at two clock periods | `signoff sim` runs, made-up figure lines |
+| `test_layout_build.sh` | the layout build's own input checks, both kits | copies of the tree with one edit each |
+| `test_faults_apply.sh` | each patch in `tests/faults/` applies exactly to the product | `tests/faults/` |
+| `test_divider_hand.sh` | the divider taps by hand against the divider bench | the schematic, `signoff sim` runs and edited copies |
+| `test_offset_ramp.sh` | the offset search against a slow input ramp | `signoff sim` runs and edited decks |
+| `test_comparator_benches.sh` | the guards of the offset and decision benches | `signoff sim` runs and edited decks |
+| `test_leakage_post.sh` | the leakage bench's post-processor (`benches/leakage_post.py`) | `tests/cases/leakage/` and edited copies |
+| `test_reduce_well.sh` | the well-load reduction (`analysis/reduce_well.py`) | `tests/cases/reduce_well/` and edited copies |
+| `test_array_benches.sh` | the guards of the array's pattern and leakage benches, and the leakage cut by hand | `signoff sim` runs and a stuck copy of the array |
+| `test_layout_invariants.sh` | the layout invariant check (`checks/check_layout.py`), both kits | layouts drawn by `invariant_cases.py`, and the built GDS |
+| `test_add_extblock.sh` | the EXTBlock fix-up (`layout/add_extblock.py`) | layouts drawn by `extblock_cases.py` |
+| `test_sg13g2_rules.sh` | the SG13G2 rule script (`checks/check_sg13g2_rules.py`) | layouts drawn by `sg13g2_rule_cases.py`, deliberate test bugs in `tests/cases/sg13g2_rules/`, and the built GDS |
