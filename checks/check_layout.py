@@ -29,6 +29,8 @@ SKY130 = {
               ("mcon", "m1"), ("m1", "via"), ("via", "m2"), ("m2", "via2"), ("via2", "m3"),
               ("m3", "via3"), ("via3", "m4"), ("m4", "via4"), ("via4", "m5")],
     "ntap": "tap 65/44 with nsdm 93/44",
+    "contact": ["licon", "li", "mcon", "m1"],
+    "chain": "licon 66/44, li 67/20, mcon 67/44, met1 68/20",
 }
 
 # SG13G2: taps derived from Activ, contacts straight to Metal1
@@ -48,6 +50,8 @@ SG13G2 = {
               ("m4", "via4"), ("via4", "m5"), ("m5", "topvia1"), ("topvia1", "topmetal1"),
               ("topmetal1", "topvia2"), ("topvia2", "topmetal2")],
     "ntap": "Activ 1/0 without pSD 14/0 that no GatPoly 5/0 crosses",
+    "contact": ["cont", "m1"],
+    "chain": "Cont 6/0, Metal1 8/0",
 }
 
 # Kits by the name of the folder that holds the GDS
@@ -165,11 +169,42 @@ def placements(gds, names):
     return found
 
 
-# Decide whether a closed tap ring in the cell surrounds its devices and well
+# Decide whether a tap shape carries a contact that reaches metal1
+def contacted(gds, cell, shapes):
+    chain = gds.kit["contact"]
+    reached = gds.region(cell, chain[0]).overlapping(shapes)
+    for name in chain[1:]:
+        reached = gds.region(cell, name).overlapping(reached)
+    return not reached.is_empty()
+
+
+# Cut a ring into its four sides, the straight runs between its corners. A side is the ring
+# between an edge of its box and the same edge of its hole's box, along the hole, so a contact
+# wholly inside a corner counts for neither side.
+def sides_of(polygon):
+    outer = polygon.bbox()
+    hole = db.Box()
+    for number in range(polygon.holes()):
+        hole += db.Polygon([point for point in polygon.each_point_hole(number)]).bbox()
+    bands = (("bottom", db.Box(hole.left, outer.bottom, hole.right, hole.bottom)),
+             ("top", db.Box(hole.left, hole.top, hole.right, outer.top)),
+             ("left", db.Box(outer.left, hole.bottom, hole.left, hole.top)),
+             ("right", db.Box(hole.right, hole.bottom, outer.right, hole.top)))
+    ring = db.Region(polygon)
+    return [(name, ring & db.Region(band)) for name, band in bands]
+
+
+# Name the sides of a ring that carry no contact to metal1
+def untied_sides(gds, cell, polygon):
+    return [name for name, side in sides_of(polygon) if not contacted(gds, cell, side)]
+
+
+# Decide whether a closed and tied tap ring in the cell surrounds its devices and well
 def ring_of(gds, cell):
     tap = gds.region(cell, "tap", coherent=True)
     devices = gds.region(cell, "diff") + gds.region(cell, "poly") + gds.region(cell, "nwell")
     best = None
+    untied = None
     for polygon in tap.each():
         if polygon.holes() == 0:
             continue
@@ -181,9 +216,19 @@ def ring_of(gds, cell):
         if content.is_empty():
             continue
         if outside.is_empty():
-            return True, "closed tap ring {ring} round its devices and well", polygon.bbox(), None
+            loose = untied_sides(gds, cell, polygon)
+            if not loose:
+                return True, "closed tap ring {ring} round its devices and well, contacted to metal1 on all four sides", polygon.bbox(), None
+            if untied is None or len(loose) < len(untied[1]):
+                untied = (polygon, loose)
+            continue
         if best is None or outside.area() < best[0]:
             best = (outside.area(), polygon, outside)
+    if untied is not None:
+        polygon, loose = untied
+        names = loose[0] if len(loose) == 1 else ", ".join(loose[:-1]) + " and " + loose[-1]
+        return False, "closed tap ring {ring} round its devices and well has no contact to metal1 on its %s side%s (%s)" % (
+            names, "" if len(loose) == 1 else "s", gds.kit["chain"]), polygon.bbox(), None
     if devices.is_empty():
         return False, "holds no devices or well", None, None
     if best is None:
@@ -266,17 +311,21 @@ def dummies_of(gds, cell):
     return True, "end units %s and %s of %d are dummies on the ring" % (units[0][1], units[-1][1], len(units))
 
 
-# Decide whether every N-well region holds an N-tap
+# Decide whether every N-well region holds an N-tap contacted to metal1
 def wells_of(gds, top):
     wells = gds.region(top, "nwell")
     ntap = gds.region(top, "ntap")
     for polygon in wells.each():
         well = db.Region(polygon)
         where = "%s N-well %s" % (top.name, box_text(gds.dbox(polygon.bbox())))
-        if ntap.inside(well).is_empty():
+        inside = ntap.inside(well)
+        if inside.is_empty():
             report(False, "well", where, "holds no N-tap (%s)" % gds.kit["ntap"])
+        elif not contacted(gds, top, inside):
+            report(False, "well", where, "holds no contacted N-tap: none of its N-taps carries a contact to metal1 (%s)"
+                   % gds.kit["chain"])
         else:
-            report(True, "well", where, "holds an N-tap")
+            report(True, "well", where, "holds an N-tap contacted to metal1")
 
 
 def check(path):

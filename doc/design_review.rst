@@ -115,7 +115,7 @@ Findings
      - rbb_rectifier is a cell of its own with the switch, well switches, tap and closed ring,
        and the guard-ring fault removes one rectifier's ring.
      - The fault guard_ring_removed is caught by ``make check-layout`` in ``signoff run``, and
-       tests/test_layout_invariants.sh fails a renamed or ringless rectifier (doc/layout.md,
+       tests/test_layout_invariants.sh fails a renamed or ringless rectifier (Layout checks,
        Layout invariant check).
    * - DR-10
      - A VDD ramp with EN high can leave VNW behind VDD and forward-bias the array's P+

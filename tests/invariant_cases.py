@@ -5,6 +5,7 @@ import os
 import klayout.db as db
 
 out = globals().get("out") or "build/tests/layout_invariants"
+built = globals().get("built") or "build/gds"
 
 TAP = (65, 44)
 DIFF = (65, 20)
@@ -24,6 +25,8 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 PSD = (14, 0)
 NWELL_SG13G2 = (31, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
 GRID = 0.005
 
 
@@ -51,8 +54,22 @@ def tap(layout, cell, kit, kind, x1, y1, x2, y2, implant=0.13):
             rect(layout, cell, PSD, x1 - implant, y1 - implant, x2 + implant, y2 + implant)
 
 
-# Draw a tap ring outside the box like prim::guard_ring, optionally cut or with abutting sides
-def ring(layout, cell, x1, y1, x2, y2, gap=0.0, abut=False, metal=False, kit="sky130", kind="p", implant=0.13):
+# Draw one contact stack from a tap up to metal1, with li and metal1 pads over it
+def contact(layout, cell, kit, x, y):
+    if kit == "sky130":
+        for layer in (LICON, MCON):
+            rect(layout, cell, layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        for layer in (LI, M1):
+            rect(layout, cell, layer, x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+    else:
+        rect(layout, cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        rect(layout, cell, METAL1, x - 0.14, y - 0.14, x + 0.14, y + 0.14)
+
+
+# Draw a tap ring outside the box like prim::guard_ring, optionally cut or with abutting sides.
+# Each side gets li and metal1 and one contact stack in its middle, unless the contact centres
+# are given.
+def ring(layout, cell, x1, y1, x2, y2, gap=0.0, abut=False, kit="sky130", kind="p", implant=0.13, contacts=None):
     w = RING_W
     ox1, oy1, ox2, oy2 = x1 - w, y1 - w, x2 + w, y2 + w
     sides = [(ox1, oy1, ox2, y1)]
@@ -67,21 +84,19 @@ def ring(layout, cell, x1, y1, x2, y2, gap=0.0, abut=False, metal=False, kit="sk
         sides += [(ox1, oy1, x1, oy2), (x2, oy1, ox2, oy2)]
     for side in sides:
         tap(layout, cell, kit, kind, *side, implant=implant)
-        if metal:
-            for layer in (LI, M1):
-                rect(layout, cell, layer, *side)
-    if metal:
-        # tie each side's tap to its metal1 with one contact stack
-        for sx1, sy1, sx2, sy2 in sides:
-            cx, cy = (sx1 + sx2) / 2, (sy1 + sy2) / 2
-            for layer in (LICON, MCON):
-                rect(layout, cell, layer, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        for layer in ((LI, M1) if kit == "sky130" else (METAL1,)):
+            rect(layout, cell, layer, *side)
+    if contacts is None:
+        contacts = [((sx1 + sx2) / 2, (sy1 + sy2) / 2) for sx1, sy1, sx2, sy2 in sides]
+    for x, y in contacts:
+        contact(layout, cell, kit, x, y)
     return ox1, oy1, ox2, oy2
 
 
 # Rectifier: three PMOS in one N-well with an N-tap stripe, in a substrate ring
 def rectifier(layout, name="rbb_rectifier", ring_kind="closed", ntap="n", outside=False, kit="sky130",
-              ring_tap="p", ring_implant=0.13, ring_poly=None, ntap_past=None, butted=False):
+              ring_tap="p", ring_implant=0.13, ring_poly=None, ntap_past=None, butted=False,
+              ntap_contact=True, ring_contacts=None):
     poly, nwell = (POLY, NWELL) if kit == "sky130" else (GATPOLY, NWELL_SG13G2)
     pmos = layout.cell("pmos_unit") or layout.create_cell("pmos_unit")
     if pmos.is_empty():
@@ -100,12 +115,15 @@ def rectifier(layout, name="rbb_rectifier", ring_kind="closed", ntap="n", outsid
     rect(layout, cell, nwell, -0.5, -2, 8.5, 1.5)
     if ntap:
         tap(layout, cell, kit, ntap, 0, -1.6, 8, -1.07)
+        if ntap_contact:
+            contact(layout, cell, kit, 4, -1.335)
         if ntap_past is not None:
             rect(layout, cell, ACTIV, 8, -1.6, 8.5 + ntap_past, -1.07)
     if butted:
         # butt an N-tap onto the left PMOS, one Activ shape cut by the edge of its pSD
         rect(layout, cell, ACTIV, -0.4, 0, 0, 1)
-    style = {"kit": kit, "kind": ring_tap, "implant": ring_implant}
+        contact(layout, cell, kit, -0.2, 0.5)
+    style = {"kit": kit, "kind": ring_tap, "implant": ring_implant, "contacts": ring_contacts}
     if ring_kind == "closed":
         ring(layout, cell, -1, -2.5, 9, 2, **style)
     elif ring_kind == "abut":
@@ -142,7 +160,7 @@ def divider(layout, name, slots, reverse=False, loose=None):
     cell = layout.create_cell(name)
     pitch = 1.5
     x2 = (len(slots) - 1) * pitch + 1
-    ox1, oy1, ox2, oy2 = ring(layout, cell, -1, -7, x2, 7, metal=True)
+    ox1, oy1, ox2, oy2 = ring(layout, cell, -1, -7, x2, 7)
     order = list(enumerate(slots))
     if reverse:
         order.reverse()
@@ -184,7 +202,7 @@ def pair(layout, name, roles):
     cell = layout.create_cell(name)
     pitch = 2.0
     x0 = -pitch * (len(roles) - 1) / 2
-    ox1, oy1, ox2, oy2 = ring(layout, cell, x0 - 1, -1.5, -x0 + 1, 2, metal=True)
+    ox1, oy1, ox2, oy2 = ring(layout, cell, x0 - 1, -1.5, -x0 + 1, 2)
     for i, role in enumerate(roles):
         x = x0 + i * pitch
         place(cell, unit, x, 0, "X%s%d" % (role, i + 1))
@@ -215,7 +233,14 @@ for case, kwargs in (("ring_closed", {}), ("ring_sides_abutting", {"ring_kind": 
                      ("ring_open", {"ring_kind": "open"}), ("ring_gap_one_grid_step", {"ring_kind": "gap"}),
                      ("ring_device_outside", {"outside": True}), ("well_with_tap", {}),
                      ("well_without_tap", {"ntap": None}), ("well_ptap_only", {"ntap": "p"}),
-                     ("rectifier_renamed", {"name": "rbb_rect"})):
+                     ("rectifier_renamed", {"name": "rbb_rect"}),
+                     ("ring_contact_in_corner", {"ring_contacts": [(-1.085, -2.765), (4, 2.265), (-1.265, -0.25), (9.265, -0.25)]}),
+                     ("ring_contact_one_grid_step_past_corner",
+                      {"ring_contacts": [(-1.085 + GRID, -2.765), (4, 2.265), (-1.265, -0.25), (9.265, -0.25)]}),
+                     ("ring_contact_touching", {"ring_contacts": [(4, -2.765), (4, 2.265), (-1.615, -0.25), (9.265, -0.25)]}),
+                     ("ring_contact_one_grid_step_on",
+                      {"ring_contacts": [(4, -2.765), (4, 2.265), (-1.615 + GRID, -0.25), (9.265, -0.25)]}),
+                     ("well_tap_uncontacted", {"ntap_contact": False})):
     layout = new()
     rectifier(layout, **kwargs)
     write(layout, case, "sky130", "rbb_rectifier.gds")
@@ -270,7 +295,8 @@ for case, kwargs in (("ring_closed", {}), ("ring_gap_one_grid_step", {"ring_kind
                      ("well_with_tap", {}), ("well_psd_tie_only", {"ntap": "p"}),
                      ("well_without_tap", {"ntap": None}), ("well_butted_tap", {"ntap": None, "butted": True}),
                      ("well_tap_to_edge", {"ntap_past": 0.0}),
-                     ("well_tap_one_grid_step_past", {"ntap_past": GRID})):
+                     ("well_tap_one_grid_step_past", {"ntap_past": GRID}),
+                     ("well_tap_uncontacted", {"ntap_contact": False})):
     layout = new()
     rectifier(layout, kit="sg13g2", **kwargs)
     write(layout, case, "sg13g2", "rbb_rectifier.gds")
@@ -285,3 +311,9 @@ for case, ringed in (("pump_ring_each", "closed"), ("pump_outer_ring_only", None
     if not ringed:
         ring(layout, top, -2, -4, 10, 12, kit="sg13g2")
     write(layout, case, "sg13g2", "rbb_pump.gds")
+
+# deliberate test bugs in copies of the built rectifiers of both kits
+plants = os.path.join(os.path.dirname(os.path.abspath(__file__)), "invariant_plants.py")
+with open(plants) as source:
+    exec(compile(source.read(), plants, "exec"))
+plant_all(built, out)

@@ -16,8 +16,17 @@ sg13g2_ring_psd_one_grid_step_short_fails sg13g2_ring_poly_touching_passes sg13g
 sg13g2_pump_ring_each_rectifier_passes sg13g2_pump_outer_ring_only_fails sg13g2_well_with_tap_passes
 sg13g2_well_psd_tie_only_fails sg13g2_well_without_tap_fails sg13g2_well_butted_tap_passes
 sg13g2_well_tap_to_edge_passes sg13g2_well_tap_one_grid_step_past_fails sg13g2_gds_unlisted_fails
-sg13g2_gds_garbled_fails real_gds_rbb_rectifier_passes real_gds_rbb_pump_passes real_gds_rbb_divider_passes
-real_gds_rbb_comparator_passes real_gds_sg13g2_rbb_rectifier_passes real_gds_sg13g2_rbb_pump_passes
+sg13g2_gds_garbled_fails ring_contact_touching_fails ring_contact_one_grid_step_on_passes
+ring_contact_in_corner_fails ring_contact_one_grid_step_past_corner_passes well_tap_uncontacted_fails
+sg13g2_well_tap_uncontacted_fails real_copy_passes real_ring_contacts_removed_fails
+real_ring_bottom_contacts_removed_fails real_ring_top_contacts_removed_fails real_ring_left_contacts_removed_fails
+real_ring_right_contacts_removed_fails real_ring_mcon_removed_fails real_ntap_contacts_removed_fails
+sg13g2_real_copy_passes sg13g2_real_ring_contacts_removed_fails sg13g2_real_ring_bottom_contacts_removed_fails
+sg13g2_real_ring_top_contacts_removed_fails sg13g2_real_ring_left_contacts_removed_fails
+sg13g2_real_ring_right_contacts_removed_fails sg13g2_real_ring_metal1_removed_fails
+sg13g2_real_ntap_contacts_removed_fails real_gds_rbb_rectifier_passes real_gds_rbb_pump_passes
+real_gds_rbb_divider_passes real_gds_rbb_comparator_passes real_gds_sram8x8_passes
+real_gds_sg13g2_rbb_rectifier_passes real_gds_sg13g2_rbb_pump_passes
 batch_matches_own_run_ring_closed_passes batch_matches_own_run_ring_open_fails"
 
 fail_all() {
@@ -31,10 +40,17 @@ mkdir -p build/tests
 work=$(mktemp -d build/tests/layout_invariants.XXXXXX) || fail_all "mktemp failed under build/tests"
 trap 'rm -rf "$work"' EXIT
 
-# build the test layouts
+# build the GDS of both kits, whose rectifiers get the deliberate test bugs in copies
+echo "# make gds"
+make -s gds > "$work/gds.out" 2>&1
+gds_rc=$?
+[ $gds_rc -eq 0 ] || { tail -5 "$work/gds.out"; echo "# make gds exited $gds_rc"; }
+
+# build the test layouts and the planted copies
 echo "# building the test layouts in $work"
-klayout -b -r tests/invariant_cases.py -rd out="$work" > "$work/cases.log" 2>&1 \
+klayout -b -r tests/invariant_cases.py -rd out="$work" -rd built=build/gds > "$work/cases.log" 2>&1 \
     || { tail -5 "$work/cases.log"; fail_all "the test layouts were not built"; }
+grep '^plant: ' "$work/cases.log" | sed "s#$work/##; s/^/# /"
 
 failed=0
 out=""
@@ -167,6 +183,36 @@ mkdir -p "$work/garbled/sg13g2"
 printf 'not a GDS stream\n' > "$work/garbled/sg13g2/$rectifier"
 expect_fail sg13g2_gds_garbled_fails "$work/garbled/sg13g2/$rectifier" 'FAIL gds rbb_rectifier.gds: unreadable'
 
+# rings and N-taps tied to metal1: a contact touching the ring from outside or wholly in a
+# corner, and one grid step onto the ring or into the side
+ring_tie='FAIL ring rbb_rectifier: closed tap ring .* has no contact to metal1 on its'
+expect_fail ring_contact_touching_fails "$work/ring_contact_touching/sky130/$rectifier" "$ring_tie left side \\("
+expect_pass ring_contact_one_grid_step_on_passes "$work/ring_contact_one_grid_step_on/sky130/$rectifier"
+expect_fail ring_contact_in_corner_fails "$work/ring_contact_in_corner/sky130/$rectifier" "$ring_tie bottom side \\("
+expect_pass ring_contact_one_grid_step_past_corner_passes "$work/ring_contact_one_grid_step_past_corner/sky130/$rectifier"
+untapped='FAIL well rbb_rectifier N-well .* holds no contacted N-tap'
+expect_fail well_tap_uncontacted_fails "$work/well_tap_uncontacted/sky130/$rectifier" "$untapped"
+expect_fail sg13g2_well_tap_uncontacted_fails "$work/well_tap_uncontacted/sg13g2/$rectifier" "$untapped"
+
+# deliberate test bugs in copies of the built rectifier of each kit
+for kit in sky130 sg13g2; do
+    prefix=""
+    upper=ring_mcon_removed
+    if [ $kit = sg13g2 ]; then
+        prefix=sg13g2_
+        upper=ring_metal1_removed
+    fi
+    expect_pass ${prefix}real_copy_passes "$work/real_unchanged/$kit/$rectifier"
+    expect_fail ${prefix}real_ring_contacts_removed_fails "$work/real_ring_contacts_removed/$kit/$rectifier" \
+        "$ring_tie bottom, top, left and right sides \\("
+    for side in bottom top left right; do
+        expect_fail ${prefix}real_ring_${side}_contacts_removed_fails "$work/real_ring_${side}_contacts_removed/$kit/$rectifier" \
+            "$ring_tie $side side \\("
+    done
+    expect_fail ${prefix}real_${upper}_fails "$work/real_$upper/$kit/$rectifier" "$ring_tie bottom, top, left and right sides \\("
+    expect_fail ${prefix}real_ntap_contacts_removed_fails "$work/real_ntap_contacts_removed/$kit/$rectifier" "$untapped"
+done
+
 # check every listed case in one process, then judge them in order
 echo "# checking $(wc -l < "$listing") cases in one KLayout process"
 klayout -b -r tests/invariant_run.py -rd cases="$listing" -rd out="$work" > "$work/batch.log" 2>&1 \
@@ -191,11 +237,11 @@ for pair in "ring_closed_passes $work/ring_closed/sky130/rbb_rectifier.gds" \
 done
 
 # the built GDS, through make check-layout
-echo "# make gds, then make check-layout"
+echo "# make check-layout"
 out=$work/real.out
-make -s gds > "$out" 2>&1 && make -s check-layout >> "$out" 2>&1
+[ $gds_rc -eq 0 ] && make -s check-layout > "$out" 2>&1
 rc=$?
-for cell in rbb_rectifier rbb_pump rbb_divider rbb_comparator; do
+for cell in rbb_rectifier rbb_pump rbb_divider rbb_comparator sram8x8; do
     if grep -q "^check_layout: build/gds/sky130/$cell.gds PASS, " "$out"; then
         verdict real_gds_${cell}_passes ok
     else

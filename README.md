@@ -40,5 +40,5 @@ failed is on `signoff/pending`. The make targets fail when either kit's run fail
 | `analysis/` | the pump's hand analysis (`pump_sizing.tcl`), the fitted device numbers and the measured drive edges it reads per kit (`make analysis/sky130_devices.tcl` or `analysis/sky130_edges.tcl`, and the same for sg13g2, remake them); `reduce_well.py`, which writes `cells/sky130/sram8x8_well.spice` from the extracted array (`make cells/sky130/sram8x8_well.spice`) |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the project's own tests and the planted faults |
-| `doc/` | the pump (`pump.md`, `pump_sizing.md`), the divider and comparator (`comparator.md`), the array (`array.md`), the layout notes, the compute budget (`compute.md`), the design reviews' findings and what covers each (`design_review.rst`) |
+| `doc/` | the pump (`pump.md`, `pump_sizing.md`), the divider and comparator (`comparator.md`), the array (`array.md`), the layout notes and the layout checks (`layout.md`, `layout_checks.md`), the compute budget (`compute.md`), the design reviews' findings and what covers each (`design_review.rst`) |
 | `studies/` | sweeps and attempts that edit copies of the cells (never the product), with their results |

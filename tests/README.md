@@ -21,6 +21,6 @@ that `signoff run` applies lie in `tests/faults/`.
 | `test_leakage_post.sh` | the leakage bench's post-processor (`benches/leakage_post.py`) | `tests/cases/leakage/` and edited copies |
 | `test_reduce_well.sh` | the well-load reduction (`analysis/reduce_well.py`) | `tests/cases/reduce_well/` and edited copies |
 | `test_array_benches.sh` | the guards of the array's pattern and leakage benches, and the leakage cut by hand | `signoff sim` runs and a stuck copy of the array |
-| `test_layout_invariants.sh` | the layout invariant check (`checks/check_layout.py`), both kits | layouts drawn by `invariant_cases.py`, and the built GDS |
+| `test_layout_invariants.sh` | the layout invariant check (`checks/check_layout.py`), both kits | layouts drawn by `invariant_cases.py`, copies of the built rectifiers with the deliberate test bugs of `invariant_plants.py`, and the built GDS |
 | `test_add_extblock.sh` | the EXTBlock fix-up (`layout/add_extblock.py`) | layouts drawn by `extblock_cases.py` |
 | `test_sg13g2_rules.sh` | the SG13G2 rule script (`checks/check_sg13g2_rules.py`) | layouts drawn by `sg13g2_rule_cases.py`, deliberate test bugs in `tests/cases/sg13g2_rules/`, and the built GDS |
