@@ -1,18 +1,19 @@
 #!/usr/bin/env bash
-# Study: the comparator's kickback on the divider's taps
-# A copy of the project (never the product) gets a copy of the divider bench in which CLK runs
-# at 10 MHz and VNW stays at 1.5 VDD. It prints, at each corner, the taps' difference while the
-# comparator is idle, its mean and peak-to-peak while it is clocked (the last 1 us of 2 us),
-# and the mean shift, all in mV at the taps.
-# Usage: bash studies/comparator_kickback.sh [--schematic] [corner ...]; JOBS=2 runs two at a time.
+# Study: comparator kickback on the divider taps
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${WORK:-/tmp/sourcewell_kickback}
+# make a fresh work folder a run, unless WORK names one
+work=${WORK:-$(mktemp -d -t sourcewell_kickback.XXXXXX)}
+[ -n "$work" ] && mkdir -p "$work" || { echo "# no work folder" >&2; exit 1; }
+echo "# work folder $work" >&2
 jobs=${JOBS:-2}
 view=""
+# take --schematic first, then the corners, or ss_cold, tt and ff_hot; JOBS run at once
 if [ "${1:-}" = "--schematic" ]; then view=--schematic; shift; fi
 list=${*:-ss_cold tt ff_hot}
 
+# A copy of the project, never the product, gets a copy of the divider bench in which CLK runs
+# at 10 MHz and VNW stays at 1.5 VDD. The clocked figures are read over the last 1 us of 2 us.
 one() {  # corner
   local c=$1 d=$work/$1 l
   rm -rf "$d"; mkdir -p "$d"

@@ -1,14 +1,18 @@
 #!/usr/bin/env bash
 # Study: divider unit width and compensation
-# Each variant edits a copy of the project (never the product) and runs the divider bench,
-# with the comparator on the taps, on the schematic: the ratio's sigma over 40 mismatch
-# samples at tt, and the VNW tap's lag at three corners.
-# Usage: bash studies/divider_sizing.sh [variant ...]; JOBS=2 runs two at a time.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${WORK:-/tmp/sourcewell_divider}
+# make a fresh work folder a run, unless WORK names one
+work=${WORK:-$(mktemp -d -t sourcewell_divider.XXXXXX)}
+[ -n "$work" ] && mkdir -p "$work" || { echo "# no work folder" >&2; exit 1; }
+echo "# work folder $work" >&2
 jobs=${JOBS:-2}
+# take the variants named on the command line, or all; JOBS run at once
 list=${*:-A_w0p69_c4 B_w1p41_c4 C_w1p41_c6 D_built}
+
+# Each variant edits a copy of the project, never the product. The divider bench runs with the
+# comparator on the taps: the ratio's sigma over 40 mismatch samples at tt, and the VNW tap's
+# lag at three corners.
 
 # edit VARIANT DIR: the variant's units and capacitors in DIR's schematic
 edit() {

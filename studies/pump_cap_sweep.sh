@@ -1,17 +1,19 @@
 #!/usr/bin/env bash
-# Study: stage capacitance per branch against the two rows that bound it, iout_ua at ss_cold
-# (at least 6.9) and packet_mv at ff_hot (at most 7.5). Each size edits a copy of the project
-# (never the product): the number of 16 x 16 um cap_mim_m3_1 units of both branch capacitors.
-# Runs the pump bench on the schematic at five corners with `signoff sim`; prints one line per
-# size and corner:  units corner iout_ua packet_mv eff_pct fwd_mv vout_mv
-# Usage: bash studies/pump_cap_sweep.sh [units ...]   (default: 3 4 5); JOBS=2 runs in parallel.
+# Study: pump stage capacitance sweep
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${WORK:-/tmp/sourcewell_cap}
+# make a fresh work folder a run, unless WORK names one
+work=${WORK:-$(mktemp -d -t sourcewell_cap.XXXXXX)}
+[ -n "$work" ] && mkdir -p "$work" || { echo "# no work folder" >&2; exit 1; }
+echo "# work folder $work" >&2
 jobs=${JOBS:-2}
 corners="tt ss_cold ff_hot sf fs"
+# take the unit counts named on the command line, or 3 4 5; JOBS run at once
 list=${*:-3 4 5}
 
+# Each size edits a copy of the project, never the product: the number of 16 x 16 um
+# cap_mim_m3_1 units of both branch capacitors. The rows that bound it are pump_iout at
+# ss_cold (at least 6.9 uA) and pump_packet at ff_hot (at most 7.5 mV).
 one() {  # units corner
   local u=$1 c=$2 d=$work/m$1.$2
   rm -rf "$d"; mkdir -p "$d"

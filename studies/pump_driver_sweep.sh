@@ -1,20 +1,20 @@
 #!/usr/bin/env bash
-# Study: strength of the pump's second driver stage (XD2P/XD2N, which drive the MIM bottom
-# plates) against the own rows pump_fwd (forward bias on the first edges) and pump_stress
-# (largest voltage across a switch just after an edge), with pump_iout and pump_packet beside.
-# A weaker driver gives a slower bottom-plate edge, so the well switches and the refill
-# switches follow the flying nodes while they move. Each size edits a copy of the project
-# (never the product), starting from the cells of commit BASE (default 5e38312, before the
-# driver was chosen), and runs the pump bench on the schematic at five corners with
-# `signoff sim`; prints one line per size and corner:
-#   pw/pnf/nw/nnf corner iout_ua packet_mv eff_pct fwd_mv stress_mv vout_mv
-# Usage: bash studies/pump_driver_sweep.sh [PW/PNF/NW/NNF ...]; JOBS=2 runs in parallel.
+# Study: pump second driver strength
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${WORK:-/tmp/sourcewell_drv}
+# make a fresh work folder a run, unless WORK names one
+work=${WORK:-$(mktemp -d -t sourcewell_drv.XXXXXX)}
+[ -n "$work" ] && mkdir -p "$work" || { echo "# no work folder" >&2; exit 1; }
+echo "# work folder $work" >&2
 jobs=${JOBS:-2}
 corners="tt ss_cold ff_hot sf fs"
+# take the sizes PW/PNF/NW/NNF named on the command line, or these four; JOBS run at once
 list=${*:-12/4/6/2 3/1/1.5/1 1/1/0.5/1 0.6/1/0.42/1}
+
+# The second driver (XD2P, XD2N) drives the MIM bottom plates. A weaker one gives a slower edge,
+# so the well switches and the refill switches follow the flying nodes while they move. Each
+# size edits a copy of the project, never the product, starting from the cells of commit BASE
+# (by default 5e38312, before the driver was chosen).
 base=${BASE:-5e38312}
 
 one() {  # size corner

@@ -1,15 +1,11 @@
 #!/usr/bin/env bash
-# Study: attempts at the own row pump_fwd (fwd_mv <= 300 mV) on the rectifier's well switches.
-# Each attempt edits a copy of the project (never the product) and runs the pump bench on the
-# schematic at five corners with `signoff sim`. Every attempt starts from the cells of commit
-# BASE (default 5e38312: the design before these attempts, well switches W=2, second driver
-# W=12/6), so that the edits below apply whatever the committed design is now; attempt J is
-# the one taken into the design (with the second driver drawn as W=3 nf=2 and W=1.5 nf=1). Prints one line per attempt and corner:
-#   attempt corner iout_ua packet_mv eff_pct fwd_mv fwd_open_mv fwd_held_mv vout_mv stress_mv
-# Usage: bash studies/pump_fwd_attempts.sh [attempt ...]   (default: all); JOBS=2 runs in parallel.
+# Study: pump_fwd attempts on the well switches
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${WORK:-/tmp/sourcewell_fwd}
+# make a fresh work folder a run, unless WORK names one
+work=${WORK:-$(mktemp -d -t sourcewell_fwd.XXXXXX)}
+[ -n "$work" ] && mkdir -p "$work" || { echo "# no work folder" >&2; exit 1; }
+echo "# work folder $work" >&2
 jobs=${JOBS:-2}
 corners="tt ss_cold ff_hot sf fs"
 R=cells/sky130/rbb_rectifier.spice
@@ -17,6 +13,10 @@ P=cells/sky130/rbb_pump.spice
 # the same cells as BASE holds them, before the move into cells/sky130/
 RB=cells/rbb_rectifier.spice
 PB=cells/rbb_pump.spice
+# Each attempt edits a copy of the project, never the product, and starts from the cells of
+# commit BASE (by default 5e38312, with well switches W=2 and the second driver W=12/6), so
+# that the edits below apply whatever the committed design is now. Attempt J was taken into
+# the design, with the second driver drawn as W=3 nf=2 and W=1.5 nf=1.
 base=${BASE:-5e38312}
 # the slower bottom-plate edge of studies/pump_driver_sweep.sh (second driver W=3 and 1.5)
 SLOW='s/^\(XD2P[AB] .*\) W=12 nf=4/\1 W=3 nf=1/; s/^\(XD2N[AB] .*\) W=6 nf=2/\1 W=1.5 nf=1/'
@@ -53,6 +53,7 @@ declare -A pedit=([E_slow_edge]="$SLOW" [F_slow_edge_wide_switches]="$SLOW" [G_s
   [H_slow_edge_wider_switches]="$SLOW" [I_slower_edge_wide_switches]="$SLOWER"
   [J_slow_edge_widest_switches]="$SLOW" [K_slower_edge_wider_switches]="$SLOWER")
 order="base A_small_switches B_gate_driven_mw1 C_gate_driven_wide D_well_cap_vnw E_slow_edge F_slow_edge_wide_switches G_slow_edge_gate_driven_wide H_slow_edge_wider_switches I_slower_edge_wide_switches J_slow_edge_widest_switches K_slower_edge_wider_switches"
+# take the attempts named on the command line, or all; JOBS run at once
 list=${*:-$order}
 
 one() {  # attempt corner
