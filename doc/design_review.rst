@@ -3,8 +3,9 @@ Design reviews: findings and coverage
 
 The plan of sourcewell was reviewed three times before and during the build. The design review
 of the plan gave DR-1 to DR-12, the second review gave cases 6.1 to 6.4, and the review of the
-changed plan gave DR-13 to DR-17. The reviewers' figures come from short probes of their own
-(ideal clocks, and schematics or the extracted pump), so a failing case below stands in the
+changed plan gave DR-13 to DR-17. A review of the landed cells (main at 296fba8) gave DR-18 to
+DR-22, of which DR-18 has its row below. The reviewers' figures come from short probes of their
+own (ideal clocks, and schematics or the extracted pump), so a failing case below stands in the
 review's numbers unless a project run is named beside it.
 
 Each finding has one row. A row that names a key of ``signoff/pending`` stays open until that
@@ -188,6 +189,21 @@ Findings
        the pump bench left its step to ngspice (run J). With the drive-edge hand analysis and
        the SG13G2 rule script it took 1,414, and the project's tests alone 527 of their 600
        (run L). The top block is pending as design:budget:top_block.
+   * - DR-18
+     - The layout invariant check judged rings and N-taps on diffusion alone, so a rectifier's
+       guard ring with every contact removed, or an N-well whose only N-tap has no contact,
+       passed, while such a ring or tap ties nothing to its supply.
+     - medium
+     - A ring is closed and tied only when its diffusion is one closed loop and each of its
+       four sides (the straight runs between its corners) carries a contact that reaches
+       metal1, and a well is tapped only by an N-tap with such a contact (Layout checks, Guard
+       rings and Well taps).
+     - tests/test_layout_invariants.sh plants deliberate test bugs in copies of both kits'
+       built rbb_rectifier. The copies without any ring contact, without the contacts of each
+       side in turn, without the ring's mcons (SKY130) or Metal1 (SG13G2), and without the
+       N-tap's contacts all fail, and the unchanged copy and the built GDS of every cell pass
+       (75 cases, run M). The check of db38862 passes every one of those copies. The fault
+       guard_ring_removed is still caught (run M).
    * - 6.1
      - One branch transfer per decision is too weak at ss_cold. The schematic pump gives
        9.13 uA with both branches every 100 ns but 5.47 uA with one transfer per 100 ns,
@@ -225,7 +241,7 @@ Findings
 Runs
 ----
 
-Runs A to H are on SKY130, run I on SG13G2 and runs J to L on both. Runs G and H simulate the
+Runs A to H are on SKY130, run I on SG13G2 and runs J to M on both. Runs G and H simulate the
 schematic, and the other simulation runs use extracted netlists.
 
 .. list-table::
@@ -288,4 +304,10 @@ schematic, and the other simulation runs use extracted netlists.
      - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty, then
        ``/usr/bin/time bash tests/run_all.sh`` in it (doc/compute.md)
      - db5dc06
+     - 2026-12-25
+   * - M
+     - ``bash tests/run_all.sh`` (562 cases passed, 4 listed misses), then ``signoff run
+       signoff/rbbgen_sky130.toml -j 2`` and ``signoff run signoff/rbbgen_sg13g2.toml -j 2``
+       (both SIGNOFF OPEN, every fault caught)
+     - 55fa715
      - 2026-12-25

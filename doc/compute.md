@@ -111,6 +111,12 @@ SG13G2 copy alone 24), tests/test_layout_invariants.sh (52, and 135 before its s
 were checked in one KLayout process) and tests/test_add_extblock.sh (51). tests/test_pump_sizing.tcl
 takes 13.5 core-seconds, most of it the drive-edge model's runs of 0.1 to 0.4 s each, and
 tests/test_sg13g2_rules.sh 26 to 31 (per-script `/usr/bin/time` in a clone of e062a92 and on the tree of db5dc06,
-2026-12-25). The tests now leave 73 core-seconds of their budget, so the next test that runs a
-simulation or a KLayout start per case must batch, or an older one must shrink first.
+2026-12-25). The tests of db5dc06 left 73 core-seconds of their budget, so the next test that
+runs a simulation or a KLayout start per case must batch, or an older one must shrink first.
+
+The tests of 55fa715, with the ring and tap ties of the layout invariant check and their 23 cases
+batched into its one KLayout process, took 441 s user + 38 s system = 479 core-seconds (562 cases,
+4 listed misses, 7 min 51 s wall, `/usr/bin/time bash tests/run_all.sh` with the GDS built,
+2026-12-25, beside other jobs on the machine). tests/test_layout_invariants.sh took 23.6 and 25.6
+core-seconds in two runs with the ties and 25.5 and 27.9 in two runs of 296fba8 before them.
 

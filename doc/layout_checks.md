@@ -146,7 +146,7 @@ The small layouts and the copies are checked together in one KLayout process by
 would, because each KLayout start costs about 2.5 core-seconds. Two of them are also run on
 their own, and the batch's output must match theirs. With the GDS built, the whole script costs
 23.6 and 25.6 core-seconds in two runs with the ties and their 23 cases, against 25.5 and 27.9
-before (`/usr/bin/time`, commit db38862 and the same tree with the ties added, 2026-12-25).
+before them (`/usr/bin/time`, commits 8634544 and 296fba8, 2026-12-25).
 
 The sign-off configuration's fault guard_ring_removed deletes the ring's tap and contacts from
 the rbb_rectifier cell of `build/gds/sky130/rbb_rectifier.gds` in a copy of the project, and
