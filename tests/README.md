@@ -5,7 +5,7 @@
 and printed, and it does not fail the run.
 
 Inputs that the project writes itself lie in `tests/cases/`, one folder a test. Inputs taken
-from elsewhere would go in `tests/fixtures/`, which holds none at present. The planted faults
+from elsewhere go in `tests/fixtures/`, which is left out while there are none. The planted faults
 that `signoff run` applies lie in `tests/faults/`.
 
 | Script | What it covers | Inputs |
