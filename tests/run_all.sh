@@ -22,6 +22,7 @@ tests=(
   "bash tests/test_layout_invariants.sh"
   "bash tests/test_add_extblock.sh"
   "bash tests/test_sg13g2_rules.sh"
+  "bash tests/test_corner_crossings.sh"
 )
 misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
 
