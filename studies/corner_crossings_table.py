@@ -325,7 +325,7 @@ def write_table(kit_dir, kit, command, commit, date, cores, out_path):
         f"{' and '.join(f'{t:g}' for t in temps)} C and VDD {' and '.join(f'{v:g}' for v in vdds)} V. "
         "A corner lends only its process and passives, because the study sets temperature and supply. "
         f"The study took {core_seconds:.0f} core-seconds (user and system time of its signoff sim calls, "
-        f"extraction included) and {wall:.0f} s of wall time with -j {cores}, for {n_points} bench runs.",
+        f"extraction included) and {wall:.0f} s of wall time with -j {cores}, for {n_points} points.",
         "",
     ]
     if own_lists:
