@@ -2,9 +2,10 @@
 # Cases of the corner crossings study's reader
 set -u
 cd "$(dirname "$0")/.."
-fix=tests/fixtures/corner_crossings
-work=build/tests/corner_crossings
-rm -rf "$work"; mkdir -p "$work"
+fix=tests/cases/corner_crossings
+mkdir -p build/tests
+work=$(mktemp -d build/tests/corner_crossings.XXXXXX) || { echo "FAIL crossings_setup"; exit 1; }
+trap 'rm -rf "$work"' EXIT
 table() { python3 studies/corner_crossings_table.py "$@" 2>&1; }
 
 failed=0
@@ -100,7 +101,7 @@ variant no_values pump; rm "$work/no_values/call/so/spec/values.csv"; refuse no_
 variant sample_count offset_mismatch so/spec/values.csv '2s/sigma of 3 samples/sigma of 2 samples/'; refuse sample_count "not 3 samples"
 variant mismatch_line_missing offset_mismatch sim.out '/^offset ss_rc_high temp=85.0 vdd=1.26 mismatch:/d'; refuse mismatch_line_missing "no figure line at ss_rc_high temp=85 vdd=1.26"
 variant unknown_corner pump call.txt 's/^corners=.*/corners=tt_rc_nom,nokit_corner/'; refuse unknown_corner "corner nokit_corner is not in"
-variant no_config pump call.txt 's/^config=.*/config=tests\/fixtures\/corner_crossings\/none.toml/'; refuse no_config "cannot read .*none.toml"
+variant no_config pump call.txt 's/^config=.*/config=tests\/cases\/corner_crossings\/none.toml/'; refuse no_config "cannot read .*none.toml"
 
 # write_refused NAME: writing the table of $work/NAME must fail
 write_refused() {

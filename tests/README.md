@@ -13,6 +13,8 @@ that `signoff run` applies lie in `tests/faults/`.
 | `test_pump_sizing.tcl` | the pump's hand analysis (`analysis/pump_sizing.tcl`): each limit, both orders of a worst, garbled tables | written by the script |
 | `test_hand_vs_sim.sh` | the hand analysis against the schematic pump at ss_cold, both kits | `signoff sim` runs and copies of their decks |
 | `test_pump_windows.sh` | the pump bench's packet windows at two clock periods | `signoff sim` runs, made-up figure lines |
+| `test_pump_start.sh` | the pump bench's start check (vnw_start_mv): planted start errors just past and inside 10 mV, both signs, the worst in a first and in a later run | `signoff sim` runs of a copy of the bench with the deliberate test bug `tests/cases/pump_start_offset.patch` |
+| `test_pump_xmw2_half.sh` | the pump bench prints every figure at every SG13G2 corner with the well switch XMW2 halved, and which rows fail | a copy of the tree with the deliberate test bug `tests/cases/rectifier_xmw2_half_sg13g2.patch`, built and extracted |
 | `test_layout_build.sh` | the layout build's own input checks, both kits | copies of the tree with one edit each |
 | `test_faults_apply.sh` | each patch in `tests/faults/` applies exactly to the product | `tests/faults/` |
 | `test_divider_hand.sh` | the divider taps by hand against the divider bench | the schematic, `signoff sim` runs and edited copies |
@@ -24,3 +26,4 @@ that `signoff run` applies lie in `tests/faults/`.
 | `test_layout_invariants.sh` | the layout invariant check (`checks/check_layout.py`), both kits | layouts drawn by `invariant_cases.py`, copies of the built rectifiers with the deliberate test bugs of `invariant_plants.py`, and the built GDS |
 | `test_add_extblock.sh` | the EXTBlock fix-up (`layout/add_extblock.py`) | layouts drawn by `extblock_cases.py` |
 | `test_sg13g2_rules.sh` | the SG13G2 rule script (`checks/check_sg13g2_rules.py`) | layouts drawn by `sg13g2_rule_cases.py`, deliberate test bugs in `tests/cases/sg13g2_rules/`, and the built GDS |
+| `test_corner_crossings.sh` | the crossings study's reader (`studies/corner_crossings_table.py`): a missing, doubled or garbled point, run or row fails | captured `signoff sim` calls in `tests/cases/corner_crossings/` and edited copies |
