@@ -4,7 +4,8 @@ Design reviews: findings and coverage
 The plan of sourcewell was reviewed three times before and during the build. The design review
 of the plan gave DR-1 to DR-12, the second review gave cases 6.1 to 6.4, and the review of the
 changed plan gave DR-13 to DR-17. A review of the landed cells (main at 296fba8) gave DR-18 to
-DR-22, of which DR-18 has its row below. The reviewers' figures come from short probes of their
+DR-22, a review of the change that followed gave DR-23 to DR-27, and a random fault draw at that
+review left two survivors (Draw 1 and Draw 2). The reviewers' figures come from short probes of their
 own (ideal clocks, and schematics or the extracted pump), so a failing case below stands in the
 review's numbers unless a project run is named beside it.
 
@@ -159,8 +160,9 @@ Findings
      - high
      - One detector of VDD - VNW with a threshold of about 50 mV releases the header, then the
        clamp, then the pump.
-     - Open. Pending as design:bench:powerup and design:cell:rbb_clamp. The detector and the
-       pump bench's start from the lowest VNW it allows are not yet on ``signoff/pending``.
+     - Open. Pending as design:bench:powerup and design:cell:rbb_clamp. The pump bench starts
+       from VDD - 50 mV, the lowest VNW that the detector will allow (fwd_low_mv, 295.0 mV at
+       ss_cold, run N), and pump_fwd_range holds that start over the whole range.
    * - DR-15
      - At ss_cold with a 10 us ramp, the clamp's source on VDD forward-biased its own switched
        well by 278 mV (devices only) to 473 mV (300 fF of well capacitance to ground).
@@ -204,6 +206,106 @@ Findings
        N-tap's contacts all fail, and the unchanged copy and the built GDS of every cell pass
        (75 cases, run M). The check of db38862 passes every one of those copies. The fault
        guard_ring_removed is still caught (run M).
+   * - DR-19
+     - The extracted SKY130 pump's forward bias at ss_cold was 295.6 mV from VNW = VDD, 1.5 %
+       inside the 300 mV limit. Halving XCB alone gave 315.7 mV and halving XCA 287.0 mV, and a
+       start from VDD - 0.3 V gave 324.5 mV.
+     - high
+     - The pump bench runs the first lift from VNW = VDD - 50 mV, the lowest start that the
+       detector releases, beside the idle and EN-falling starts. The 30 mV margin from every
+       start and the branch asymmetry are the pump mend's.
+     - Open. The low start reads 295.0 mV at ss_cold and the idle start 295.7 mV (run N). The
+       270 mV aim is pending as design:pump:fwd_margin, and the worst start at ss_cold is in
+       pump_fwd_range.
+   * - DR-20
+     - The extracted SKY130 pump forward-biased a rectifier well by 357 to 386 mV at sf and
+       -40 C, off the locked corners, which hold sf only at 27 C.
+     - high
+     - The pump rows are repeated at every corner at -40 and 85 C and both supply limits as
+       range rows, and the crossings study runs every built cell there. The pump is mended in
+       the next step.
+     - Open. pump_fwd_range reads 371.7 to 387.3 mV at sf and sf_cold at -40 C (run N) and
+       stands on ``signoff/pending`` with its figure. The study (run P, doc/crossings.md) gives
+       every crossing.
+   * - DR-21
+     - The extracted SG13G2 pump at ss, -40 C and 0.945 V started VNW at -0.24 V instead of
+       VDD, because its operating point failed gmin and source stepping, and read 55 mV of
+       forward bias and 1,052 mV of stress against 945.
+     - high
+     - Every run of the pump bench starts from a stated state: an operating point with VNW held
+       at its level through 1 ohm gives the storage nodes, ``.ic`` sets them, and ``.nodeset``
+       guesses every storage and driver node. The bench prints vnw_start_mv, the largest error
+       of VNW at t = 0 against the stated start, and the rows pump_start and pump_start_range
+       fail a run more than 10 mV off. The wellload bench prints the same figure for its
+       release (rows well_load_start and well_load_start_range).
+     - The same point now reads 196.8 mV and 776.5 mV with vnw_start_mv = 0, and every crossing
+       of both kits starts within 10 mV (runs N, O and P). tests/test_pump_start.sh plants
+       errors of 8 to 11 mV of both signs, in both orders, and reads each back.
+   * - DR-22
+     - sram8x8_well drifted from the whole array off tt: 3.1 % and 3.5 % at fs and 85 C, 2.4 %
+       at fs, -40 C and 1.26 V, and 2.2 % at ss, 85 C and 1.26 V, against 2 %.
+     - medium
+     - None yet. The reduction is fitted at tt. It is refitted over the whole range, or its
+       error is carried into the regulation budget, with the regulation and start-up benches
+       that use it.
+     - Open. well_load_match_range reads up to 3.53 % at fs, 85 C, 1.26 V, 4 of 24 points
+       outside (run N), and stands on ``signoff/pending`` with its figure.
+   * - DR-23
+     - Started with its flying nodes and wells at VDD, the state that EN falling leaves, the
+       extracted SKY130 pump read 307.8 mV at ss_cold against 295.5 mV from the idle point, and
+       386 mV at sf, -40 C, 1.26 V.
+     - high
+     - The pump bench runs the first lift from the idle point, from the EN-falling state (set,
+       with the flying nodes and wells at VDD) and from VDD - 50 mV, and prints each start's
+       forward bias and stress. fwd_worst_mv and stress_worst_mv give the worst, read by
+       pump_fwd_range and pump_stress_range, while pump_fwd and pump_stress keep the idle
+       start. Only VNW is judged at the start.
+     - Open. fwd_fall_mv reads 307.8 mV at ss_cold and 386.2 mV at sf, -40 C, 1.26 V (run N),
+       in pump_fwd_range on ``signoff/pending``. The three starts cost about a third more than
+       one start (doc/pump.md, Bench).
+   * - DR-24
+     - A 2 x 2 sweep of the pump rows costs 20 runs a kit, and the capacitor fault would re-run
+       a swept row at every point.
+     - medium
+     - The range rows share their runs, because signoff runs each point of a bench once for
+       every row. The capacitor faults stay on the unswept pump_iout.
+     - doc/compute.md gives the measured sign-off runs of both kits with the range rows (runs N
+       and O) and the whole CI (run Q).
+   * - DR-25
+     - At sf, -40 C, 1.14 V with res and cap low the extracted SKY130 pump gave 6.978 uA against
+       6.9, and CI could not hold a passives crossing.
+     - high
+     - The SKY130 configuration has a sixth corner, sf_cold (sf, -40 C, 1.14 V, res and cap
+       low), where every row without a corner list holds.
+     - pump_iout reads 7.036 uA at sf_cold (run N), met by 2 %. The pump mend must keep it.
+   * - DR-26
+     - well_load_match is pinned to tt, so a tt sweep reads at most 1.59 % while fs reads 3.5 %.
+     - medium
+     - well_load_match_range holds at every corner with the temperature and supply sweep.
+     - As DR-22.
+   * - DR-27
+     - signoff's pending list works per row, so listing a swept pump_fwd would leave the locked
+       corners unjudged, and a sweep drops each corner's own temperature and supply.
+     - medium
+     - The present rows stay as they were and keep gating the locked points. pump_fwd keeps the
+       five locked corners as its list, because at sf_cold it would read 373.0 mV, and
+       pump_fwd_range judges sf_cold. Only range rows stand on ``signoff/pending``.
+     - Both configurations and ``signoff/pending`` (runs N and O): every present row is met.
+   * - Draw 1
+     - A random fault draw at review (seed 20261226, 10 faults over both kits) halved the SG13G2
+       well switch XMW2. The pump bench voided at sf ("no settled output"), so every pump row
+       read as an error.
+     - medium
+     - The bench never voids: a search that does not settle prints settle_err_pct, and the rows
+       pump_settle and pump_settle_range fail it.
+     - tests/test_pump_xmw2_half.sh builds the faulted copy and runs every corner: every figure
+       is printed, and pump_settle fails at sf (-1.10 % against 1 %). No other row fails, so
+       the fault is caught by the bench's own row only.
+   * - Draw 2
+     - The same draw made one inverter NMOS of the comparator 16 % narrower. No row moved.
+     - low
+     - None. The fault is harmless by the review's run.
+     - The review's run. It was not repeated here.
    * - 6.1
      - One branch transfer per decision is too weak at ss_cold. The schematic pump gives
        9.13 uA with both branches every 100 ns but 5.47 uA with one transfer per 100 ns,
@@ -241,7 +343,7 @@ Findings
 Runs
 ----
 
-Runs A to H are on SKY130, run I on SG13G2 and runs J to M on both. Runs G and H simulate the
+Runs A to H and N are on SKY130, runs I and O on SG13G2 and runs J to M, P and Q on both. Runs G and H simulate the
 schematic, and the other simulation runs use extracted netlists.
 
 .. list-table::
@@ -310,4 +412,20 @@ schematic, and the other simulation runs use extracted netlists.
        signoff/rbbgen_sky130.toml -j 2`` and ``signoff run signoff/rbbgen_sg13g2.toml -j 2``
        (both SIGNOFF OPEN, every fault caught)
      - 55fa715
+     - 2026-12-25
+   * - N
+     - ``signoff run signoff/rbbgen_sky130.toml -j 3`` (doc/pump.md, Extracted figures)
+     - NCOMMIT
+     - 2026-12-25
+   * - O
+     - ``signoff run signoff/rbbgen_sg13g2.toml -j 4`` (doc/pump.md, Extracted figures)
+     - OCOMMIT
+     - 2026-12-25
+   * - P
+     - ``bash studies/corner_crossings.sh all -j 6`` (doc/crossings.md)
+     - PCOMMIT
+     - 2026-12-25
+   * - Q
+     - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty (doc/compute.md)
+     - QCOMMIT
      - 2026-12-25

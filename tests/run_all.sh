@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# The project's own tests. Each test script prints one line per case, "PASS name" or
-# "FAIL name", and exits non-zero when a case failed. A case named in tests/misses is a
-# listed miss: it is still run and printed, and does not fail CI. A script that dies
-# without printing any case counts as one failed case, never as a pass.
+# The project's own tests
 set -u
 cd "$(dirname "$0")/.."
 tclsh_bin=$(command -v tclsh) || { echo "FAIL run_all: tclsh missing"; echo "0 passed, 1 failed"; exit 1; }
@@ -28,6 +25,7 @@ tests=(
 )
 misses=$(grep -v '^#' tests/misses 2>/dev/null | awk 'NF{print $1}')
 
+# A script that dies without printing any case counts as one failed case, never as a pass.
 pass=0; fail=0; listed=0
 mkdir -p build/tests
 for t in "${tests[@]}"; do

@@ -2,7 +2,8 @@
 
 `bash tests/run_all.sh` runs every test script below and prints one line a case, `PASS name` or
 `FAIL name`, then the counts. A case named in `tests/misses` is a listed miss: it is still run
-and printed, and it does not fail the run.
+and printed, and it does not fail the run. A script that exits without printing any case counts
+as one failed case.
 
 Inputs that the project writes itself lie in `tests/cases/`, one folder a test. Inputs taken
 from elsewhere go in `tests/fixtures/`, which is left out while there are none. The planted faults
