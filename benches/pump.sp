@@ -63,13 +63,13 @@ set t_first = "$&t"
 * both edges of the first period and the spikes after them
 let t = 0.55*tper
 set t_edge = "$&t"
-let t = 15*tper
+let t = 80*tper
 set t_held = "$&t"
-let t = 10*tper
+let t = 75*tper
 set t_from = "$&t"
-let t = 10.5*tper
+let t = 75.5*tper
 set t_half = "$&t"
-let t = 11*tper
+let t = 76*tper
 set t_to = "$&t"
 let t = 5*tper
 set t_settle = "$&t"
@@ -176,9 +176,12 @@ let st_a = max($st_low_v, stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(v
 set fwd_low_v = "$&fwd_a"
 set st_low_v = "$&st_a"
 
-* held at 1.5 VDD - 50 mV through 1 Ohm, read over periods 10 to 15
-* The first 10 periods start from a DC point with VNW forced to the holding level, which the
-* pump never passes through, so fwd_held and stress leave them out too.
+* held at 1.5 VDD - 50 mV through 1 Ohm, read over periods 75 to 80
+* The run starts from a DC point with VNW forced to the holding level, which the pump never
+* passes through, so fwd_held and stress leave out the first 75 periods too. At sf and -40 C a
+* well creeps up towards the lifted flying node with a time constant of about 18 periods, and
+* the current falls with it: 7.04 uA over periods 10 to 15, 6.81 uA over 55 to 60 and 6.79 uA
+* over 115 to 120 (sf_cold).
 let v = 1.5*vnom-0.05
 set level = "$&v"
 alterparam rhold=1
@@ -190,6 +193,7 @@ foreach node fa fb nwa nwb
   let s = v(xp.$node)
   alterparam ic_$node=$&s
 end
+
 reset
 tran $&tstepmax $t_held 0 $&tstepmax
 meas tran iout_c integ i(vm) from=$t_from to=$t_held
