@@ -63,13 +63,13 @@ set t_first = "$&t"
 * both edges of the first period and the spikes after them
 let t = 0.55*tper
 set t_edge = "$&t"
-let t = 80*tper
+let t = 15*tper
 set t_held = "$&t"
-let t = 75*tper
+let t = 10*tper
 set t_from = "$&t"
-let t = 75.5*tper
+let t = 10.5*tper
 set t_half = "$&t"
-let t = 76*tper
+let t = 11*tper
 set t_to = "$&t"
 let t = 5*tper
 set t_settle = "$&t"
@@ -176,12 +176,9 @@ let st_a = max($st_low_v, stresspk(v(xp.fa), v(xp.fb), v(xp.nwa), v(xp.nwb), v(v
 set fwd_low_v = "$&fwd_a"
 set st_low_v = "$&st_a"
 
-* held at 1.5 VDD - 50 mV through 1 Ohm, read over periods 75 to 80
+* held at 1.5 VDD - 50 mV through 1 Ohm, read over periods 10 to 15
 * The run starts from a DC point with VNW forced to the holding level, which the pump never
-* passes through, so fwd_held and stress leave out the first 75 periods too. At sf and -40 C a
-* well creeps up towards the lifted flying node with a time constant of about 18 periods, and
-* the current falls with it: 7.04 uA over periods 10 to 15, 6.81 uA over 55 to 60 and 6.79 uA
-* over 115 to 120 (sf_cold).
+* passes through, so fwd_held and stress leave out the first 10 periods too.
 let v = 1.5*vnom-0.05
 set level = "$&v"
 alterparam rhold=1
@@ -193,17 +190,37 @@ foreach node fa fb nwa nwb
   let s = v(xp.$node)
   alterparam ic_$node=$&s
 end
-
 reset
 tran $&tstepmax $t_held 0 $&tstepmax
+
+* Hold 80 periods and read the last 5 where the current still drifts. At sf and -40 C a well
+* creeps up towards the lifted flying node with a time constant of about 18 periods, and the
+* current falls with it: 7.04 uA over periods 10 to 15, 6.81 uA over 55 to 60 and 6.79 uA over
+* 115 to 120 at sf_cold. A drift above 0.1 % between periods 5 to 10 and 10 to 15 marks it.
+meas tran drift_c integ i(vm) from=$t_settle to=$t_from
+meas tran iout_c integ i(vm) from=$t_from to=$t_held
+let held_drift_pct = 100*(iout_c-drift_c)/iout_c
+set drift_v = "$&held_drift_pct"
+let held_periods = 15
+if abs(held_drift_pct) gt 0.1
+  let t = 80*tper
+  set t_held = "$&t"
+  let t = 75*tper
+  set t_from = "$&t"
+  let t = 75.5*tper
+  set t_half = "$&t"
+  let t = 76*tper
+  set t_to = "$&t"
+  reset
+  tran $&tstepmax $t_held 0 $&tstepmax
+  let held_periods = 80
+end
+set held_periods_v = "$&held_periods"
 meas tran iout_c integ i(vm) from=$t_from to=$t_held
 meas tran idd_c integ i(vdd) from=$t_from to=$t_held
-meas tran vhold_v avg v(vh) from=$t_from to=$t_held
-meas tran vdd_v avg v(vdd) from=$t_from to=$t_held
 * one branch transfer each: A in the first half of a period, B in the second
 meas tran ia_c integ i(vm) from=$t_from to=$t_half
 meas tran ib_c integ i(vm) from=$t_half to=$t_to
-meas tran window_peak max i(vm) from=$t_from to=$t_to
 meas tran window_edge_1 find i(vm) at=$t_from
 meas tran window_edge_2 find i(vm) at=$t_half
 meas tran window_edge_3 find i(vm) at=$t_to
@@ -219,12 +236,16 @@ end
 * the pump's current flows into VM's plus terminal, so i(vm) is positive
 let iout_ua = 1e6*iout_a
 let packet_mv = 1000*max(ia_c, ib_c)/cload
+let window = (time ge $t_from)*(time le $t_to)
+let window_peak = vecmax(i(vm)*window)
 let window_edge_pct = 100*max(max(abs(window_edge_1), abs(window_edge_2)), abs(window_edge_3))/window_peak
 let idd_ua = -1e6*idd_a
-let eff_pct = 100*iout_a*vhold_v/(-idd_a*vdd_v)
+let eff_pct = 100*iout_a*$level/(-idd_a*vnom)
 set fwdh_v = "$&fwdh"
 set sth_v = "$&sth"
-print iout_ua packet_mv window_edge_pct idd_ua eff_pct
+let held_drift_pct = $drift_v
+let held_periods = $held_periods_v
+print iout_ua packet_mv window_edge_pct idd_ua eff_pct held_drift_pct held_periods
 
 * settled output, open loop
 * The output settles in tens of microseconds at ss_cold, so it is not waited for. Instead VNW is
@@ -234,10 +255,10 @@ print iout_ua packet_mv window_edge_pct idd_ua eff_pct
 * twice in a row, the other end's current error is halved. Plain secant steps crawl along the
 * bent curve of a weak pump. At most 8 steps, stopping within 0.2 % of iload or with the
 * bracket under 0.5 mV.
-set v_lo = "$&vhold_v"
+set v_lo = "$level"
 let f = iout_a-iload
 set f_lo = "$&f"
-let v_next = vhold_v+(vtop-vhold_v)*2/3
+let v_next = $level+(vtop-$level)*2/3
 set v_hi = "$&vtop"
 set f_hi = 0
 set side = 0

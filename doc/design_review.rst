@@ -277,7 +277,11 @@ Findings
      - high
      - The SKY130 configuration has a sixth corner, sf_cold (sf, -40 C, 1.14 V, res and cap
        low), where every row without a corner list holds.
-     - pump_iout reads 7.036 uA at sf_cold (run N), met by 2 %. The pump mend must keep it.
+     - Open. With the wells settled the current at sf_cold is 6.794 uA, below 6.9 (run N).
+       The bench read 7.036 uA there before its held run grew from 15 to 80 periods, because
+       at sf and -40 C the wells settle with a time constant of about 18 periods (doc/pump.md,
+       Bench). pump_iout keeps the five locked corners, as pump_fwd does, and pump_iout_range
+       judges sf_cold and stands on ``signoff/pending`` with its figure.
    * - DR-26
      - well_load_match is pinned to tt, so a tt sweep reads at most 1.59 % while fs reads 3.5 %.
      - medium
@@ -287,9 +291,10 @@ Findings
      - signoff's pending list works per row, so listing a swept pump_fwd would leave the locked
        corners unjudged, and a sweep drops each corner's own temperature and supply.
      - medium
-     - The present rows stay as they were and keep gating the locked points. pump_fwd keeps the
-       five locked corners as its list, because at sf_cold it would read 373.0 mV, and
-       pump_fwd_range judges sf_cold. Only range rows stand on ``signoff/pending``.
+     - The present rows stay as they were and keep gating the locked points. pump_fwd and
+       pump_iout keep the five locked corners as their list, because at sf_cold they would read
+       357.7 mV and 6.794 uA, and pump_fwd_range and pump_iout_range judge sf_cold. Every other
+       row holds at sf_cold too. Only range rows stand on ``signoff/pending``.
      - Both configurations and ``signoff/pending`` (runs N and O): every present row is met.
    * - Draw 1
      - A random fault draw at review (seed 20261226, 10 faults over both kits) halved the SG13G2

@@ -178,6 +178,9 @@ def check_call(call_dir):
         if fig and fig.group(1) == plan["bench"]:
             _, corner, temp, vdd, mismatch, body = fig.groups()
             key = point_key(corner, temp, vdd)
+            # signoff shows the first 30 figures of a run, and the figure tables need all of them
+            if re.search(r" and \d+ more$", body):
+                raise StudyError(f"{call_dir}: the figure line at {corner} temp={temp} vdd={vdd} is cut short: {body[-40:]}")
             pairs = {}
             for item in body.split(", "):
                 pair = PAIR.match(item)

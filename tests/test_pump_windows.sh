@@ -96,7 +96,7 @@ echo "# copy with the old windows (2 us to 2.05 us to 2.1 us) at tper = $tper_ns
 copy_ok=1
 sed -E 's/^(meas tran ia_c integ i\(vm\)) from=\S+ to=\S+$/\1 from=2u to=2.05u/
         s/^(meas tran ib_c integ i\(vm\)) from=\S+ to=\S+$/\1 from=2.05u to=2.1u/
-        s/^(meas tran window_peak max i\(vm\)) from=\S+ to=\S+$/\1 from=2u to=2.1u/
+        s/^(let window = )\(time ge \S+\)\*\(time le \S+\)$/\1(time ge 2u)*(time le 2.1u)/
         s/^(meas tran window_edge_1 find i\(vm\)) at=\S+$/\1 at=2u/
         s/^(meas tran window_edge_2 find i\(vm\)) at=\S+$/\1 at=2.05u/
         s/^(meas tran window_edge_3 find i\(vm\)) at=\S+$/\1 at=2.1u/' benches/pump.sp > "$work/pump_old.sp"

@@ -57,16 +57,17 @@ for c in $corners; do
     point=$(python3 benches/corner_point.py $config $c) || { verdict xmw2_half_figures_$c no; continue; }
     log=$work/$c.txt
     (cd "$tree" && signoff sim $config pump --corner $c --samples 0 $point -j 1 --out "$work/$c" > "$log" 2>&1)
-    line=$(grep -E "^pump $c[ :]" "$log")
+    # read the run's own log, because signoff's figure line shows only the first 30 figures
+    runlog=$(ls "$work/$c"/spec/pump/*/run.log 2>/dev/null)
     ok=ok
-    if grep -q 'SIGNOFF ERROR' "$log" || [ "$(echo "$line" | grep -c .)" -ne 1 ]; then
-        echo "# $c: no single figure line; see the log below"
+    if grep -q 'SIGNOFF ERROR' "$log" || [ "$(echo "$runlog" | grep -c .)" -ne 1 ]; then
+        echo "# $c: no single run log; see the log below"
         tail -3 "$log" | sed 's/^/#   /'
         ok=no
     else
         shown=""
         for f in $figures; do
-            v=$(echo "$line" | grep -oE "(^|[ ,:])$f=[^, ]+" | sed -E "s/.*$f=//")
+            v=$(awk -v f="$f" '$1 == f && $2 == "=" { print $3 }' "$runlog")
             if [ "$(echo "$v" | grep -c .)" -eq 1 ] && is_num "$v"; then
                 shown="$shown $f=$v"
             else

@@ -56,7 +56,7 @@ extracted SG13G2 pump at ss, -40 C and 0.945 V failed gmin and source stepping a
 | Idle start, open loop into 200 pF and 5 uA | the operating point at VNW = VDD | 20 periods at 2 ns, the first 2 periods at 200 ps, the first 55 ns at 20 ps | fwd_open_mv, stress_mv |
 | EN-falling start | VNW, both flying nodes and both wells at VDD | the first 2 periods at 200 ps, the first 55 ns at 20 ps | fwd_fall_mv, stress_fall_mv |
 | Low start | the operating point at VNW = VDD - 50 mV, the lowest that the detector releases (DR-14) | as the EN-falling start | fwd_low_mv, stress_low_mv |
-| VNW held at 1.5 VDD - 50 mV through 1 ohm | the operating point there | 15 periods, read over the last 5 | iout_ua, packet_mv, idd_ua, eff_pct, fwd_held_mv, stress_mv |
+| VNW held at 1.5 VDD - 50 mV through 1 ohm | the operating point there | 15 periods, or 80 where the current drifts, read over the last 5 | iout_ua, packet_mv, idd_ua, eff_pct, fwd_held_mv, stress_mv, held_drift_pct, held_periods |
 | Settled output, at most 8 steps of false position | the operating point at each trial level | 7 periods each, read over the last 2 | vout_mv, ripple_mv, settle_err_pct, and the end of the idle start's open loop |
 | All runs | | | vnw_start_mv, fwd_worst_mv and stress_worst_mv |
 
@@ -85,6 +85,25 @@ with the step or the length changed, run by `ngspice -b` on 2026-12-25 with the 
 296fba8. The three starts cost about a third more than the one start before (10.5 against 7.9
 core-seconds at ss_cold on SKY130).
 
+The held run lasts 15 periods. Where its current drifts by more than 0.1 % between periods 5 to
+10 and 10 to 15 (held_drift_pct), it lasts 80 periods and is read over the last 5
+(held_periods prints which). The wells settle slowly when cold at sf. There the output switch's
+well creeps up towards the lifted flying node, whose peak the well switch XMW1 passes on each
+lift, while XMW2, with the flying node at VDD on its gate, barely conducts back to VNW. The
+well's reverse body bias then lowers the switch's current. At sf_cold (sf, -40 C, 1.14 V, res
+and cap low) the held current read over periods 10 to 15 was 7.036 uA, over 25 to 30 6.896 uA,
+over 55 to 60 6.807 uA and over 115 to 120 6.789 uA, while the well's mean rose from 1.725 to
+1.816 V, a time constant of about 18 periods. Every SKY130 point at -40 C with process sf lost
+3.3 to 3.5 % at 1.14 V and 0.2 % at 1.26 V between periods 15 and 120, and no other point at
+-40 C moved by more than 0.01 %. These figures come from copies of the run decks of `signoff sim
+signoff/rbbgen_sky130.toml pump` at each point, with the held run alone and its length changed,
+run by `ngspice -b` on 2026-12-25 with the cells of commit 296fba8. The bench itself now reads
+6.794 uA at sf_cold (drift -1.16 %) and 12.667 uA at sf, -40 C, 1.26 V (drift -0.60 %), as the
+120 periods do, and keeps 15 periods at ss_cold (drift 0.02 %, 8.258 uA). The settled output's
+search still reads each trial level after 5 periods, so at sf and -40 C its vout_mv and
+ripple_mv are read before the wells have settled. Neither is a row, but the forward bias and
+stress of its windows also count in fwd_mv and stress_mv.
+
 A search that does not converge prints settle_err_pct and the last level tried as vout_mv, and
 the row pump_settle fails it. No figure is left unprinted, so a fault fails a row and never
 voids the run. `tests/test_pump_xmw2_half.sh` halves the SG13G2 well switch XMW2 in a copy, the
@@ -92,8 +111,8 @@ case that voided the bench at sf in a fault draw, and checks that every corner p
 figure. `tests/test_pump_start.sh` plants known start errors in a copy of the bench and checks
 that vnw_start_mv reads each with its sign.
 
-At 100 ns the held run and the search take at most 7.1 us, and the starts 2.6 us more. packet_mv takes the larger charge of two half-period windows
-that start on the phase edges of period 10 of the held run (A in the first half, B in the
+At 100 ns the held run and the search take at most 15.1 us, and the starts 2.6 us more. packet_mv takes the larger charge of two half-period windows
+that start on the phase edges of the first period of the held run's window (A in the first half, B in the
 second). `tests/test_pump_windows.sh` runs the bench at tper = 200 ns and checks that each
 window holds half of iout x tper within 5 %, with the pump current at the window edges
 within 5 % of its peak. The old fixed windows (2 us to 2.05 us to 2.1 us) fail that check, because
