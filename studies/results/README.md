@@ -33,15 +33,17 @@ The script builds the GDS, runs each bench in its own `signoff sim` call in a fr
 
 ### Cost
 
-The first run, at commit 57c48b1 with -j 3, took these core-seconds (user and system time of the `signoff sim` calls, extraction included):
+The run of commit 9109dfd with -j 6 took 3,173 core-seconds on SKY130 (the mismatch call alone
+1,379, the pattern bench 600, the pump 472) and 1,012 on SG13G2, in 559 and 182 s of wall time.
+The first run, at commit 57c48b1 with the pump bench of one start and -j 3, took 3,002 and 671.
 
-| Kit | Calls | Bench runs | Core-seconds | Wall time with -j 3 |
-|---|---|---|---|---|
-| SKY130 | 8 | 800 (320 points, 480 mismatch samples) | 3,002 | 17 min |
-| SG13G2 | 1 | 44 | 671 | 4 min |
+### Runs
 
-The mismatch call alone takes 1,257 core-seconds and the pattern bench 710. The whole command for both kits took 3,676 core-seconds with the GDS check and the tables.
-
-### First run
-
-The first run used the pump bench before its start figures were added. On SKY130 pump_fwd misses at sf, -40 C at both supplies and with every passives set (356 to 364 mV, DR-20), and well_load_match misses at 11 points off tt (up to 3.53 % at fs, 85 C, 1.26 V, DR-22). On SG13G2 pump_stress misses at ss, -40 C, 0.945 V with nominal and wcs passives (1,055 and 1,058 mV). At those two points the initial operating point fails gmin stepping (DR-21), so their forward bias (59 and 62 mV) does not describe the pump either.
+The tables here are those of the run of commit 9109dfd, with the pump bench's three starts,
+its start check and its held run that grows where the current drifts. doc/crossings.md gives
+their summary. The first run, at commit 57c48b1, used the pump bench before those changes. It
+found the same SKY130 misses of pump_fwd and well_load_match, read pump_iout at sf, -40 C,
+1.14 V with the passives low as 6.978 uA, met, because its held run ended before the wells had
+settled (doc/pump.md, Bench), and on SG13G2 it read 1,055 and
+1,058 mV of stress at ss, -40 C, 0.945 V (nominal and wcs passives), because the initial
+operating point had failed gmin stepping there and started VNW at the wrong level (DR-21).
