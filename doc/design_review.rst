@@ -238,7 +238,7 @@ Findings
        of VNW at t = 0 against the stated start, and the rows pump_start and pump_start_range
        fail a run more than 10 mV off. The wellload bench prints the same figure for its
        release (rows well_load_start and well_load_start_range).
-     - The same point now reads 196.8 mV and 776.5 mV with vnw_start_mv = 0, and every crossing
+     - The same point now reads 196.8 mV and 783.4 mV with vnw_start_mv = 0 (run P), and every crossing
        of both kits starts within 10 mV (runs N, O and P). tests/test_pump_start.sh plants
        errors of 8 to 11 mV of both signs, in both orders, and reads each back.
    * - DR-22
@@ -261,8 +261,9 @@ Findings
        pump_fwd_range and pump_stress_range, while pump_fwd and pump_stress keep the idle
        start. Only VNW is judged at the start.
      - Open. fwd_fall_mv reads 307.8 mV at ss_cold and 386.2 mV at sf, -40 C, 1.26 V (run N),
-       in pump_fwd_range on ``signoff/pending``. The three starts cost about a third more than
-       one start (doc/pump.md, Bench).
+       in pump_fwd_range on ``signoff/pending``. The three starts take about a third more analysis
+       than one start, and the whole bench 10 to 12 s against 6 to 6.5 s at ss_cold on SKY130
+       (doc/compute.md).
    * - DR-24
      - A 2 x 2 sweep of the pump rows costs 20 runs a kit, and the capacitor fault would re-run
        a swept row at every point.
@@ -419,16 +420,16 @@ schematic, and the other simulation runs use extracted netlists.
      - 55fa715
      - 2026-12-25
    * - N
-     - ``signoff run signoff/rbbgen_sky130.toml -j 3`` (doc/pump.md, Extracted figures)
-     - NCOMMIT
+     - ``signoff run signoff/rbbgen_sky130.toml`` (doc/pump.md, Extracted figures; doc/compute.md)
+     - 625d28b
      - 2026-12-25
    * - O
-     - ``signoff run signoff/rbbgen_sg13g2.toml -j 4`` (doc/pump.md, Extracted figures)
-     - OCOMMIT
+     - ``signoff run signoff/rbbgen_sg13g2.toml`` (doc/pump.md, Extracted figures; doc/compute.md)
+     - 625d28b
      - 2026-12-25
    * - P
      - ``bash studies/corner_crossings.sh all -j 6`` (doc/crossings.md)
-     - PCOMMIT
+     - 9109dfd
      - 2026-12-25
    * - Q
      - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty (doc/compute.md)

@@ -120,3 +120,25 @@ batched into its one KLayout process, took 441 s user + 38 s system = 479 core-s
 2026-12-25, beside other jobs on the machine). tests/test_layout_invariants.sh took 23.6 and 25.6
 core-seconds in two runs with the ties and 25.5 and 27.9 in two runs of 296fba8 before them.
 
+
+## Range rows, three starts and the crossings
+
+The pump bench now runs three starts, an operating point before each run and, where the held
+current drifts, 80 held periods (doc/pump.md, Bench). The range rows add a temperature and supply
+sweep at every corner, and SKY130 has a sixth corner, sf_cold. signoff runs each point of a bench
+once for every row that asks for it, so the range rows share their runs.
+
+| Item | Measured | Run |
+|---|---|---|
+| Extracted pump bench at ss_cold, one run, SKY130 | 10.1 and 11.9 s against 5.9 and 6.5 s for the bench of 296fba8 | `ngspice -b` on the run deck of `signoff run signoff/rbbgen_sky130.toml` at commit 625d28b, and on a copy with the bench of 296fba8, twice each, with signoff's `.spiceinit`, 2026-12-25, no other load |
+| The same on SG13G2 | 18.7 and 20.5 s against 13.8 and 15.2 s | as above, with `signoff/rbbgen_sg13g2.toml` |
+| Where the SKY130 run goes | 4.0 s of analysis in the three starts against 3.0 s for the one start before; the rest is the operating point and the `reset` before each run, and the peak searches over the 20 ps runs | `rusage time` after each analysis in a copy of the same deck |
+| Pump runs in one sign-off | SKY130: 6 at the locked corners and sf_cold, 24 for the range rows, 5 for pump_cap_halved (pump_iout holds the five locked corners); SG13G2: 5, 20 and 5 | configurations of commit 625d28b |
+| Wellload runs in one SKY130 sign-off | 1 at tt and 24 for the range rows, about 2 core-seconds each | as above |
+| `signoff run signoff/rbbgen_sky130.toml` (8 cores) | 2 min 31 s wall; 956 s user + 31 s system = 987 core-seconds, 33 % of its 3,000 | `/usr/bin/time -v`, commit 625d28b, 2026-12-25, no other load |
+| `signoff run signoff/rbbgen_sg13g2.toml` (8 cores) | 1 min 57 s wall; 639 s user + 8 s system = 647 core-seconds, 22 % of its 3,000 | as above, run after the SKY130 run |
+| Corner crossings study (not in CI) | SKY130 3,173 core-seconds (480 mismatch runs 1,379, pattern 600, pump 472), SG13G2 1,012, with -j 6 | `bash studies/corner_crossings.sh all -j 6`, commit 9109dfd, 2026-12-25 (run P) |
+
+Before this change the SKY130 run took 518 core-seconds and the SG13G2 run 188 (commit ceb56bf,
+Sign-off runs of both kits). The range rows, the sixth corner and the longer bench bring the
+two to 1,634 core-seconds together.

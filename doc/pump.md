@@ -82,8 +82,10 @@ EN-falling start and 366, 361, 227 and 37 mV from the low start, and 30 to 38 mV
 period on. These comparisons are copies of the run decks of `signoff sim
 signoff/rbbgen_sky130.toml pump --corner ss_cold` and `--corner sf --at temp=-40 --at vdd=1.26`
 with the step or the length changed, run by `ngspice -b` on 2026-12-25 with the cells of commit
-296fba8. The three starts cost about a third more than the one start before (10.5 against 7.9
-core-seconds at ss_cold on SKY130).
+296fba8. The three starts take 4.0 s of analysis at ss_cold on SKY130 against 3.0 s for the one
+start before, and the whole bench 10 to 12 s against 6 to 6.5 s, because each run now starts
+with an operating point and a `reset` (doc/compute.md, Range rows, three starts and the
+crossings).
 
 The held run lasts 15 periods. Where its current drifts by more than 0.1 % between periods 5 to
 10 and 10 to 15 (held_drift_pct), it lasts 80 periods and is read over the last 5
@@ -314,6 +316,26 @@ Layout figures of the same runs: rbb_rectifier 210.8 / 217.7 um2, rbb_pump 5519.
 um2 with 395.7 / 160.4 fF of wiring. The SKY130 figures before the bench changed, at commit
 c6a0e50, are in doc/compute.md (Pump bench with ngspice's own step).
 
+With the three starts (runs N and O: `signoff run signoff/rbbgen_sky130.toml` and `signoff run
+signoff/rbbgen_sg13g2.toml`, commit 625d28b, 2026-12-25), the locked corners and the sixth
+SKY130 corner read as below. Each cell gives SKY130 / SG13G2. The figures that the table above
+also gives are unchanged within 0.2 % (the largest move, SG13G2 stress_mv at fs, 729.4 against
+728.3 mV).
+
+| Corner | iout_ua | fwd_mv (idle) | fwd_fall_mv | fwd_low_mv | stress_worst_mv | held_periods |
+|---|---|---|---|---|---|---|
+| tt | 17.66 / 12.90 | 251.1 / 152.6 | 250.8 / 152.6 | 248.3 / 153.9 | 1098 / 728 | 15 / 15 |
+| ss_cold | 8.258 / 8.041 | 295.7 / 185.7 | 307.8 / 185.1 | 295.0 / 178.8 | 1049 / 713 | 15 / 15 |
+| ff_hot | 24.94 / 16.26 | 202.3 / 133.5 | 202.3 / 133.5 | 202.4 / 134.5 | 1140 / 749 | 15 / 15 |
+| sf | 17.26 / 11.94 | 275.1 / 164.3 | 279.5 / 164.3 | 278.7 / 164.5 | 1098 / 729 | 15 / 15 |
+| fs | 15.18 / 13.57 | 237.4 / 160.2 | 237.5 / 160.2 | 237.5 / 167.0 | 1099 / 729 | 15 / 15 |
+| sf_cold (SKY130) | 6.794 | 357.7 | 373.0 | 362.1 | 1008 | 80 |
+
+On SKY130 the EN-falling start is the worst at ss_cold (307.8 mV, over the limit) and at
+sf_cold, and the low start is no worse than the idle start at ss_cold (295.0 against 295.7 mV),
+although DR-14 found 324.5 mV from VDD - 0.3 V. On SG13G2 every start stays under 200 mV. Over
+the whole range the crossings give the rest (doc/crossings.md).
+
 Wire resistance was checked once against capacitance only (parasitics "rc" on rbb_pump, a copy
 at commit 5e38312, before the driver and well-switch change, 2026-12-24): at ss_cold iout
 10.693 against 10.756 uA (c), fwd 450.5 against 454.1 mV; at ff_hot packet 6.495 against
@@ -331,6 +353,7 @@ resistance matter less, but it was not repeated on c6a0e50.
 - The split-capacitor fallback is not built; the extracted window is open on both kits (SKY130
   8.26 uA at ss_cold and 6.25 mV at ff_hot; SG13G2 8.04 uA and 4.08 mV), so it is not needed
   (pending design:review:6.4).
-- The open-loop start from the lowest VNW that the detector allows (DR-14) is not in the bench
-  yet (pending design:bench:pump_low_start). On SKY130 the forward-bias margin at ss_cold from
-  VNW = VDD is 4.4 mV.
+- On SKY130 the forward bias misses 300 mV at sf and -40 C from every start and at ss and
+  -40 C from the EN-falling start, and the current misses 6.9 uA at sf_cold once the wells have
+  settled (pending rbbgen_sky130:spec:pump_fwd_range and pump_iout_range, and
+  design:pump:fwd_margin for the 270 mV aim of DR-19). The pump is mended in the next step.
