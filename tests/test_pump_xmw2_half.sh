@@ -46,23 +46,33 @@ else
 fi
 
 # build the faulted pump; its layout reads the device sizes from the schematic
+# The layout checks are left out: the copy is built only to be extracted.
 echo "# building the SG13G2 pump of the copy"
-(cd "$tree" && make build/gds/sg13g2/rbb_pump.gds > "$work/build.log" 2>&1) \
+(cd "$tree" && make CHECK_LAYOUT=": " CHECK_SG13G2=": " build/gds/sg13g2/rbb_pump.gds > "$work/build.log" 2>&1) \
     || { tail -5 "$work/build.log"; fail_all "the faulted pump did not build"; }
 
-# run every corner at its own point, so that the range rows add no sweep
-missed=""
+# Run the five corners in one call of a configuration without the range rows, which would add
+# their sweep, so that the copy is extracted once.
+python3 - "$tree/$config" "$tree/signoff/xmw2_half.toml" <<'PY' || fail_all "the configuration could not be copied"
+import re, sys
+text = open(sys.argv[1]).read()
+blocks = re.split(r"\n(?=\[\[)", text)
+kept = [b for b in blocks if not (b.startswith("[[spec]]") and re.search(r"^at = ", b, re.M))]
+if len(kept) == len(blocks):
+    sys.exit("no range row found")
+open(sys.argv[2], "w").write("\n".join(kept) + "\n")
+PY
+echo "# pump bench on the extracted copy at $corners"
+log=$work/sim.txt
+(cd "$tree" && signoff sim signoff/xmw2_half.toml pump --corner "$(echo $corners | tr ' ' ,)" --samples 0 -j 1 --out "$work/sim" > "$log" 2>&1)
+grep -q 'SIGNOFF ERROR' "$log" && { tail -3 "$log" | sed 's/^/#   /'; }
+
+# every corner's run log must hold every figure; signoff's figure line shows only the first 30
 for c in $corners; do
-    echo "# pump bench on the extracted copy at $c"
-    point=$(python3 benches/corner_point.py $config $c) || { verdict xmw2_half_figures_$c no; continue; }
-    log=$work/$c.txt
-    (cd "$tree" && signoff sim $config pump --corner $c --samples 0 $point -j 1 --out "$work/$c" > "$log" 2>&1)
-    # read the run's own log, because signoff's figure line shows only the first 30 figures
-    runlog=$(ls "$work/$c"/spec/pump/*/run.log 2>/dev/null)
+    runlog=$work/sim/spec/pump/$c/run.log
     ok=ok
-    if grep -q 'SIGNOFF ERROR' "$log" || [ "$(echo "$runlog" | grep -c .)" -ne 1 ]; then
-        echo "# $c: no single run log; see the log below"
-        tail -3 "$log" | sed 's/^/#   /'
+    if grep -q 'SIGNOFF ERROR' "$log" || [ ! -s "$runlog" ]; then
+        echo "# $c: no run log"
         ok=no
     else
         shown=""
@@ -78,14 +88,13 @@ for c in $corners; do
         echo "# $c:$shown"
     fi
     verdict xmw2_half_figures_$c $ok
-    missed="$missed$(sed -n "s/^row \([a-z_0-9]*\), missed: \(.*\)$/# missed at $c: \1 \2/p" "$log")
-"
 done
+missed=$(sed -n "s/^row \([a-z_0-9]*\), missed: \(.*\)$/# missed: \1 \2/p" "$log")
 
 # report the rows that the fault breaks; none means the fault passes unseen
 echo "# rows that the halved XMW2 fails:"
-printf '%s' "$missed" | grep . || echo "#   none"
-if printf '%s' "$missed" | grep -q .; then
+[ -n "$missed" ] && echo "$missed" || echo "#   none"
+if [ -n "$missed" ]; then
     verdict xmw2_half_caught ok
 else
     verdict xmw2_half_caught no
