@@ -190,7 +190,9 @@ Findings
        1,382 core-seconds before the SG13G2 configuration (run F) and 1,148 with both kits, after
        the pump bench left its step to ngspice (run J). With the drive-edge hand analysis and
        the SG13G2 rule script it took 1,414, and the project's tests alone 527 of their 600
-       (run L). The top block is pending as design:budget:top_block.
+       (run L). With the range rows, the sixth SKY130 corner and the three-start pump bench it
+       took 2,141, with 987 and 647 for the two sign-off runs and 612 for the tests, 12 over their
+       share (runs N, O and Q). The top block is pending as design:budget:top_block.
    * - DR-18
      - The layout invariant check judged rings and N-taps on diffusion alone, so a rectifier's
        guard ring with every contact removed, or an N-well whose only N-tap has no contact,
@@ -433,5 +435,5 @@ schematic, and the other simulation runs use extracted netlists.
      - 2026-12-25
    * - Q
      - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty (doc/compute.md)
-     - QCOMMIT
+     - c375dfe
      - 2026-12-25

@@ -7,13 +7,15 @@ root=$(pwd)
 patch_file=tests/cases/pump_start_offset.patch
 corner=tt
 tolerance_mv=0.2
-# case: start_off held_off (V) and the vnw_start_mv that the bench must print
-plan="start_just_past_high 0.011 0 11
-start_just_past_low -0.011 0 -11
-start_just_inside 0.009 0 9
-start_worst_later_run 0.004 -0.008 -8
-start_worst_first_run -0.008 0.004 -8
-start_worst_later_positive -0.004 0.008 8"
+# case: plant index, and the vnw_start_mv that the bench must print (the patch sets the errors:
+# 11, -11 and 9 mV in the start runs, then 4 and -8, -8 and 4, -4 and 8 mV in the start and the
+# held runs)
+plan="start_just_past_high 1 11
+start_just_past_low 2 -11
+start_just_inside 3 9
+start_worst_later_run 4 -8
+start_worst_first_run 5 -8
+start_worst_later_positive 6 8"
 cases="pump_start_patch_applies $(echo "$plan" | awk '{print "pump_" $1}')"
 
 failed=0
@@ -45,25 +47,24 @@ sed 's#^deck = "benches/pump.sp"$#deck = "'"$work"'/benches/pump.sp"#' signoff/r
 grep -q "^deck = \"$work/benches/pump.sp\"$" "$work/config.toml" || fail_all "the configuration copy does not name the copied bench"
 point=$(python3 benches/corner_point.py signoff/rbbgen_sky130.toml $corner) || fail_all "no point for $corner"
 
-# run every case at once, one core each, on the schematic
+# run every case in one call on the schematic, one core a run
 echo "# running $(echo "$plan" | wc -l) copies of the bench on the schematic at $corner"
-while read -r name start held _; do
-    signoff sim "$work/config.toml" pump --schematic --corner $corner --samples 0 $point \
-        --at start_off=$start --at held_off=$held -j 1 --out "$work/$name" > "$work/$name.txt" 2>&1 &
-done <<< "$plan"
-wait
+signoff sim "$work/config.toml" pump --schematic --corner $corner --samples 0 $point \
+    --at plant=$(echo "$plan" | awk '{print $2}' | paste -sd,) -j 6 --out "$work/sim" > "$work/sim.txt" 2>&1
 
-# each printed start error must match the planted one, with its sign
-while read -r name start held want; do
-    # read the run's own log, because signoff's figure line shows only the first 30 figures
-    got=$(cat "$work/$name"/spec/pump/*/run.log 2>/dev/null | awk '$1 == "vnw_start_mv" && $2 == "=" { print $3 }')
+# each printed start error must match the planted one, with its sign; signoff's figure line shows
+# only the first 30 figures, so the run's own log is read
+while read -r name index want; do
+    logs=$(ls "$work"/sim/spec/pump/${corner}_plant_${index}[._]*/run.log 2>/dev/null)
+    got=""
+    [ "$(echo "$logs" | grep -c .)" -eq 1 ] && got=$(awk '$1 == "vnw_start_mv" && $2 == "=" { print $3 }' "$logs")
     if [ "$(echo "$got" | grep -c .)" -eq 1 ] && is_num "$got" \
         && awk -v g="$got" -v w="$want" -v t="$tolerance_mv" 'BEGIN { d = g - w; exit !(d <= t && -d <= t) }'; then
         echo "# $name: vnw_start_mv = $got, planted $want"
         verdict pump_$name ok
     else
         echo "# $name: vnw_start_mv '$got', planted $want; see the log below"
-        tail -3 "$work/$name.txt" | sed 's/^/#   /'
+        tail -3 "$work/sim.txt" | sed 's/^/#   /'
         verdict pump_$name no
     fi
 done <<< "$plan"

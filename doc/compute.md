@@ -142,3 +142,21 @@ once for every row that asks for it, so the range rows share their runs.
 Before this change the SKY130 run took 518 core-seconds and the SG13G2 run 188 (commit ceb56bf,
 Sign-off runs of both kits). The range rows, the sixth corner and the longer bench bring the
 two to 1,634 core-seconds together.
+
+| Whole CI with the range rows, `.ci/run` on a fresh clone, HOME empty | Wall time | Core-seconds | Share of 6,600 |
+|---|---|---|---|
+| tests (614 cases, 4 listed misses), both kits' GDS and both `signoff run`, each SIGNOFF OPEN with every fault caught | 13 min 54 s | 2,057 user + 84 system = 2,141 | 32 % |
+
+Timed with `/usr/bin/time -v bash .ci/run` in a clone of commit c375dfe beside the project, with
+HOME empty and CI=true, 2026-12-25, ended 14:01 UTC, no other load (run Q).
+
+The project's tests alone took 567 s user + 45 s system = 612 core-seconds in the same clone
+after its CI run (614 cases, 4 listed misses, 9 min 37 s wall, `/usr/bin/time -v bash
+tests/run_all.sh`, HOME empty, 2026-12-25). That is 12 over the 600 that the plan gives the
+tests. The two new pump tests take most of the rise: tests/test_pump_xmw2_half.sh builds,
+extracts and runs the faulted SG13G2 pump at its five corners (108 core-seconds), and
+tests/test_pump_start.sh runs six short copies of the bench (22 core-seconds after the change
+below). The whole CI stays at 32 % of its 6,600. After this run the start test's six copies were
+merged into one `signoff sim` call, which saved about 2 core-seconds; the larger older tests
+(tests/test_layout_build.sh with 113 Magic runs, tests/test_offset_ramp.sh) are where the next
+saving must come from.

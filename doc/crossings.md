@@ -63,7 +63,8 @@ core-seconds on SKY130 (1,379 of them the 480 mismatch runs) and 1,012 on SG13G2
 On SKY130 the pump forward-biases its wells past 300 mV wherever the process is sf at -40 C,
 from every start and with every passives setting (356 to 364 mV from the idle start, 370 to
 387 mV from the EN-falling start). At ss and -40 C only the EN-falling start misses (307.7 to
-312.9 mV), and the idle start keeps its 4.3 mV margin (295.7 mV). The current misses only at sf,
+312.9 mV), and the idle start keeps its 4.3 mV margin (295.7 mV). At tt, -40 C and 1.26 V the
+EN-falling start reads 299.2 mV, 0.8 mV inside the limit. The current misses only at sf,
 -40 C, 1.14 V with the passives low, the sixth corner, where the settled wells cost 3.5 % of it
 (DR-25). The reduced well load misses at fs at 85 C at both supplies, fs at -40 C and 1.26 V and
 ss at 85 C and 1.26 V, whatever the passives (DR-22). Every other row of every built cell is met
