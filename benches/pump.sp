@@ -178,7 +178,7 @@ set st_low_v = "$&st_a"
 
 * held at 1.5 VDD - 50 mV through 1 Ohm, read over periods 10 to 15
 * The run starts from a DC point with VNW forced to the holding level, which the pump never
-* passes through, so fwd_held and stress leave out the first 10 periods too.
+* passes through, so fwd_held and stress leave out the periods before the read window too.
 let v = 1.5*vnom-0.05
 set level = "$&v"
 alterparam rhold=1
@@ -213,10 +213,10 @@ if abs(held_drift_pct) gt 0.1
   set t_to = "$&t"
   reset
   tran $&tstepmax $t_held 0 $&tstepmax
+  meas tran iout_c integ i(vm) from=$t_from to=$t_held
   let held_periods = 80
 end
 set held_periods_v = "$&held_periods"
-meas tran iout_c integ i(vm) from=$t_from to=$t_held
 meas tran idd_c integ i(vdd) from=$t_from to=$t_held
 * one branch transfer each: A in the first half of a period, B in the second
 meas tran ia_c integ i(vm) from=$t_from to=$t_half

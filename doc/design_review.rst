@@ -242,7 +242,8 @@ Findings
        release (rows well_load_start and well_load_start_range).
      - The same point now reads 196.8 mV and 783.4 mV with vnw_start_mv = 0 (run P), and every crossing
        of both kits starts within 10 mV (runs N, O and P). tests/test_pump_start.sh plants
-       errors of 8 to 11 mV of both signs, in both orders, and reads each back.
+       errors of 8 to 11 mV of both signs, in both orders, and reads each back, and
+       tests/test_wellload_start.sh does the same for the wellload bench.
    * - DR-22
      - sram8x8_well drifted from the whole array off tt: 3.1 % and 3.5 % at fs and 85 C, 2.4 %
        at fs, -40 C and 1.26 V, and 2.2 % at ss, 85 C and 1.26 V, against 2 %.

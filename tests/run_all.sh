@@ -10,6 +10,7 @@ tests=(
   "bash tests/test_pump_windows.sh"
   "bash tests/test_pump_start.sh"
   "bash tests/test_pump_xmw2_half.sh"
+  "bash tests/test_wellload_start.sh"
   "bash tests/test_layout_build.sh"
   "bash tests/test_faults_apply.sh"
   "bash tests/test_divider_hand.sh"

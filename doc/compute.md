@@ -160,3 +160,5 @@ below). The whole CI stays at 32 % of its 6,600. After this run the start test's
 merged into one `signoff sim` call, which saved about 2 core-seconds; the larger older tests
 (tests/test_layout_build.sh with 113 Magic runs, tests/test_offset_ramp.sh) are where the next
 saving must come from.
+tests/test_wellload_start.sh, added after that run with the wellload bench's own start
+check, takes 9.5 core-seconds more (`/usr/bin/time`, 2026-12-25).

@@ -16,6 +16,7 @@ that `signoff run` applies lie in `tests/faults/`.
 | `test_pump_windows.sh` | the pump bench's packet windows at two clock periods | `signoff sim` runs, made-up figure lines |
 | `test_pump_start.sh` | the pump bench's start check (vnw_start_mv): planted start errors just past and inside 10 mV, both signs, the worst in a first and in a later run | `signoff sim` runs of a copy of the bench with the deliberate test bug `tests/cases/pump_start_offset.patch` |
 | `test_pump_xmw2_half.sh` | the pump bench prints every figure at every SG13G2 corner with the well switch XMW2 halved, and which rows fail | a copy of the tree with the deliberate test bug `tests/cases/rectifier_xmw2_half_sg13g2.patch`, built and extracted |
+| `test_wellload_start.sh` | the wellload bench's start check (vnw_start_mv): the larger of two planted well errors in either order, and errors just past and inside 10 mV | `signoff sim` runs of a copy of the bench with the deliberate test bug `tests/cases/wellload_start_offset.patch` |
 | `test_layout_build.sh` | the layout build's own input checks, both kits | copies of the tree with one edit each |
 | `test_faults_apply.sh` | each patch in `tests/faults/` applies exactly to the product | `tests/faults/` |
 | `test_divider_hand.sh` | the divider taps by hand against the divider bench | the schematic, `signoff sim` runs and edited copies |
