@@ -245,6 +245,16 @@ proc cell::mos {name kind cellname x y {anchor centre} {flip 0}} {
     return [prim::mos $name $kind [dict get $d w] [dict get $d l] [dict get $d nf] $x $y $anchor $flip]
 }
 
+# cell::kind CELL NAME: the primitive kind (nfet, pfet, pfet_lvt) of instance NAME's model in CELL's
+# schematic, looked up in the kit table.
+proc cell::kind {cellname inst} {
+    set model [dict get [dev $cellname $inst] model]
+    foreach kind {nfet pfet pfet_lvt} {
+        if {[kit::has dev,$kind] && [kit::get dev,$kind] eq $model} { return $kind }
+    }
+    error "$cellname $inst: model $model is no device of the kit table"
+}
+
 # cell::mos_extent NAME KIND CELL: prim::mos_extent with the sizes of instance NAME in CELL's schematic.
 proc cell::mos_extent {name kind cellname} {
     set d [dev $cellname $name]

@@ -32,7 +32,8 @@ proc cell::rbb_rectifier {} {
     set top 0.0
     set bot 0.0
     foreach d {XMW1 XMO XMW2} {
-        lassign [cell::mos_extent $d pfet rbb_rectifier] -> -> b t
+        set kind($d) [cell::kind rbb_rectifier $d]
+        lassign [cell::mos_extent $d $kind($d) rbb_rectifier] -> -> b t
         set top [expr {max($top, $t)}]
         set bot [expr {max($bot, $b)}]
     }
@@ -46,10 +47,10 @@ proc cell::rbb_rectifier {} {
     # their extents (straps included), whatever sizes the schematic gives; each is placed by
     # its column 0, which sits the same distance right of its extent's left edge
     set gap 1.3
-    set w1 [cell::mos XMW1 pfet rbb_rectifier 0.0 0.0 col0]
+    set w1 [cell::mos XMW1 $kind(XMW1) rbb_rectifier 0.0 0.0 col0]
     set off [expr {0.0 - [lindex [dict get $w1 box] 0]}]
-    set mo [cell::mos XMO  pfet rbb_rectifier [kit::snap [expr {[lindex [dict get $w1 box] 2] + $gap + $off}]] 0.0 col0]
-    set w2 [cell::mos XMW2 pfet rbb_rectifier [kit::snap [expr {[lindex [dict get $mo box] 2] + $gap + $off}]] 0.0 col0]
+    set mo [cell::mos XMO $kind(XMO) rbb_rectifier [kit::snap [expr {[lindex [dict get $w1 box] 2] + $gap + $off}]] 0.0 col0]
+    set w2 [cell::mos XMW2 $kind(XMW2) rbb_rectifier [kit::snap [expr {[lindex [dict get $mo box] 2] + $gap + $off}]] 0.0 col0]
 
     # XMO: D=FLY (a, up), S=VNW (b, down), G=GATE (up)
     set a [dict get $mo a]
