@@ -68,6 +68,29 @@ def slow_lift(text):
     return lines_map(text, change)
 
 
+def scaled(roles, factor, length=None):
+    # rectifier devices of ROLES at FACTOR times their width, junctions included, or at LENGTH
+    def change(line, m):
+        x, d, g, s, b, model, geo, w, l = m.groups()
+        if role(d, g, s, b) not in roles:
+            return [line]
+        geo = ' '.join(f"{k}={float(v) * factor:g}" for k, v in (kv.split('=') for kv in geo.split()))
+        return [f'{x} {d} {g} {s} {b} {model} {geo} w={float(w) * factor:g} l={length or l}']
+    return lambda text: lines_map(text, change)
+
+
+def second_stage(kind, factor):
+    # the driver's second stage, NMOS pull-down or PMOS pull-up, at FACTOR times its width
+    def change(line, m):
+        x, d, g, s, b, model, geo, w, l = m.groups()
+        rail = 'VSS' if kind == 'nfet' else 'VDD'
+        if kind in model and g in ('da', 'db') and rail in (d, s) and {d, s} & {'ba', 'bb'}:
+            geo = ' '.join(f"{k}={float(v) * factor:g}" for k, v in (kv.split('=') for kv in geo.split()))
+            return [f'{x} {d} {g} {s} {b} {model} {geo} w={float(w) * factor:g} l={l}']
+        return [line]
+    return lambda text: lines_map(text, change)
+
+
 def stress_other_gate(deck):
     # a follower gated by the other flying node adds its gate-to-well voltage to the stress
     old = 'max(abs(nwa-fa), abs(nwb-fb))'
@@ -87,6 +110,12 @@ ATTEMPTS = {
     'lvt_mw1': ('MW1 low-threshold', low_threshold({'mw1'}), None),
     'lvt_mw': ('MW1 and MW2 low-threshold', low_threshold({'mw1', 'mw2'}), None),
     'lvt_all': ('XMO, MW1 and MW2 low-threshold', low_threshold({'mo', 'mw1', 'mw2'}), None),
+    # variants around the chosen mend, run on its own extraction (--commit of the mend)
+    'mo_wide': ('XMO 1.5 times as wide', scaled({'mo'}, 1.5), None),
+    'mo_long': ('XMO at L=0.5', scaled({'mo'}, 1.0, '0.5'), None),
+    'mw_narrow': ('MW1 and MW2 a third as wide', scaled({'mw1', 'mw2'}, 1 / 3), None),
+    'drive_n_weak': ('second stage NMOS at two thirds of its width', second_stage('nfet', 2 / 3), None),
+    'drive_p_strong': ('second stage PMOS at four thirds of its width', second_stage('pfet', 4 / 3), None),
 }
 
 
@@ -133,7 +162,8 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('out', help='the --out folder of signoff sim ... pump')
     ap.add_argument('-j', type=int, default=1)
-    ap.add_argument('--attempts', default=','.join(ATTEMPTS))
+    ap.add_argument('--attempts', default=','.join(list(ATTEMPTS)[:8]))
+    ap.add_argument('--points', help='run folders to run, comma-separated (default: every one)')
     args = ap.parse_args()
     runs = os.path.join(args.out, 'spec', 'pump')
     init = os.path.join(args.out, 'spice')
@@ -150,11 +180,18 @@ def main():
         with open(os.path.join(runs, point, 'run.sp')) as f:
             body = f.read().split('\n', 1)[1]
         decks.setdefault(body, []).append(point)
+    if args.points:
+        chosen = args.points.split(',')
+        unknown = [p for p in chosen if not any(p in names for names in decks.values())]
+        if unknown:
+            raise SystemExit(f'pump_mend_attempts: no run folder {", ".join(unknown)}')
+        decks = {body: [n for n in names if n in chosen] for body, names in decks.items()}
+        decks = {body: names for body, names in decks.items() if names}
     points = [names[0] for names in decks.values()]
     alias = {name: names[0] for names in decks.values() for name in names}
-    for corner in LOCKED:
-        if corner not in alias:
-            raise SystemExit(f'pump_mend_attempts: no run of the locked corner {corner}')
+    locked = [c for c in LOCKED if c in alias]
+    if not args.points and len(locked) != len(LOCKED):
+        raise SystemExit('pump_mend_attempts: a locked corner has no run')
 
     work = tempfile.mkdtemp(prefix='pump_mend_')
     print(f'# {len(points)} runs an attempt in {work}', file=sys.stderr)
@@ -169,7 +206,7 @@ def main():
         for p in every:
             print(f'| {p} | ' + ' | '.join(f'{res[p][k]:.2f}' for k in KEYS) + ' |')
         fwd = worst(res, 'fwd_worst_mv', every, max)
-        fwd_locked = worst(res, 'fwd_worst_mv', LOCKED, max)
+        fwd_locked = worst(res, 'fwd_worst_mv', locked, max) if locked else (float('nan'), 'none')
         stress = worst(res, 'stress_worst_mv', every, max)
         iout = worst(res, 'iout_ua', every, min)
         packet = worst(res, 'packet_mv', every, max)

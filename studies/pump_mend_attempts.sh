@@ -3,16 +3,18 @@
 set -u
 cd "$(dirname "$0")/.."
 
-usage() { echo "usage: bash studies/pump_mend_attempts.sh [-j N] [--commit REV] [--attempts A,B,...]"; exit 2; }
+usage() { echo "usage: bash studies/pump_mend_attempts.sh [-j N] [--commit REV] [--attempts A,B,...] [--points P,Q,...]"; exit 2; }
 jobs=1
 commit=f7d990b
 attempts=""
+points=""
 while [ $# -gt 0 ]; do
   [ $# -ge 2 ] || usage
   case $1 in
     -j) [[ $2 =~ ^[1-9][0-9]*$ ]] || usage; jobs=$2 ;;
     --commit) commit=$2 ;;
     --attempts) attempts=$2 ;;
+    --points) points=$2 ;;
     *) usage ;;
   esac
   shift 2
@@ -36,4 +38,4 @@ grep -q '^Not a sign-off' "$copy/sim.txt" || { echo "pump_mend_attempts: signoff
 
 # each attempt edits copies of those runs' netlists
 echo "# studies/pump_mend_attempts.py, $jobs at a time"
-python3 studies/pump_mend_attempts.py "$out" -j "$jobs" ${attempts:+--attempts $attempts}
+python3 studies/pump_mend_attempts.py "$out" -j "$jobs" ${attempts:+--attempts $attempts} ${points:+--points $points}
