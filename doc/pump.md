@@ -8,7 +8,9 @@ The same topology is drawn on both kits from the same scripts. The cells are
 `cells/sky130/rbb_pump.spice` and `cells/sg13g2/rbb_pump.spice` with their rectifiers, the
 layout is `layout/rbb_pump.tcl` and `layout/rbb_rectifier.tcl` from the primitives in `prims/`
 and the kit tables (doc/layout.md, Two kits), and both configurations run the one bench
-`benches/pump.sp`.
+`benches/pump.sp`. On SKY130 the rectifier's three PMOS are low-threshold devices
+(pfet_01v8_lvt, L = 0.35 um), so that each well follows its flying node from the first lift
+(Forward bias: cause and mend, below). SG13G2 has no such device and needs none.
 
 ## Rows
 
@@ -17,18 +19,20 @@ and the kit tables (doc/layout.md, Two kits), and both configurations run the on
 | pump_iout | iout_ua, the pump's own current into VNW held at 1.5 VDD - 50 mV | at least 6.9 uA | at least 6.6 uA | start-up at ss_cold: (0.5 VDD - 50 mV) x 200 pF / 100 us (1.04 uA at 1.14 V, 0.76 uA at 0.855 V) + 5 uA load + 0.8 uA for the VNW divider |
 | pump_packet | packet_mv, one branch transfer's charge at the held VNW over 200 pF | at most 7.5 mV | at most 7.5 mV | half the 15 mV packet-train budget |
 | pump_fwd | fwd_mv, largest P+ to N-well forward bias on either rectifier, open loop from the idle start and held | at most 300 mV | at most 300 mV | no P+ region may inject into the switched well |
+| pump_fwd_margin | fwd_worst_mv, the worst of the three starts below | at most 270 mV | at most 270 mV | 30 mV inside pump_fwd, the margin that DR-19 asks for |
 | pump_stress | stress_mv, largest voltage across a gate or drain-source of the refill, output and well switches | at most 1260 mV | at most 945 mV | the cells' build rule: no more than VDD plus its tolerance (1.2 V or 0.9 V, + 5 %) |
 | pump_eff | eff_pct, output power into the held VNW over VDD power | at least 40 % (stretch) | at least 40 % (stretch) | |
 | pump_start | vnw_start_mv, VNW at t = 0 against the start that each run states, largest error with its sign | -10 to 10 mV | -10 to 10 mV | an operating point that does not converge can start a run anywhere (DR-21) |
 | pump_settle | settle_err_pct, the pump's current at the last level of the settled-output search against iload | -1 to 1 % | -1 to 1 % | a search that does not converge fails a row instead of voiding the run |
 
-The rows above hold at the locked corners. pump_fwd holds at the five locked corners only, as it
-did before SKY130 gained its sixth corner (sf_cold: sf, -40 C, 1.14 V, res and cap low, DR-25),
-and every other row holds there too. The range rows repeat pump_fwd, pump_stress, pump_iout,
-pump_packet, pump_start and pump_settle at every corner with `at = {temp = [-40, 85], vdd = [VDD
-- 5 %, VDD + 5 %]}` under the names pump_fwd_range and so on. pump_fwd_range and pump_stress_range
-read fwd_worst_mv and stress_worst_mv, the worst of the three starts below, while pump_fwd and
-pump_stress keep reading the idle start. Only range rows may stand on `signoff/pending` (DR-27).
+Every row above holds at every corner of its configuration, and SKY130 has a sixth, sf_cold
+(sf, -40 C, 1.14 V, res and cap low, DR-25). The range rows repeat pump_fwd, pump_stress,
+pump_iout, pump_packet, pump_start and pump_settle at every corner with `at = {temp = [-40, 85],
+vdd = [VDD - 5 %, VDD + 5 %]}` under the names pump_fwd_range and so on. pump_fwd_margin,
+pump_fwd_range and pump_stress_range read fwd_worst_mv and stress_worst_mv, the worst of the
+three starts below, while pump_fwd and pump_stress keep reading the idle start. Only range rows
+may stand on `signoff/pending` (DR-27). Before the mend, pump_fwd and pump_iout held at the five
+locked corners only, because the pump missed both at sf_cold.
 
 The SG13G2 rows are derived as SKY130's. The divider term is the plan's 0.8 uA budget on both
 kits, because the SG13G2 divider is not built yet (pending design:sg13g2:cell:rbb_divider); its
@@ -89,7 +93,8 @@ crossings).
 
 The held run lasts 15 periods. Where its current drifts by more than 0.1 % between periods 5 to
 10 and 10 to 15 (held_drift_pct), it lasts 80 periods and is read over the last 5
-(held_periods prints which). The wells settle slowly when cold at sf. There the output switch's
+(held_periods prints which). In the pump before the mend (commit f7d990b and earlier) the wells
+settled slowly when cold at sf. There the output switch's
 well creeps up towards the lifted flying node, whose peak the well switch XMW1 passes on each
 lift, while XMW2, with the flying node at VDD on its gate, barely conducts back to VNW. The
 well's reverse body bias then lowers the switch's current. At sf_cold (sf, -40 C, 1.14 V, res
@@ -103,8 +108,11 @@ run by `ngspice -b` on 2026-12-25 with the cells of commit 296fba8. The bench it
 6.794 uA at sf_cold (drift -1.16 %) and 12.667 uA at sf, -40 C, 1.26 V (drift -0.60 %), as the
 120 periods do, and keeps 15 periods at ss_cold (drift 0.02 %, 8.258 uA). The settled output's
 search still reads each trial level after 5 periods, so at sf and -40 C its vout_mv and
-ripple_mv are read before the wells have settled. Neither is a row, but the forward bias and
-stress of its windows also count in fwd_mv and stress_mv.
+ripple_mv were read before the wells had settled. Neither is a row, but the forward bias and
+stress of its windows also count in fwd_mv and stress_mv. In the mended pump XMW2 is a
+low-threshold device and returns the well to VNW in every refill half period, so no point drifts:
+every held run of the SKY130 sign-off stops at 15 periods, with at most 0.009 % of drift (run R,
+doc/design_review.rst).
 
 A search that does not converge prints settle_err_pct and the last level tried as vout_mv, and
 the row pump_settle fails it. No figure is left unprinted, so a fault fails a row and never
@@ -218,8 +226,8 @@ while it moves, as on SKY130. The drive-edge model gives 721 to 782 mV (doc/pump
 |---|---|---|---|
 | N | 1 | 1 | architecture, Charge pump |
 | C per branch | 4 units of cap_mim_m3_1, 16 x 16 um: 2.09 pF typical, 1.83 pF cap low, 2.39 pF cap high | 4 units of cap_cmim, 16 x 16 um: 1.55 pF typical, 1.39 pF cap bcs, 1.70 pF cap wcs | studies/pump_cap_sweep.sh; studies/sg13g2_pump_sweep.sh (cap=3 to 6) |
-| Output switch XMO | pfet_01v8 W=16 nf=8 L=0.15 | sg13_lv_pmos w=16u ng=8 l=0.13u | SG13G2: mo=8/4 to 32/16 |
-| Well switches XMW1, XMW2 | pfet_01v8 W=24 nf=6 L=0.15 | sg13_lv_pmos w=24u ng=6 l=0.13u | studies/pump_fwd_attempts.sh (H, J) and extracted W=16/24/32 below; SG13G2: mw=12/4, 16/4 |
+| Output switch XMO | pfet_01v8_lvt W=16 nf=8 L=0.35 (pfet_01v8, L=0.15, before the mend) | sg13_lv_pmos w=16u ng=8 l=0.13u | studies/pump_mend_attempts.sh; SG13G2: mo=8/4 to 32/16 |
+| Well switches XMW1, XMW2 | pfet_01v8_lvt W=24 nf=6 L=0.35 (pfet_01v8, L=0.15, before the mend) | sg13_lv_pmos w=24u ng=6 l=0.13u | studies/pump_fwd_attempts.sh (H, J), extracted W=16/24/32 below and studies/pump_mend_attempts.sh; SG13G2: mw=12/4, 16/4 |
 | Refill switches | nfet_01v8 W=4 nf=2 L=0.15 | sg13_lv_nmos w=16u ng=8 l=0.13u | SG13G2: mn=6/3 to 24/12 |
 | Second driver stage | pfet W=3 nf=2, nfet W=1.5 nf=1: bottom-plate edges of 7 to 10 ns | the same widths at l=0.13u | studies/pump_driver_sweep.sh; SG13G2: d2p/d2n 2/1 to 6/3 |
 
