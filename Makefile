@@ -55,11 +55,12 @@ check-layout:
 check-sg13g2-rules:
 	@status=0; for gds in $(SG13G2_GDS); do $(CHECK_SG13G2)$$gds || status=1; done; exit $$status
 
-# The device tables of the hand analysis (committed; remade only when a deck or the script changes).
-analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/rbbgen_sky130.limits.toml
+# The device tables of the hand analysis (committed; remade when a deck, the script or a cell
+# changes). The fit takes its devices from the cells: XMNA and XMO on SKY130, XMO on SG13G2.
+analysis/sky130_devices.tcl: benches/dcfit.sp analysis/fit_devices.tcl signoff/rbbgen_sky130.limits.toml cells/sky130/rbb_pump.spice cells/sky130/rbb_rectifier.spice
 	tclsh analysis/fit_devices.tcl sky130 -j 2
 
-analysis/sg13g2_devices.tcl: benches/dcfit_sg13g2.sp analysis/fit_devices.tcl signoff/rbbgen_sg13g2.limits.toml
+analysis/sg13g2_devices.tcl: benches/dcfit_sg13g2.sp analysis/fit_devices.tcl signoff/rbbgen_sg13g2.limits.toml cells/sg13g2/rbb_rectifier.spice
 	tclsh analysis/fit_devices.tcl sg13g2 -j 2
 
 # The measured drive edges of the hand analysis's third model (committed; remade when the pump,

@@ -4,7 +4,8 @@
 #   tclsh analysis/fit_devices.tcl KIT [-j JOBS]        (KIT sky130 or sg13g2; JOBS 1 or 2)
 #
 # Runs the kit's fit deck once per corner tt, ss_cold and ff_hot, each in build/analysis/KIT/CORNER/
-# with one ngspice thread, and writes analysis/KIT_devices.tcl: one dict per corner with the
+# with one ngspice thread and with the devices that the kit table names taken from the cells
+# (model, L, W, fingers), and writes analysis/KIT_devices.tcl: one dict per corner with the
 # corner's vdd and temp, the body-effect fit of both devices (form of System Integrated Circuit
 # Engineering: Leakage Current Reduction Circuits, section 1), on-resistance per square, kp,
 # gate and junction capacitance, and the kit's MIM parameters at the corner's cap setting.
@@ -16,7 +17,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set corners {tt ss_cold ff_hot}
 
 # Kit tables: the fit deck, the model library and how a process names its section, the
-# res/cap settings a corner may take, the .spiceinit lines, and the reader of the MIM figures.
+# res/cap settings a corner may take, the .spiceinit lines, the reader of the MIM figures, and
+# the cell instance that each fitted device is (deck instance, cell file, cell instance).
 set kits {
     sky130 {
         deck       dcfit.sp
@@ -28,6 +30,7 @@ set kits {
         spiceinit  {{set num_threads=1} {set ng_nomodcheck} {set ngbehavior=hsa}}
         mim        cap_mim_m3_1
         mim_reader mim_from_rc_files
+        mirrors    {XMN cells/sky130/rbb_pump.spice XMNA XMP cells/sky130/rbb_rectifier.spice XMO}
     }
     sg13g2 {
         deck       dcfit_sg13g2.sp
@@ -43,6 +46,7 @@ set kits {
                     {osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi}}
         mim        cap_cmim
         mim_reader mim_from_cap_lib
+        mirrors    {XMP cells/sg13g2/rbb_rectifier.spice XMO}
     }
 }
 
@@ -53,7 +57,8 @@ set figures {
     n_vtgm_vsb0 n_s_mvdec n_vt0 n_gamma n_phi2 n_phi2_at_bound n_fit_rms_mv
     p_vt_vsb0 p_vt_vsb300 p_vt_vsb600 p_vt_vsb900 p_vt_vsb1200 p_vt_vsb1500 p_vt_vsb1800
     p_vtgm_vsb0 p_s_mvdec p_vt0 p_gamma p_phi2 p_phi2_at_bound p_fit_rms_mv
-    n_dibl p_dibl n_ron_sq p_ron_sq n_kp_uav2 p_kp_uav2 n_cgg_ff p_cgg_ff n_cdb_ff p_cdb_ff
+    n_dibl p_dibl n_ron_sq p_ron_sq n_kp_uav2 p_kp_uav2 n_cgg_ff p_cgg_ff n_cgmean_ff p_cgmean_ff
+    n_cdb_ff p_cdb_ff
 }
 
 proc die {msg} {
@@ -189,7 +194,43 @@ if {![file readable $libfile]} { die "model library $libfile missing (PDK_ROOT=$
 set deck_text [slurp $deck]
 set table [read_corners $limits]
 
-# Device sizes of the fit, from the deck's own instance lines: L, W and fingers (nf or ng),
+# Mirrored devices: the deck's instance takes the cell instance's model, L, W and fingers.
+# Its model name is renamed everywhere in the deck, so that the op-point vectors
+# (@m.xmp.mMODEL[id]) name the new device.
+set mirrored {}
+foreach {inst cellpath cellinst} [dict get $kitdef mirrors] {
+    set cellfile [file join $root $cellpath]
+    set hits [regexp -all -inline -line "^$cellinst\\s.*\$" [slurp $cellfile]]
+    if {[llength $hits] != 1} { die "$cellpath: expected one $cellinst line, found [llength $hits]" }
+    set tokens [regexp -all -inline {\S+} [lindex $hits 0]]
+    if {[llength $tokens] < 7} { die "$cellpath: $cellinst is not a four-terminal device with parameters" }
+    set model [lindex $tokens 5]
+    set params {}
+    set keys {}
+    foreach token [lrange $tokens 6 end] {
+        if {![regexp {^([A-Za-z]+)=(\S+)$} $token -> key value]} { die "$cellpath: $cellinst: unread parameter $token" }
+        set key [string tolower $key]
+        if {$key eq "m"} {
+            # one device is fitted; a multiplier would only scale what the hand analysis scales
+            if {$value ne "1"} { die "$cellpath: $cellinst has m=$value; the fit takes one device" }
+            continue
+        }
+        if {$key ni {l w nf ng}} { die "$cellpath: $cellinst: parameter $key is not L, W, nf or ng" }
+        lappend keys [expr {$key eq "ng" ? "nf" : $key}]
+        lappend params $token
+    }
+    if {[lsort $keys] ne {l nf w}} { die "$cellpath: $cellinst does not give L, W and nf (or ng) once each" }
+    set hits [regexp -all -inline -line "^$inst\\s.*\$" $deck_text]
+    if {[llength $hits] != 1} { die "$deck: expected one $inst line, found [llength $hits]" }
+    set dtokens [regexp -all -inline {\S+} [lindex $hits 0]]
+    set old [lindex $dtokens 5]
+    set line [join [concat [lrange $dtokens 0 4] [list $model] $params]]
+    regsub -line "^$inst\\s.*\$" $deck_text $line deck_text
+    regsub -all "${old}(?!\\w)" $deck_text $model deck_text
+    lappend mirrored "$inst = $cellpath $cellinst"
+}
+
+# Device sizes of the fit, from the deck's instance lines: L, W and fingers (nf or ng),
 # in um as the deck writes them or with a u suffix.
 foreach {dev inst} {n XMN p XMP} {
     set hits [regexp -all -inline -line "^$inst\\s.*\$" $deck_text]
@@ -207,7 +248,14 @@ foreach {dev inst} {n XMN p XMP} {
         if {![dict exists $params $key]} { die "$deck: no $inst line with L, W and nf or ng" }
     }
     set size($dev) [list ${dev}_l_um [dict get $params l] ${dev}_w_um [dict get $params w] ${dev}_nf [dict get $params nf]]
+    set fitmodel($dev) [lindex [lindex $hits 0] 5]
 }
+
+# the sizes line that the deck's measures divide by, in um
+set pat {^\.param w_n=.*$}
+if {[regexp -all -line $pat $deck_text] != 1} { die "$deck: expected one line matching $pat" }
+regsub -line $pat $deck_text [format ".param w_n=%s l_n=%s w_p=%s l_p=%s" \
+    [lindex $size(n) 3] [lindex $size(n) 1] [lindex $size(p) 3] [lindex $size(p) 1]] deck_text
 
 # ---- one deck per corner ----
 set rundirs {}
@@ -285,6 +333,7 @@ foreach {c dir} $rundirs {
         dict set row {*}[lrange $size($dev) 0 1]
         dict set row {*}[lrange $size($dev) 2 3]
         dict set row {*}[lrange $size($dev) 4 5]
+        dict set row ${dev}_model $fitmodel($dev)
     }
     # MIM parameters at the corner's res/cap setting
     lassign [[dict get $kitdef mim_reader] $pdk [dict get $cd res] [dict get $cd cap]] ca cp dw
@@ -296,18 +345,21 @@ foreach {c dir} $rundirs {
 
 # ---- the table ----
 set commit [expr {[catch {exec git -C $root rev-parse --short HEAD} h] ? "unknown" : $h}]
-set dirty  [expr {[catch {exec git -C $root diff --quiet HEAD -- benches/[dict get $kitdef deck] analysis/fit_devices.tcl}] ? ", with benches/[dict get $kitdef deck] or this script changed since" : ""}]
+set cellpaths [lsort -unique [lmap {inst cellpath cellinst} [dict get $kitdef mirrors] { set cellpath }]]
+set dirty  [expr {[catch {exec git -C $root diff --quiet HEAD -- benches/[dict get $kitdef deck] analysis/fit_devices.tcl {*}$cellpaths}] ? ", with the deck, its cells or this script changed since" : ""}]
 set date   [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set tmp $out.tmp
 set fh [open $tmp w]
 puts $fh "# Generated by analysis/fit_devices.tcl; do not edit. Rerun it to refresh."
 puts $fh "# Run: benches/[dict get $kitdef deck] at [join $corners {, }], commit $commit$dirty, $date, ngspice one thread,"
 puts $fh "# models \$PDK_ROOT/[dict get $kitdef models], corners from signoff/rbbgen_$kit.limits.toml."
+puts $fh "# Devices taken from the cells: [join $mirrored {; }]."
 puts $fh "# Read by analysis/pump_sizing.tcl. Units: V, C (temp), Ohm per square, uA/V^2, fF, um;"
 puts $fh "# *_vt0, *_gamma, *_phi2 fit Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF)) to the constant-current"
 puts $fh "# threshold (100 nA W/L, |Vds| 0.1 V); p_* thresholds are |Vtp|; *_phi2 is an effective 2psiF of the fit;"
 puts $fh "# *_vtgm_vsb0 is the gm-max threshold, for reference only; *_dibl is the threshold's drop per volt of |Vds|"
-puts $fh "# from 0.1 to 0.4 V at Vsb = 0; *_cgg_ff is the total gate capacitance, overlap included (1 MHz small signal)."
+puts $fh "# from 0.1 to 0.4 V at Vsb = 0; *_cgg_ff is the total gate capacitance in the on state, overlap included"
+puts $fh "# (1 MHz small signal), *_cgmean_ff its mean from |Vgs| = 0 to VDD at Vds = 0, the load of a switched gate."
 puts $fh "# mim_*: [dict get $kitdef mim] area (fF/um^2) and perimeter (fF/um) capacitance and the edge bias added to W and L."
 puts $fh ""
 puts $fh "set ${kit}_devices \[dict create\]"

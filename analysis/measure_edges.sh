@@ -6,13 +6,16 @@ usage="usage: bash analysis/measure_edges.sh sky130|sg13g2
        bash analysis/measure_edges.sh --held RUN_OUT CORNER COPY_DIR"
 die() { echo "measure_edges: $1" >&2; exit 1; }
 is_num() { [[ "$1" =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; }
-figures="iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b"
+figures="iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b rise_a_mid fall_a_mid rise_b_mid fall_b_mid"
 
 # Copy a pump bench run (signoff sim --out RUN_OUT) with the held run alone at a 20 ps step, for
 # the sub-ns falls, and print its figures as name = value (A, V, s). PHA rises at 2.9 us (A
-# lifted, B falls) and PHB at 2.95 us; a level is read 0.1 ns before the next edge.
+# lifted, B falls) and PHB at 2.95 us; a level is read 0.1 ns before the next edge. Each edge
+# gives its 10 % to 90 % time and, as *_mid, its first half (10 % to 50 % rising, 90 % to 50 %
+# falling), because a lifting plate runs fast to well past 50 % and then slowly while the
+# transfer current loads its driver.
 held_copy() {
-  local out=$1 c=$2 copy=$3 rundir f vdd v10 v90 n v
+  local out=$1 c=$2 copy=$3 rundir f vdd v10 v50 v90 n v
   # the run folder is named by the corner, and by its point where one was given
   rundir=$(find "$out/spec/pump" -mindepth 1 -maxdepth 1 -type d \( -name "$c" -o -name "${c}_*" \) 2>/dev/null)
   [ "$(echo "$rundir" | grep -c .)" -eq 1 ] || die "$c: no single run folder of $c under $out/spec/pump"
@@ -27,11 +30,12 @@ held_copy() {
   vdd=$(awk -F= '/^\.param vdd=/ { print $2 }' "$rundir/run.sp" | sort -u)
   [ "$(echo "$vdd" | grep -c .)" -eq 1 ] && is_num "$vdd" || die "$c: no single '.param vdd=' in the run deck"
   v10=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.1 * v }')
+  v50=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.5 * v }')
   v90=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.9 * v }')
 
   rm -rf "$copy"; mkdir -p "$copy"
   cp "$rundir/cells.spice" "$copy/"; cp "$out/spice/.spiceinit" "$copy/.spiceinit"
-  awk -v lo="$v10" -v hi="$v90" '/^\.control$/ { skip = 1
+  awk -v lo="$v10" -v mid="$v50" -v hi="$v90" '/^\.control$/ { skip = 1
         print "* copy of the run deck by analysis/measure_edges.sh: the held run with level and edge measures"
         print ".control"
         print "set noaskquit"
@@ -45,6 +49,10 @@ held_copy() {
         print "meas tran fall_b trig v(xp.bb) val=" hi " fall=1 td=2.9u targ v(xp.bb) val=" lo " fall=1 td=2.9u"
         print "meas tran rise_b trig v(xp.bb) val=" lo " rise=1 td=2.95u targ v(xp.bb) val=" hi " rise=1 td=2.95u"
         print "meas tran fall_a trig v(xp.ba) val=" hi " fall=1 td=2.95u targ v(xp.ba) val=" lo " fall=1 td=2.95u"
+        print "meas tran rise_a_mid trig v(xp.ba) val=" lo " rise=1 td=2.9u targ v(xp.ba) val=" mid " rise=1 td=2.9u"
+        print "meas tran fall_b_mid trig v(xp.bb) val=" hi " fall=1 td=2.9u targ v(xp.bb) val=" mid " fall=1 td=2.9u"
+        print "meas tran rise_b_mid trig v(xp.bb) val=" lo " rise=1 td=2.95u targ v(xp.bb) val=" mid " rise=1 td=2.95u"
+        print "meas tran fall_a_mid trig v(xp.ba) val=" hi " fall=1 td=2.95u targ v(xp.ba) val=" mid " fall=1 td=2.95u"
         print ".endc"
         next }
       /^\.endc$/ { skip = 0; next }
@@ -84,7 +92,7 @@ for c in $corners; do
   grep -q 'SIGNOFF ERROR' "$work/$c.sim.txt" && die "$c: $(grep 'SIGNOFF ERROR' "$work/$c.sim.txt")"
   figs=$(held_copy "$work/$c" $c "$work/$c.held") || exit 1
   entry=""
-  for n in rise_a fall_a rise_b fall_b; do
+  for n in rise_a fall_a rise_b fall_b rise_a_mid fall_a_mid rise_b_mid fall_b_mid; do
     v=$(echo "$figs" | awk -v n="$n" '$1 == n { print $3 }')
     ns=$(awk -v s="$v" 'BEGIN { printf "%.4f", 1e9 * s }')
     awk -v x="$ns" 'BEGIN { exit !(x > 0) }' || die "$c: $n = $ns ns is not positive"
@@ -102,7 +110,8 @@ git diff --quiet HEAD -- cells/$kit benches/pump.sp analysis/measure_edges.sh 2>
   echo "# Run: signoff sim signoff/rbbgen_$kit.toml pump --schematic at $corners, held run alone at a"
   echo "# 20 ps step, commit $commit, $(date +%Y-%m-%d), $(ngspice -v 2>/dev/null | grep -oE 'ngspice-[0-9]+' | head -1)."
   echo "# Read by analysis/pump_sizing.tcl. 10 % to 90 % of VDD, ns: rise_a is branch A's plate lifting"
-  echo "# while fall_b is branch B's falling, rise_b and fall_a the other half period."
+  echo "# while fall_b is branch B's falling, rise_b and fall_a the other half period. *_mid: the same"
+  echo "# edge's first half, 10 % to 50 % rising and 90 % to 50 % falling."
   echo
   echo "set ${kit}_edges [dict create]"
   printf '%s' "$table"

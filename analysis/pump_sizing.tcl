@@ -30,8 +30,9 @@
 # refill model for the same thresholds. Stress: the largest |FA - FB|, just after an edge,
 # (V_low + a VDD) - (V_stop - a VDD), against the build rule's VDD plus tolerance (row pump_stress).
 # The third model, the drive edge (pmos_gate_edge, drive_edge), drops the step: both bottom plates
-# ramp over their measured edges (analysis/KIT_edges.tcl, analysis/measure_edges.sh) while all four
-# switches conduct by an EKV law through the fit's threshold point, swing, kp and DIBL,
+# ramp over their measured edges in two pieces, through the 10 %, 50 % and 90 % points
+# (analysis/KIT_edges.tcl, analysis/measure_edges.sh), while all four switches conduct by an EKV
+# law through the fit's threshold point, swing, kp and DIBL,
 #     Ct dF/dt = C dB/dt - I_out(F, F') + I_fill(F, F'),
 # stepped over whole periods until they repeat. Its stress is the largest |FA - FB| it meets.
 # The device figures come from analysis/KIT_devices.tcl (analysis/fit_devices.tcl), the
@@ -47,8 +48,10 @@ namespace eval pump {
     variable corners {tt ss_cold ff_hot}
     # device figures each corner must hold, all numbers
     variable keys {vdd temp n_vt0 n_gamma n_phi2 p_vt0 p_gamma p_phi2 n_ron_sq p_ron_sq
-                   n_cgg_ff p_cgg_ff n_cdb_ff p_cdb_ff p_w_um p_l_um
+                   n_cgmean_ff p_cgmean_ff n_cdb_ff p_cdb_ff p_w_um p_l_um
                    mim_ca_ff_um2 mim_cp_ff_um mim_dw_um}
+    # and the model names of the fit's two devices
+    variable model_keys {n_model p_model}
     # The design's operating values (architecture, Charge pump and Sign-off); the start-up row
     # need_row_a comes from the kit's configuration (pump::use_kit)
     variable design {
@@ -63,10 +66,12 @@ namespace eval pump {
         n_max      32
         units_max  64
     }
-    # Kits: the names their cells give the MIM unit and the output switch, and the unit of a
-    # length written without a suffix (SKY130 cells run with scale 1e-6, SG13G2 in metres)
+    # Kits: the names their cells give the MIM unit, the kit's 1.8 V (SKY130) or low-voltage
+    # (SG13G2) switch models as glob patterns, and the unit of a length written without a suffix
+    # (SKY130 cells run with scale 1e-6, SG13G2 in metres). Which model a switch is, the device
+    # table says (n_model, p_model).
     variable kits {
-        sky130 {mim sky130_fd_pr__cap_mim_m3_1 pfet sky130_fd_pr__pfet_01v8 nfet sky130_fd_pr__nfet_01v8 bare_um 1}
+        sky130 {mim sky130_fd_pr__cap_mim_m3_1 pfet sky130_fd_pr__pfet_01v8* nfet sky130_fd_pr__nfet_01v8* bare_um 1}
         sg13g2 {mim cap_cmim pfet sg13_lv_pmos nfet sg13_lv_nmos bare_um 1e6}
     }
     variable kit ""
@@ -83,6 +88,8 @@ namespace eval pump {
     variable edge_maxper 300
     variable edge_tol_v 1e-5
     variable edge_names {rise_a fall_a rise_b fall_b}
+    # and each edge's first half (10 % to 50 % rising, 90 % to 50 % falling), as edge_mid
+    variable edge_mids {rise_a_mid fall_a_mid rise_b_mid fall_b_mid}
 }
 
 # ---- input checks ----
@@ -177,12 +184,16 @@ proc pump::read_table {path kit name what} {
 
 # Reads a device table and checks that every corner holds every figure as a number.
 proc pump::load_devices {path kit} {
-    variable keys
+    variable keys; variable model_keys
     set devs [read_table $path $kit devices "device table"]
     dict for {c cd} $devs {
         foreach k $keys {
             if {![dict exists $cd $k]} { error "device table $path: corner $c lacks $k" }
             num [dict get $cd $k] "$c $k"
+        }
+        foreach k $model_keys {
+            if {![dict exists $cd $k]} { error "device table $path: corner $c lacks $k" }
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $cd $k]]} { error "device table $path: $c $k = '[dict get $cd $k]' is not a model name" }
         }
     }
     return $devs
@@ -207,14 +218,16 @@ proc pump::length_um {v bare what} {
 }
 
 # One instance of a cell: the single line that starts with inst, nodes node names, then the
-# device name and key=value parameters (w, l, nf or ng, m; no others). Returns a dict of
-# w_um, l_um, fingers (1 when not given) and m (1 when not given).
+# device name, which must match the glob pattern device, and key=value parameters (w, l, nf or
+# ng, m; no others). Returns a dict of model, w_um, l_um, fingers (1 when not given) and m (1
+# when not given).
 proc pump::cell_device {text inst nodes device kit what} {
     set bare [dict get [kit_entry $kit] bare_um]
     set lines [regexp -all -inline -line "^$inst\\s.*\$" $text]
     if {[llength $lines] != 1} { error "$what: not one $inst line" }
     set tokens [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $tokens [expr {$nodes + 1}]] ne $device} { error "$what: $inst is not a $device with $nodes nodes" }
+    set model [lindex $tokens [expr {$nodes + 1}]]
+    if {![string match $device $model]} { error "$what: $inst is not a $device with $nodes nodes" }
     set params [dict create]
     foreach token [lrange $tokens [expr {$nodes + 2}] end] {
         if {![regexp {^([A-Za-z]+)=(\S+)$} $token -> key value]} { error "$what: $inst: unread parameter '$token'" }
@@ -229,7 +242,7 @@ proc pump::cell_device {text inst nodes device kit what} {
     }
     set fingers [expr {[dict exists $params fingers] ? [dict get $params fingers] : 1}]
     set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
-    dict create w_um [length_um [dict get $params w] $bare "$inst W"] l_um [length_um [dict get $params l] $bare "$inst L"] \
+    dict create model $model w_um [length_um [dict get $params w] $bare "$inst W"] l_um [length_um [dict get $params l] $bare "$inst L"] \
         fingers [num $fingers "$inst fingers" count] m [num $m "$inst m" count]
 }
 
@@ -252,38 +265,48 @@ proc pump::design_cap {cellfile kit} {
     return [lindex $got 0]
 }
 
-# The refill switches of the pump cell: {W L} (um) of XMNA, which XMNB must match.
+# The refill switches of the pump cell: {W L model} (um) of XMNA, which XMNB must match.
 proc pump::fill_switch {cellfile kit} {
     set nfet [dict get [kit_entry $kit] nfet]
     set text [read_cell $cellfile]
     set got {}
     foreach inst {XMNA XMNB} {
         set d [cell_device $text $inst 4 $nfet $kit $cellfile]
-        lappend got [list [dict get $d w_um] [dict get $d l_um]]
+        lappend got [list [dict get $d w_um] [dict get $d l_um] [dict get $d model]]
     }
     if {[lindex $got 0] ne [lindex $got 1]} { error "$cellfile: XMNA and XMNB differ ([lindex $got 0] / [lindex $got 1])" }
     return [lindex $got 0]
 }
 
-# The output switch's length (um), XMO of the rectifier.
+# The output switch's length (um) and model, XMO of the rectifier: {L model}.
 proc pump::rectifier_l {cellfile kit} {
     set pfet [dict get [kit_entry $kit] pfet]
-    dict get [cell_device [read_cell $cellfile] XMO 4 $pfet $kit $cellfile] l_um
+    set d [cell_device [read_cell $cellfile] XMO 4 $pfet $kit $cellfile]
+    list [dict get $d l_um] [dict get $d model]
 }
 
 # The rectifier's switch widths (um): {W of XMO, W of XMW1 = XMW2}. The well switches' source
-# and gate load the flying node; the output switch must be the fit's pfet (its R and caps).
+# and gate load the flying node and are scaled by width from the fit's pfet, so they must be
+# XMO's model and length; the output switch must be the fit's pfet (its R and caps).
 proc pump::rectifier_w {cellfile kit} {
     set pfet [dict get [kit_entry $kit] pfet]
     set text [read_cell $cellfile]
     set got {}
     foreach inst {XMO XMW1 XMW2} {
-        dict set got $inst [dict get [cell_device $text $inst 4 $pfet $kit $cellfile] w_um]
+        dict set got $inst [cell_device $text $inst 4 $pfet $kit $cellfile]
     }
-    if {[dict get $got XMW1] != [dict get $got XMW2]} {
-        error "$cellfile: XMW1 and XMW2 differ ([dict get $got XMW1] / [dict get $got XMW2])"
+    set wells [list [dict get $got XMW1 w_um] [dict get $got XMW2 w_um]]
+    if {[lindex $wells 0] != [lindex $wells 1]} {
+        error "$cellfile: XMW1 and XMW2 differ ([join $wells { / }])"
     }
-    list [dict get $got XMO] [dict get $got XMW1]
+    foreach inst {XMW1 XMW2} {
+        foreach key {model l_um} {
+            if {[dict get $got $inst $key] ne [dict get $got XMO $key]} {
+                error "$cellfile: $inst is not XMO's $key ([dict get $got $inst $key] / [dict get $got XMO $key])"
+            }
+        }
+    }
+    list [dict get $got XMO w_um] [lindex $wells 0]
 }
 
 # ---- device and circuit terms ----
@@ -297,16 +320,17 @@ proc pump::mim_c {cd w l m} {
     return [expr {$m * ([fig $cd mim_ca_ff_um2 nonneg] * $wc * $lc + [fig $cd mim_cp_ff_um nonneg] * 2 * ($wc + $lc)) * 1e-15}]
 }
 
-# Top-plate parasitic of one flying node, from the fit's on-state figures: the refill nfet's
-# drain and the other refill nfet's gate, the output pfet's source and the other output pfet's
-# gate, and the well switches' source and gate, scaled from the fit's devices by width (w_well
-# and w_fill um, read from the cells; the refill nfet at the fit's width when w_fill is not given).
-# Wiring is not in the schematic.
+# Top-plate parasitic of one flying node, from the fit's figures: the refill nfet's drain and
+# the other refill nfet's gate, the output pfet's source and the other output pfet's gate, and
+# the well switches' source and gate, scaled from the fit's devices by width (w_well and w_fill
+# um, read from the cells; the refill nfet at the fit's width when w_fill is not given). Each
+# gate on the node is switched on and off by its swing, so it counts with its mean capacitance
+# over |Vgs| = 0 to VDD, not the on-state one. Wiring is not in the schematic.
 proc pump::cpar {cd w_well {w_fill ""}} {
     set k [expr {double([num $w_well "well switch W" pos]) / [fig $cd p_w_um pos]}]
     set kn [expr {$w_fill eq "" ? 1.0 : double([num $w_fill "refill switch W" pos]) / [fig $cd n_w_um pos]}]
-    return [expr {($kn * ([fig $cd n_cdb_ff nonneg] + [fig $cd n_cgg_ff nonneg])
-                   + (1 + $k) * ([fig $cd p_cdb_ff nonneg] + [fig $cd p_cgg_ff nonneg])) * 1e-15}]
+    return [expr {($kn * ([fig $cd n_cdb_ff nonneg] + [fig $cd n_cgmean_ff nonneg])
+                   + (1 + $k) * ([fig $cd p_cdb_ff nonneg] + [fig $cd p_cgmean_ff nonneg])) * 1e-15}]
 }
 
 # The lecture notes' body-effect form.
@@ -504,14 +528,14 @@ proc pump::refill_levels {cd p vnw {gate rest} {maxit ""}} {
 # ---- the drive edge ----
 
 # An edge table of analysis/measure_edges.sh: every corner holds rise_a_ns, fall_a_ns, rise_b_ns
-# and fall_b_ns, each a positive number.
-# Returns corner -> {rise_a s fall_a s rise_b s fall_b s}, in seconds.
+# and fall_b_ns and the same names with _mid_ns, each a positive number.
+# Returns corner -> {rise_a s ... fall_b_mid s}, in seconds.
 proc pump::load_edges {path kit} {
-    variable edge_names
+    variable edge_names; variable edge_mids
     set edges [read_table $path $kit edges "edge table"]
     set out [dict create]
     dict for {c ce} $edges {
-        foreach k $edge_names {
+        foreach k [concat $edge_names $edge_mids] {
             if {![dict exists $ce ${k}_ns]} { error "edge table $path: corner $c lacks ${k}_ns" }
             dict set out $c $k [expr {[num [dict get $ce ${k}_ns] "$c ${k}_ns" pos] * 1e-9}]
         }
@@ -526,6 +550,27 @@ proc pump::ramp_time {t half what} {
     set full [expr {$t / 0.8}]
     if {$full > $half} { error "$what = [format %.4g [expr {$t * 1e9}]] ns: its ramp ([format %.4g [expr {$full * 1e9}]] ns) does not end within the half period" }
     return $full
+}
+
+# The two straight pieces of an edge whose 10 % to 90 % time is t and whose first half (10 % to
+# 50 %, or 90 % to 50 %) takes mid (s): the plate moves its first half of VDD in 1.25 mid and its
+# second in 1.25 (t - mid), lines through the 10 %, 50 % and 90 % points. With mid = t/2 it is
+# the straight ramp. Returns {first second}; mid must lie inside the edge.
+proc pump::edge_pieces {t mid half what} {
+    set full [ramp_time $t $half $what]
+    num $mid "$what first half" pos
+    if {$mid >= $t} { error "$what: its first half ([format %.4g [expr {$mid * 1e9}]] ns) is not shorter than the edge ([format %.4g [expr {$t * 1e9}]] ns)" }
+    list [expr {1.25 * $mid}] [expr {$full - 1.25 * $mid}]
+}
+
+# The share of VDD that a plate has moved at time t (s) from the half period's start, on pieces
+# {first second} of edge_pieces.
+proc pump::edge_share {t pieces} {
+    lassign $pieces first second
+    if {$t <= 0} { return 0.0 }
+    if {$t < $first} { return [expr {0.5 * $t / $first}] }
+    if {$t < $first + $second} { return [expr {0.5 + 0.5 * ($t - $first) / $second}] }
+    return 1.0
 }
 
 # The switch law: EKV's form between weak and strong inversion,
@@ -585,8 +630,9 @@ proc pump::fill_i {law cd vdd fly gate} {
 }
 
 # The drive-edge model of the gate-driven pump at N = 1 over whole periods. Each bottom plate
-# moves by VDD as a straight ramp over its own measured edge (edges: rise_a, fall_a, rise_b,
-# fall_b in s, 10 % to 90 %), and the four switches conduct by switch_law while it moves:
+# moves by VDD over its own measured edge in two straight pieces (edges: rise_a, fall_a, rise_b,
+# fall_b in s, 10 % to 90 %, and the same with _mid, the first half; edge_pieces), and the four
+# switches conduct by switch_law while it moves:
 #     Ct dF/dt = C dB/dt - I_out(F, F', VNW) + I_fill(F, F')        (F' the other flying node)
 # stepped by edge_dt_s from the premise's levels, period after period, until a period's start
 # moves by no more than edge_tol_v, at most maxper periods. p as for transfer, with c_b_f (branch
@@ -594,7 +640,7 @@ proc pump::fill_i {law cd vdd fly gate} {
 # v_low and v_stop of branch A (before its lift and before its fall), stress (largest |FA - FB|
 # over the last period) and periods.
 proc pump::drive_edge {cd p vnw edges {maxper ""}} {
-    variable edge_dt_s; variable edge_maxper; variable edge_tol_v; variable edge_names
+    variable edge_dt_s; variable edge_maxper; variable edge_tol_v; variable edge_names; variable edge_mids
     if {$maxper eq ""} { set maxper $edge_maxper }
     num $maxper "period limit" count
     check_p $p
@@ -604,7 +650,7 @@ proc pump::drive_edge {cd p vnw edges {maxper ""}} {
         num [dict get $p $k] $k pos
     }
     if {[dict get $p n] != 1 || [dict get $p branches] != 2} { error "the drive-edge model is for N = 1 and two branches" }
-    foreach k $edge_names {
+    foreach k [concat $edge_names $edge_mids] {
         if {![dict exists $edges $k]} { error "edge $k missing" }
     }
     set vdd  [fig $cd vdd pos]
@@ -621,7 +667,9 @@ proc pump::drive_edge {cd p vnw edges {maxper ""}} {
     # A lifts in the first half period while B falls, and the other way in the second
     set ramps {}
     foreach {up down} {rise_a fall_b rise_b fall_a} {
-        lappend ramps [ramp_time [dict get $edges $up] $half $up] [ramp_time [dict get $edges $down] $half $down]
+        foreach e [list $up $down] {
+            lappend ramps [edge_pieces [dict get $edges $e] [dict get $edges ${e}_mid] $half $e]
+        }
     }
     set steps [expr {max(1, int(round($half / $edge_dt_s)))}]
     set dt [expr {$half / $steps}]
@@ -637,8 +685,8 @@ proc pump::drive_edge {cd p vnw edges {maxper ""}} {
             for {set s 0} {$s < $steps} {incr s} {
                 set t0 [expr {$s * $dt}]
                 set t1 [expr {$t0 + $dt}]
-                set rise [expr {$vdd * (min($t1 / $tup, 1.0) - min($t0 / $tup, 1.0))}]
-                set fall [expr {$vdd * (min($t1 / $tdown, 1.0) - min($t0 / $tdown, 1.0))}]
+                set rise [expr {$vdd * ([edge_share $t1 $tup] - [edge_share $t0 $tup])}]
+                set fall [expr {$vdd * ([edge_share $t1 $tdown] - [edge_share $t0 $tdown])}]
                 if {$h == 0} { set dba $rise; set dbb [expr {-$fall}] } else { set dbb $rise; set dba [expr {-$fall}] }
                 set ioa [out_i $lp $vtp $fa $fb $vnw]
                 set iob [out_i $lp $vtp $fb $fa $vnw]
@@ -726,17 +774,20 @@ proc pump::vnw_held {vdd} {
 
 # ---- the analysis ----
 
-# unit: {W L m} of the stage capacitor; rect: {W of the output switch, W of the well switches, L};
-# fill: {W L} of the refill switches; edges: corner -> the measured edges (load_edges).
+# unit: {W L m} of the stage capacitor; rect: {W of the output switch, W of the well switches, L,
+# model}; fill: {W L model} of the refill switches; edges: corner -> the measured edges (load_edges).
 proc pump::analyse {devs unit rect fill edges} {
     variable kinds; variable corners; variable design; variable gate_models
     lassign $unit w l m
-    lassign $rect w_out w_well l_out
-    lassign $fill w_fill l_fill
+    lassign $rect w_out w_well l_out m_out
+    lassign $fill w_fill l_fill m_fill
     set r [dict create units $m unit_w $w unit_l $l w_well $w_well w_fill $w_fill]
     set all [concat $kinds [lrange $gate_models 1 end]]
     foreach c $corners {
         set cd [corner $devs $c]
+        if {$m_out ne [dict get $cd p_model] || $m_fill ne [dict get $cd n_model]} {
+            error "the cell's switches are $m_out (output) and $m_fill (refill), the fit's [dict get $cd p_model] and [dict get $cd n_model]"
+        }
         if {$w_out != [fig $cd p_w_um pos]} { error "the cell's output switch is W=$w_out, the fit's pfet W=[fig $cd p_w_um]" }
         if {$l_out != [fig $cd p_l_um pos] || $l_fill != [fig $cd n_l_um pos]} {
             error "the cell's switches are L=$l_out (output) and L=$l_fill (refill), the fit's L=[fig $cd p_l_um] and L=[fig $cd n_l_um]"
@@ -831,7 +882,7 @@ proc pump::say {name v scale fmt why} {
 
 proc pump::report {r devfile edgefile} {
     variable kinds; variable corners; variable design; variable catch_limit
-    variable gate_models; variable stress_limit_v; variable kit; variable edge_names
+    variable gate_models; variable stress_limit_v; variable kit; variable edge_names; variable edge_mids
     set b pmos_gate
     puts "# pump_sizing: hand analysis of rbb_pump on [string toupper $kit] from [file tail $devfile] and [file tail $edgefile]"
     puts "# n_needed_* and n_reach_* = 0: no N up to [dict get $design n_max]"
@@ -878,8 +929,8 @@ proc pump::report {r devfile edgefile} {
                 puts "packet_mv_${k}_$c = [fmt [dict get $r $k $c packet] 1e3 %.3f]"
                 puts "# vout_mv_${k}_$c: not computed (each point of this model is a run of several periods)"
                 puts "edge_periods_${k}_$c = [dict get $r $k $c steps]"
-                foreach e $edge_names {
-                    puts "edge_${e}_ns_$c = [format %.3f [expr {[dict get $r p $c edges $e] * 1e9}]]"
+                foreach e [concat $edge_names $edge_mids] {
+                    puts "edge_${e}_ns_$c = [format %.4f [expr {[dict get $r p $c edges $e] * 1e9}]]"
                 }
             } elseif {$k ne $b} {
                 puts "iout_ua_${k}_$c = [fmt [dict get $r $k $c iout] 1e6 %.3f]"
@@ -1003,7 +1054,7 @@ proc pump::main {argv} {
     set devs [load_devices $devfile $kit]
     set unit [design_cap [file join $root cells $kit rbb_pump.spice] $kit]
     set rect [rectifier_w [file join $root cells $kit rbb_rectifier.spice] $kit]
-    lappend rect [rectifier_l [file join $root cells $kit rbb_rectifier.spice] $kit]
+    lappend rect {*}[rectifier_l [file join $root cells $kit rbb_rectifier.spice] $kit]
     set fill [fill_switch [file join $root cells $kit rbb_pump.spice] $kit]
     set edges [load_edges $edgefile $kit]
     report [analyse $devs $unit $rect $fill $edges] $devfile $edgefile

@@ -1,4 +1,4 @@
-dcfit: threshold, body effect and on-resistance of nfet_01v8 and pfet_01v8 at the pump's sizes
+dcfit: threshold, body effect and on-resistance of the pump's refill nfet and output pfet
 * Device fit for the pump's hand analysis (analysis/pump_sizing.tcl). The hand analysis
 * evaluates Vout = (N+1) VDD - N Vfall - N I/(f C); Vfall needs Vt(Vsb) in the body-effect
 * form of System Integrated Circuit Engineering: Leakage Current Reduction Circuits, section 1
@@ -13,22 +13,29 @@ dcfit: threshold, body effect and on-resistance of nfet_01v8 and pfet_01v8 at th
 * placeholder for that reason. It does not go through
 * `signoff sim`: the fit holds no cell of the design, and the configuration has no bench for it.
 *
-* Devices: nfet W=4 nf=2 (the pump's refill switch), pfet W=16 nf=8 (its output switch), both
-* L=0.15 and 2 um fingers, so one model bin each.
+* Devices: XMN is the refill switch XMNA of rbb_pump, XMP the output switch XMO of
+* rbb_rectifier. fit_devices.tcl takes the model, L, W and nf of both from those cell lines and
+* writes them into its copy, with the .param line of sizes, so the two lines below only show the
+* cells as they were last fitted (nfet_01v8 L=0.15 W=4 nf=2, pfet_01v8_lvt L=0.35 W=16 nf=8, both
+* with 2 um fingers, so one model bin each).
 * Vt: constant current 100 nA x W/L at |Vds| = 0.1 V (chosen before any comparison with the pump
 * bench: the switch stops moving charge when its current falls to a fixed small value, which is
 * what a constant-current threshold means). The gm-max (linear extrapolation) threshold is
 * printed beside it for reference only.
 * Fit: least squares of the lecture notes' form over Vsb = 0 to 1.8 V, geometric grid over 2psiF
 * from 1 mV to 3 V in 1 % steps, Vt0 and gamma in closed form at each step. The fitted 2psiF is
-* an effective value of the fit, not the doping's 2 psiF: on these short channels Vt(Vsb) bends
-* more than the long-channel form, and the pfet's best 2psiF falls from about 60 mV (ff, 85 C) to
-* the grid's 1 mV end (ss, -40 C), where its Vt flattens above Vsb = 1.2 V (a grid that stopped at
-* 50 mV pinned it there). *_phi2_at_bound = 1 says the best point is an end of the grid.
+* an effective value of the fit, not the doping's 2 psiF. On a 0.15 um channel Vt(Vsb) bends
+* more than the long-channel form: the nfet's best 2psiF is 80 to 240 mV, and the L=0.15
+* pfet_01v8 that the output switch once was went to the grid's 1 mV end at ss, -40 C, where its
+* Vt flattens above Vsb = 1.2 V (a grid that stopped at 50 mV pinned it there). The L=0.35 lvt
+* pfet follows the form to within 0.6 mV rms. *_phi2_at_bound = 1 says the best point is an end
+* of the grid.
 .lib "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
 .temp 27
 .param vdd=1.2
 .csparam vddc={vdd}
+.param w_n=4 l_n=0.15 w_p=16 l_p=0.35
+.csparam wnc={w_n} lnc={l_n} wpc={w_p} lpc={l_p}
 
 * nfet: source at 0, body at -Vsb
 XMN dn gn 0 bn sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
@@ -36,16 +43,16 @@ VDN dn 0 0.1
 VGN gn 0 0
 VBN bn 0 0
 * pfet: source at 0, body at +Vsb (|Vsb| as for the nfet)
-XMP dp gp 0 bp sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8
+XMP dp gp 0 bp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=8
 VDP dp 0 -0.1
 VGP gp 0 0
 VBP bp 0 0
 
 .control
 set noaskquit
-* 100 nA x W/L: 4/0.15 and 16/0.15
-let icn = 1e-7*4/0.15
-let icp = 1e-7*16/0.15
+* 100 nA x W/L
+let icn = 1e-7*wnc/lnc
+let icp = 1e-7*wpc/lpc
 set vsbs = ( 0 0.3 0.6 0.9 1.2 1.5 1.8 )
 echo "vdd = $&vddc"
 
@@ -118,7 +125,9 @@ alter vdp dc = -0.1
 set i = 0
 foreach vsb $vsbs
   alter vbp dc = $vsb
-  dc vgp -1.8 0 0.005
+  * Sweep on past Vgs = 0, because the lvt pfet at ff_hot still draws more than a tenth of
+  * 100 nA x W/L there.
+  dc vgp -1.8 0.3 0.005
   let id = i(vdp)
   let ag = -v(gp)
   meas dc vtc find ag when id=icp
@@ -189,7 +198,7 @@ meas dc vtd find v(gn) when id=icn
 let n_dibl = ($nvtz - vtd)/0.3
 echo "n_dibl = $&n_dibl"
 alter vdp dc = -0.4
-dc vgp -1.8 0 0.005
+dc vgp -1.8 0.3 0.005
 let id = i(vdp)
 let ag = -v(gp)
 meas dc vtd find ag when id=icp
@@ -204,21 +213,21 @@ alter vgp dc = -$&vddc
 alter vdp dc = -0.05
 op
 let idn = @m.xmn.msky130_fd_pr__nfet_01v8[id]
-let idp = -@m.xmp.msky130_fd_pr__pfet_01v8[id]
+let idp = -@m.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 * per square: R x W/L
-let n_ron_sq = 0.05/abs(idn)*4/0.15
-let p_ron_sq = 0.05/abs(idp)*16/0.15
+let n_ron_sq = 0.05/abs(idn)*wnc/lnc
+let p_ron_sq = 0.05/abs(idp)*wpc/lpc
 echo "n_ron_sq = $&n_ron_sq"
 echo "p_ron_sq = $&p_ron_sq"
 * kp = mu Cox from the triode law at this point, with the constant-current Vt at Vsb = 0
-let n_kp = 1e6*abs(idn)/((4/0.15)*((vddc - $nvtz)*0.05 - 0.05*0.05/2))
+let n_kp = 1e6*abs(idn)/((wnc/lnc)*((vddc - $nvtz)*0.05 - 0.05*0.05/2))
 echo "n_kp_uav2 = $&n_kp"
-let p_kp = 1e6*abs(idp)/((16/0.15)*((vddc - $pvtz)*0.05 - 0.05*0.05/2))
+let p_kp = 1e6*abs(idp)/((wpc/lpc)*((vddc - $pvtz)*0.05 - 0.05*0.05/2))
 echo "p_kp_uav2 = $&p_kp"
 * drain junction of each device in the on state, for the flying node's parasitic estimate (the
 * schematic gives no drain areas, so capbd is the model's default)
 let n_cdb = 1e15*@m.xmn.msky130_fd_pr__nfet_01v8[capbd]
-let p_cdb = 1e15*@m.xmp.msky130_fd_pr__pfet_01v8[capbd]
+let p_cdb = 1e15*@m.xmp.msky130_fd_pr__pfet_01v8_lvt[capbd]
 echo "n_cdb_ff = $&n_cdb"
 echo "p_cdb_ff = $&p_cdb"
 * total gate capacitance in the on state, overlap included: the gate's small-signal current at 1 MHz
@@ -231,5 +240,44 @@ alter vgp acmag = 1
 ac lin 1 1e6 1e6
 let p_cgg = 1e15*abs(imag(i(vgp)))/(2*pi*1e6)
 echo "p_cgg_ff = $&p_cgg"
+
+* ---- mean gate capacitance over a switching, |Vgs| = 0 to VDD at Vds = 0, Vsb = 0 ----
+* The gate charge that one switching moves, per volt (24 trapezoids of the same 1 MHz
+* capacitance). A gate on a flying node is switched on and off by its swing, so this, not the
+* on-state figure, is its load on that node.
+alter vgp acmag = 0
+alter vgn dc = 0
+alter vgp dc = 0
+alter vdn dc = 0
+alter vdp dc = 0
+set steps = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 )
+alter vgn acmag = 1
+set q = 0
+set cprev = 0
+foreach k $steps
+  alter vgn dc = vddc*$k/24
+  ac lin 1 1e6 1e6
+  let cnow = abs(imag(i(vgn)))/(2*pi*1e6)
+  let q = $q + ($cprev + cnow)/2*vddc/24*($k gt 0)
+  set q = "$&q"
+  set cprev = "$&cnow"
+end
+let n_cgmean = 1e15*$q/vddc
+echo "n_cgmean_ff = $&n_cgmean"
+alter vgn acmag = 0
+alter vgn dc = 0
+alter vgp acmag = 1
+set q = 0
+set cprev = 0
+foreach k $steps
+  alter vgp dc = -vddc*$k/24
+  ac lin 1 1e6 1e6
+  let cnow = abs(imag(i(vgp)))/(2*pi*1e6)
+  let q = $q + ($cprev + cnow)/2*vddc/24*($k gt 0)
+  set q = "$&q"
+  set cprev = "$&cnow"
+end
+let p_cgmean = 1e15*$q/vddc
+echo "p_cgmean_ff = $&p_cgmean"
 .endc
 .end

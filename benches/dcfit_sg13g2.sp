@@ -6,8 +6,10 @@ dcfit_sg13g2: threshold, body effect and on-resistance of sg13_lv_nmos and sg13_
 * .spiceinit that loads the kit's OSDI models with one thread and no ngbehavior setting (as
 * signoff's SG13G2 runs do). The .lib line below is a placeholder for that reason.
 *
-* Devices: nmos w=4u ng=2 (the pump's refill switch), pmos w=16u ng=8 (its output switch), both
-* l=0.13u. PSP takes w as the total width of all fingers.
+* Devices: XMP is the output switch XMO of rbb_rectifier; fit_devices.tcl takes its model, l, w
+* and ng from that cell line and writes them into its copy, with the .param line of sizes. XMN is
+* a slice of the refill switch XMNA (w=16u ng=8) with the same 2 um fingers, w=4u ng=2, which the
+* hand analysis scales by width. Both l=0.13u. PSP takes w as the total width of all fingers.
 * Vt: constant current 100 nA x W/L at |Vds| = 0.1 V, gm-max threshold beside it for reference.
 * Fit: least squares of Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF)) over Vsb = 0 to
 * 1.8 V, geometric grid over 2psiF from 1 mV to 3 V in 1 % steps.
@@ -15,6 +17,8 @@ dcfit_sg13g2: threshold, body effect and on-resistance of sg13_lv_nmos and sg13_
 .temp 27
 .param vdd=0.9
 .csparam vddc={vdd}
+.param w_n=4 l_n=0.13 w_p=16 l_p=0.13
+.csparam wnc={w_n} lnc={l_n} wpc={w_p} lpc={l_p}
 
 * nmos: source at 0, body at -Vsb
 XMN dn gn 0 bn sg13_lv_nmos w=4u l=0.13u ng=2
@@ -29,9 +33,9 @@ VBP bp 0 0
 
 .control
 set noaskquit
-* 100 nA x W/L: 4/0.13 and 16/0.13
-let icn = 1e-7*4/0.13
-let icp = 1e-7*16/0.13
+* 100 nA x W/L
+let icn = 1e-7*wnc/lnc
+let icp = 1e-7*wpc/lpc
 set vsbs = ( 0 0.3 0.6 0.9 1.2 1.5 1.8 )
 echo "vdd = $&vddc"
 
@@ -193,14 +197,14 @@ op
 let idn = abs(i(vdn))
 let idp = abs(i(vdp))
 * per square: R x W/L
-let n_ron_sq = 0.05/idn*4/0.13
-let p_ron_sq = 0.05/idp*16/0.13
+let n_ron_sq = 0.05/idn*wnc/lnc
+let p_ron_sq = 0.05/idp*wpc/lpc
 echo "n_ron_sq = $&n_ron_sq"
 echo "p_ron_sq = $&p_ron_sq"
 * kp = mu Cox from the triode law at this point, with the constant-current Vt at Vsb = 0
-let n_kp = 1e6*idn/((4/0.13)*((vddc - $nvtz)*0.05 - 0.05*0.05/2))
+let n_kp = 1e6*idn/((wnc/lnc)*((vddc - $nvtz)*0.05 - 0.05*0.05/2))
 echo "n_kp_uav2 = $&n_kp"
-let p_kp = 1e6*idp/((16/0.13)*((vddc - $pvtz)*0.05 - 0.05*0.05/2))
+let p_kp = 1e6*idp/((wpc/lpc)*((vddc - $pvtz)*0.05 - 0.05*0.05/2))
 echo "p_kp_uav2 = $&p_kp"
 * drain junction in the on state, as the SKY130 deck takes it
 let n_cdb = 1e15*@n.xmn.nsg13_lv_nmos[cjd]
@@ -217,5 +221,44 @@ alter vgp acmag = 1
 ac lin 1 1e6 1e6
 let p_cgg = 1e15*abs(imag(i(vgp)))/(2*pi*1e6)
 echo "p_cgg_ff = $&p_cgg"
+
+* ---- mean gate capacitance over a switching, |Vgs| = 0 to VDD at Vds = 0, Vsb = 0 ----
+* The gate charge that one switching moves, per volt (24 trapezoids of the same 1 MHz
+* capacitance). A gate on a flying node is switched on and off by its swing, so this, not the
+* on-state figure, is its load on that node.
+alter vgp acmag = 0
+alter vgn dc = 0
+alter vgp dc = 0
+alter vdn dc = 0
+alter vdp dc = 0
+set steps = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 )
+alter vgn acmag = 1
+set q = 0
+set cprev = 0
+foreach k $steps
+  alter vgn dc = vddc*$k/24
+  ac lin 1 1e6 1e6
+  let cnow = abs(imag(i(vgn)))/(2*pi*1e6)
+  let q = $q + ($cprev + cnow)/2*vddc/24*($k gt 0)
+  set q = "$&q"
+  set cprev = "$&cnow"
+end
+let n_cgmean = 1e15*$q/vddc
+echo "n_cgmean_ff = $&n_cgmean"
+alter vgn acmag = 0
+alter vgn dc = 0
+alter vgp acmag = 1
+set q = 0
+set cprev = 0
+foreach k $steps
+  alter vgp dc = -vddc*$k/24
+  ac lin 1 1e6 1e6
+  let cnow = abs(imag(i(vgp)))/(2*pi*1e6)
+  let q = $q + ($cprev + cnow)/2*vddc/24*($k gt 0)
+  set q = "$&q"
+  set cprev = "$&cnow"
+end
+let p_cgmean = 1e15*$q/vddc
+echo "p_cgmean_ff = $&p_cgmean"
 .endc
 .end

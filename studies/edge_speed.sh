@@ -9,7 +9,8 @@ for kit in sky130 sg13g2; do
   for scale in 0.1 0.5 1 2 1ns; do
     table=$work/${kit}_$scale.tcl
     if [ "$scale" = 1ns ]; then
-      sed -E 's/(rise_a_ns|fall_a_ns|rise_b_ns|fall_b_ns) [0-9.]+/\1 1.0/g' analysis/${kit}_edges.tcl > "$table"
+      # straight 1 ns edges: each first half is 0.5 ns
+      sed -E 's/(rise_a_ns|fall_a_ns|rise_b_ns|fall_b_ns) [0-9.]+/\1 1.0/g; s/(rise_a_mid_ns|fall_a_mid_ns|rise_b_mid_ns|fall_b_mid_ns) [0-9.]+/\1 0.5/g' analysis/${kit}_edges.tcl > "$table"
     else
       awk -v k="$scale" '{ for (i = 1; i <= NF; i++) if ($i ~ /_ns$/ && $(i + 1) ~ /^[0-9.]+}?$/) {
               v = $(i + 1); tail = (v ~ /}$/) ? "}" : ""; sub(/}$/, "", v); $(i + 1) = sprintf("%.4f", k * v) tail }

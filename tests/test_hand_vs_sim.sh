@@ -28,6 +28,7 @@ verdict() { if [ "$2" = ok ]; then echo "PASS $1"; else echo "FAIL $1"; failed=1
 run_kit() {
     local kit=$1 sfx=$2 out simlog simrc line sim handout copy n v point
     local hand hand2 vlow2 hand3 vlow3 vstop3 ratio3 need
+    local edges="rise_a fall_a rise_b fall_b rise_a_mid fall_a_mid rise_b_mid fall_b_mid"
     local -A c
     names() { for n in $case_names; do echo "$n$sfx"; done; }
     fail_kit() { echo "# $kit: $1" >&2; for n in $(names); do verdict "$n" no; done; }
@@ -65,13 +66,13 @@ run_kit() {
     need=$(hand_fig need_ua)
 
     # copy the run deck: the held run alone, with the levels and the edges
-    for n in iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b; do c[$n]=missing; done
+    for n in iout_a va_low vb_low va_stop vb_stop $edges; do c[$n]=missing; done
     copy=build/tests/hand_vs_sim_$kit.held
     copy_read() {
         local figs
         echo "# $kit: held copy, 20 ps step"
         figs=$(bash analysis/measure_edges.sh --held "$out" ss_cold "$copy") || return 1
-        for n in iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b; do
+        for n in iout_a va_low vb_low va_stop vb_stop $edges; do
             v=$(echo "$figs" | awk -v n="$n" '$1 == n && $2 == "=" { print $3 }')
             [ "$(echo "$v" | grep -c .)" -eq 1 ] && is_num "$v" || { echo "# copy: $n missing or unparsed ('$v')" >&2; return 1; }
             c[$n]=$v
@@ -82,7 +83,7 @@ run_kit() {
             || { echo "# copy: its iout ${c[iout_a]} A is not the run's $sim uA" >&2; return 1; }
         echo "# $kit simulated levels at ss_cold: FA/FB refill end ${c[va_low]}/${c[vb_low]} V, transfer end ${c[va_stop]}/${c[vb_stop]} V"
     }
-    copy_read || for n in iout_a va_low vb_low va_stop vb_stop rise_a fall_a rise_b fall_b; do c[$n]=missing; done
+    copy_read || for n in iout_a va_low vb_low va_stop vb_stop $edges; do c[$n]=missing; done
     local vlow_sim=missing vstop_sim=missing
     if is_num "${c[va_low]}" && is_num "${c[vb_low]}"; then
         vlow_sim=$(awk -v a="${c[va_low]}" -v b="${c[vb_low]}" 'BEGIN { printf "%.1f", 500 * (a + b) }')
@@ -109,7 +110,7 @@ run_kit() {
     # the committed edge table, as the hand analysis read it, must still be the bench's edges
     # (analysis/measure_edges.sh)
     local ok=ok
-    for n in rise_a fall_a rise_b fall_b; do
+    for n in $edges; do
         v=$(hand_fig edge_${n}_ns_ss_cold)
         is_num "${c[$n]}" || { ok=no; continue; }
         within "$v" "$(awk -v s="${c[$n]}" 'BEGIN { printf "%.6g", 1e9 * s }')" $edge_tol_pct || { ok=no; echo "# $kit $n: table $v ns, bench ${c[$n]} s" >&2; }

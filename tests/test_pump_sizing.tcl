@@ -67,7 +67,7 @@ refused corner_pick_refuses_empty { pump::corner_of_min {} }
 # at 1.5 V, so at VNW 1.2 V the floor is VDD + |Vtp| and iout = 2 x 1 MHz x 1 pF x 0.5 V = 1 uA;
 # at VNW 1.8 V the floor is VNW and iout = 2 x 1 MHz x 1 pF x 0.2 V = 0.4 uA.
 set cd {vdd 1.0 temp 27 n_vt0 0.5 n_gamma 0.2 n_phi2 0.6 p_vt0 0.5 p_gamma 0.2 p_phi2 0.6
-        n_ron_sq 0 p_ron_sq 0 n_cgg_ff 0 p_cgg_ff 0 n_cdb_ff 0 p_cdb_ff 0 p_w_um 16 p_l_um 0.15
+        n_ron_sq 0 p_ron_sq 0 n_cgmean_ff 0 p_cgmean_ff 0 n_cdb_ff 0 p_cdb_ff 0 p_w_um 16 p_l_um 0.15
         mim_ca_ff_um2 2 mim_cp_ff_um 0 mim_dw_um 0}
 set p {c_f 1e-12 cpar_f 0 f_hz 1e6 branches 2 n 1}
 if {[catch {pump::transfer pmos_gate $cd $p 1.2} t]} { set t {iout -1 term none} }
@@ -208,6 +208,17 @@ refused device_table_broken { pump::load_devices $tmp/broken.tcl sky130 }
 write $tmp/acts.tcl "exec rm -rf /nonexistent\nset sky130_devices {}\n"
 refused device_table_runs_nothing { pump::load_devices $tmp/acts.tcl sky130 }
 refused device_table_missing { pump::load_devices $tmp/nosuch.tcl sky130 }
+# the fit's model names: missing or not a name is refused, and a table of another device than
+# the cell's output switch stops the script
+write $tmp/no_model.tcl [regsub -line -all {^\s+p_model\s+\S+\n} $good ""]
+refused device_model_dropped { pump::load_devices $tmp/no_model.tcl sky130 }
+write $tmp/bad_model.tcl [regsub -line -all {^(\s+p_model\s+)\S+} $good {\1 1pfet}]
+refused device_model_garbled { pump::load_devices $tmp/bad_model.tcl sky130 }
+set p_model_good [dict get [pump::corner $devs ss_cold] p_model]
+write $tmp/other_model.tcl [regsub -line -all {^(\s+p_model\s+)\S+} $good "\\1 ${p_model_good}_other"]
+case other_model_fixture_reads [expr {![catch {pump::load_devices $tmp/other_model.tcl sky130}]}]
+set rc [catch {exec [info nameofexecutable] [file join $root analysis pump_sizing.tcl] sky130 $tmp/other_model.tcl 2>@1} out]
+case script_refuses_other_output_switch [expr {$rc && [string match "*the fit's ${p_model_good}_other*" $out]}]
 
 # ---- the script as run: exits 0 and prints its verdict on the real table, non-zero on bad input ----
 set tclsh [info nameofexecutable]
@@ -236,12 +247,12 @@ case script_exits_nonzero_on_missing_corner [catch {exec $tclsh [file join $root
 # ---- the rectifier's widths, read from its cell (pump::rectifier_w) ----
 set rt [file join $root build tests rectifier_w]
 file mkdir $rt
-proc rcell {path mo w1 w2} {
+proc rcell {path mo w1 w2 {dev1 "sky130_fd_pr__pfet_01v8_lvt L=0.35"} {dev2 "sky130_fd_pr__pfet_01v8_lvt L=0.35"}} {
     set f [open $path w]
     puts $f ".subckt rbb_rectifier FLY GATE VNW NW VSS"
-    puts $f "XMO FLY GATE VNW NW sky130_fd_pr__pfet_01v8 L=0.15 W=$mo nf=8 m=1"
-    if {$w1 ne ""} { puts $f "XMW1 NW VNW FLY NW sky130_fd_pr__pfet_01v8 L=0.15 W=$w1 nf=6 m=1" }
-    puts $f "XMW2 NW FLY VNW NW sky130_fd_pr__pfet_01v8 L=0.15 W=$w2 nf=6 m=1"
+    puts $f "XMO FLY GATE VNW NW sky130_fd_pr__pfet_01v8_lvt L=0.35 W=$mo nf=8 m=1"
+    if {$w1 ne ""} { puts $f "XMW1 NW VNW FLY NW $dev1 W=$w1 nf=6 m=1" }
+    puts $f "XMW2 NW FLY VNW NW $dev2 W=$w2 nf=6 m=1"
     puts $f ".ends"
     close $f
 }
@@ -257,6 +268,20 @@ refused rectifier_w_garbled_width { pump::rectifier_w $rt/garbled.spice sky130 }
 rcell $rt/missing.spice 16 "" 24
 refused rectifier_w_missing_switch { pump::rectifier_w $rt/missing.spice sky130 }
 refused rectifier_w_missing_file { pump::rectifier_w $rt/absent.spice sky130 }
+# the well switches are scaled from the output switch, so each must be its model and length
+rcell $rt/model1.spice 16 24 24 "sky130_fd_pr__pfet_01v8 L=0.35"
+refused rectifier_w_well_model_differs_1 { pump::rectifier_w $rt/model1.spice sky130 }
+rcell $rt/model2.spice 16 24 24 "sky130_fd_pr__pfet_01v8_lvt L=0.35" "sky130_fd_pr__pfet_01v8 L=0.35"
+refused rectifier_w_well_model_differs_2 { pump::rectifier_w $rt/model2.spice sky130 }
+rcell $rt/length1.spice 16 24 24 "sky130_fd_pr__pfet_01v8_lvt L=0.36"
+refused rectifier_w_well_length_differs_1 { pump::rectifier_w $rt/length1.spice sky130 }
+rcell $rt/length2.spice 16 24 24 "sky130_fd_pr__pfet_01v8_lvt L=0.35" "sky130_fd_pr__pfet_01v8_lvt L=0.34"
+refused rectifier_w_well_length_differs_2 { pump::rectifier_w $rt/length2.spice sky130 }
+check rectifier_l_reads_model {[pump::rectifier_l $rt/ok.spice sky130] eq {0.35 sky130_fd_pr__pfet_01v8_lvt}}
+rcell $rt/nokit.spice 16 24 24
+set f [open $rt/nokit.spice r]; set nk [read $f]; close $f
+write $rt/nokit.spice [string map {"XMO FLY GATE VNW NW sky130_fd_pr__pfet_01v8_lvt" "XMO FLY GATE VNW NW nokit_pfet"} $nk]
+refused rectifier_l_other_kit_model { pump::rectifier_l $rt/nokit.spice sky130 }
 
 # ---- the kit argument ----
 puts "# kit argument"
@@ -268,6 +293,33 @@ case script_without_kit_fails [catch {exec $tclsh [file join $root analysis pump
 set rc [catch {exec $tclsh [file join $root analysis fit_devices.tcl] nokit 2>@1} out]
 case fit_nokit_fails [expr {$rc && [string match "*unknown kit 'nokit'*" $out]}]
 case fit_without_kit_fails [catch {exec $tclsh [file join $root analysis fit_devices.tcl] -j 2 2>@1}]
+# the fit takes its devices from the cells: a copy of the project's fit inputs with one cell
+# line spoiled must stop before any ngspice run, naming the instance
+set ft [file join $root build tests fit_cells]
+proc fit_copy {dir cellfile from to} {
+    global root
+    file delete -force $dir
+    foreach sub {analysis benches cells/sky130 signoff} { file mkdir [file join $dir $sub] }
+    file copy [file join $root analysis fit_devices.tcl] [file join $dir analysis]
+    file copy [file join $root benches dcfit.sp] [file join $dir benches]
+    file copy [file join $root signoff rbbgen_sky130.limits.toml] [file join $dir signoff]
+    foreach cell {rbb_pump rbb_rectifier} { file copy [file join $root cells sky130 $cell.spice] [file join $dir cells sky130] }
+    set path [file join $dir cells sky130 $cellfile]
+    set f [open $path r]; set text [read $f]; close $f
+    set new [string map [list $from $to] $text]
+    if {$new eq $text} { error "fit_copy: '$from' is not in $cellfile" }
+    set f [open $path w]; puts -nonewline $f $new; close $f
+}
+foreach {name cellfile from to inst} {
+    fit_cell_multiplier  rbb_rectifier.spice "W=16 nf=8 m=1" "W=16 nf=8 m=2" XMO
+    fit_cell_no_fingers  rbb_pump.spice      "XMNA FA FB VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2" "XMNA FA FB VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4" XMNA
+    fit_cell_unknown_key rbb_rectifier.spice "W=16 nf=8 m=1" "W=16 nf=8 ad=1 m=1" XMO
+    fit_cell_no_instance rbb_rectifier.spice "XMO FLY" "XMOUT FLY" XMO
+} {
+    if {[catch {fit_copy $ft/$name $cellfile $from $to} err]} { puts "# $err"; case $name 0; continue }
+    set rc [catch {exec $tclsh [file join $ft $name analysis fit_devices.tcl] sky130 2>@1} out]
+    case $name [expr {$rc && [string match "*$inst*" $out] && ![file exists [file join $ft $name build analysis]]}]
+}
 # the SKY130 table read as the SG13G2 one sets no sg13g2_devices
 refused device_table_of_other_kit { pump::load_devices $devfile sg13g2 }
 set rc [catch {exec $tclsh [file join $root analysis pump_sizing.tcl] sg13g2 $tmp/nosuch.tcl 2>@1} out]
@@ -310,10 +362,11 @@ refused config_missing_file { pump::config_row $ct/absent.toml pump_iout min uA 
 puts "# drive edge"
 set et [file join $root build tests drive_edge]
 file mkdir $et
-set edge_ok "set sky130_edges \[dict create\]\ndict set sky130_edges ss_cold {rise_a_ns 10 fall_a_ns 0.25 rise_b_ns 10 fall_b_ns 0.25}\n"
+set edge_ok "set sky130_edges \[dict create\]\ndict set sky130_edges ss_cold {rise_a_ns 10 fall_a_ns 0.25 rise_b_ns 10 fall_b_ns 0.25 rise_a_mid_ns 0.5 fall_a_mid_ns 0.1 rise_b_mid_ns 0.5 fall_b_mid_ns 0.1}\n"
 write $et/ok.tcl $edge_ok
 if {[catch {pump::load_edges $et/ok.tcl sky130} ed]} { puts "# $ed"; set ed {} }
-check edge_table_reads_in_seconds {[near [dict get $ed ss_cold rise_a] 10e-9] && [near [dict get $ed ss_cold fall_b] 0.25e-9]}
+check edge_table_reads_in_seconds {[near [dict get $ed ss_cold rise_a] 10e-9] && [near [dict get $ed ss_cold fall_b] 0.25e-9]
+                                    && [near [dict get $ed ss_cold rise_b_mid] 0.5e-9]}
 refused edge_table_missing { pump::load_edges $et/nosuch.tcl sky130 }
 write $et/garbled.tcl [string map {"rise_b_ns 10 " "rise_b_ns 10x "} $edge_ok]
 refused edge_table_garbled_time { pump::load_edges $et/garbled.tcl sky130 }
@@ -323,6 +376,10 @@ write $et/negative.tcl [string map {"fall_a_ns 0.25" "fall_a_ns -0.25"} $edge_ok
 refused edge_table_negative_time { pump::load_edges $et/negative.tcl sky130 }
 write $et/lacks.tcl [string map {" fall_b_ns 0.25" ""} $edge_ok]
 refused edge_table_lacks_an_edge { pump::load_edges $et/lacks.tcl sky130 }
+write $et/lacks_mid.tcl [string map {" fall_b_mid_ns 0.1" ""} $edge_ok]
+refused edge_table_lacks_a_first_half { pump::load_edges $et/lacks_mid.tcl sky130 }
+write $et/garbled_mid.tcl [string map {"rise_a_mid_ns 0.5" "rise_a_mid_ns 0.5ns"} $edge_ok]
+refused edge_table_garbled_first_half { pump::load_edges $et/garbled_mid.tcl sky130 }
 write $et/empty.tcl "set sky130_edges \[dict create\]\n"
 refused edge_table_no_corner { pump::load_edges $et/empty.tcl sky130 }
 write $et/broken.tcl "dict set sky130_edges ss_cold \{\n"
@@ -335,27 +392,45 @@ refused ramp_just_past_half { pump::ramp_time [expr {40e-9 * (1 + $eps)}] 50e-9 
 refused ramp_zero { pump::ramp_time 0 50e-9 rise_a }
 refused ramp_text { pump::ramp_time 1ns 50e-9 rise_a }
 
+# the two pieces: a first half of exactly half the edge is the straight ramp, one just shorter
+# than the edge is taken, one of the whole edge or just past it is refused
+check pieces_straight {[near [lindex [pump::edge_pieces 8e-9 4e-9 50e-9 rise_a] 0] 5e-9] && [near [lindex [pump::edge_pieces 8e-9 4e-9 50e-9 rise_a] 1] 5e-9]}
+check pieces_just_inside {[lindex [pump::edge_pieces 8e-9 [expr {8e-9 * (1 - $eps)}] 50e-9 rise_a] 1] > 0}
+refused pieces_whole_edge { pump::edge_pieces 8e-9 8e-9 50e-9 rise_a }
+refused pieces_just_past { pump::edge_pieces 8e-9 [expr {8e-9 * (1 + $eps)}] 50e-9 rise_a }
+refused pieces_zero_first_half { pump::edge_pieces 8e-9 0 50e-9 rise_a }
+refused pieces_text_first_half { pump::edge_pieces 8e-9 1ns 50e-9 rise_a }
+refused pieces_past_half_period { pump::edge_pieces [expr {40e-9 * (1 + $eps)}] 1e-9 50e-9 rise_a }
+# a fast first half and a slow second: half the swing at the knee, all of it at the end, none before
+set pc [pump::edge_pieces 10e-9 0.4e-9 50e-9 rise_a]
+check share_knee {[near [pump::edge_share 0.5e-9 $pc] 0.5] && [near [lindex $pc 0] 0.5e-9]}
+check share_end {[near [pump::edge_share 12.5e-9 $pc] 1.0] && [pump::edge_share 20e-9 $pc] == 1.0}
+check share_before {[pump::edge_share -1e-9 $pc] == 0.0 && [near [pump::edge_share 0.25e-9 $pc] 0.25]}
+check share_second_piece {[near [pump::edge_share [expr {0.5e-9 + 6e-9}] $pc] 0.75]}
+
 # the real SKY130 table's ss_cold with its own edges, and the pump's sizes
 set edevs [pump::load_devices [file join $root analysis sky130_devices.tcl] sky130]
 set ecd [pump::corner $edevs ss_cold]
 set eedges [dict get [pump::load_edges [file join $root analysis sky130_edges.tcl] sky130] ss_cold]
+set epl [dict get $ecd p_l_um]
+set enl [dict get $ecd n_l_um]
 set ep [dict create c_f [pump::mim_c $ecd 16 16 4] cpar_f [pump::cpar $ecd 24 4] f_hz 10e6 branches 2 n 1 \
-            out_w_um 16 out_l_um 0.15 fill_w_um 4 fill_l_um 0.15]
+            out_w_um 16 out_l_um $epl fill_w_um 4 fill_l_um $enl]
 set evnw [pump::vnw_held [dict get $ecd vdd]]
 
 # the law passes the fit's threshold point: 100 nA W/L at Vgs = Vt and |Vds| = 0.1 V, and well
 # below it falls by a decade for each fitted swing
-foreach dev {p n} w {16 4} {
-    lassign [pump::switch_law $ecd $dev $w 0.15] is nut dibl x0 n
+foreach dev {p n} w {16 4} l [list $epl $enl] {
+    lassign [pump::switch_law $ecd $dev $w $l] is nut dibl x0 n
     set at [pump::ekv $is $nut $x0 [expr {$n * 0.1}]]
     set s [expr {[dict get $ecd ${dev}_s_mvdec] / 1000.0}]
     set below3 [pump::ekv $is $nut [expr {$x0 - 3 * $s}] [expr {$n * 0.1}]]
     set below4 [pump::ekv $is $nut [expr {$x0 - 4 * $s}] [expr {$n * 0.1}]]
-    check law_threshold_point_$dev {[near $at [expr {1e-7 * $w / 0.15}] 1e-6]}
+    check law_threshold_point_$dev {[near $at [expr {1e-7 * $w / $l}] 1e-6]}
     check law_swing_$dev {abs(log10($below3 / $below4) - 1) < 0.02}
 }
-refused law_missing_dibl { pump::switch_law [dict remove $ecd p_dibl] p 16 0.15 }
-refused law_garbled_kp { pump::switch_law [dict replace $ecd n_kp_uav2 x] n 4 0.15 }
+refused law_missing_dibl { pump::switch_law [dict remove $ecd p_dibl] p 16 $epl }
+refused law_garbled_kp { pump::switch_law [dict replace $ecd n_kp_uav2 x] n 4 $enl }
 
 if {[catch {pump::drive_edge $ecd $ep $evnw $eedges} er]} { puts "# $er"; set er {iout 0 v_low 0 v_stop 0 stress 0 periods 0} }
 # the charge balance of a branch over a period, by hand from the model's own levels:
@@ -382,7 +457,11 @@ check edge_current_fast_a_or_b_same {[near [dict get $ra iout] [dict get $rb iou
 check edge_stress_fast_above_slow {[dict get $ra stress] > [dict get $er stress] + 0.01}
 # the rise moves the lifting plate: a slow lift with a fast fall is not the same pump as a fast
 # lift with a slow fall (a swapped edge shows)
-set swapped [dict create rise_a [dict get $eedges fall_a] fall_a [dict get $eedges rise_a] rise_b [dict get $eedges fall_b] fall_b [dict get $eedges rise_b]]
+set swapped {}
+foreach {x y} {rise_a fall_a fall_a rise_a rise_b fall_b fall_b rise_b} {
+    dict set swapped $x [dict get $eedges $y]
+    dict set swapped ${x}_mid [dict get $eedges ${y}_mid]
+}
 if {[catch {pump::drive_edge $ecd $ep $evnw $swapped} rs]} { puts "# $rs"; set rs $er }
 puts "# V_low: measured edges [dict get $er v_low] V, edges swapped [dict get $rs v_low] V"
 check edge_swapped_edges_differ {abs([dict get $rs v_low] - [dict get $er v_low]) > 0.02}
