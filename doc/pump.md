@@ -162,15 +162,16 @@ device figures that `analysis/fit_devices.tcl` fits from `benches/dcfit.sp` (bod
 form of Leakage Current Reduction Circuits, section 1). Full tables, models and the comparison
 with the simulation: doc/pump_sizing.md. The kinds side by side, 4 MIM units (16 x 16 um) per
 branch, VNW held at 1.5 VDD - 50 mV (hand figures, commit c6a0e50 with the width fix of
-a1c3424, 2026-12-25):
+a1c3424, 2026-12-25; the gate-driven column with the lvt output switch, `tclsh
+analysis/pump_sizing.tcl sky130` at commit 9864202, 2026-12-25):
 
 | Figure | Corner | NMOS diode (body effect) | diode-connected PMOS, switched well | gate-driven PMOS (chosen) |
 |---|---|---|---|---|
-| Vfall, V | tt / ss_cold / ff_hot | 0.850 / 0.959 / 0.762 | 0.751 / 1.022 / 0.495 | 0.201 / 0.502 / 0.009 |
-| iout, uA | tt / ss_cold / ff_hot | 0 / 0 / 0 | 0 / 0 / 7.60 | 17.86 / 3.06 / 31.35 |
-| packet at ff_hot, mV | ff_hot | 0 | 1.90 | 7.84 |
+| Vfall, V | tt / ss_cold / ff_hot | 0.850 / 0.959 / 0.762 | 0.751 / 1.022 / 0.495 | 0.011 / 0.065 / 0.011 |
+| iout, uA | tt / ss_cold / ff_hot | 0 / 0 / 0 | 0 / 0 / 7.60 | 25.62 / 19.36 / 30.66 |
+| packet at ff_hot, mV | ff_hot | 0 | 1.90 | 7.67 |
 | N that reaches 1.5 VDD - 50 mV at ss_cold | ss_cold | 4 | 7 | 1 |
-| open-circuit VNW at ff_hot with that N, mV | ff_hot | 2880 | 6409 | 2491 |
+| open-circuit VNW at ff_hot with that N, mV | ff_hot | 2880 | 6409 | 2467 |
 
 The NMOS diode and the diode-connected PMOS lose a whole threshold per stage (the NMOS's
 grown by the body effect at VNW), so at N = 1 neither reaches 1.5 VDD - 50 mV at ss_cold, and
@@ -178,14 +179,14 @@ with the N they need the fast corner's open-circuit output passes the 1.8 V devi
 by far (the architecture's reason for the gate-driven switch). The seed paper's Table 1 is
 context only and is not compared.
 
-The first two models of the chosen kind take each edge as a step and read 3.06 uA at ss_cold
-against 9.13 uA on the schematic (c6a0e50); they stay listed misses (tests/misses,
-hand_vs_sim_ss_cold). The hand analysis now has a third model that ramps both bottom plates over
-their measured edges while the switches conduct: it reads 8.21 uA at SKY130 ss_cold against
-9.13 uA (-10.1 %) and 9.46 uA at SG13G2 ss_cold against 8.60 uA (+10.1 %), and it is within 15 %
-at tt and ff_hot on both kits (doc/pump_sizing.md, run of commit 235c8d4, whose fit also counts
-DIBL and the total gate capacitance, so its step-model figures differ slightly from the tables
-here).
+The first two models of the chosen kind take each edge as a step and read 19.36 uA (refill to
+VDD) and 7.78 uA (refill level) at SKY130 ss_cold against 10.29 uA on the schematic with the lvt
+output switch (commit 9864202); they stay listed misses (tests/misses, hand_vs_sim_ss_cold). The
+hand analysis now has a third model that ramps both bottom plates over their measured edges while
+the switches conduct: it reads 9.56 uA at SKY130 ss_cold against 10.29 uA (-7.1 %, commit
+9864202) and 9.46 uA at SG13G2 ss_cold against 8.60 uA (+10.1 %), and it is within 15 % at tt and
+ff_hot on both kits (doc/pump_sizing.md, run of commit 235c8d4, whose fit also counts DIBL and the
+total gate capacitance, so its step-model figures differ slightly from the tables here).
 
 On SG13G2 the same kinds give the table below (`tclsh analysis/pump_sizing.tcl sg13g2`, the
 device table analysis/sg13g2_devices.tcl from `analysis/fit_devices.tcl sg13g2`, cells of commit
