@@ -214,21 +214,28 @@ Findings
        start from VDD - 0.3 V gave 324.5 mV.
      - high
      - The pump bench runs the first lift from VNW = VDD - 50 mV, the lowest start that the
-       detector releases, beside the idle and EN-falling starts. The 30 mV margin from every
-       start and the branch asymmetry are the pump mend's.
-     - Open. The low start reads 295.0 mV at ss_cold and the idle start 295.7 mV (run N). The
-       270 mV aim is pending as design:pump:fwd_margin, and the worst start at ss_cold is in
-       pump_fwd_range.
+       detector releases, beside the idle and EN-falling starts. The rectifier's three PMOS are
+       low-threshold (pfet_01v8_lvt, L=0.35), and the row pump_fwd_margin holds fwd_worst_mv,
+       the worst start, at 270 mV on both kits. The branch asymmetry is explained in doc/pump.md
+       (Forward bias: cause and mend): the halved capacitor that hurts is the one whose plate
+       falls at the first edge, because it is refilled faster and so holds the lifting branch's
+       output switch gate higher (315.7 against 289.5 mV; 312.4 against 288.7 mV with the phases
+       swapped, run U).
+     - Met. fwd_worst_mv is at most 250.3 mV at the locked corners (ss_cold, EN-falling start) and
+       257.5 mV at sf_cold on SKY130, and 185.7 mV on SG13G2 (runs R and S). The low start reads
+       245.7 mV at ss_cold.
    * - DR-20
      - The extracted SKY130 pump forward-biased a rectifier well by 357 to 386 mV at sf and
        -40 C, off the locked corners, which hold sf only at 27 C.
      - high
-     - The pump rows are repeated at every corner at -40 and 85 C and both supply limits as
-       range rows, and the crossings study runs every built cell there. The pump is mended in
-       the next step.
-     - Open. pump_fwd_range reads 371.7 to 387.3 mV at sf and sf_cold at -40 C (run N) and
-       stands on ``signoff/pending`` with its figure. The study (run P, doc/crossings.md) gives
-       every crossing.
+     - The pump rows are repeated at every corner at -40 and 85 C and both supply limits as range
+       rows, and the crossings study runs every built cell there. The cause is MW1's gate drive:
+       with its gate on VNW it stays below threshold while the flying node plateaus 0.6 V above
+       VNW, and the well follows only through its capacitance, which the well's own capacitance
+       to VSS and VNW lowers after extraction (run U). The rectifier's three PMOS are now
+       low-threshold, chosen from eight attempts on the extracted pump (run T).
+     - Met. pump_fwd_range reads at most 275.1 mV (sf_cold, -40 C, 1.26 V) over all 24 crossings
+       (run R), and the crossings study gives every point (run V, doc/crossings.md).
    * - DR-21
      - The extracted SG13G2 pump at ss, -40 C and 0.945 V started VNW at -0.24 V instead of
        VDD, because its operating point failed gmin and source stepping, and read 55 mV of
@@ -261,12 +268,12 @@ Findings
      - The pump bench runs the first lift from the idle point, from the EN-falling state (set,
        with the flying nodes and wells at VDD) and from VDD - 50 mV, and prints each start's
        forward bias and stress. fwd_worst_mv and stress_worst_mv give the worst, read by
-       pump_fwd_range and pump_stress_range, while pump_fwd and pump_stress keep the idle
-       start. Only VNW is judged at the start.
-     - Open. fwd_fall_mv reads 307.8 mV at ss_cold and 386.2 mV at sf, -40 C, 1.26 V (run N),
-       in pump_fwd_range on ``signoff/pending``. The three starts take about a third more analysis
-       than one start, and the whole bench 10 to 12 s against 6 to 6.5 s at ss_cold on SKY130
-       (doc/compute.md).
+       pump_fwd_margin, pump_fwd_range and pump_stress_range, while pump_fwd and pump_stress keep
+       the idle start. Only VNW is judged at the start.
+     - Met. fwd_fall_mv reads 250.3 mV at ss_cold and 274.6 mV at sf, -40 C, 1.26 V (run R). The
+       idle start's well levels at -40 C depend on ngspice's gmin (up to 7.7 mV on fwd_mv at
+       1e-15 S), while the EN-falling start sets no well by an operating point and is the worst
+       at every -40 C point, so the gated figure does not move (doc/pump.md, Still open).
    * - DR-24
      - A 2 x 2 sweep of the pump rows costs 20 runs a kit, and the capacitor fault would re-run
        a swept row at every point.
@@ -280,12 +287,11 @@ Findings
        6.9, and CI could not hold a passives crossing.
      - high
      - The SKY130 configuration has a sixth corner, sf_cold (sf, -40 C, 1.14 V, res and cap
-       low), where every row without a corner list holds.
-     - Open. With the wells settled the current at sf_cold is 6.794 uA, below 6.9 (run N).
-       The bench read 7.036 uA there before its held run grew from 15 to 80 periods, because
-       at sf and -40 C the wells settle with a time constant of about 18 periods (doc/pump.md,
-       Bench). pump_iout keeps the five locked corners, as pump_fwd does, and pump_iout_range
-       judges sf_cold and stands on ``signoff/pending`` with its figure.
+       low), where every row without a corner list holds. The low-threshold well switch MW2
+       returns the well to VNW in every refill half period, so the well no longer creeps.
+     - Met. pump_iout reads 11.70 uA at sf_cold, and every held run settles in 15 periods (run
+       R). The weakest point over the range is now fs, 85 C, 1.14 V with 8.32 uA, where the
+       low-threshold switches leak (doc/pump.md, Chosen mend).
    * - DR-26
      - well_load_match is pinned to tt, so a tt sweep reads at most 1.59 % while fs reads 3.5 %.
      - medium
@@ -295,11 +301,11 @@ Findings
      - signoff's pending list works per row, so listing a swept pump_fwd would leave the locked
        corners unjudged, and a sweep drops each corner's own temperature and supply.
      - medium
-     - The present rows stay as they were and keep gating the locked points. pump_fwd and
-       pump_iout keep the five locked corners as their list, because at sf_cold they would read
-       357.7 mV and 6.794 uA, and pump_fwd_range and pump_iout_range judge sf_cold. Every other
-       row holds at sf_cold too. Only range rows stand on ``signoff/pending``.
-     - Both configurations and ``signoff/pending`` (runs N and O): every present row is met.
+     - The present rows keep gating the corners of each configuration. pump_fwd and pump_iout held
+       the five locked corners only while they missed at sf_cold, and hold all six again since
+       the mend. Only range rows may stand on ``signoff/pending``.
+     - Both configurations and ``signoff/pending`` (runs R and S): every present row is met, and
+       no pump row stands on ``signoff/pending``.
    * - Draw 1
      - A random fault draw at review (seed 20261226, 10 faults over both kits) halved the SG13G2
        well switch XMW2. The pump bench voided at sf ("no settled output"), so every pump row

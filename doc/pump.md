@@ -165,61 +165,49 @@ doc/compute.md (Pump bench with ngspice's own step).
 
 ## Hand analysis and the three rectifier kinds
 
-`tclsh analysis/pump_sizing.tcl` evaluates Vout = (N+1) VDD - N Vfall - N I/(f C) with the
+`tclsh analysis/pump_sizing.tcl KIT` evaluates Vout = (N+1) VDD - N Vfall - N I/(f C) with the
 device figures that `analysis/fit_devices.tcl` fits from `benches/dcfit.sp` (body effect in the
-form of Leakage Current Reduction Circuits, section 1). Full tables, models and the comparison
-with the simulation: doc/pump_sizing.md. The kinds side by side, 4 MIM units (16 x 16 um) per
-branch, VNW held at 1.5 VDD - 50 mV (hand figures, commit c6a0e50 with the width fix of
-a1c3424, 2026-12-25; the gate-driven column with the lvt output switch, `tclsh
-analysis/pump_sizing.tcl sky130` at commit 9864202, 2026-12-25):
+form of Leakage Current Reduction Circuits, section 1). The fit reads the refill switch and the
+output switch from the cells, so on SKY130 every PMOS kind below uses the low-threshold output
+switch of the mended rectifier. Full tables, models and the comparison with the simulation are in
+doc/pump_sizing.md. The kinds side by side, with 4 MIM units (16 x 16 um) per branch and the step
+models (`tclsh analysis/pump_sizing.tcl sky130` and `sg13g2` at commit 0bbf902, 2026-12-25):
 
 | Figure | Corner | NMOS diode (body effect) | diode-connected PMOS, switched well | gate-driven PMOS (chosen) |
 |---|---|---|---|---|
-| Vfall, V | tt / ss_cold / ff_hot | 0.850 / 0.959 / 0.762 | 0.751 / 1.022 / 0.495 | 0.011 / 0.065 / 0.011 |
-| iout, uA | tt / ss_cold / ff_hot | 0 / 0 / 0 | 0 / 0 / 7.60 | 25.62 / 19.36 / 30.66 |
-| packet at ff_hot, mV | ff_hot | 0 | 1.90 | 7.67 |
-| N that reaches 1.5 VDD - 50 mV at ss_cold | ss_cold | 4 | 7 | 1 |
-| open-circuit VNW at ff_hot with that N, mV | ff_hot | 2880 | 6409 | 2467 |
+| SKY130: open-loop VNW at 5 uA, mV | tt / ss_cold / ff_hot | 1408 / 1177 / 1620 | 1898 / 1514 / 2263 | 2231 / 2096 / 2365 |
+| SKY130: iout at 1.5 VDD - 50 mV, uA | tt / ss_cold / ff_hot | 0 / 0 / 0 | 11.48 / 0 / 26.09 | 25.62 / 19.36 / 30.67 |
+| SKY130: packet, mV | ff_hot | 0 | 6.52 | 7.67 |
+| SKY130: N that reaches 1.5 VDD - 50 mV | ss_cold | 4 | 2 | 1 |
+| SKY130: open-circuit VNW with that N, mV | ff_hot | 2802 | 3467 | 2467 |
+| SG13G2: open-loop VNW at 5 uA, mV | tt / ss_cold / ff_hot | 1062 / 879 / 1245 | 1169 / 942 / 1393 | 1600 / 1494 / 1704 |
+| SG13G2: iout at 1.5 VDD - 50 mV, uA | tt / ss_cold / ff_hot | 0 / 0 / 0.28 | 0.75 / 0 / 5.92 | 13.77 / 7.56 / 16.95 |
+| SG13G2: packet, mV | ff_hot | 0.07 | 1.48 | 4.24 |
+| SG13G2: N that reaches 1.5 VDD - 50 mV | ss_cold | 3 | 2 | 1 |
+| SG13G2: N that carries the 6.6 uA need | ss_cold | none up to 32 | 12 | 1 |
+| SG13G2: open-circuit VNW with the N that reaches, mV | ff_hot | 2078 | 2122 | 1844 |
 
-The NMOS diode and the diode-connected PMOS lose a whole threshold per stage (the NMOS's
-grown by the body effect at VNW), so at N = 1 neither reaches 1.5 VDD - 50 mV at ss_cold, and
-with the N they need the fast corner's open-circuit output passes the 1.8 V devices' ratings
-by far (the architecture's reason for the gate-driven switch). The seed paper's Table 1 is
-context only and is not compared.
+The NMOS diode and the diode-connected PMOS lose a whole threshold per stage (the NMOS's grown
+by the body effect at VNW), so at N = 1 neither carries any current at ss_cold, and with the N
+they need the fast corner's open-circuit output passes the 1.8 V devices' ratings (the
+architecture's reason for the gate-driven switch). On SKY130 the low-threshold device lets the
+diode-connected PMOS reach 1.5 VDD - 50 mV with two stages, but its open circuit at ff_hot is
+then 3.47 V. On SG13G2 the thresholds take a larger share of VDD, so the NMOS diode carries next
+to nothing and the diode-connected PMOS needs 12 stages for the start-up current. The seed
+paper's Table 1 is context only and is not compared.
 
-The first two models of the chosen kind take each edge as a step and read 19.36 uA (refill to
-VDD) and 7.78 uA (refill level) at SKY130 ss_cold against 10.29 uA on the schematic with the lvt
-output switch (commit 9864202); they stay listed misses (tests/misses, hand_vs_sim_ss_cold). The
-hand analysis now has a third model that ramps both bottom plates over their measured edges while
-the switches conduct: it reads 9.56 uA at SKY130 ss_cold against 10.29 uA (-7.1 %, commit
-9864202) and 9.46 uA at SG13G2 ss_cold against 8.60 uA (+10.1 %), and it is within 15 % at tt and
-ff_hot on both kits (doc/pump_sizing.md, run of commit 235c8d4, whose fit also counts DIBL and the
-total gate capacitance, so its step-model figures differ slightly from the tables here).
-
-On SG13G2 the same kinds give the table below (`tclsh analysis/pump_sizing.tcl sg13g2`, the
-device table analysis/sg13g2_devices.tcl from `analysis/fit_devices.tcl sg13g2`, cells of commit
-ceb56bf, 2026-12-25; 4 units of cap_cmim, 16 x 16 um, 1.39 pF at ss_cold with cap bcs):
-
-| Figure | Corner | NMOS diode (body effect) | diode-connected PMOS, switched well | gate-driven PMOS (chosen) |
-|---|---|---|---|---|
-| Vfall, V | tt / ss_cold / ff_hot | 0.559 / 0.644 / 0.469 | 0.432 / 0.553 / 0.311 | 0.032 / 0.176 / 0.003 |
-| iout, uA | tt / ss_cold / ff_hot | 0 / 0 / 1.19 | 1.52 / 0 / 6.67 | 14.17 / 8.02 / 17.38 |
-| packet at ff_hot, mV | ff_hot | 0.30 | 1.67 | 4.34 |
-| N that reaches 1.5 VDD - 50 mV at ss_cold | ss_cold | 2 | 2 | 1 |
-| open-circuit VNW at ff_hot with that N, mV | ff_hot | 1793 | 2174 | 1871 |
-| N that carries the 6.6 uA need at ss_cold | ss_cold | none up to 32 | 8 | 1 |
-
-At 0.9 V the thresholds take a larger share of VDD, so the NMOS diode carries nothing at N = 1
-and the diode-connected PMOS needs eight stages for the start-up current. The gate-driven
-switch's floor is VNW + IR at tt and ff_hot and only 0.18 V above it at ss_cold, so this kit's
-pump is not threshold-limited as SKY130's is (architecture, Charge pump). By hand the chosen
-kind needs 4 units per branch for 6.6 uA at ss_cold (8.02 uA with the refill to VDD, 6.82 uA
-with the refill level); 3 units give 5.92 or 5.01 uA. Against the schematic at ss_cold
-(8.65 uA, below) the first model reads 7 % low and the second 21 % low, because the wider
-refill of the sized cell conducts below its threshold through the 50 ns half period. The hand
-stress, with the edge as a step, is 1073 to 1427 mV, above the 945 mV row at every corner; the
-simulated stress is 713 to 749 mV, because the slow bottom-plate edge lets the switches conduct
-while it moves, as on SKY130. The drive-edge model gives 721 to 782 mV (doc/pump_sizing.md). doc/pump_sizing.md (SG13G2) gives the device fit and its caveats.
+The first two models of the chosen kind take each edge as a step. At ss_cold they read 19.36 uA
+(refill to VDD) and 7.78 uA (refill level) on SKY130, and 7.56 and 6.33 uA on SG13G2, against
+10.29 and 8.60 uA on the schematics. The SKY130 pair stays a listed miss (tests/misses,
+hand_vs_sim_ss_cold and hand_vs_sim_refill_ss_cold). The third model ramps both bottom plates
+through their measured 10, 50 and 90 % points while all four switches conduct, and it counts each
+switch's gate at its mean capacitance over the edge. It reads 9.56 uA at SKY130 ss_cold (-7.1 %)
+and 9.42 uA at SG13G2 ss_cold (+9.6 %), and within 15 % at tt and ff_hot on both kits. Both
+refinements were made after the low-threshold switch put the old third model 27 % low, and
+doc/pump_sizing.md says so with the figures of each. The third model's stress is 1044 to 1119 mV
+on SKY130 and 645 to 729 mV on SG13G2, inside both rows, while the step models give 1293 to
+1823 mV and 1026 to 1374 mV, because the slow bottom-plate edge lets the switches conduct while it
+moves.
 
 ## Sizing
 
@@ -303,10 +291,139 @@ with the drawn drivers of df370be): W=16 gave 292.2 / 286.5 mV, W=24 289.2 / 274
 (commit c6a0e50). Its margin on pump_fwd at ss_cold read 11 mV with the old fixed 0.2 ns step
 and reads 4.4 mV (1.5 %) with the 20 ps step of the present bench (Bench, above).
 
+## Forward bias: cause and mend
+
+### Cause
+
+Up to commit f7d990b the extracted SKY130 pump forward-biased a rectifier well by up to 387 mV at
+sf and -40 C, and by 308 mV at ss_cold from the EN-falling start. The three findings below come
+from `bash studies/pump_fwd_cause.sh f7d990b` (script of commit 5d98c8a, 2026-12-25, 343
+core-seconds, results in studies/results/pump_fwd_cause.md). Each is a probe of the first two
+periods at a 20 ps step on a copy of the run deck of `signoff sim signoff/rbbgen_sky130.toml
+pump`.
+
+*Junction and edge.* At sf, -40 C, 1.26 V from the EN-falling start the worst junction is a
+flying node above its own well, FA - NWA, 386.1 mV at 16.5 ns into branch A's first lift. It is a
+plateau, not a spike after the edge. The falling plate of branch B drags FB, the gate of A's
+output switch, down to 0.47 V, and the slow refill NMOS brings it back only to about 1.0 V, so FA
+settles near 1.9 V while XMO still delivers 38 uA into VNW. MW1, with its gate on VNW = 1.26 V,
+sees a Vsg of only 0.64 V, below |Vtp| at -40 C, and the well follows FA only through its
+capacitance (0.40 of FA's rise). VNW above a well reaches at most 261 mV (VNW - NWB at 0.8 ns,
+where FB's fall pulls NWB down). The branch is not special: with PHB rising first, branch A still
+reads 384.0 mV, and branch B's own first lift reads 380.7 to 382.9 mV. Holding MW1's gate 0.2 V
+below VNW with an ideal source, in a copy, cuts A's peak to 336.5 mV, so MW1's weak gate drive is
+the main cause but not all of it.
+
+*Extraction.* From the idle start, extraction adds 73.4 mV at sf, -40 C, 1.26 V (289.2 to 362.6
+mV) and 69.3 mV at sf_cold, but from the EN-falling start only 16.3 and 15.3 mV. About half of the
+idle gap is the parasitic capacitance on the well: its own 16.7 fF to VSS (the N-well's area
+capacitance, which the schematic lacks) and its 8.3 fF to VNW lower the share of FA's lift that
+reaches the well from 0.48 to 0.40. Removing the well-to-VSS capacitance in a copy lowers the peak
+by 46.9 mV, doubling it raises the peak by 35.3 mV, and removing the well-to-VNW capacitance lowers
+it by 21.4 mV. The 7.4 fF from the own flying node to the well is the only one that helps
+(removing it adds 23.5 mV). The other half of the gap is the idle operating point: at -40 C the
+wells' idle levels are set by currents of a few picoamperes, so they depend on ngspice's gmin.
+Solved at a gmin of 1e-15 S instead of 1e-12 S, the schematic's idle start reads 362.5 mV and the
+extracted one 349.4 mV. The extraction holds no resistance, so no resistance in the follower's
+path is involved.
+
+*Halved stage capacitor.* At ss_cold from the idle start, halving XCB gives 315.7 mV (FA - NWA
+in A's first lift) and halving XCA 289.5 mV (VNW - NWB at 1.3 ns). The capacitor that hurts is the
+one on the branch whose plate falls at the first edge: with PHB first, halving XCA gives 312.4 mV
+and halving XCB 288.7 mV. Halving XCB barely changes how far FB dips (0.229 against 0.234 V), but
+the refill recharges the smaller capacitor faster (0.597 against 0.447 V after 10 ns). FB is the
+gate of A's output switch, so FA must stand higher to push the lift's current through it, and
+FA - VNW rises from 0.415 to 0.490 V. Halving XCA instead shrinks A's own lift, and the worst
+junction becomes NWB pulled down by FB's fall, which depends on neither capacitor. The review's
+287.0 mV for halved XCA reads 289.5 mV at f7d990b.
+
+### Attempts
+
+Each attempt edits copies of the extracted netlists of f7d990b at every corner and crossing (27
+distinct runs; `bash studies/pump_mend_attempts.sh -j 3`, script of commit 7f3933f, 2026-12-25,
+2,720 core-seconds, results in studies/results/pump_mend_attempts.md). fwd_worst_mv is the worst
+of the three starts. A follower gated by the other flying node also adds its gate-to-well
+voltage to the stress.
+
+| Attempt | Change | fwd_worst_mv, whole range | fwd_worst_mv, locked corners | Least iout_ua | stress_worst_mv |
+|---|---|---|---|---|---|
+| base | f7d990b as extracted | 387.3 (sf_cold, -40 C, 1.26 V) | 307.8 (ss_cold) | 6.794 (sf_cold) | 1175.1 |
+| follower | a second well follower beside MW1, W=24, gate on the other flying node | 358.1 | 313.3 | 5.602 (sf_cold) | 1138.0 |
+| mw1_gate | MW1's gate on the other flying node instead of VNW | 363.9 | 291.6 | 5.747 (sf_cold) | 1151.0 |
+| slow_lift | second driver stage pull-up at half width | 378.8 | 321.4 | 4.970 (sf_cold) | 1149.5 |
+| lvt_mo | XMO low-threshold (pfet_01v8_lvt, L=0.35) | 343.0 | 309.2 | 9.633 (ss_cold) | 1127.0 |
+| lvt_mw1 | MW1 low-threshold | 341.8 | 284.0 | 6.289 (sf_cold) | 1175.1 |
+| lvt_mw | MW1 and MW2 low-threshold | 289.2 | 244.2 | 6.804 (sf_cold) | 1164.7 |
+| lvt_all | XMO, MW1 and MW2 low-threshold | 281.1 | 255.6 | 8.377 (fs, 85 C, 1.14 V) | 1113.1 |
+
+A follower with a stronger gate drive, beside MW1 or in its place, took 23 to 29 mV off the
+worst point but cost 1.0 to 1.2 uA at sf_cold, and it left ss_cold at 313.3 and 291.6 mV. A
+slower lift did
+not help at all (378.8 mV over the range, 321.4 mV at ss_cold, 1.8 uA less at sf_cold): the
+plateau lasts tens of nanoseconds, much longer than the 7 to 10 ns edge. What helps is a lower
+threshold in the rectifier. The fit of analysis/sky130_devices.tcl gives pfet_01v8_lvt at L=0.35
+a |Vtp| of 0.585 V at ss_cold, against 1.022 V for pfet_01v8 at L=0.15. A low-threshold MW1 so
+conducts while FA is still within 0.6 V of VNW, and the well keeps up with the lift. A
+low-threshold MW2 returns the well to VNW in every refill half period, which removes the well's
+creep and the current that it cost at sf_cold (DR-25). A low-threshold XMO lowers the plateau
+and restores the current. The three together meet every pump row over the whole range, so no
+pre-charge of the wells was needed.
+
+### Chosen mend
+
+The rectifier's three PMOS are pfet_01v8_lvt at L = 0.35 um, the kit's shortest for that device,
+with the widths unchanged (XMO W=16 nf=8, MW1 and MW2 W=24 nf=6). The layout script takes each
+device's kind from its model, so the same script draws it, and rbb_rectifier grew from 210.8 to
+246.6 um2 and rbb_pump from 5519.8 to 5764.9 um2. Drawn and extracted (run R, doc/design_review.rst),
+the worst forward bias over the whole range is 275.1 mV (sf_cold, -40 C, 1.26 V, EN-falling
+start), 250.3 mV at the locked corners and 257.5 mV at sf_cold, against 270 for pump_fwd_margin.
+The least current is 8.32 uA (fs, 85 C, 1.14 V), and at sf_cold it rose from 6.794 to 11.70 uA.
+Every held run settles in 15 periods.
+
+The low-threshold devices cost leakage when hot. With the pump parked (phases held, VNW held at
+1.5 VDD through 1 ohm, an operating point on copies of the run decks of `signoff sim
+signoff/rbbgen_sky130.toml pump --samples 0` at commit a871471 and at f7d990b, 2026-12-25), the pump draws
+1.28 uA out of VNW at ff_hot against 0.14 uA before the mend, and 0.31 uA at tt, 85 C, 1.26 V
+against 0.04 uA. The regulation loop has to replace that current, so it counts against the
+supply-current row of the top block. With the pump running at fs, 85 C, 1.14 V, about 5 uA
+circulates from VNW through MW2 and MW1 (both near Vgs = 0 while the flying nodes sit below VDD)
+into the flying nodes (a held run of 15 periods in the same copies, with 0 V sources in series
+with the switches' VNW terminals: 5.8 uA through MW2 against 0.14 uA before the mend), so the held current falls from 13.8 to 8.3 uA and the efficiency from 65.0
+to 38.9 %, below the 40 % stretch figure there. pump_eff holds at the six corners (at least
+56.5 %), and no row judges the efficiency off them.
+
 ## Extracted figures
 
-`signoff run signoff/rbbgen_sky130.toml -j 4` and `signoff run signoff/rbbgen_sg13g2.toml -j 4`,
-commit ceb56bf, 2026-12-25, parasitics "c" (wiring capacitance), five corners
+The mended SKY130 pump and the unchanged SG13G2 pump read as below at each configuration's
+corners (runs R and S: `signoff run signoff/rbbgen_sky130.toml -j 2` and `signoff run
+signoff/rbbgen_sg13g2.toml -j 2` on the tree of commit 7f3933f, 2026-12-25). Both are SIGNOFF
+OPEN with drc, lvs, pex, every pump row, every pump range row and every fault passing, and the
+open items are rows of cells not built yet and well_load_match_range. Each cell gives SKY130 /
+SG13G2. The SG13G2 figures equal those of run O: its cells and GDS are unchanged (the GDS of
+rbb_rectifier and rbb_pump compared equal with KLayout's LayoutDiff against the build of
+f7d990b).
+
+| Corner | iout_ua | packet_mv | fwd_mv (idle) | fwd_fall_mv | fwd_low_mv | stress_worst_mv | eff_pct | vout_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.92 / 12.90 | 4.00 / 3.23 | 159.8 / 152.6 | 159.8 / 152.6 | 159.9 / 153.9 | 1054 / 728 | 64.5 / 66.2 | 2172 / 1557 |
+| ss_cold | 9.27 / 8.04 | 2.34 / 2.02 | 245.7 / 185.7 | 250.3 / 185.1 | 245.7 / 178.8 | 1017 / 713 | 60.9 / 62.6 | 2048 / 1461 |
+| ff_hot | 21.36 / 16.26 | 5.39 / 4.08 | 141.2 / 133.5 | 141.2 / 133.5 | 141.0 / 134.5 | 1078 / 749 | 60.5 / 67.1 | 2200 / 1631 |
+| sf | 19.10 / 11.94 | 4.79 / 2.99 | 229.3 / 164.3 | 229.2 / 164.3 | 228.2 / 164.5 | 1059 / 729 | 67.5 / 65.4 | 2184 / 1555 |
+| fs | 12.02 / 13.57 | 3.03 / 3.40 | 145.0 / 160.2 | 145.0 / 160.2 | 145.5 / 167.0 | 1050 / 729 | 56.5 / 66.6 | 2133 / 1558 |
+| sf_cold (SKY130) | 11.70 | 2.94 | 252.2 | 257.5 | 251.2 | 992 | 65.0 | 2050 |
+| limit | at least 6.9 / 6.6 | at most 7.5 | at most 300 | | | at most 1260 / 945 | at least 40 (stretch) | |
+
+fwd_worst_mv, the largest of the three starts, is at most 270 at every corner (pump_fwd_margin).
+Over the whole range the SKY130 rows read: fwd_worst_mv at most 275.1 mV (sf_cold, -40 C, 1.26 V),
+stress_worst_mv at most 1111.0 mV (ss, -40 C, 1.26 V), iout_ua at least 8.32 uA (fs, 85 C, 1.14 V)
+and packet_mv at most 5.57 mV (sf, 85 C, 1.26 V). The capacitor fault is still caught: with XCA
+halved, pump_iout reads 6.74 uA at ss_cold against 6.9. The ratio of the ss_cold current to the
+need is now 9.27 / 6.9 = 1.34, just above the 4/3 of the rule in Sizing, but halving one capacitor
+takes 27 % of the current here, more than the quarter that the rule assumes. The margin of the
+catch is 0.16 uA.
+
+Before the mend, `signoff run signoff/rbbgen_sky130.toml -j 4` and `signoff run
+signoff/rbbgen_sg13g2.toml -j 4`, commit ceb56bf, 2026-12-25, parasitics "c" (wiring capacitance), five corners
 each; both SIGNOFF OPEN with drc, lvs, pex, the pump rows and the capacitor faults passing
 (the open items are the rows of cells not built yet). Each cell gives SKY130 / SG13G2:
 
@@ -359,10 +476,16 @@ resistance matter less, but it was not repeated on c6a0e50.
   the pump carries 5.47 uA at ss_cold (schematic, c6a0e50, tper=200n), below the 5.8 uA that
   the load and the divider take: the regulation loop must let both branches transfer each cycle
   (pending design:review:6.1).
-- The split-capacitor fallback is not built; the extracted window is open on both kits (SKY130
-  8.26 uA at ss_cold and 6.25 mV at ff_hot; SG13G2 8.04 uA and 4.08 mV), so it is not needed
-  (pending design:review:6.4).
-- On SKY130 the forward bias misses 300 mV at sf and -40 C from every start and at ss and
-  -40 C from the EN-falling start, and the current misses 6.9 uA at sf_cold once the wells have
-  settled (pending rbbgen_sky130:spec:pump_fwd_range and pump_iout_range, and
-  design:pump:fwd_margin for the 270 mV aim of DR-19). The pump is mended in the next step.
+- The split-capacitor fallback is not built. The extracted window is open on both kits (SKY130
+  9.27 uA at ss_cold and 5.57 mV at most over the range; SG13G2 8.04 uA and 4.08 mV), so it is
+  not needed (pending design:review:6.4).
+- The idle start's forward bias at -40 C depends on ngspice's gmin, because the wells' idle
+  levels are set by picoampere currents. On the mended pump a gmin of 1e-15 S instead of 1e-12 S
+  raises fwd_mv by 4.5 to 7.7 mV at ss_cold, sf, -40 C, 1.14 V and sf_cold, -40 C, 1.26 V, and
+  leaves fwd_worst_mv unchanged, because the EN-falling start, which sets no well by an operating
+  point, is the worst there (copies of the run decks of `signoff sim signoff/rbbgen_sky130.toml
+  pump --samples 0` at commit a871471, the pump of run R, with `gmin=1e-15` added to the
+  `.option` line, run by `ngspice -b` on 2026-12-25). The rows that hold the margin read fwd_worst_mv.
+- The low-threshold rectifier leaks up to 1.28 uA out of VNW at ff_hot with the pump parked, which
+  the regulation loop must replace (supply_current of the top block), and at fs, 85 C its
+  efficiency falls to 38.9 % (Forward bias: cause and mend).
