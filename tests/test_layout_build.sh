@@ -189,8 +189,8 @@ tree wminn_bad; setp $P XD1NA W 0.415; run_make rbb_pump; must_fail mos_nfet_w_0
 # the minimum is per finger: 8 x 0.42 builds, 8 x 0.415 = 3.32 fails though 3.32 > 0.42
 tree wfin_ok; setp $R XMO W 3.36; run_make rbb_rectifier; must_build mos_w_3.36_nf8_builds rbb_rectifier
 tree wfin_bad; setp $R XMO W 3.32; run_make rbb_rectifier; must_fail mos_w_3.32_nf8_fails 'changes w 0.415 to 0.42'
-# L=0.15 (the clean tree) is the minimum
-tree lmin_bad; setp $R XMW1 L 0.145; run_make rbb_rectifier; must_fail mos_l_0.145_fails 'changes l 0.145 to 0.15'
+# L=0.35 (the clean tree's pfet_01v8_lvt) is the minimum
+tree lmin_bad; setp $R XMW1 L 0.345; run_make rbb_rectifier; must_fail mos_l_0.345_fails 'changes l 0.345 to 0.35'
 tree nf0; setp $R XMW1 nf 0; run_make rbb_rectifier; must_fail mos_nf_0_fails 'prim::mos XMW1: nf 0'
 tree mult; setp $R XMW1 m 2; run_make rbb_rectifier; must_fail mos_m_2_fails 'm=2; draw it as fingers'
 

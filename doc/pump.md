@@ -380,6 +380,28 @@ start), 250.3 mV at the locked corners and 257.5 mV at sf_cold, against 270 for 
 The least current is 8.32 uA (fs, 85 C, 1.14 V), and at sf_cold it rose from 6.794 to 11.70 uA.
 Every held run settles in 15 periods.
 
+Variants around the mend were run on its own extraction (`bash studies/pump_mend_attempts.sh
+--commit a871471`, results in studies/results/pump_mend_variants.md, 2026-12-25), at seven
+points that hold the worst of each row:
+
+| Variant | fwd_worst_mv, worst point | fwd_worst_mv, ss_cold | Least iout_ua | stress_worst_mv |
+|---|---|---|---|---|
+| the mend as drawn | 275.1 | 250.3 | 8.32 (fs, 85 C, 1.14 V) | 1108.5 |
+| XMO 1.5 times as wide | 289.5 | 259.7 | 7.05 (fs, 85 C, 1.14 V) | 1087.2 |
+| XMO at L=0.5 | 263.1 | 263.1 | 9.44 (fs, -40 C, 1.14 V) | 1124.5 |
+| MW1 and MW2 a third as wide | 271.2 | 252.4 | 9.66 (ss_cold) | 1117.8 |
+| second stage NMOS at two thirds | 255.0 | 231.5 | 7.22 (fs, 85 C, 1.14 V) | 1102.0 |
+| second stage PMOS at four thirds | 260.0 | 246.0 | 8.41 (fs, 85 C, 1.14 V) | 1123.8 |
+
+None was taken. XMO at L=0.5 moves the worst point onto ss_cold, 7 mV from pump_fwd_margin's
+270. Narrow well switches let the well creep again at ff_hot (its held run grows to 80 periods).
+The weaker pull-down costs 1.1 uA at the weakest point. The stronger pull-up, run at every point,
+takes 15 mV off the worst crossing but only 2 mV off sf_cold (255.3 mV), where pump_fwd_margin is
+tightest, while fwd_mv rises from 159.8 to 197.4 mV at tt and from 141.2 to 166.8 mV at ff_hot.
+It also raises the current at ss_cold from 9.27 to 9.73 uA, and with two of XCA's four units also
+removed, in a copy of that run deck (`ngspice -b`, 2026-12-25), it reads 7.17 uA there, so the
+halved capacitor would no longer fail pump_iout.
+
 The low-threshold devices cost leakage when hot. With the pump parked (phases held, VNW held at
 1.5 VDD through 1 ohm, an operating point on copies of the run decks of `signoff sim
 signoff/rbbgen_sky130.toml pump --samples 0` at commit a871471 and at f7d990b, 2026-12-25), the pump draws
