@@ -7,7 +7,7 @@ two kits under `$PDK_ROOT`:
 
 | Kit | VDD | Devices | State |
 |---|---|---|---|
-| SKY130 (sky130A) | 1.2 V | nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_xhigh_po, cap_mim_m3_1 | pump, rectifier, divider, comparator and the 8x8 array (sram8x8, with its reduced well load sram8x8_well) drawn and signed off after extraction at the locked corners; the pump's forward bias and the reduced well load miss off those corners (range rows pump_fwd_range and well_load_match_range) and stand on signoff/pending with the rest |
+| SKY130 (sky130A) | 1.2 V | nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_xhigh_po, cap_mim_m3_1 | pump, rectifier, divider, comparator and the 8x8 array (sram8x8, with its reduced well load sram8x8_well) drawn and signed off after extraction at the locked corners and sf_cold; the pump's rows also hold over the whole temperature and supply range, while the reduced well load misses there (range row well_load_match_range) and stands on signoff/pending with the rest |
 | SG13G2 (ihp-sg13g2) | 0.9 V | sg13_lv_nmos, sg13_lv_pmos, cap_cmim | pump and rectifier drawn from the same primitives and cell scripts and signed off after extraction; the rest on signoff/pending |
 
 The plan is the architecture document of the project (kept beside the repository as shared/), the
