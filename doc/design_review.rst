@@ -234,8 +234,8 @@ Findings
        VNW, and the well follows only through its capacitance, which the well's own capacitance
        to VSS and VNW lowers after extraction (run U). The rectifier's three PMOS are now
        low-threshold, chosen from eight attempts on the extracted pump (run T).
-     - Met. pump_fwd_range reads at most 275.1 mV (sf_cold, -40 C, 1.26 V) over all 24 crossings
-       (run R), and the crossings study gives every point (run V, doc/crossings.md).
+     - Met. pump_fwd_range reads at most 275.1 mV (sf_cold, -40 C, 1.26 V) at all 28 points of
+       the range row (run R), and the crossings study gives every point (run V, doc/crossings.md).
    * - DR-21
      - The extracted SG13G2 pump at ss, -40 C and 0.945 V started VNW at -0.24 V instead of
        VDD, because its operating point failed gmin and source stepping, and read 55 mV of
@@ -290,8 +290,9 @@ Findings
        low), where every row without a corner list holds. The low-threshold well switch MW2
        returns the well to VNW in every refill half period, so the well no longer creeps.
      - Met. pump_iout reads 11.70 uA at sf_cold, and every held run settles in 15 periods (run
-       R). The weakest point over the range is now fs, 85 C, 1.14 V with 8.32 uA, where the
-       low-threshold switches leak (doc/pump.md, Chosen mend).
+       R). The weakest point over the crossings is now fs, 85 C, 1.14 V with the passives low,
+       7.15 uA, where the low-threshold switches leak (run V, doc/pump.md, Chosen mend), so the
+       SKY130 configuration has a seventh corner there, fs_hot, by the same reasoning.
    * - DR-26
      - well_load_match is pinned to tt, so a tt sweep reads at most 1.59 % while fs reads 3.5 %.
      - medium
@@ -302,8 +303,8 @@ Findings
        corners unjudged, and a sweep drops each corner's own temperature and supply.
      - medium
      - The present rows keep gating the corners of each configuration. pump_fwd and pump_iout held
-       the five locked corners only while they missed at sf_cold, and hold all six again since
-       the mend. Only range rows may stand on ``signoff/pending``.
+       the five locked corners only while they missed at sf_cold, and hold every corner again
+       since the mend. Only range rows may stand on ``signoff/pending``.
      - Both configurations and ``signoff/pending`` (runs R and S): every present row is met, and
        no pump row stands on ``signoff/pending``.
    * - Draw 1
@@ -358,7 +359,7 @@ Findings
 Runs
 ----
 
-Runs A to H and N are on SKY130, runs I and O on SG13G2 and runs J to M, P and Q on both. Runs G and H simulate the
+Runs A to H, N, R, T, U and V are on SKY130, runs I, O and S on SG13G2 and runs J to M, P and Q on both. Runs G and H simulate the
 schematic, and the other simulation runs use extracted netlists.
 
 .. list-table::
@@ -443,4 +444,27 @@ schematic, and the other simulation runs use extracted netlists.
    * - Q
      - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty (doc/compute.md)
      - c375dfe
+     - 2026-12-25
+   * - R
+     - ``signoff run signoff/rbbgen_sky130.toml -j 7`` with the mended rectifier and the seventh
+       corner fs_hot (doc/pump.md, Extracted figures; doc/compute.md)
+     - 1eff5e2
+     - 2026-12-25
+   * - S
+     - ``signoff run signoff/rbbgen_sg13g2.toml -j 2`` (doc/pump.md, Extracted figures)
+     - 7f3933f
+     - 2026-12-25
+   * - T
+     - ``bash studies/pump_mend_attempts.sh -j 3``, the attempts on the extracted pump of f7d990b
+       (doc/pump.md, Forward bias: cause and mend)
+     - 7f3933f
+     - 2026-12-25
+   * - U
+     - ``JOBS=3 bash studies/pump_fwd_cause.sh f7d990b`` (doc/pump.md, Forward bias: cause and
+       mend)
+     - 5d98c8a
+     - 2026-12-25
+   * - V
+     - ``bash studies/corner_crossings.sh sky130 -j 7`` on the mended pump (doc/crossings.md)
+     - c62451b
      - 2026-12-25

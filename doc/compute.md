@@ -162,3 +162,20 @@ merged into one `signoff sim` call, which saved about 2 core-seconds; the larger
 saving must come from.
 tests/test_wellload_start.sh, added after that run with the wellload bench's own start
 check, takes 9.5 core-seconds more (`/usr/bin/time`, 2026-12-25).
+
+## Mended pump
+
+The mended SKY130 rectifier (low-threshold switches, doc/pump.md, Forward bias: cause and mend)
+settles every held run in 15 periods, so no SKY130 point runs the 80-period held run any more,
+and pump_fwd and pump_iout hold at every corner. The seventh corner, fs_hot, adds one run of
+every bench without a corner list, four runs of each range row's bench, and one re-run of the
+capacitor fault, which now re-runs seven corners.
+
+| Item | Measured | Run |
+|---|---|---|
+| `signoff run signoff/rbbgen_sky130.toml -j 2`, six corners | 7 min 28 s wall; 849 s user + 29 s system = 878 core-seconds, 29 % of its 3,000 | `time`, tree of commit 7f3933f, 2026-12-25, with other work on the machine |
+| `signoff run signoff/rbbgen_sky130.toml -j 7`, with the seventh corner fs_hot | 2 min 50 s wall; 971 s user + 33 s system = 1,004 core-seconds, 33 % of its 3,000 | run R, `time`, tree of commit 1eff5e2, 2026-12-25, with other work on the machine |
+| `signoff run signoff/rbbgen_sg13g2.toml -j 2` | 6 min 41 s wall; 642 s user + 8 s system = 650 core-seconds, 22 % of its 3,000 | run S, as above |
+| Mend attempts study (not in CI) | 2,720 core-seconds for 8 attempts at 27 runs | `bash studies/pump_mend_attempts.sh -j 3`, script of 7f3933f (run T) |
+| Cause study (not in CI) | 343 core-seconds | `JOBS=3 bash studies/pump_fwd_cause.sh f7d990b`, script of 5d98c8a (run U) |
+| tests/test_hand_vs_sim.sh | 53.5 core-seconds | `time`, commit 9864202, 2026-12-25 |

@@ -31,21 +31,26 @@ pump_fwd and pump_iout are judged at every crossing too.
 
 ## Results
 
-Run P: `bash studies/corner_crossings.sh all -j 6` at commit 9109dfd on 2026-12-25, with the
-pump bench's three starts and its held run that grows where the current drifts (doc/pump.md,
-Bench). `studies/results/corner_crossings_sky130.md` and `corner_crossings_sg13g2.md` give every
-row at every point and the pump's forward bias and stress from each start. The study took 3,173
-core-seconds on SKY130 (1,379 of them the 480 mismatch runs) and 1,012 on SG13G2.
+Run P: `bash studies/corner_crossings.sh all -j 6` at commit 9109dfd on 2026-12-25 crossed the
+pump before its mend and every other built cell of both kits. Run V: `bash
+studies/corner_crossings.sh sky130 -j 7` at commit c62451b on 2026-12-25 crossed every built SKY130
+cell again with the mended pump (low-threshold rectifier, doc/pump.md, Forward bias: cause and
+mend). The SG13G2 cells did not change, so run P stands for them. `studies/results/
+corner_crossings_sky130.md` (run V) and `corner_crossings_sg13g2.md` (run P) give every row at
+every point and the pump's forward bias and stress from each start. Run V took 3,156
+core-seconds and run P 1,012 on SG13G2.
 
 | Kit | Row | Limit | Worst | Where | Points missed |
 |---|---|---|---|---|---|
-| SKY130 | pump_fwd_range (worst start) | at most 300 mV | 387.3 mV | sf, res and cap low, -40 C, 1.26 V, EN-falling start | 10 of 44 |
-| SKY130 | pump_fwd (idle start) | at most 300 mV | 364.5 mV | sf, res and cap low, -40 C, 1.26 V | 6 of 44 |
-| SKY130 | pump_iout | at least 6.9 uA | 6.794 uA | sf, res and cap low, -40 C, 1.14 V | 1 of 44 |
+| SKY130 | pump_fwd_range (worst start) | at most 300 mV | 275.1 mV | sf, res and cap low, -40 C, 1.26 V, EN-falling start | 0 of 44 |
+| SKY130 | pump_fwd_margin (worst start) | at most 270 mV | 275.1 mV | as above | 3 of 44 |
+| SKY130 | pump_fwd (idle start) | at most 300 mV | 266.6 mV | sf, res and cap low, -40 C, 1.26 V | 0 of 44 |
+| SKY130 | pump_iout | at least 6.9 uA | 7.149 uA | fs, res and cap low, 85 C, 1.14 V | 0 of 44 |
+| SKY130 | pump_stress_range | at most 1260 mV | 1128.5 mV | ss, res and cap high, -40 C, 1.26 V | 0 of 44 |
+| SKY130 | pump_packet | at most 7.5 mV | 6.23 mV | sf, res and cap high, 85 C, 1.26 V | 0 of 44 |
+| SKY130 | pump_start, pump_settle | -10 to 10 mV, -1 to 1 % | 0 mV, 0.42 % | | 0 of 44 |
+| SKY130 | pump_eff (stretch) | at least 40 % | 36.4 % | fs, res and cap low, 85 C, 1.14 V | 2 of 44 |
 | SKY130 | well_load_match | -2 to 2 % | 3.53 % | fs, 85 C, 1.26 V | 11 of 44 |
-| SKY130 | pump_stress_range | at most 1260 mV | 1179.4 mV | sf, res and cap high, -40 C, 1.26 V | 0 of 44 |
-| SKY130 | pump_packet | at most 7.5 mV | 6.47 mV | sf, res and cap high, 85 C, 1.26 V | 0 of 44 |
-| SKY130 | pump_start, pump_settle | -10 to 10 mV, -1 to 1 % | 0 mV, 0.37 % | | 0 of 44 |
 | SKY130 | divider_ratio | -500 to 500 ppm | -161 ppm | ss, res and cap high, 85 C, 1.26 V | 0 of 44 |
 | SKY130 | divider_lag, divider_lag_vdd | at most 50 ns | 0.7 ns, 0.9 ns | | 0 of 44 |
 | SKY130 | comparator_decision | at most 50 ns | 12.7 ns | ss, res and cap high, -40 C, 1.14 V | 0 of 44 |
@@ -60,25 +65,29 @@ core-seconds on SKY130 (1,379 of them the 480 mismatch runs) and 1,012 on SG13G2
 | SG13G2 | pump_packet | at most 7.5 mV | 4.10 mV | fs, res and cap wcs, 85 C, 0.945 V | 0 of 44 |
 | SG13G2 | pump_start, pump_settle | -10 to 10 mV, -1 to 1 % | 0 mV, -0.70 % | ss, 85 C, 0.945 V for the settle | 0 of 44 |
 
-On SKY130 the pump forward-biases its wells past 300 mV wherever the process is sf at -40 C,
-from every start and with every passives setting (356 to 364 mV from the idle start, 370 to
-387 mV from the EN-falling start). At ss and -40 C only the EN-falling start misses (307.7 to
-312.9 mV), and the idle start keeps its 4.3 mV margin (295.7 mV). At tt, -40 C and 1.26 V the
-EN-falling start reads 299.2 mV, 0.8 mV inside the limit. The current misses only at sf,
--40 C, 1.14 V with the passives low, the sixth corner, where the settled wells cost 3.5 % of it
-(DR-25). The reduced well load misses at fs at 85 C at both supplies, fs at -40 C and 1.26 V and
-ss at 85 C and 1.26 V, whatever the passives (DR-22). Every other row of every built cell is met
-at every crossing.
+The mended SKY130 pump meets every pump row at every crossing. Its forward bias is highest at sf
+and -40 C with 1.26 V (274.6 to 275.1 mV from the EN-falling start, whatever the passives) and at
+ss and -40 C with 1.26 V (262.5 and 262.6 mV). pump_fwd_margin's 270 mV, which CI holds at the
+configuration's corners only (DR-19), is exceeded at those three sf points. The current is lowest at
+fs, 85 C, 1.14 V, where the low-threshold switches leak: 7.15 uA with the passives low, 3.6 %
+above the row, and 8.32 uA with nominal passives. Before the mend (run P) the pump forward-biased
+its wells by up to 387.3 mV at 10 of 44 points, all at -40 C, and missed the current at sf_cold
+(6.794 uA). The reduced well load misses at fs at 85 C at both supplies, fs at -40 C and 1.26 V
+and ss at 85 C and 1.26 V, whatever the passives (DR-22). Every other row of every built cell is
+met at every crossing.
 
 On SG13G2 every pump row is met at every crossing. The two points where the review found a wrong
 start (ss at -40 C and 0.945 V, with nominal and wcs passives) now start at VNW = VDD and read
-196.4 and 195.9 mV of forward bias from the idle start and 783 and 795 mV of stress. The first run of the study,
-before the bench's start check, read 1,055 and 1,058 mV of stress there.
+196.4 and 195.9 mV of forward bias from the idle start and 783 and 795 mV of stress. The first
+run of the study, before the bench's start check, read 1,055 and 1,058 mV of stress there.
 
 ## What CI holds
 
-Both configurations repeat the pump rows over the range, and SKY130 adds the sixth corner
-sf_cold (sf, -40 C, 1.14 V, res and cap low), where every row without a corner list holds.
+Both configurations repeat the pump rows over the range, and SKY130 adds two corners where a
+crossing found the pump weakest: sf_cold (sf, -40 C, 1.14 V, res and cap low), where the pump
+before its mend forward-biased its wells most and carried least current (DR-25), and fs_hot (fs,
+85 C, 1.14 V, res and cap low), where the mended pump carries least current (run V). Every row
+without a corner list holds at both.
 
 | Row | Figure | Points a kit | Judged against |
 |---|---|---|---|
@@ -90,12 +99,10 @@ sf_cold (sf, -40 C, 1.14 V, res and cap low), where every row without a corner l
 | well_load_match_range (SKY130) | wellload.err_pct | as above | 2 % |
 | well_load_start_range (SKY130) | wellload.vnw_start_mv | as above | 10 mV |
 
-The present rows keep gating the locked points (DR-27). pump_fwd and pump_iout keep the five
-locked corners, because at sf_cold they miss (357.7 mV and 6.794 uA) and a present row may not
-stand on `signoff/pending`. pump_fwd_range, pump_iout_range and well_load_match_range stand there
-with their figures until the pump is mended and the reduced load is refitted. The range rows
-hold 24 points on SKY130 and 20 on SG13G2, a subset of the study's 44: the passives crossings
-other than sf_cold are seen by the study only.
+The present rows keep gating the configuration's corners (DR-27). well_load_match_range stands on
+`signoff/pending` with its figure until the reduced load is refitted, and so does the efficiency
+stretch at fs_hot. The range rows hold 28 points on SKY130 and 20 on SG13G2, a subset of the
+study's 44: the passives crossings other than sf_cold and fs_hot are seen by the study only.
 
 ## Still to cross
 

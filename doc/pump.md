@@ -25,8 +25,10 @@ and the kit tables (doc/layout.md, Two kits), and both configurations run the on
 | pump_start | vnw_start_mv, VNW at t = 0 against the start that each run states, largest error with its sign | -10 to 10 mV | -10 to 10 mV | an operating point that does not converge can start a run anywhere (DR-21) |
 | pump_settle | settle_err_pct, the pump's current at the last level of the settled-output search against iload | -1 to 1 % | -1 to 1 % | a search that does not converge fails a row instead of voiding the run |
 
-Every row above holds at every corner of its configuration, and SKY130 has a sixth, sf_cold
-(sf, -40 C, 1.14 V, res and cap low, DR-25). The range rows repeat pump_fwd, pump_stress,
+Every row above holds at every corner of its configuration. SKY130 has two corners beyond the
+locked five: sf_cold (sf, -40 C, 1.14 V, res and cap low, DR-25), where the pump before its mend
+was weakest, and fs_hot (fs, 85 C, 1.14 V, res and cap low), where the mended pump carries least
+current over the crossings (doc/crossings.md). The range rows repeat pump_fwd, pump_stress,
 pump_iout, pump_packet, pump_start and pump_settle at every corner with `at = {temp = [-40, 85],
 vdd = [VDD - 5 %, VDD + 5 %]}` under the names pump_fwd_range and so on. pump_fwd_margin,
 pump_fwd_range and pump_stress_range read fwd_worst_mv and stress_worst_mv, the worst of the
@@ -377,7 +379,8 @@ device's kind from its model, so the same script draws it, and rbb_rectifier gre
 246.6 um2 and rbb_pump from 5519.8 to 5764.9 um2. Drawn and extracted (run R, doc/design_review.rst),
 the worst forward bias over the whole range is 275.1 mV (sf_cold, -40 C, 1.26 V, EN-falling
 start), 250.3 mV at the locked corners and 257.5 mV at sf_cold, against 270 for pump_fwd_margin.
-The least current is 8.32 uA (fs, 85 C, 1.14 V), and at sf_cold it rose from 6.794 to 11.70 uA.
+The least current is 7.15 uA at fs_hot and 8.32 uA at fs, 85 C, 1.14 V with nominal passives,
+and at sf_cold it rose from 6.794 to 11.70 uA.
 Every held run settles in 15 periods.
 
 Variants around the mend were run on its own extraction (`bash studies/pump_mend_attempts.sh
@@ -411,14 +414,16 @@ supply-current row of the top block. With the pump running at fs, 85 C, 1.14 V, 
 circulates from VNW through MW2 and MW1 (both near Vgs = 0 while the flying nodes sit below VDD)
 into the flying nodes (a held run of 15 periods in the same copies, with 0 V sources in series
 with the switches' VNW terminals: 5.8 uA through MW2 against 0.14 uA before the mend), so the held current falls from 13.8 to 8.3 uA and the efficiency from 65.0
-to 38.9 %, below the 40 % stretch figure there. pump_eff holds at the six corners (at least
-56.5 %), and no row judges the efficiency off them.
+to 38.9 %, and at fs_hot to 36.4 %, below the 40 % stretch figure. pump_eff reads at least
+56.5 % at the other six corners, and its miss at fs_hot stands on `signoff/pending`
+(design:stretch:pump_eff_sky130).
 
 ## Extracted figures
 
 The mended SKY130 pump and the unchanged SG13G2 pump read as below at each configuration's
-corners (runs R and S: `signoff run signoff/rbbgen_sky130.toml -j 2` and `signoff run
-signoff/rbbgen_sg13g2.toml -j 2` on the tree of commit 7f3933f, 2026-12-25). Both are SIGNOFF
+corners (runs R and S: `signoff run signoff/rbbgen_sky130.toml -j 7` on the tree of commit
+1eff5e2 and `signoff run signoff/rbbgen_sg13g2.toml -j 2` on the tree of commit 7f3933f,
+2026-12-25). Both are SIGNOFF
 OPEN with drc, lvs, pex, every pump row, every pump range row and every fault passing, and the
 open items are rows of cells not built yet and well_load_match_range. Each cell gives SKY130 /
 SG13G2. The SG13G2 figures equal those of run O: its cells and GDS are unchanged (the GDS of
@@ -433,16 +438,17 @@ f7d990b).
 | sf | 19.10 / 11.94 | 4.79 / 2.99 | 229.3 / 164.3 | 229.2 / 164.3 | 228.2 / 164.5 | 1059 / 729 | 67.5 / 65.4 | 2184 / 1555 |
 | fs | 12.02 / 13.57 | 3.03 / 3.40 | 145.0 / 160.2 | 145.0 / 160.2 | 145.5 / 167.0 | 1050 / 729 | 56.5 / 66.6 | 2133 / 1558 |
 | sf_cold (SKY130) | 11.70 | 2.94 | 252.2 | 257.5 | 251.2 | 992 | 65.0 | 2050 |
+| fs_hot (SKY130) | 7.15 | 1.81 | 118.9 | 118.9 | 118.9 | 986 | 36.4 | 1896 |
 | limit | at least 6.9 / 6.6 | at most 7.5 | at most 300 | | | at most 1260 / 945 | at least 40 (stretch) | |
 
 fwd_worst_mv, the largest of the three starts, is at most 270 at every corner (pump_fwd_margin).
 Over the whole range the SKY130 rows read: fwd_worst_mv at most 275.1 mV (sf_cold, -40 C, 1.26 V),
-stress_worst_mv at most 1111.0 mV (ss, -40 C, 1.26 V), iout_ua at least 8.32 uA (fs, 85 C, 1.14 V)
+stress_worst_mv at most 1111.0 mV (ss, -40 C, 1.26 V), iout_ua at least 7.15 uA (fs_hot, 85 C, 1.14 V)
 and packet_mv at most 5.57 mV (sf, 85 C, 1.26 V). The capacitor fault is still caught: with XCA
-halved, pump_iout reads 6.74 uA at ss_cold against 6.9. The ratio of the ss_cold current to the
-need is now 9.27 / 6.9 = 1.34, just above the 4/3 of the rule in Sizing, but halving one capacitor
-takes 27 % of the current here, more than the quarter that the rule assumes. The margin of the
-catch is 0.16 uA.
+halved, pump_iout reads 4.82 uA at fs_hot and 6.74 uA at ss_cold against 6.9. At ss_cold alone
+the ratio of the current to the need is now 9.27 / 6.9 = 1.34, just above the 4/3 of the rule in
+Sizing, but halving one capacitor takes 27 % of the current there, more than the quarter that the
+rule assumes. fs_hot, where the current is lowest, catches it with a wide margin.
 
 Before the mend, `signoff run signoff/rbbgen_sky130.toml -j 4` and `signoff run
 signoff/rbbgen_sg13g2.toml -j 4`, commit ceb56bf, 2026-12-25, parasitics "c" (wiring capacitance), five corners
