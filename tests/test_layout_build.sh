@@ -19,7 +19,7 @@
 # access device no wider than the pull-down. On SG13G2 a pair's finger is at least 0.455 um wide
 # at L 0.5 (its column metal1 with the via1 pad must meet M1.d, 0.09 um2), L starts at 0.13 um,
 # and an rppd unit at 0.5 um; every SG13G2 GDS goes through the EXTBlock step of the Makefile.
-# 113 cases, about 110 Magic runs of 1 to 3 s each, one after another: about 120 s of one core.
+# 115 cases, about 112 Magic runs of 1 to 3 s each, one after another: about 120 s of one core.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 
@@ -177,6 +177,10 @@ tree garbled_w; setp $R XMO W abc; run_make rbb_rectifier; must_fail schematic_w
 tree garbled_m; setp $P XCA m four; run_make rbb_pump; must_fail schematic_cap_m_not_number_fails 'but got "?four'
 tree noinst_r; edit $R '/^XMW2 /d'; run_make rbb_rectifier; must_fail instance_xmw2_missing_fails 'has no instance XMW2'
 tree noinst_p; edit $P '/^XCB /d'; run_make rbb_pump; must_fail instance_xcb_missing_fails 'has no instance XCB'
+
+# ---- device kind from the model: a model the kit table lacks stops the build; either PMOS builds ----
+tree kind_bad; edit $R '/^XMO /s/sky130_fd_pr__pfet_01v8_lvt/sky130_fd_pr__pfet_g5v0d10v5/'; run_make rbb_rectifier; must_fail model_not_in_kit_fails 'model sky130_fd_pr__pfet_g5v0d10v5 is no device of the kit table'
+tree kind_std; edit $R '/^XMO /s/sky130_fd_pr__pfet_01v8_lvt/sky130_fd_pr__pfet_01v8/'; run_make rbb_rectifier; must_build xmo_standard_pfet_builds rbb_rectifier
 
 # ---- transistor sizes: fingers, minimum width and length (per finger), multiplier ----
 # (the minimum-width cases set XMW1 to one finger, so that W is the finger width)
