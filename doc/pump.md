@@ -106,14 +106,14 @@ over 55 to 60 6.807 uA and over 115 to 120 6.789 uA, while the well's mean rose 
 3.3 to 3.5 % at 1.14 V and 0.2 % at 1.26 V between periods 15 and 120, and no other point at
 -40 C moved by more than 0.01 %. These figures come from copies of the run decks of `signoff sim
 signoff/rbbgen_sky130.toml pump` at each point, with the held run alone and its length changed,
-run by `ngspice -b` on 2026-12-25 with the cells of commit 296fba8. The bench itself now reads
+run by `ngspice -b` on 2026-12-25 with the cells of commit 296fba8. The bench of f7d990b read
 6.794 uA at sf_cold (drift -1.16 %) and 12.667 uA at sf, -40 C, 1.26 V (drift -0.60 %), as the
-120 periods do, and keeps 15 periods at ss_cold (drift 0.02 %, 8.258 uA). The settled output's
-search still reads each trial level after 5 periods, so at sf and -40 C its vout_mv and
-ripple_mv were read before the wells had settled. Neither is a row, but the forward bias and
+120 periods do, and kept 15 periods at ss_cold (drift 0.02 %, 8.258 uA). The settled output's
+search reads each trial level after 5 periods, so at sf and -40 C its vout_mv and ripple_mv were
+read before the wells had settled. Neither is a row, but the forward bias and
 stress of its windows also count in fwd_mv and stress_mv. In the mended pump XMW2 is a
 low-threshold device and returns the well to VNW in every refill half period, so no point drifts:
-every held run of the SKY130 sign-off stops at 15 periods, with at most 0.009 % of drift (run R,
+every held run of the SKY130 sign-off stops at 15 periods, with at most 0.08 % of drift (run R,
 doc/design_review.rst).
 
 A search that does not converge prints settle_err_pct and the last level tried as vout_mv, and
