@@ -359,7 +359,7 @@ Findings
 Runs
 ----
 
-Runs A to H, N, R, T, U and V are on SKY130, runs I, O and S on SG13G2 and runs J to M, P and Q on both. Runs G and H simulate the
+Runs A to H, N, R, T, U and V are on SKY130, runs I, O and S on SG13G2 and runs J to M, P, Q and W on both. Runs G and H simulate the
 schematic, and the other simulation runs use extracted netlists.
 
 .. list-table::
@@ -467,4 +467,8 @@ schematic, and the other simulation runs use extracted netlists.
    * - V
      - ``bash studies/corner_crossings.sh sky130 -j 7`` on the mended pump (doc/crossings.md)
      - c62451b
+     - 2026-12-25
+   * - W
+     - ``/usr/bin/time -v bash .ci/run`` in a fresh clone with HOME empty (doc/compute.md)
+     - 306df0a
      - 2026-12-25

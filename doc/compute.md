@@ -179,3 +179,10 @@ capacitor fault, which now re-runs seven corners.
 | Mend attempts study (not in CI) | 2,720 core-seconds for 8 attempts at 27 runs | `bash studies/pump_mend_attempts.sh -j 3`, script of 7f3933f (run T) |
 | Cause study (not in CI) | 343 core-seconds | `JOBS=3 bash studies/pump_fwd_cause.sh f7d990b`, script of 5d98c8a (run U) |
 | tests/test_hand_vs_sim.sh | 53.5 core-seconds | `time`, commit 9864202, 2026-12-25 |
+
+| Whole CI with the mended pump, `.ci/run` on a fresh clone, HOME empty | Wall time | Core-seconds | Share of 6,600 |
+|---|---|---|---|
+| tests (648 cases, 4 listed misses), both kits' GDS and both `signoff run`, each SIGNOFF OPEN with every fault caught | 15 min 12 s | 2,374 user + 95 system = 2,469 | 37 % |
+
+Timed with `/usr/bin/time -v bash .ci/run` in a clone of commit 306df0a beside the project, with
+HOME empty and CI=true, 2026-12-25, with other work on the machine (run W).
