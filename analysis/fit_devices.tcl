@@ -1,17 +1,5 @@
 #!/usr/bin/env tclsh
 # Device table of the pump's hand analysis
-#
-#   tclsh analysis/fit_devices.tcl KIT [-j JOBS]        (KIT sky130 or sg13g2; JOBS 1 or 2)
-#
-# Runs the kit's fit deck once per corner tt, ss_cold and ff_hot, each in build/analysis/KIT/CORNER/
-# with one ngspice thread and with the devices that the kit table names taken from the cells
-# (model, L, W, fingers), and writes analysis/KIT_devices.tcl: one dict per corner with the
-# corner's vdd and temp, the body-effect fit of both devices (form of System Integrated Circuit
-# Engineering: Leakage Current Reduction Circuits, section 1), on-resistance per square, kp,
-# gate and junction capacitance, and the kit's MIM parameters at the corner's cap setting.
-# Process, temp, vdd, res and cap of each corner come from the kit's locked limits file.
-# Any missing tool, file, figure or number stops it with a message and a non-zero exit; the
-# table is written only when all three corners are complete.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set corners {tt ss_cold ff_hot}

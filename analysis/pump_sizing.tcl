@@ -1,44 +1,5 @@
 #!/usr/bin/env tclsh
-# pump_sizing.tcl: hand analysis of the charge pump (architecture, Charge pump).
-#
-#   tclsh analysis/pump_sizing.tcl KIT [DEVICES.tcl [EDGES.tcl]]   KIT sky130 or sg13g2; prints name = number lines and tables
-#   set ::pump_sizing_lib 1; source analysis/pump_sizing.tcl     procs only (tests)
-#
-# Evaluates, for three rectifier kinds and the corners tt, ss_cold and ff_hot,
-#     Vout = (N+1) VDD - N Vfall - N I / (f C)
-# with the flying node's swing cut by its top-plate parasitic to a VDD, a = C / (C + Cpar),
-# and the charge per transfer taken from C + Cpar, so per stage Vout gains a VDD - Vfall - I/(B f Ct)
-# (B branches at f each, Ct = C + Cpar). Vfall per kind:
-#   nmos_diode  Vtn at Vsb = VNW, Vt = Vt0 + gamma (sqrt(2psiF + Vsb) - sqrt(2psiF)) (System
-#               Integrated Circuit Engineering: Leakage Current Reduction Circuits, section 1)
-#   pmos_diode  |Vtp| at Vsb = 0 (switched well)
-#   pmos_gate   the baseline, first model (the architecture's premise): the refill brings each
-#               flying node back to VDD, the output switch's gate rests at the stage's low level
-#               (VDD for N = 1), so the flying node stops at the higher of VNW + I R and
-#               VDD + |Vtp|; Vfall = floor - VNW
-# and, for pmos_gate at N = 1, the second model, the refill level: the refill nfet (source on the
-# refilled node, body at VSS) stops at its gate, the other flying node, less Vtn(Vsb = V_low):
-#     V_low  = min(VDD, V_stop - Vtn(V_low))            (the gate's level late in the half period)
-#     V_stop = max(VNW + I R, V_low + |Vtp|)            (the output switch's gate rests at V_low)
-#     I      = B f (C + Cpar) (V_low + a VDD - V_stop)
-# solved as a fixed point by iteration with a count limit (pmos_gate_refill). Where |Vtp| exceeds
-# Vtn(Vsb = V_low) its only fixed point is the premise's, V_low = VDD: each step from below
-# raises V_low by |Vtp| - Vtn. Beside it a bound,
-# pmos_gate_bound: the output switch's gate still at its own post-edge low, V_stop - a VDD, while
-# the transfer runs (the refill has not begun), so V_stop = max(VNW + I R, V_stop - a VDD + |Vtp|).
-# The switch's gate lies between those two levels during a transfer, so the two bracket the
-# refill model for the same thresholds. Stress: the largest |FA - FB|, just after an edge,
-# (V_low + a VDD) - (V_stop - a VDD), against the build rule's VDD plus tolerance (row pump_stress).
-# The third model, the drive edge (pmos_gate_edge, drive_edge), drops the step: both bottom plates
-# ramp over their measured edges in two pieces, through the 10 %, 50 % and 90 % points
-# (analysis/KIT_edges.tcl, analysis/measure_edges.sh), while all four switches conduct by an EKV
-# law through the fit's threshold point, swing, kp and DIBL,
-#     Ct dF/dt = C dB/dt - I_out(F, F') + I_fill(F, F'),
-# stepped over whole periods until they repeat. Its stress is the largest |FA - FB| it meets.
-# The device figures come from analysis/KIT_devices.tcl (analysis/fit_devices.tcl), the
-# stage capacitor and the refill switches from the cell cells/KIT/rbb_pump.spice, the rectifier's switch widths from
-# cells/KIT/rbb_rectifier.spice, the start-up row and the stress limit from the rows pump_iout
-# and pump_stress of signoff/rbbgen_KIT.toml; nothing here reads the kit directly.
+# Pump hand analysis
 
 namespace eval pump {
     variable root    [file normalize [file join [file dirname [info script]] ..]]

@@ -1,25 +1,5 @@
 #!/usr/bin/env bash
-# tests/test_layout_build.sh: the layout build's own input checks (SKY130 and SG13G2).
-# Each case copies the tracked tree into a scratch folder, makes one edit (sed on a schematic
-# or the kit table, a missing file, or a one-line test cell that calls a primitive at its
-# limit), runs the build, and prints one line:
-#   a bad input    PASS when the build exits non-zero, leaves no GDS anywhere under build/,
-#                  and says why (the message that the scripts give for that input);
-#   a good input   PASS when the build exits 0 and writes a non-empty GDS stream file.
-# The build is the Makefile's target (make build/gds/sky130/CELL.gds) or, where make itself would
-# stop first (no CELL, an unknown cell, a missing schematic), the Makefile's own magic command
-# line. The real build/ is never touched. A missing tool or a copy that fails is a FAIL of
-# every case. Limits are those of kits/sky130.tcl and prims/*.tcl: tap width 0.53 um, MIM
-# sides 2 to 30 um, MIM columns of 2 units or more, MOS finger width 0.42 um and length
-# 0.15 um, res_xhigh_po unit length 0.5 um (the kit generators' own minimums, which
-# prim::gencell refuses to let them clamp); "just past" is the next 0.005 um grid step. A
-# common-centroid pair (prim::pair_cc) takes nfet or pfet only; a low-Vt PMOS (prim::mos
-# pfet_lvt) has the generator's minimum L of 0.35 um. sram8x8 draws its bit cell from the
-# schematic's sizes: both halves alike, one finger, one L for each inverter's two gates, and the
-# access device no wider than the pull-down. On SG13G2 a pair's finger is at least 0.455 um wide
-# at L 0.5 (its column metal1 with the via1 pad must meet M1.d, 0.09 um2), L starts at 0.13 um,
-# and an rppd unit at 0.5 um; every SG13G2 GDS goes through the EXTBlock step of the Makefile.
-# 115 cases, about 112 Magic runs of 1 to 3 s each, one after another: about 120 s of one core.
+# Layout build input checks
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 

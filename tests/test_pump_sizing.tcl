@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
-# tests/test_pump_sizing.tcl: the hand analysis's own checks (analysis/pump_sizing.tcl).
-# Each case prints "PASS name" or "FAIL name"; the script exits 1 when any case fails.
-# Cases: just past each limit it applies, both orders wherever it picks a least or greatest,
-# and inputs that must be refused (missing corner, garbled device table, negative C, ...).
+# Hand analysis checks
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set ::pump_sizing_lib 1

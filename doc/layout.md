@@ -73,21 +73,21 @@ rppd, or with its EXTBlock already in place, is left as it is. A missing, empty 
 GDS, or one with more than one top cell, fails the rule. `tests/test_add_extblock.sh` runs the
 script on small layouts drawn by `tests/extblock_cases.py`.
 
-## rbb_rectifier (18.82 x 11.2 um at commit c0981bf)
+## rbb_rectifier (22.02 x 11.2 um at commit a871471; 18.82 x 11.2 um before the mend)
 
 | Region, bottom to top | What |
 |---|---|
 | ring | substrate tap ring, VSS, 0.5 um outside the well |
 | N-tap stripe | net NW, under the NW rail (m3, 0.8 um), joined by via stacks |
 | rail m3 | VNW (1.0 um) |
-| devices, one N-well (NW) | XMW1 (W 24, nf 6), XMO (W 16, nf 8), XMW2 (W 24, nf 6), left to right, each placed by its column 0 with 1.3 um between the devices' extents, so any sizes the schematic gives line up |
+| devices, one N-well (NW) | XMW1 (W 24, nf 6), XMO (W 16, nf 8), XMW2 (W 24, nf 6), left to right, each of the kind that its model names (pfet_lvt at L 0.35 on SKY130, pfet on SG13G2), each placed by its column 0 with 1.3 um between the devices' extents, so any sizes the schematic gives line up |
 | rails m3 | FLY, GATE (0.8 um), above the ring, across the whole cell |
 
 XMO: bar a FLY (up), bar b VNW (down), gate up to GATE. XMW1: a FLY, b NW, gate down to VNW.
 XMW2: b VNW, gate up to FLY; its NW bar runs round its right side to the NW rail, because the
 three D/S pairs form a ring of three nets that can't all split top/bottom.
 
-## rbb_pump (72.06 x 76.6 um at commit c0981bf)
+## rbb_pump (75.26 x 76.6 um at commit a871471; 72.06 x 76.6 um before the mend)
 
 | Region | What |
 |---|---|
@@ -253,6 +253,28 @@ capacitance in Magic's rules), 5.63 fF to VDDA, 5.29 fF to the bit lines, 9.2 fF
 storage nodes and the rest to SL and the word lines. SL carries 38.87 fF, VDDA 28.73 fF, each
 bit line about 5.4 fF and each word line about 5.7 fF.
 
+## Build input checks
+
+`tests/test_layout_build.sh` copies the tracked tree into a scratch folder for each case, makes
+one edit (a schematic, the kit table, a missing file, or a one-line test cell that calls a
+primitive at its limit) and runs the build. A bad input passes when the build exits non-zero,
+leaves no GDS and gives the scripts' message for it, and a good input when it writes a non-empty
+GDS. "Just past" a limit is the next 0.005 um grid step. The limits, from the kit tables and the
+primitives (the generators' own minimums, which prim::gencell does not let them clamp):
+
+| Item | SKY130 | SG13G2 |
+|---|---|---|
+| tap width | 0.53 um | |
+| MIM side | 2 to 30 um, columns of 2 units or more | |
+| MOS finger | W at least 0.42 um, L at least 0.15 um (pfet_lvt 0.35 um) | L at least 0.13 um |
+| common-centroid pair (prim::pair_cc) | nfet or pfet only | finger at least 0.455 um wide at L 0.5 (metal1 with its via1 pad meets M1.d, 0.09 um2) |
+| resistor unit length | res_xhigh_po 0.5 um | rppd 0.5 um |
+| sram8x8 bit cell | both halves alike, one finger, one L for each inverter's two gates, access device no wider than the pull-down | |
+
+A device's kind (nfet, pfet, pfet_lvt) comes from its model in the schematic, and a model that
+the kit table lacks stops the build. Every SG13G2 GDS goes through the EXTBlock step of the
+Makefile. The test runs 115 cases, about 112 Magic runs of 1 to 3 s each, one after another.
+
 ## Figures
 
 Run: `signoff run signoff/rbbgen_sky130.toml -j 6` (signoff 1.6c) on commit a7441b5, 2026-12-25:
@@ -264,6 +286,11 @@ Run: `signoff run signoff/rbbgen_sky130.toml -j 6` (signoff 1.6c) on commit a744
 | rbb_divider | pass (KLayout deck and Magic full rules) | pass | pass | 9901.5 | 264.02 |
 | rbb_comparator | pass (KLayout deck and Magic full rules) | pass | pass | 2404.1 | 158.93 |
 | sram8x8 | pass (KLayout deck and Magic full rules) | pass | pass | 784.78 | 212.82 |
+
+With the low-threshold rectifier (doc/pump.md, Forward bias: cause and mend) rbb_rectifier
+measures 246.62 um2 with 53.10 fF of wiring and rbb_pump 5764.9 um2 with 407.6 fF, both passing
+drc, lvs and pex (run R of doc/design_review.rst, `signoff run signoff/rbbgen_sky130.toml -j 7`
+on the tree of commit 1eff5e2, 2026-12-25). The other cells are unchanged.
 
 The sram8x8 row comes from `signoff run signoff/rbbgen_sky130.toml -j 6` (signoff 1.6c) on
 commit 7b99dc8, 2026-12-25 (the same figures as the first run of the drawn cell, before its

@@ -39,6 +39,22 @@ and length.
 | Simulation | the runs that made the edge tables: `signoff sim signoff/rbbgen_KIT.toml pump --schematic --corner C --samples 0 POINT` for each kit and each C of tt, ss_cold and ff_hot, commit 2325dd4 (SKY130 cells of a871471), 2026-12-25, ngspice-45. Every row of the bench is met except pump_fwd at SKY130 ss_cold (307 mV against 300 mV). The SG13G2 figures equal those of the earlier run at 40537d6 |
 | Simulated node levels | a copy of each run's deck with the held run alone (`.param rhold=1`, `tran 0.02n 3u 2.8u`), made by `analysis/measure_edges.sh`: V_low is a flying node 0.1 ns before the edge that lifts it, V_stop 0.1 ns before the edge that drops it. The largest \|FA - FB\| from 2.8 us to 3 us comes from the same copies with one `meas` added (SKY130, commit 2325dd4) or from the earlier edition (SG13G2). `tests/test_hand_vs_sim.sh` makes the ss_cold copy of each kit every time it runs |
 
+## Running the analysis
+
+| Command | What it does |
+|---|---|
+| `tclsh analysis/fit_devices.tcl KIT [-j 1\|2]` | runs the kit's fit deck (benches/dcfit.sp or dcfit_sg13g2.sp) at tt, ss_cold and ff_hot, one ngspice thread a run, with the refill and output switches taken from the cells (model, L, W, fingers), and writes analysis/KIT_devices.tcl only when all three corners are complete |
+| `bash analysis/measure_edges.sh KIT` | measures the bottom plates' 10, 50 and 90 % points and the flying nodes' levels on the schematic at the three corners, and writes analysis/KIT_edges.tcl |
+| `tclsh analysis/pump_sizing.tcl KIT [DEVICES.tcl [EDGES.tcl]]` | prints the hand figures as `name = number` lines and the tables below |
+| `set ::pump_sizing_lib 1; source analysis/pump_sizing.tcl` | loads the procedures only, as tests/test_pump_sizing.tcl does |
+
+The analysis reads the device figures from analysis/KIT_devices.tcl, the stage capacitor and the
+refill switches from cells/KIT/rbb_pump.spice, the rectifier's switch widths from
+cells/KIT/rbb_rectifier.spice, and the start-up need and the stress limit from the rows pump_iout
+and pump_stress of signoff/rbbgen_KIT.toml, so it never reads the kit directly. Each corner's
+process, temperature, supply and passives come from the kit's locked limits file. A missing tool,
+file, figure or number stops each script with a message and a non-zero exit.
+
 ## Models
 
 The output equation is Vout = (N+1) VDD - N Vfall - N I / (f C), with B = 2 branches at
