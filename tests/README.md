@@ -8,6 +8,10 @@ as one failed case.
 Inputs that the project writes itself lie in `tests/cases/`, one folder a test. Inputs taken
 from elsewhere go in `tests/fixtures/`, which is left out while there are none. The planted faults
 that `signoff run` applies lie in `tests/faults/`.
+`tests/start_check.sh` holds the steps that the two start checks share (copy and patch a
+bench, run its planted copies in one `signoff sim` call, read each run's vnw_start_mv); each of
+`test_pump_start.sh` and `test_wellload_start.sh` gives it the bench, the patch, the tolerance and
+its cases.
 
 | Script | What it covers | Inputs |
 |---|---|---|
