@@ -322,6 +322,12 @@ Findings
      - low
      - None. The fault is harmless by the review's run.
      - The review's run. It was not repeated here.
+   * - Issue 25
+     - With local mismatch at fs_hot, writes can leave cells unchanged, and standby with VNW at
+       VDD can lose data.
+     - low
+     - doc/array.md, Cell and switch, states both; raise VNW before ACT falls.
+     - None; the project's benches run without mismatch.
    * - 6.1
      - One branch transfer per decision is too weak at ss_cold. The schematic pump gives
        9.13 uA with both branches every 100 ns but 5.47 uA with one transfer per 100 ns,

@@ -27,14 +27,16 @@ array). The layout is described in doc/layout.md.
 | XMF (footer) | nfet_01v8 | 8 / 0.15, nf 4 | SL and VSS; gate ACT |
 | XMC (clamp) | nfet_01v8 | 1 / 0.15, diode | SL and VSS |
 
-The cell ratio is 2 (PD against PG) and the access device is stronger than the pull-up, so
-reads leave the cells as they are and writes flip them; the pattern bench reads every bit back
-at every corner (run A). In active mode the footer carries the read current of a whole row; its
-drop on SL during a read was not measured. In standby the clamp, a diode-connected
-NMOS, conducts whatever the array leaks into SL, so SL settles where the clamp's subthreshold
-current equals the array's leakage. After extraction that is 0.18 V (sf) to 0.52 V (fs) with the
-well at VDD (0.34 V at tt), and mostly lower with the well raised, because the PFETs then leak
-less (run A).
+The cell ratio is 2 (PD against PG) and the access device is stronger than the pull-up, so reads
+leave the cells as they are and writes flip them; the pattern bench reads every bit back at
+every corner (run A). The pull-up is as wide as the access device, so with local mismatch at
+fs_hot a write can leave a cell unchanged, and the pattern test then fails. In active mode the
+footer carries the read current of a whole row; its drop on SL during a read was not measured.
+In standby the clamp, a diode-connected NMOS, conducts whatever the array leaks into SL, so SL
+settles where the clamp's subthreshold current equals the array's leakage. After extraction that
+is 0.18 V (sf) to 0.52 V (fs) with the well at VDD (0.34 V at tt), and mostly lower with the
+well raised, because the PFETs then leak less (run A). With local mismatch at fs_hot, cells can
+lose their data in standby while VNW is still at VDD, so raise VNW before you pull ACT low.
 
 ## Benches
 
