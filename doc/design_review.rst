@@ -326,7 +326,7 @@ Findings
      - With local mismatch at fs_hot, writes can leave cells unchanged, and standby with VNW at
        VDD can lose data.
      - low
-     - doc/array.md, Cell and switch, states both; raise VNW before ACT falls.
+     - None in the circuit; doc/array.md, Cell and switch, states both.
      - None; the project's benches run without mismatch.
    * - 6.1
      - One branch transfer per decision is too weak at ss_cold. The schematic pump gives
